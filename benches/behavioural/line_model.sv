@@ -1,0 +1,87 @@
+`timescale 1ps/1fs
+module betdll_behavioural #(
+  parameter [1:0] PRESET_BAND = 2'd1,
+  parameter [7:0] PRESET_CODE = 8'd128,
+  parameter real FIXED_PS = 300.0,
+  parameter real OFFSET_PS = 0.0,
+  parameter real DAC_SETTLE_PS = 1000.0,
+  parameter real RESET_PS = 4000.0
+) (
+  input ref_in,
+  output locked_out
+);
+  // delay table in fs, indexed by {band, code}
+  reg [31:0] delay_fs [0:1023];
+  initial $readmemh("delay_table.mem", delay_fs);
+
+  // divide by four on falling edges
+  // the controller's reset is edge-triggered, so it needs a falling edge
+  reg rst_n = 1'b1;
+  reg [1:0] johnson = 2'b00;
+  initial begin
+    #10 rst_n = 1'b0;
+    #(RESET_PS) rst_n = 1'b1;
+  end
+  always @(negedge ref_in or negedge rst_n)
+    if (!rst_n) johnson <= 2'b00;
+    else johnson <= {~johnson[0], johnson[1]};
+  wire en4 = johnson[1] & ~johnson[0];
+  wire clk_upd = ~johnson[1];
+
+  // controller
+  wire [7:0] code;
+  wire [1:0] band;
+  wire [2:0] strobe_sel, strobe_fine, k;
+  wire locked, lol, carry, borrow;
+  wire [8:1] taps;
+  reg [8:1] q = 8'd0;
+  assign locked_out = locked;
+
+  betdll_ctrl ctrl (
+    .clk_upd(clk_upd), .rst_n(rst_n), .q(q),
+    .preset_valid(1'b1), .preset_band(PRESET_BAND), .preset_code(PRESET_CODE),
+    .k_acq(3'd2), .k_lock(3'd5), .gear_hold(1'b0),
+    .strobe_sel_in(3'd2), .strobe_fine_in(3'd0),
+    .code(code), .band(band), .strobe_sel(strobe_sel), .strobe_fine(strobe_fine),
+    .locked(locked), .lol(lol), .k(k), .carry(carry), .borrow(borrow), .taps(taps)
+  );
+
+  // dac retimed on the falling edge, then settles
+  reg [9:0] index = {2'd0, 8'd255};
+  always @(negedge clk_upd) index <= #(DAC_SETTLE_PS) {band, code};
+  real stage_ps;
+  always @(index) stage_ps = delay_fs[index] / 8000.0;
+  initial stage_ps = delay_fs[{2'd0, 8'd255}] / 8000.0;
+
+  // line as transport delays
+  reg [8:0] tap = 9'd0;
+  always @(ref_in) tap[0] <= #(FIXED_PS) ref_in;
+  genvar i;
+  generate
+    for (i = 1; i <= 8; i = i + 1) begin : stages
+      always @(tap[i - 1]) tap[i] <= #(stage_ps) tap[i - 1];
+    end
+  endgenerate
+
+  // samplers on the replica clock of the passed edge
+  integer j;
+  always @(posedge ref_in)
+    if (en4) begin
+      #(FIXED_PS + OFFSET_PS);
+      for (j = 1; j <= 8; j = j + 1) q[j] = tap[j];
+    end
+
+  // logs
+  integer updates, edges;
+  initial begin
+    updates = $fopen("updates.txt", "w");
+    edges = $fopen("edges.txt", "w");
+  end
+  always @(posedge clk_upd) begin
+    #1;
+    $fdisplay(updates, "%.3f %0d %0d %0d %0d %0d %0d %0d %b %0d %0d", $realtime, code, band, k, locked, lol, carry, borrow, q[8],
+      ctrl.up_count, ctrl.down_count);
+  end
+  always @(posedge tap[0]) $fdisplay(edges, "0 %.3f", $realtime);
+  always @(posedge tap[8]) $fdisplay(edges, "8 %.3f", $realtime);
+endmodule

@@ -1,0 +1,68 @@
+.subckt betdll vdd vss ref_in rst_n code7 code6 code5 code4 code3 code2 code1 code0 band1 band0
++ sel2 sel1 sel0 fine2 fine1 fine0 q8 q7 q6 q5 q4 q3 q2 q1 clk_upd strobe clkout
+
+* receiver, clock gates, divider
+xrx vdd vss ref_in ref refrx
+xgate_line vdd vss ref vdd line_in gate
+xgate_clk vdd vss ref en4 clk_in gate
+xdiv vdd vss ref rst_n en4 clk_upd div4
+
+* line and bias
+xline vdd vss line_in clk_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 clk_rep ibias band0 band1 dline
+xdac vdd vss code7 code6 code5 code4 code3 code2 code1 code0 clk_upd ibias dac
+
+* tap and clock buffers
+xtb1 vdd vss tap1 tapb1 tapbuf
+xtb2 vdd vss tap2 tapb2 tapbuf
+xtb3 vdd vss tap3 tapb3 tapbuf
+xtb4 vdd vss tap4 tapb4 tapbuf
+xtb5 vdd vss tap5 tapb5 tapbuf
+xtb6 vdd vss tap6 tapb6 tapbuf
+xtb7 vdd vss tap7 tapb7 tapbuf
+xtb8 vdd vss tap8 tapb8 tapbuf
+xtbc vdd vss clk_rep clks tapbuf
+
+* each tap buffer carries a load equal to seven samplers' clock inputs, so tap and clock buffers have one delay
+xdn1 vss tapb1 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u ; with xdp1, tap buffer delay within 1 ps of the clock buffer's at tt
+xdp1 vdd tapb1 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u ; stands for the latch-node resets
+xdn2 vss tapb2 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u
+xdp2 vdd tapb2 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
+xdn3 vss tapb3 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u
+xdp3 vdd tapb3 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
+xdn4 vss tapb4 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u
+xdp4 vdd tapb4 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
+xdn5 vss tapb5 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u
+xdp5 vdd tapb5 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
+xdn6 vss tapb6 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u
+xdp6 vdd tapb6 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
+xdn7 vss tapb7 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u
+xdp7 vdd tapb7 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
+xdn8 vss tapb8 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u
+xdp8 vdd tapb8 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
+
+* samplers
+xs1 vdd vss tapb1 vref clks q1 qb1 sampler
+xs2 vdd vss tapb2 vref clks q2 qb2 sampler
+xs3 vdd vss tapb3 vref clks q3 qb3 sampler
+xs4 vdd vss tapb4 vref clks q4 qb4 sampler
+xs5 vdd vss tapb5 vref clks q5 qb5 sampler
+xs6 vdd vss tapb6 vref clks q6 qb6 sampler
+xs7 vdd vss tapb7 vref clks q7 qb7 sampler
+xs8 vdd vss tapb8 vref clks q8 qb8 sampler
+
+* sampler reference, vdd/2
+xrref_top vdd vref vss rppd w=0.5u l=20u ; equal halves set vdd/2, about 25 uA
+xrref_bot vref vss vss rppd w=0.5u l=20u ; matches xrref_top
+xcref1 vref vss cap_cmim w=25u l=25u ; with xcref2 about 1.9 pF, holds the kick of eight latches near 10 mV
+xcref2 vref vss cap_cmim w=25u l=25u
+
+* strobe and clock outputs
+xint_strobe vdd vss tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 sel2 sel1 sel0 fine2 fine1 fine0 pi_strobe interp
+xint_clk vdd vss tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vss vss vss vss vss vss pi_clk interp
+xob_strobe vdd vss pi_strobe strobe outbuf
+xob_clk vdd vss pi_clk clkout outbuf
+
+* decoupling, about 20 pF of thin-oxide gate
+xdecap1 vss vdd vss vss sg13_lv_nmos w=1000u l=1u ng=100 as=193p ad=190p ps=1059u pd=1038u ; 10 um fingers stay inside the model's width range
+xdecap2 vss vdd vss vss sg13_lv_nmos w=1000u l=1u ng=100 as=193p ad=190p ps=1059u pd=1038u
+.ends betdll

@@ -1,0 +1,57 @@
+.subckt dline vdd vss line_in clk_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 clk_rep ibias b0 b1
+* bias mirrors, every starving device carries twice the ibias sink current
+xdp ibias ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmp nbias ibias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xdn nbias nbias vss vss sg13_lv_nmos w=4u l=0.7u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* band bit buffers
+* the controller drives b0 and b1 through a bridge, so each bit lands on a gate first
+xpb0a b0n b0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnb0a b0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpb0b b0i b0n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb0b b0i b0n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb1a b1n b1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnb1a b1n b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpb1b b1i b1n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb1b b1i b1n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* replica stages for the line and the sampler clock
+xrl vdd vss line_in tap0 ibias nbias b0i b1i stage
+xrc vdd vss clk_in clk_rep ibias nbias b0i b1i stage
+
+* eight delay stages
+xs1 vdd vss tap0 tap1 ibias nbias b0i b1i stage
+xs2 vdd vss tap1 tap2 ibias nbias b0i b1i stage
+xs3 vdd vss tap2 tap3 ibias nbias b0i b1i stage
+xs4 vdd vss tap3 tap4 ibias nbias b0i b1i stage
+xs5 vdd vss tap4 tap5 ibias nbias b0i b1i stage
+xs6 vdd vss tap5 tap6 ibias nbias b0i b1i stage
+xs7 vdd vss tap6 tap7 ibias nbias b0i b1i stage
+xs8 vdd vss tap7 tap8 ibias nbias b0i b1i stage
+
+* dummy stage gives tap8 the next-stage load of every other tap
+xsd vdd vss tap8 dummy ibias nbias b0i b1i stage
+xwd dummy vss cparasitic c=5f
+
+* tap0 and clk_rep carry the load of a tap
+* tap1 to tap8 each drive a tap buffer and two interpolator inputs outside, so tap0 gets
+* a tap buffer and clk_rep an inverter of stage input size (its own buffer is outside),
+* and both get 6 fF in place of the interpolator gates
+xbt0 vdd vss tap0 tap0_dummy tapbuf
+xpcr clk_rep_dummy clk_rep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xncr clk_rep_dummy clk_rep vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xct0 tap0 vss cap_cmim w=1.95u l=1.95u
+xccr clk_rep vss cap_cmim w=1.95u l=1.95u
+
+* tap and replica wires
+xwtap0 tap0 vss cparasitic c=10f
+xwtap1 tap1 vss cparasitic c=10f
+xwtap2 tap2 vss cparasitic c=10f
+xwtap3 tap3 vss cparasitic c=10f
+xwtap4 tap4 vss cparasitic c=10f
+xwtap5 tap5 vss cparasitic c=10f
+xwtap6 tap6 vss cparasitic c=10f
+xwtap7 tap7 vss cparasitic c=10f
+xwtap8 tap8 vss cparasitic c=10f
+xwclk_rep clk_rep vss cparasitic c=10f
+.ends dline

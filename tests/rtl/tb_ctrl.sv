@@ -1,0 +1,300 @@
+`timescale 1ns/1ps
+module tb_ctrl;
+
+  logic       clk_upd = 1'b0;
+  logic       rst_n = 1'b0;
+  logic [8:1] q = '0;
+  logic       preset_valid = 1'b0;
+  logic [1:0] preset_band = 2'd0;
+  logic [7:0] preset_code = 8'd0;
+  logic [2:0] k_acq = 3'd2;
+  logic [2:0] k_lock = 3'd5;
+  logic       gear_hold = 1'b0;
+  logic [2:0] strobe_sel_in = 3'd0;
+  logic [2:0] strobe_fine_in = 3'd0;
+
+  logic [7:0] code;
+  logic [1:0] band;
+  logic [2:0] strobe_sel, strobe_fine, k;
+  logic       locked, lol, carry, borrow;
+  logic [8:1] taps;
+
+  integer errors = 0;
+  integer n, carries, borrows, lock_update;
+  logic   ok;
+  logic [7:0] code_before;
+  logic [4:0] up_before, down_before;
+
+  betdll_ctrl dut (
+    .clk_upd(clk_upd), .rst_n(rst_n), .q(q),
+    .preset_valid(preset_valid), .preset_band(preset_band), .preset_code(preset_code),
+    .k_acq(k_acq), .k_lock(k_lock), .gear_hold(gear_hold),
+    .strobe_sel_in(strobe_sel_in), .strobe_fine_in(strobe_fine_in),
+    .code(code), .band(band), .strobe_sel(strobe_sel), .strobe_fine(strobe_fine),
+    .locked(locked), .lol(lol), .k(k), .carry(carry), .borrow(borrow), .taps(taps)
+  );
+
+  always #5 clk_upd = ~clk_upd;
+
+  initial begin
+    #1000000;
+    $fatal(1, "FAIL tb_ctrl: timeout");
+  end
+
+  task automatic check(input logic condition, input string name);
+    if (condition) begin
+      $display("PASS %s", name);
+    end else begin
+      $display("FAIL %s (code %0d band %0d k %0d locked %b lol %b up %0d down %0d)",
+               name, code, band, k, locked, lol, dut.up_count, dut.down_count);
+      errors = errors + 1;
+    end
+  endtask
+
+  // q[8] = 1 is an early vote, and outputs are read just after the edge that registers it
+  task automatic vote(input logic early);
+    @(negedge clk_upd);
+    q[8] = early;
+    @(posedge clk_upd);
+    #1;
+  endtask
+
+  task automatic restart();
+    @(negedge clk_upd);
+    rst_n = 1'b0;
+    preset_valid = 1'b0;
+    gear_hold = 1'b0;
+    k_acq = 3'd2;
+    k_lock = 3'd5;
+    q = '0;
+    @(negedge clk_upd);
+    rst_n = 1'b1;
+  endtask
+
+  task automatic preset(input logic [1:0] band_value, input logic [7:0] code_value);
+    @(negedge clk_upd);
+    preset_valid = 1'b0;
+    @(negedge clk_upd);
+    preset_band = band_value;
+    preset_code = code_value;
+    preset_valid = 1'b1;
+    @(posedge clk_upd);
+    #1;
+  endtask
+
+  // alternating votes from empty counters at k = 2 lock on the eighth update
+  task automatic acquire(output integer updates);
+    updates = 0;
+    while (!locked && updates < 64) begin
+      vote(updates % 2 == 1);
+      updates = updates + 1;
+    end
+  endtask
+
+  initial begin
+    restart();
+
+    // reset state and hold without a preset
+    #1;
+    check(code == 8'd255 && band == 2'd0 && k == 3'd2 && !locked && !lol
+          && !carry && !borrow && taps == 8'd0 && strobe_sel == 3'd0 && strobe_fine == 3'd0,
+          "reset leaves band 0 and code 255");
+    ok = 1'b1;
+    for (n = 0; n < 40; n = n + 1) begin
+      vote(n >= 20);
+      ok = ok && code == 8'd255 && band == 2'd0 && !carry && !borrow && !locked;
+    end
+    check(ok, "without a preset the code holds at 255");
+
+    // registered side outputs
+    @(negedge clk_upd);
+    q = 8'b1010_0110;
+    strobe_sel_in = 3'd5;
+    strobe_fine_in = 3'd3;
+    #1;
+    ok = taps != 8'b1010_0110 && strobe_sel != 3'd5;
+    @(posedge clk_upd);
+    #1;
+    check(ok && taps == 8'b1010_0110 && strobe_sel == 3'd5 && strobe_fine == 3'd3,
+          "taps and strobe settings are registered on clk_upd");
+
+    // preset entry
+    restart();
+    preset(2'd1, 8'd128);
+    check(band == 2'd1 && code == 8'd128 && k == 3'd2 && !locked,
+          "preset loads band 1 and code 128 at k = 2");
+    repeat (3) vote(1'b0);
+    check(code == 8'd128 && dut.up_count == 5'd3, "three late votes leave the code");
+    @(negedge clk_upd);
+    q[8] = 1'b0;
+    @(posedge clk_upd);
+    #1;
+    check(taps[8] == 1'b0 && carry && code == 8'd129,
+          "the fourth late vote raises the code at the edge that registers it");
+    vote(1'b0);
+    check(!carry && code == 8'd129, "carry lasts one update");
+    preset_band = 2'd3;
+    preset_code = 8'd7;
+    repeat (4) vote(1'b1);
+    check(band == 2'd1 && code == 8'd128 && borrow, "a preset held high loads once");
+
+    // dither at k = 2
+    restart();
+    gear_hold = 1'b1;
+    preset(2'd2, 8'd100);
+    carries = 0;
+    borrows = 0;
+    ok = 1'b1;
+    for (n = 0; n < 64; n = n + 1) begin
+      vote(n % 2 == 1);
+      carries = carries + carry;
+      borrows = borrows + borrow;
+      ok = ok && (code == 8'd100 || code == 8'd101) && k == 3'd2;
+    end
+    check(carries == 8 && borrows == 8, "alternating votes give carries and borrows at the same rate");
+    check(ok, "alternating votes dither the code by one");
+    check(locked && k == 3'd2, "gear_hold keeps k at 2 after lock");
+
+    // gear_hold released and asserted again
+    up_before = dut.up_count;
+    down_before = dut.down_count;
+    @(negedge clk_upd);
+    gear_hold = 1'b0;
+    q[8] = 1'b1;
+    @(posedge clk_upd);
+    #1;
+    check(k == 3'd5 && locked, "releasing gear_hold moves k to 5");
+    check(dut.up_count == up_before && dut.down_count == (down_before == 5'd3 ? 5'd0 : down_before + 5'd1),
+          "releasing gear_hold keeps the counts");
+    vote(1'b0);
+    vote(1'b1);
+    @(negedge clk_upd);
+    gear_hold = 1'b1;
+    @(posedge clk_upd);
+    #1;
+    check(k == 3'd2 && !locked, "asserting gear_hold in lock drops k to 2");
+    ok = 1'b1;
+    for (n = 0; n < 40; n = n + 1) begin
+      vote(n % 2 == 0);
+      ok = ok && k == 3'd2;
+    end
+    check(ok && locked, "gear_hold holds k = 2 through a new lock");
+
+    // code limits
+    restart();
+    gear_hold = 1'b1;
+    preset(2'd0, 8'd254);
+    carries = 0;
+    repeat (12) begin
+      vote(1'b0);
+      carries = carries + carry;
+    end
+    check(code == 8'd255 && carries == 3, "carries at 255 leave the code at 255");
+    preset(2'd0, 8'd1);
+    borrows = 0;
+    repeat (12) begin
+      vote(1'b1);
+      borrows = borrows + borrow;
+    end
+    check(code == 8'd0 && borrows == 3, "borrows at 0 leave the code at 0");
+
+    // lock at the default gears
+    restart();
+    preset(2'd1, 8'd128);
+    acquire(lock_update);
+    check(lock_update == 8 && locked && k == 3'd5 && !lol,
+          "carry and borrow within 32 updates declare lock and move k to 5");
+
+    // the 32 update age limit, at k_acq = 5
+    restart();
+    k_acq = 3'd5;
+    preset(2'd1, 8'd128);
+    ok = 1'b1;
+    repeat (32) vote(1'b0);
+    ok = ok && carry;
+    repeat (32) vote(1'b1);
+    ok = ok && borrow && !locked;
+    repeat (32) vote(1'b0);
+    check(ok && carry && !locked, "carry and borrow 32 updates apart do not declare lock");
+    restart();
+    k_acq = 3'd5;
+    preset(2'd1, 8'd128);
+    vote(1'b1);
+    repeat (32) vote(1'b0);
+    ok = carry && !locked;
+    repeat (31) vote(1'b1);
+    check(ok && borrow && locked && k == 3'd5, "carry and borrow 31 updates apart declare lock");
+
+    // balance window
+    restart();
+    preset(2'd1, 8'd128);
+    acquire(lock_update);
+    ok = 1'b1;
+    for (n = 0; n < 256; n = n + 1) begin
+      vote(n % 8 < 5);
+      ok = ok && locked && !lol && k == 3'd5;
+    end
+    check(ok, "a balance of +64 over 256 votes keeps lock");
+    for (n = 0; n < 255; n = n + 1) begin
+      vote(n % 8 < 5);
+      ok = ok && locked && !lol;
+    end
+    vote(1'b1);
+    check(ok && lol && !locked && k == 3'd2, "a balance of +66 over 256 votes sets lol and k = 2");
+    up_before = dut.up_count;
+    down_before = dut.down_count;
+    code_before = code;
+    vote(1'b0);
+    check(carry == (up_before >= 5'd4) && borrow == (down_before >= 5'd4)
+          && code == code_before + carry - borrow && dut.up_count == 5'd0 && dut.down_count == 5'd0,
+          "the update after lol flushes both counters");
+    acquire(lock_update);
+    check(lock_update == 8 && locked && lol, "lock returns after lol and lol stays set");
+    ok = 1'b1;
+    for (n = 0; n < 255; n = n + 1) begin
+      vote(n % 8 >= 5);
+      ok = ok && locked;
+    end
+    vote(1'b0);
+    check(ok && !locked && lol && k == 3'd2, "a balance of -66 over 256 votes drops lock");
+
+    // drop with stored counts
+    restart();
+    preset(2'd1, 8'd128);
+    acquire(lock_update);
+    repeat (29 - dut.up_count) vote(1'b0);
+    repeat (17 - dut.down_count) vote(1'b1);
+    check(locked && k == 3'd5 && dut.up_count == 5'd29 && dut.down_count == 5'd17,
+          "lock at k = 5 with the up counter at 29 and the down counter at 17");
+    @(negedge clk_upd);
+    gear_hold = 1'b1;
+    q[8] = 1'b0;
+    @(posedge clk_upd);
+    #1;
+    check(!locked && k == 3'd2 && dut.up_count == 5'd30 && dut.down_count == 5'd17,
+          "forced drop to k = 2 with the up counter at 30 and the down counter at 17");
+    code_before = code;
+    @(negedge clk_upd);
+    gear_hold = 1'b0;
+    q[8] = 1'b1;
+    @(posedge clk_upd);
+    #1;
+    check(carry && borrow && code == code_before, "stored overflows cancel in the drop update");
+    check(dut.up_count == 5'd0 && dut.down_count == 5'd0, "both counters are cleared in the drop update");
+    check(!locked, "no lock in the drop update");
+    ok = 1'b1;
+    for (n = 0; n < 7; n = n + 1) begin
+      vote(n % 2 == 1);
+      ok = ok && !locked && k == 3'd2;
+    end
+    check(ok, "no lock in the seven updates after the drop");
+    vote(1'b1);
+    check(locked && k == 3'd5, "lock returns on the eighth alternating vote after the drop");
+
+    if (errors != 0)
+      $fatal(1, "FAIL tb_ctrl: %0d checks failed", errors);
+    $display("PASS tb_ctrl");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,69 @@
+# betdll
+
+betdll is an eight-phase delay-locked loop for 300 to 533 MHz. It gives the clock and the quarter-cycle strobe of a DDR-class DRAM PHY, in IHP SG13G2 on sg13_lv devices at 1.2 V (1.14 to 1.26 V, -40 to 125 C). Its loop is the K-counter of the classic all-digital PLL: a sense-amplifier sampler votes early or late on the last tap every fourth reference edge, and split up and down counters of modulus 2^k step an 8-bit bias DAC. A carry raises the code (more current, less delay), a borrow lowers it, and a carry and a borrow in the same update cancel. The modulus shifts from 2^2 while acquiring to 2^5 in lock.
+
+This release is the first closed loop. Every analog block is a transistor schematic, and the controller is synthesisable SystemVerilog that runs in Icarus inside ngspice through d_cosim. Nothing is drawn yet.
+
+## Block diagram
+
+```
+ref_in ─► refrx ─┬─► gate (en=1)   ─► replica stage ─► tap0 ─► stage1 ─► tap1 ─► … ─► stage8 ─► tap8 ─► dummy stage
+                 ├─► gate (en=en4) ─► replica stage ─► tapbuf ─► clks         ▲ ibias, band[1:0]
+                 └─► div4 ─► en4, clk_upd                                     │
+   tap1…tap8 ─► tapbuf ─► sampler ×8 (clks) ─► q[8:1] ─► betdll_ctrl (clk_upd) ─► code[7:0], band ─► dac
+   tap1…tap8 ─► interp (sel, fine) ─► outbuf ─► strobe        tap8, tap1 ─► interp (0, 0) ─► outbuf ─► clkout
+```
+
+| block | file | content |
+|---|---|---|
+| refrx | circuits/refrx.sp | two inverters, the first switching at vdd/2 |
+| gate | circuits/gate.sp | NAND2 and inverter, one for the line and one for the sampler clock |
+| div4 | circuits/div4.sp | two-bit Johnson counter on falling edges, en4 and clk_upd |
+| stage | circuits/stage.sp | two current-starved inverters with two switched cap_cmim band loads on each node |
+| tapbuf | circuits/tapbuf.sp | two inverters on every tap and on the sampler clock |
+| dline | circuits/dline.sp | eight stages, two replica stages, a dummy stage, bias mirrors and band-bit buffers |
+| dac | circuits/dac.sp | 8-bit current DAC from an rppd reference, 15 thermometer units and 4 binary cells, retimed on the falling edge of clk_upd |
+| sampler | circuits/sampler.sp | StrongARM latch and NAND SR latch |
+| interp | circuits/interp.sp | transmission-gate pair select and binary-weighted current units on one integrating node |
+| outbuf | circuits/outbuf.sp | four inverters into the 0.4 pF tree |
+| top | circuits/betdll.sp | wiring, the vdd/2 sampler reference and 20 pF of MOS decoupling |
+| controller | rtl/ | K-counter, code and band registers, lock detection and gear, preset entry (rtl/README.rst) |
+
+## Results
+
+Every figure below is from schematic simulation in ngspice, except where the model is named. The run that made each figure is given beside it. signoff/pending lists every row of the specification that is not met or not built, with its reason.
+
+RESULTS_TABLE
+
+## Loop run time
+
+The closed transistor loop holds about 770 MOS devices and costs about 8 s of CPU per reference cycle at T/200 steps (the rate of the transistor run of the two-run form at tt). The specification's run of about 880 cycles would therefore take about two hours a corner, over the 30 minutes that the specification allows. The signed-off loop bench therefore uses the specification's two-run form at every corner:
+
+1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv), with the line's delay against code fitted to transistor runs of the assembled top at that corner (three codes in the band nearest T + 50 ps, 56 cycles each). The real controller RTL closes the loop in d_cosim, from the code that gives D = T + 50 ps, through gear 2^2 to 2^5 and 600 more cycles.
+2. The transistor run. The whole transistor loop with the controller in d_cosim starts from the settling run's lock code and runs 96 reference cycles at T/200. The first 64 let the bias lines and band capacitors settle. The run must show counters that follow every vote, votes of the right sign wherever the line is more than 25 ps off, and at least one code correction, every one of the right sign. The static phase error, strobe jitter, quarter error and power are taken over its last 32 cycles.
+
+`make loop-full` runs the closed transistor loop of the specification (preset at D = T + 50 ps, gear 2^2 to 2^5, 600 cycles in lock) at one corner. It was not run to the end here.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make loop` | the two-run loop at the typical corner, printing its figures and writing doc/lock_transient.png (about 25 minutes) |
+| `make loop-full` | the whole transistor loop at one corner (`CORNER=tt`), about two hours |
+| `make behavioural` | the behavioural settling run alone |
+| `make tables` | gm/ID and FO4 tables at the three corners, from which the blocks are sized |
+| `make test` | the project's pytest suite (measurement code, RTL testbenches, synthesis) |
+| `make check` | the tests, then `signoff run signoff/betdll.toml` |
+
+The test command is `make check`; .ci/run installs the Python packages of requirements.txt and runs it.
+
+## Tools
+
+betdll needs ngspice 45 with the OSDI PSP103 models of the kit, Icarus Verilog 13 with its ngspice d_cosim library, Yosys with read_slang, Python 3.11, and the IHP SG13G2 kit under $PDK_ROOT. It also needs `signoff`, the sign-off command of this machine, which judges the project against the locked limits in signoff/betdll.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending.
+
+## Documents
+
+- doc/datasheet.rst: ports, operation and figures.
+- doc/design_review.rst: the plan's review findings and what covers each.
+- doc/failures/: each design failure met on the way, with its cause and fix.
+- rtl/README.rst: the controller.
