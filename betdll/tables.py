@@ -97,6 +97,22 @@ def sweep(corner, out_dir):
         writer.writerow([f"{delays['tphl'] * 1e12:.2f}", f"{delays['tplh'] * 1e12:.2f}"])
 
 
+def load(kind, length=0.13, corner="tt", folder=ROOT / "build" / "tables"):
+    """One gm/ID table as numpy columns keyed by the csv header."""
+    with open(Path(folder) / f"gmid_{corner}_{kind}_l{length}.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    return {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
+
+
+def at(data, column, vgs):
+    return float(np.interp(vgs, data["vgs"], data[column]))
+
+
+def cgg_per_um(data, vgs):
+    gm = at(data, "gm_over_id", vgs) * at(data, "id_per_um", vgs)
+    return gm / (2 * np.pi * at(data, "ft_ghz", vgs) * 1e9)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")

@@ -2,9 +2,8 @@
 import csv
 import math
 
-import numpy as np
-
 from betdll.corners import ROOT
+from betdll.tables import load as table, at
 
 TABLES = ROOT / "build" / "tables"
 CORNERS = ("tt", "slow", "fast")
@@ -15,16 +14,6 @@ WIRE_OUT_F = 10e-15
 WIRE_STAGE_F = 5e-15
 STAGE_INPUT_F = 4e-15
 TREE_F = 0.4e-12
-
-
-def table(kind, length=0.13, corner="tt"):
-    with open(TABLES / f"gmid_{corner}_{kind}_l{length}.csv", newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    return {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
-
-
-def at(data, column, vgs):
-    return float(np.interp(vgs, data["vgs"], data[column]))
 
 
 def fo4_delay(corner="tt"):

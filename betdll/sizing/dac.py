@@ -1,12 +1,10 @@
 """Sizes of the bias DAC: current cells, reference, switches and retiming latches."""
-import csv
 import math
 
 import numpy as np
 
-from betdll.corners import ROOT
+from betdll.tables import load, at
 
-TABLES = ROOT / "build" / "tables"
 VDD = 1.2
 
 I_MIN = 100e-6
@@ -36,13 +34,7 @@ REF_TRIM = 1.07
 
 
 def table(kind, length=1.0, corner="tt"):
-    with open(TABLES / f"gmid_{corner}_{kind}_l{length}.csv", newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    return {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
-
-
-def at(data, column, vgs):
-    return float(np.interp(vgs, data["vgs"], data[column]))
+    return load(kind, length, corner)
 
 
 def vgs_for_density(data, per_um):

@@ -1,12 +1,8 @@
 """Sizes of the phase interpolator: pair-select trees, current units, integrating node, squarer."""
-import csv
 import math
 
-import numpy as np
+from betdll.tables import load as table, at, cgg_per_um
 
-from betdll.corners import ROOT
-
-TABLES = ROOT / "build" / "tables"
 VDD = 1.2
 PERIOD = 2.5e-9
 SPACING = PERIOD / 8
@@ -23,21 +19,6 @@ DIFFUSION_F_PER_UM = 1.0e-15
 OUTBUF_GATE_UM = 0.6
 
 UNIT_NAMES = {"um": "um", "ua": "uA", "ps": "ps", "ff": "fF"}
-
-
-def table(kind, length=0.13, corner="tt"):
-    with open(TABLES / f"gmid_{corner}_{kind}_l{length}.csv", newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    return {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
-
-
-def at(data, column, vgs):
-    return float(np.interp(vgs, data["vgs"], data[column]))
-
-
-def cgg_per_um(data, vgs):
-    gm = at(data, "gm_over_id", vgs) * at(data, "id_per_um", vgs)
-    return gm / (2 * math.pi * at(data, "ft_ghz", vgs) * 1e9)
 
 
 def snap_up(width):

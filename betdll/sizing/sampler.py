@@ -1,32 +1,13 @@
 """Sizes of the StrongARM sampler and its NAND SR latch, from the gm/ID tables."""
-import csv
 import math
 
-import numpy as np
+from betdll.tables import load as table, at, cgg_per_um
 
-from betdll.corners import ROOT
-
-TABLES = ROOT / "build" / "tables"
 VDD = 1.2
 VREF = 0.6
 GRID_UM = 0.1
 WIRE_OUT_F = 10e-15
 WIRE_STAGE_F = 5e-15
-
-
-def table(kind, length=0.13, corner="tt"):
-    with open(TABLES / f"gmid_{corner}_{kind}_l{length}.csv", newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    return {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
-
-
-def at(data, column, vgs):
-    return float(np.interp(vgs, data["vgs"], data[column]))
-
-
-def cgg_per_um(data, vgs):
-    gm = at(data, "gm_over_id", vgs) * at(data, "id_per_um", vgs)
-    return gm / (2 * math.pi * at(data, "ft_ghz", vgs) * 1e9)
 
 
 def snap_down(width):
