@@ -265,6 +265,37 @@ def vote_check(tap0, errors, updates, period, resolution=25e-12):
     return sign_errors, count_errors, steps, wrong_steps
 
 
+def simulate(deck, run_dir, name):
+    """Run a deck and return the CPU seconds that its ngspice took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck, run_dir, name, timeout=6 * 3600)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def run(corner, run_dir):
+    """The whole transistor loop: preset at T + 50 ps, gear 2^2 to 2^5, 600 cycles in lock."""
+    vdd = corners()[corner]["vdd"]
+    period = 1 / FREQUENCY
+    run_dir = spice.prepare(run_dir)
+    head, netlist = spice.corner_files(run_dir, corner, CELLS)
+    band, code, table, middle = preset(run_dir, head, netlist, vdd, period)
+    compile_rtl(run_dir, band, code)
+    cpu = simulate(loop_deck(head, netlist, vdd, period), run_dir, "loop")
+    out, trace = figures(run_dir, vdd, period)
+    out["preset_band"] = band
+    out["preset_code"] = code
+    out["loop_cpu_s"] = cpu
+    try:
+        out["settle_cycles"] = measure.settle_cycles(trace[2], 10e-12, WINDOW)
+    except ValueError:
+        out["settle_cycles"] = float("nan")
+    print(f"# whole transistor loop at {corner}, every figure from this one run")
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return out, trace
+
+
 RUN_B_CYCLES = 96
 RUN_B_SKIP = 64
 
@@ -285,10 +316,7 @@ def run_two(corner, run_dir):
 
     head, netlist = spice.corner_files(run_dir, corner, CELLS)
     compile_rtl(run_dir, band, lock_code)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(loop_deck(head, netlist, vdd, period, RUN_B_CYCLES), run_dir, "transistor_run", timeout=3600)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = simulate(loop_deck(head, netlist, vdd, period, RUN_B_CYCLES), run_dir, "transistor_run")
     window = RUN_B_CYCLES - RUN_B_SKIP
     short, (t, tap0, errors, updates) = figures(run_dir, vdd, period, window, 0)
     sign_errors, count_errors, steps, wrong_steps = vote_check(tap0, errors, updates, period)
