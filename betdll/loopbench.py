@@ -23,9 +23,9 @@ PHASE_STEP = 50e-12
 LOCKED_CYCLES = 600
 WINDOW = 256
 CYCLES = 880
-BAND_CYCLES = 14
-CHAR_CYCLES = 56
-CHAR_AVERAGE = 8
+BAND_CYCLES = 10
+CHAR_CYCLES = 48
+CHAR_AVERAGE = 6
 CHAR_STEPS_PER_CYCLE = 100
 STEPS_PER_CYCLE = 200
 
@@ -34,6 +34,7 @@ BAND_PINS = ["band1", "band0"]
 SEL_PINS = ["sel2", "sel1", "sel0"]
 FINE_PINS = ["fine2", "fine1", "fine0"]
 Q_PINS = [f"q{bit}" for bit in range(8, 0, -1)]
+LINE_PROBES = [f"v(xdut.tap{index})" for index in (0, 2, 4, 6, 8)]
 PROBES = ["v(xdut.tap0)", "v(xdut.tap8)", "v(strobe_far)", "v(clkout_far)", "v(vdd)", "i(vsup)"]
 
 
@@ -85,11 +86,11 @@ def characterise_deck(head, netlist, vdd, period, band, code, cycles=CHAR_CYCLES
 {common(vdd, period, 2e-9)}
 {static_inputs(vdd, band, code, 2, 0)}
 .option method=trap
-.save v(xdut.tap0) v(xdut.tap8)
+.save {' '.join(LINE_PROBES)}
 .control
 set num_threads=1
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
-wrdata line.txt v(xdut.tap0) v(xdut.tap8)
+wrdata line.txt {' '.join(LINE_PROBES)}
 .endc
 .end
 """
@@ -104,12 +105,8 @@ def line_delay(run_dir, head, netlist, vdd, period, band, code, cycles=CHAR_CYCL
     deck = characterise_deck(head, netlist, vdd, period, band, code, cycles)
     spice.run(deck, run_dir, f"line_b{band}_c{code}_{cycles}")
     t, values = spice.read_wrdata(run_dir / "line.txt")
-    tap0 = measure.crossings(t, values[:, 0], vdd / 2, "rise")
-    tap8 = measure.crossings(t, values[:, 1], vdd / 2, "rise")
-    errors = measure.phase_errors(tap0, tap8, period)
-    if len(errors) < CHAR_AVERAGE:
-        raise spice.SimulationError(f"line at band {band} code {code}: {len(errors)} delays")
-    return period + float(np.mean(errors[-CHAR_AVERAGE:]))
+    rises = [measure.crossings(t, values[:, index], vdd / 2, "rise") for index in range(values.shape[1])]
+    return measure.chain_delay(rises, CHAR_AVERAGE)
 
 
 def preset(run_dir, head, netlist, vdd, period):
@@ -258,7 +255,8 @@ def vote_check(tap0, errors, updates, period, resolution=25e-12):
         step = updates[row, 1] - updates[row - 1, 1]
         if step:
             steps += 1
-            recent = launched_error[max(0, row - 4):row]
+            # the step comes from the vote of this update and the three before it
+            recent = launched_error[max(0, row - 3):row + 1]
             recent = recent[np.isfinite(recent)]
             if len(recent) and abs(recent.mean()) > resolution and (recent.mean() > 0) != (step > 0):
                 wrong_steps += 1

@@ -104,6 +104,28 @@ def phase_errors(tap0_rises, tap8_rises, period):
     return tap8[partner[paired]] - tap0[paired] - period
 
 
+def chain_delay(tap_rises, window):
+    """Delay from the first to the last of a chain of taps, summed over its segments.
+
+    Each segment's rise is paired with the first rise of the next tap after it, which is right
+    while every segment is shorter than the period, and the mean over the last `window` pairs of
+    each segment is taken. A line longer than one period is measured this way without the
+    ambiguity of pairing its ends directly.
+    """
+    if len(tap_rises) < 2:
+        raise MeasureError("chain_delay: needs at least two taps")
+    window = _window(window)
+    total = 0.0
+    for index in range(len(tap_rises) - 1):
+        start = _times(f"tap_rises[{index}]", tap_rises[index])
+        end = _times(f"tap_rises[{index + 1}]", tap_rises[index + 1])
+        partner = np.searchsorted(end, start, side="right")
+        paired = partner < end.size
+        delays = end[partner[paired]] - start[paired]
+        total += float(np.mean(_last(f"segment {index}", delays, window)))
+    return total
+
+
 def static_phase_error(errors, window=256):
     """Magnitude of the mean of the last window phase errors."""
     window = _window(window)

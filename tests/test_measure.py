@@ -379,3 +379,45 @@ def test_lock_transient_png(tmp_path):
 def test_lock_transient_mismatch(tmp_path):
     with pytest.raises(ValueError):
         lock_transient(tmp_path / "lock.png", np.arange(5), np.arange(4), np.arange(5), np.arange(3), np.zeros(3))
+
+
+# chain delay
+
+def chain(delay, taps=5, count=12, period=T, start=0.3e-9):
+    launches = start + period * np.arange(count)
+    return [launches + delay * index / (taps - 1) for index in range(taps)]
+
+
+def test_chain_delay_of_a_line_longer_than_the_period():
+    rises = chain(4.4e-9)
+    assert measure.chain_delay(rises, 4) == pytest.approx(4.4e-9, abs=0.01 * PS)
+
+
+def test_chain_delay_of_a_short_line():
+    assert measure.chain_delay(chain(1.1e-9), 4) == pytest.approx(1.1e-9, abs=0.01 * PS)
+
+
+def test_chain_delay_is_not_the_direct_pairing():
+    rises = chain(3.9e-9)
+    direct = measure.phase_errors(rises[0], rises[-1], T) + T
+    assert direct[-1] == pytest.approx(1.4e-9, abs=PS)
+    assert measure.chain_delay(rises, 4) == pytest.approx(3.9e-9, abs=0.01 * PS)
+
+
+def test_chain_delay_averages_the_last_window():
+    rises = chain(2.0e-9)
+    rises[-1] = rises[-1] + np.where(np.arange(12) >= 8, 8 * PS, 0.0)
+    assert measure.chain_delay(rises, 4) == pytest.approx(2.008e-9, abs=0.01 * PS)
+    assert measure.chain_delay(rises, 8) == pytest.approx(2.004e-9, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("rises", [[np.arange(5) * T], [np.arange(5) * T, np.array([])],
+                                   [np.arange(5) * T, np.array([np.nan, 1.0, 2.0])]])
+def test_chain_delay_rejects_missing_taps(rises):
+    with pytest.raises(MeasureError):
+        measure.chain_delay(rises, 2)
+
+
+def test_chain_delay_rejects_a_window_longer_than_the_record():
+    with pytest.raises(MeasureError):
+        measure.chain_delay(chain(2.0e-9, count=4), 8)
