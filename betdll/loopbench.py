@@ -110,19 +110,25 @@ def line_delay(run_dir, head, netlist, vdd, period, band, code, cycles=CHAR_CYCL
 
 
 def preset(run_dir, head, netlist, vdd, period):
-    """Band and code whose delay is closest to T + 50 ps, from a three-point fit of D(code)."""
+    """Band and code whose delay is closest to T + 50 ps, from a three-point fit of D(code).
+
+    Short runs rank the bands at code 128. Where the chosen band's fit does not reach the target,
+    the next band towards it is fitted, once for each band at most.
+    """
     target = period + PHASE_STEP
     middle = {band: line_delay(run_dir, head, netlist, vdd, period, band, 128, BAND_CYCLES) for band in range(4)}
     band = min(middle, key=lambda b: abs(middle[b] - target))
-    table = {}
-    for code in (0, 128, 255):
-        table[code] = line_delay(run_dir, head, netlist, vdd, period, band, code)
     codes = np.arange(256)
-    fitted = fit_delay(table, codes)
-    if not (fitted.min() <= target <= fitted.max()):
-        raise spice.SimulationError(f"band {band} does not reach T + 50 ps: {table}")
-    code = int(codes[np.argmin(np.abs(fitted - target))])
-    return band, code, table, middle
+    tried = set()
+    while band not in tried and 0 <= band <= 3:
+        tried.add(band)
+        table = {code: line_delay(run_dir, head, netlist, vdd, period, band, code) for code in (0, 128, 255)}
+        fitted = fit_delay(table, codes)
+        if fitted.min() <= target <= fitted.max():
+            code = int(codes[np.argmin(np.abs(fitted - target))])
+            return band, code, table, middle
+        band += 1 if target > fitted.max() else -1
+    raise spice.SimulationError(f"no band reaches T + 50 ps; band ranking at code 128: {middle}")
 
 
 def fit_delay(table, codes):
