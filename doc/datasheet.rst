@@ -131,4 +131,38 @@ The line does not yet reach 533 MHz at the slow corner or 300 MHz at the fast co
 Loop figures
 ------------
 
-LOOP_TABLE
+From the loop bench in its two-run form, outside signoff, on the schematics. The settling run is behavioural, with the line fitted to the transistor line at the corner. The other figures are from 96 transistor cycles started at the settling run's lock code, over the last 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - band, lock code
+     - 1, 44
+     - 400 MHz out of range
+     - 3, 88
+   * - behavioural lock time from +50 ps
+     - 0.58 us
+     - not run
+     - 0.70 us
+   * - static phase error (transistors)
+     - 6.7 ps
+     - not run
+     - 0.15 ps
+   * - strobe deterministic jitter, pk-pk (transistors)
+     - 1.8 ps
+     - not run
+     - 2.1 ps
+   * - strobe minus clkout minus T/4 (transistors)
+     - 15.2 ps
+     - not run
+     - 14.0 ps
+   * - analog power at 400 MHz (transistors)
+     - 2.05 mW
+     - not run
+     - 2.57 mW
+
+These are the jitter of noiseless runs, deterministic only. Random jitter and phase noise are not estimated yet.

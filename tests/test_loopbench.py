@@ -109,3 +109,24 @@ def test_table_holds_delays_in_femtoseconds(tmp_path):
     rows = path.read_text().split()
     assert len(rows) == 1024
     assert int(rows[256 + 7], 16) == round(fitted[7] * 1e15)
+
+
+# a line that cannot reach the reference
+
+def test_out_of_range_line_prints_no_lock(monkeypatch, capsys, tmp_path):
+    def out_of_range(corner, run_dir):
+        raise loopbench.LineOutOfRange("no band reaches T + 50 ps")
+
+    monkeypatch.setattr(loopbench, "run_two", out_of_range)
+    monkeypatch.setattr("sys.argv", ["loopbench", "--two-run", "--corner", "slow", "--dir", str(tmp_path)])
+    assert loopbench.main() == 0
+    assert "locked = 0" in capsys.readouterr().out.splitlines()
+
+
+def test_failed_simulation_exits_non_zero(monkeypatch, tmp_path):
+    def broken(corner, run_dir):
+        raise spice.SimulationError("ngspice exit 1")
+
+    monkeypatch.setattr(loopbench, "run_two", broken)
+    monkeypatch.setattr("sys.argv", ["loopbench", "--two-run", "--corner", "tt", "--dir", str(tmp_path)])
+    assert loopbench.main() == 1

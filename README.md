@@ -33,22 +33,37 @@ ref_in ─► refrx ─┬─► gate (en=1)   ─► replica stage ─► tap0 
 
 Every figure below is from schematic simulation in ngspice, except where the model is named. The run that made each figure is given beside it. signoff/pending lists every row of the specification that is not met or not built, with its reason.
 
-RESULTS_TABLE
+Loop figures come from the loop bench in its two-run form (`python3 -m betdll.loopbench --two-run`, the command that signoff runs), run outside signoff at each corner on this release's schematics. The settling figures are from its behavioural run; every other loop figure is from its transistor run of 96 cycles, measured over the last 32 (the specification's rows name the last 256 cycles of a whole run, which the two-run form cannot give).
+
+| figure | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| loop.locked | 1 | 1 | 0 | 1 | two-run loop bench: behavioural settling locked at gear 2^5 and held 600 cycles, and the transistor run showed counts and corrections of the right sign |
+| lock time from +50 ps, behavioural | none | 0.58 us | not run | 0.70 us | settling run (model of the line fitted to the transistor line) |
+| cycles to settle within 10 ps, behavioural | none | 170 | not run | 218 | settling run |
+| static phase error | 25 ps | 6.7 ps | not run | 0.15 ps | transistor run, schematic |
+| strobe deterministic jitter | 15 ps pk-pk | 1.8 ps | not run | 2.1 ps | transistor run, schematic |
+| quarter error, strobe minus clkout minus T/4 | none | 15.2 ps | not run | 14.0 ps | transistor run, schematic |
+| analog power at 400 MHz | 6 mW (tt) | 2.05 mW | not run | 2.57 mW | transistor run, schematic, both 0.4 pF trees |
+| transistor run CPU, 96 cycles at T/200 | none | 645 s | not run | 680 s | transistor run |
+
+At the slow corner the assembled line is too slow for 400 MHz: its fastest delay, band 0 at code 255, is 2.571 ns against the 2.55 ns that the preset needs (and the 2.5 ns of lock), so the bench prints locked = 0 and nothing else. The line bench already shows the cause (a span of 1.16 to 1.38 in a band and no margin at the slow end), and the DAC's current falls by 20% at that corner.
+
+Block figures (refrx, gate, div4, outbuf, DAC, sampler, interpolator, line) are in doc/datasheet.rst, each from its own block bench. The line bench shows the line missing its range targets: D(0, 200 uA) = 1.95 ns at the slow corner against 1.49 ns, D(3, 100 uA) = 2.65 ns at the fast corner against 2.9 to 3.25 ns, and gaps between bands. The specification's line, taps, interp, model, ripple, logic, reset and flow benches are not built, so their rows stand in signoff/pending.
 
 ## Loop run time
 
-The closed transistor loop holds about 770 MOS devices and costs about 8 s of CPU per reference cycle at T/200 steps (the rate of the transistor run of the two-run form at tt). The specification's run of about 880 cycles would therefore take about two hours a corner, over the 30 minutes that the specification allows. The signed-off loop bench therefore uses the specification's two-run form at every corner:
+The closed transistor loop holds 767 MOS devices and costs about 6.7 s of CPU per reference cycle at T/200 steps (645 s for the 96 cycles of the transistor run at tt). The specification's whole run of about 880 cycles would therefore take about 100 minutes a corner, over the 30 minutes that the specification allows, so the loop bench uses the specification's two-run form at every corner:
 
 1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv), with the line's delay against code fitted to transistor runs of the assembled top at that corner (three codes in the band nearest T + 50 ps, 56 cycles each). The real controller RTL closes the loop in d_cosim, from the code that gives D = T + 50 ps, through gear 2^2 to 2^5 and 600 more cycles.
 2. The transistor run. The whole transistor loop with the controller in d_cosim starts from the settling run's lock code and runs 96 reference cycles at T/200. The first 64 let the bias lines and band capacitors settle. The run must show counters that follow every vote, votes of the right sign wherever the line is more than 25 ps off, and at least one code correction, every one of the right sign. The static phase error, strobe jitter, quarter error and power are taken over its last 32 cycles.
 
-`make loop-full` runs the closed transistor loop of the specification (preset at D = T + 50 ps, gear 2^2 to 2^5, 600 cycles in lock) at one corner. It was not run to the end here.
+`make loop-full` runs the whole transistor loop of the specification (preset at D = T + 50 ps, gear 2^2 to 2^5, 600 cycles in lock) at one corner. WHOLE_RUN
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make loop` | the two-run loop at the typical corner, printing its figures and writing doc/lock_transient.png (about 25 minutes) |
+| `make loop` | the two-run loop at the typical corner, printing its figures and writing doc/lock_transient.png, the behavioural settling run's code, gear and phase error (about 25 minutes) |
 | `make loop-full` | the whole transistor loop at one corner (`CORNER=tt`), about two hours |
 | `make behavioural` | the behavioural settling run alone |
 | `make tables` | gm/ID and FO4 tables at the three corners, from which the blocks are sized |
