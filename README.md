@@ -57,7 +57,7 @@ The closed transistor loop holds 767 MOS devices and costs about 6.7 s of CPU pe
 1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv), with the line's delay against code fitted to transistor runs of the assembled top at that corner (three codes in the band nearest T + 50 ps, 56 cycles each). The real controller RTL closes the loop in d_cosim, from the code that gives D = T + 50 ps, through gear 2^2 to 2^5 and 600 more cycles.
 2. The transistor run. The whole transistor loop with the controller in d_cosim starts from the settling run's lock code and runs 96 reference cycles at T/200. The first 64 let the bias lines and band capacitors settle. The run must show counters that follow every vote, votes of the right sign wherever the line is more than 25 ps off, and at least one code correction, every one of the right sign. The static phase error, strobe jitter, quarter error and power are taken over its last 32 cycles.
 
-`make loop-full` runs the whole transistor loop of the specification (preset at D = T + 50 ps, gear 2^2 to 2^5, 600 cycles in lock) at one corner. WHOLE_RUN
+`make loop-full` runs the whole transistor loop of the specification (preset at D = T + 50 ps, gear 2^2 to 2^5, 600 cycles in lock) at one corner. At the rate above it takes about 100 minutes of CPU a corner. No whole run had finished when this release was made.
 
 ## Use
 
