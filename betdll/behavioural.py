@@ -85,7 +85,7 @@ def main():
     run_dir = Path(args.dir or ROOT / "build" / "behavioural" / args.corner)
     try:
         out, _ = run(args.corner, run_dir)
-    except (spice.SimulationError, ValueError, loopbench.LineOutOfRange) as error:
+    except (spice.SimulationError, ValueError, spice.LineOutOfRange) as error:
         print(f"behavioural loop failed: {error}", file=sys.stderr)
         return 1
     for name, value in out.items():

@@ -29,10 +29,6 @@ CHAR_AVERAGE = 6
 CHAR_STEPS_PER_CYCLE = 100
 STEPS_PER_CYCLE = 200
 
-class LineOutOfRange(Exception):
-    """No band of the line reaches T + 50 ps at this corner, so the loop cannot be preset or lock."""
-
-
 CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]
 BAND_PINS = ["band1", "band0"]
 SEL_PINS = ["sel2", "sel1", "sel0"]
@@ -132,7 +128,7 @@ def preset(run_dir, head, netlist, vdd, period):
             code = int(codes[np.argmin(np.abs(fitted - target))])
             return band, code, table, middle
         band += 1 if target > fitted.max() else -1
-    raise LineOutOfRange(f"no band reaches T + 50 ps = {target * 1e9:.3f} ns; last band fitted: {table}")
+    raise spice.LineOutOfRange(f"no band reaches T + 50 ps = {target * 1e9:.3f} ns; last band fitted: {table}")
 
 
 def fit_delay(table, codes):
@@ -367,7 +363,7 @@ def main():
             out, (tap0, errors, updates) = run_two(args.corner, run_dir)
         else:
             out, (t, tap0, errors, updates) = run(args.corner, run_dir)
-    except LineOutOfRange as error:
+    except spice.LineOutOfRange as error:
         print(f"# {error}")
         print("locked = 0")
         return 0

@@ -19,6 +19,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class LineOutOfRange(Exception):
+    """No band of the line reaches the delay that a loop run needs at this corner."""
+
+
 def prepare(run_dir):
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)

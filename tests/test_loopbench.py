@@ -115,7 +115,7 @@ def test_table_holds_delays_in_femtoseconds(tmp_path):
 
 def test_out_of_range_line_prints_no_lock(monkeypatch, capsys, tmp_path):
     def out_of_range(corner, run_dir):
-        raise loopbench.LineOutOfRange("no band reaches T + 50 ps")
+        raise spice.LineOutOfRange("no band reaches T + 50 ps")
 
     monkeypatch.setattr(loopbench, "run_two", out_of_range)
     monkeypatch.setattr("sys.argv", ["loopbench", "--two-run", "--corner", "slow", "--dir", str(tmp_path)])
@@ -130,3 +130,19 @@ def test_failed_simulation_exits_non_zero(monkeypatch, tmp_path):
     monkeypatch.setattr(loopbench, "run_two", broken)
     monkeypatch.setattr("sys.argv", ["loopbench", "--two-run", "--corner", "tt", "--dir", str(tmp_path)])
     assert loopbench.main() == 1
+
+
+def test_out_of_range_is_caught_when_run_as_a_module(monkeypatch, capsys, tmp_path):
+    import runpy
+
+    from betdll import behavioural
+
+    def out_of_range(corner, run_dir):
+        raise spice.LineOutOfRange("no band reaches T + 50 ps")
+
+    monkeypatch.setattr(behavioural, "run", out_of_range)
+    monkeypatch.setattr("sys.argv", ["loopbench", "--two-run", "--corner", "slow", "--dir", str(tmp_path)])
+    with pytest.raises(SystemExit) as stop:
+        runpy.run_module("betdll.loopbench", run_name="__main__")
+    assert stop.value.code == 0
+    assert "locked = 0" in capsys.readouterr().out.splitlines()

@@ -54,7 +54,7 @@ Block figures (refrx, gate, div4, outbuf, DAC, sampler, interpolator, line) are 
 
 The closed transistor loop holds 767 MOS devices and costs about 6.7 s of CPU per reference cycle at T/200 steps (645 s for the 96 cycles of the transistor run at tt). The specification's whole run of about 880 cycles would therefore take about 100 minutes a corner, over the 30 minutes that the specification allows, so the loop bench uses the specification's two-run form at every corner:
 
-1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv), with the line's delay against code fitted to transistor runs of the assembled top at that corner (three codes in the band nearest T + 50 ps, 56 cycles each). The real controller RTL closes the loop in d_cosim, from the code that gives D = T + 50 ps, through gear 2^2 to 2^5 and 600 more cycles.
+1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv), with the line's delay against code fitted to transistor runs of the assembled top at that corner (three codes in the band nearest T + 50 ps, 48 cycles each). The real controller RTL closes the loop in d_cosim, from the code that gives D = T + 50 ps, through gear 2^2 to 2^5 and 600 more cycles.
 2. The transistor run. The whole transistor loop with the controller in d_cosim starts from the settling run's lock code and runs 96 reference cycles at T/200. The first 64 let the bias lines and band capacitors settle. The run must show counters that follow every vote, votes of the right sign wherever the line is more than 25 ps off, and at least one code correction, every one of the right sign. The static phase error, strobe jitter, quarter error and power are taken over its last 32 cycles.
 
 `make loop-full` runs the whole transistor loop of the specification (preset at D = T + 50 ps, gear 2^2 to 2^5, 600 cycles in lock) at one corner. At the rate above it takes about 100 minutes of CPU a corner. No whole run had finished when this release was made.
