@@ -84,6 +84,10 @@ def read_wrdata(path):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[0] < 2:
         raise SimulationError(f"{path}: no data")
+
+    # ngspice writes a breakpoint twice; the later row is kept, and a step back in time still fails
+    repeated = np.nonzero(np.diff(data[:, 0]) == 0)[0]
+    data = np.delete(data, repeated, axis=0)
     time = data[:, 0]
     values = data[:, 1::2]
     return time, values

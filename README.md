@@ -57,7 +57,18 @@ The closed transistor loop holds 767 MOS devices and costs about 6.7 s of CPU pe
 1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv), with the line's delay against code fitted to transistor runs of the assembled top at that corner (three codes in the band nearest T + 50 ps, 48 cycles each). The real controller RTL closes the loop in d_cosim, from the code that gives D = T + 50 ps, through gear 2^2 to 2^5 and 600 more cycles.
 2. The transistor run. The whole transistor loop with the controller in d_cosim starts from the settling run's lock code and runs 96 reference cycles at T/200. The first 64 let the bias lines and band capacitors settle. The run must show counters that follow every vote, votes of the right sign wherever the line is more than 25 ps off, and at least one code correction, every one of the right sign. The static phase error, strobe jitter, quarter error and power are taken over its last 32 cycles.
 
-`make loop-full` runs the whole transistor loop of the specification (preset at D = T + 50 ps, gear 2^2 to 2^5, 600 cycles in lock) at one corner. At the rate above it takes about 100 minutes of CPU a corner. No whole run had finished when this release was made.
+`make loop-full` runs the whole transistor loop of the specification (preset at D = T + 50 ps, gear 2^2 to 2^5, 600 cycles in lock) at one corner. One whole run at tt was made outside CI on this release's schematics, taking about 100 minutes. Its figures, from the run's own waveforms:
+
+| figure | limit | whole transistor run, tt |
+|---|---|---|
+| loop.locked | 1 | 1 (gear 2^5 from 165 ns, held to 2.2 us) |
+| static phase error, last 256 cycles | 25 ps | 38.3 ps, missed |
+| strobe deterministic jitter, last 256 cycles | 15 ps pk-pk | 7.3 ps |
+| quarter error | none | 47.7 ps |
+| analog power | 6 mW | 2.05 mW |
+| votes of the wrong sign with the line more than 25 ps off | 0 | 134 |
+
+The whole run locks but settles with the line about 40 ps slow while the sampler keeps voting early, at code 32 to 33, where the transistor run of the two-run form, started at code 44, settled within 3 ps of zero. The decision point of the sampler depends on its previous decisions (the block bench found 23 ps at tt with a single previous decision), and a long run of equal decisions moves it further, so the loop has two resting points. The two-run form does not show this, so its static phase error must not be read as the loop's. The waveform is doc/lock_transient_transistor.png.
 
 ## Use
 
