@@ -68,7 +68,7 @@ The closed transistor loop holds 767 MOS devices and costs about 6.7 s of CPU pe
 | analog power | 6 mW | 2.05 mW |
 | votes of the wrong sign with the line more than 25 ps off | 0 | 134 |
 
-The whole run locks but settles with the line about 40 ps slow while the sampler keeps voting early, at code 32 to 33, where the transistor run of the two-run form, started at code 44, settled within 3 ps of zero. The decision point of the sampler depends on its previous decisions (the block bench found 23 ps at tt with a single previous decision), and a long run of equal decisions moves it further, so the loop has two resting points. The two-run form does not show this, so its static phase error must not be read as the loop's. The waveform is doc/lock_transient_transistor.png.
+The whole run locks and dithers between codes 31 and 33 with the line about 38 ps slow, so the sampler's decision point sits about 38 ps late in the loop (the block bench, on ideal edges, found it moving with the input edge rate and by 23 ps with the previous decision). The two-run form cannot show this: its behavioural sampler has no offset, so its settling run ends at the code where the line is on time (44), and its 96 transistor cycles from there end with the loop still walking down at gear 2^5. Its static phase error (6.7 ps at tt) is therefore not the loop's, and the whole run's 38.3 ps stands. The waveform is doc/lock_transient_transistor.png.
 
 ## Use
 
