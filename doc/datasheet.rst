@@ -165,4 +165,6 @@ From the loop bench in its two-run form, outside signoff, on the schematics. The
      - not run
      - 2.57 mW
 
+One whole transistor loop at tt (``make loop-full``, outside CI) locked at 165 ns and held gear 2^5 to 2.2 us, but settled with a static phase error of 38.3 ps (strobe jitter 7.3 ps pk-pk, quarter error 47.7 ps, power 2.05 mW, all over its last 256 cycles). The sampler's decision point sits about 38 ps late on the loop's edges. The two-run form starts its transistor run at a behavioural lock code that assumes no sampler offset, so its static phase error is not the loop's.
+
 These are the jitter of noiseless runs, deterministic only. Random jitter and phase noise are not estimated yet.
