@@ -1,23 +1,25 @@
-"""Settling run on behavioural line, divider and sampler, fitted to the transistor line at the corner."""
-import argparse
-import os
+"""Settling run on behavioural line, divider and sampler, fitted to the block benches at the corner."""
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from betdll import loopbench, measure, spice
-from betdll.corners import ROOT, corners
+from betdll import measure, spice
+from betdll.corners import ROOT
 
 MODEL = ROOT / "benches" / "behavioural" / "line_model.sv"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+WINDOW = 256
 
 
-def write_table(path, band, fitted):
-    """1024 delays in fs by {band, code}; only the band in use is filled from the fit, the rest repeat it."""
+def write_table(path, band, delays):
+    """1024 delays in fs by {band, code}; only the band in use is filled, the rest repeat it."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (256,) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise spice.SimulationError("behavioural line: the delay table needs 256 positive delays")
     rows = []
-    for b in range(4):
-        rows += [f"{int(round(d * 1e15)):08x}" for d in fitted]
+    for _ in range(4):
+        rows += [f"{int(round(d * 1e15)):08x}" for d in delays]
     Path(path).write_text("\n".join(rows) + "\n")
 
 
@@ -43,55 +45,56 @@ tran {period / 1000:.4g} {cycles * period:.6g} 0 {period / 1000:.4g}
 """
 
 
-def run(corner, run_dir, cycles=loopbench.CYCLES):
-    vdd = corners()[corner]["vdd"]
-    period = 1 / loopbench.FREQUENCY
+def parameters(band, code, blocks):
+    """Compile-time parameters of the behavioural line from the block benches of the corner."""
+    entry = blocks["table"][band]
+    detector = blocks["detector"]
+    after_high = detector.get("point_after_high", detector["offset"] - detector["hysteresis"] / 2)
+    after_low = detector.get("point_after_low", detector["offset"] + detector["hysteresis"] / 2)
+    sign = int(detector["sign"])
+    if sign not in (1, -1):
+        raise spice.SimulationError(f"sampler bench gave sign {detector['sign']!r}")
+    return {
+        "PRESET_BAND": band,
+        "PRESET_CODE": code,
+        "SKEW_PS": f"{entry['clock_skew'] * 1e12:.3f}",
+        "POINT_AFTER_HIGH_PS": f"{after_high * 1e12:.3f}",
+        "POINT_AFTER_LOW_PS": f"{after_low * 1e12:.3f}",
+        "SIGN": sign,
+        "DAC_SETTLE_PS": f"{blocks['dac_settle'] * 1e12:.1f}",
+    }
+
+
+def run(run_dir, vdd, period, band, code, delays, blocks, cycles):
+    """Behavioural line with the real controller from (band, code); returns the run's record."""
     run_dir = spice.prepare(run_dir)
-    head, netlist = spice.corner_files(run_dir, corner, loopbench.CELLS)
-    band, code, table, _ = loopbench.preset(run_dir, head, netlist, vdd, period)
-    write_table(run_dir / "delay_table.mem", band, loopbench.fit_delay(table, np.arange(256)))
-    command = ["iverilog", "-g2012", "-o", str(run_dir / "behavioural.vvp"), "-s", "betdll_behavioural",
-               f"-Pbetdll_behavioural.PRESET_BAND={band}", f"-Pbetdll_behavioural.PRESET_CODE={code}",
-               str(MODEL), *map(str, loopbench.RTL)]
+    write_table(run_dir / "delay_table.mem", band, delays)
+    command = ["iverilog", "-g2012", "-o", str(run_dir / "behavioural.vvp"), "-s", "betdll_behavioural"]
+    command += [f"-Pbetdll_behavioural.{name}={value}" for name, value in parameters(band, code, blocks).items()]
+    command += [str(MODEL), *map(str, RTL)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise spice.SimulationError("iverilog: " + result.stdout + result.stderr)
     spice.run(deck(vdd, period, cycles), run_dir, "behavioural")
-    updates = loopbench.read_updates(run_dir / "updates.txt")
+
+    from betdll.loopbench import read_updates
+    updates = read_updates(run_dir / "updates.txt")
     edges = np.loadtxt(run_dir / "edges.txt")
-    if edges.ndim != 2 or len(edges) < 2 * loopbench.WINDOW:
+    if edges.ndim != 2 or len(edges) < 2 * WINDOW:
         raise spice.SimulationError("behavioural line wrote too few edges")
     tap0 = edges[edges[:, 0] == 0, 1] * 1e-12
     tap8 = edges[edges[:, 0] == 8, 1] * 1e-12
     errors = measure.phase_errors(tap0, tap8, period)
-    gear = updates[:, 3]
-    shifted = np.nonzero(gear == 5)[0]
+    try:
+        settle = measure.settle_cycles(errors, 10e-12, WINDOW)
+    except measure.MeasureError:
+        settle = float("nan")
     out = {
-        "preset_band": band,
-        "preset_code": code,
-        "locked": int(len(shifted) > 0 and np.all(gear[shifted[0]:] == 5)),
-        "lock_time_ns": updates[shifted[0], 0] * 1e9 if len(shifted) else float("nan"),
-        "static_phase_error_ps": measure.static_phase_error(errors, loopbench.WINDOW) * 1e12,
-        "settle_cycles": measure.settle_cycles(errors, 10e-12, loopbench.WINDOW),
+        "update_times": updates[:, 0],
+        "gears": updates[:, 3],
+        "lols": updates[:, 5],
+        "stop": cycles * period,
+        "static_phase_error_ps": measure.static_phase_error(errors, WINDOW) * 1e12,
+        "settle_cycles": settle,
     }
     return out, (tap0, errors, updates)
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--dir")
-    args = parser.parse_args()
-    run_dir = Path(args.dir or ROOT / "build" / "behavioural" / args.corner)
-    try:
-        out, _ = run(args.corner, run_dir)
-    except (spice.SimulationError, ValueError, spice.LineOutOfRange) as error:
-        print(f"behavioural loop failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

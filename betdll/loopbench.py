@@ -1,11 +1,9 @@
-"""Closed transistor loop at one corner: line characterisation, preset, d_cosim run, figures."""
+"""Closed transistor loop at one corner: block benches, preset, settling run, transistor run, figures."""
 import argparse
 import os
 import resource
-import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -20,22 +18,26 @@ COSIM = ROOT / "benches" / "loop" / "cosim.sv"
 
 FREQUENCY = 400e6
 PHASE_STEP = 50e-12
-LOCKED_CYCLES = 600
 WINDOW = 256
-CYCLES = 880
-BAND_CYCLES = 10
-CHAR_CYCLES = 48
-CHAR_AVERAGE = 6
-CHAR_STEPS_PER_CYCLE = 100
+SETTLING_HOLD = 600
+TRANSISTOR_HOLD = 256
+FULL_HOLD = 600
+SETTLING_CYCLES = 1400
+CYCLE_CAP = 900
+CYCLE_MARGIN = 48
+PRESET_CYCLES = 64
 STEPS_PER_CYCLE = 200
+PRESET_STEPS_PER_CYCLE = 100
+K_LOCK = 5
 
 CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]
 BAND_PINS = ["band1", "band0"]
 SEL_PINS = ["sel2", "sel1", "sel0"]
 FINE_PINS = ["fine2", "fine1", "fine0"]
 Q_PINS = [f"q{bit}" for bit in range(8, 0, -1)]
-LINE_PROBES = [f"v(xdut.tap{index})" for index in (0, 2, 4, 6, 8)]
-PROBES = ["v(xdut.tap0)", "v(xdut.tap8)", "v(strobe_far)", "v(clkout_far)", "v(vdd)", "i(vsup)"]
+PROBES = ["v(xdut.tap0)", "v(xdut.tap8)", "v(strobe_far)", "v(clkout_far)", "v(vdd)", "i(vsup)",
+          "v(clk_upd)", "v(xdut.ref)", "v(xdut.en4)", "v(xdut.clks)"]
+UPDATE_FIELDS = 10
 
 
 def bits(value, width):
@@ -78,69 +80,97 @@ def static_inputs(vdd, band, code, sel, fine):
     return "\n".join(lines)
 
 
-def characterise_deck(head, netlist, vdd, period, band, code, cycles=CHAR_CYCLES):
-    stop = cycles * period
-    step = period / CHAR_STEPS_PER_CYCLE
-    return f"""line delay at one band and code
+# blocks at the corner
+
+def measure_blocks(run_dir, head, netlist, vdd, period):
+    """Line table over every band, and the detector on tap-buffer edges, from their own benches."""
+    from betdll import linebench, samplerbench
+
+    table = linebench.table(run_dir / "line", head, netlist, vdd, period)
+    detector = samplerbench.detector(run_dir / "sampler", head, netlist, vdd)
+    return {"table": table, "detector": detector}
+
+
+def interpolated(entry):
+    """Delay at every code 0 to 255 from a band's measured codes (monotonic in code)."""
+    codes = np.asarray(entry["codes"], dtype=float)
+    delays = np.asarray(entry["delay"], dtype=float)
+    if codes.ndim != 1 or codes.size < 2 or codes.shape != delays.shape:
+        raise spice.SimulationError(f"line table: codes {codes.shape} and delays {delays.shape} do not pair")
+    if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise spice.SimulationError("line table: a delay is missing or not positive")
+    order = np.argsort(codes)
+    return np.interp(np.arange(256), codes[order], delays[order])
+
+
+def preset_point(table, period, step=PHASE_STEP):
+    """Band and code whose line delay is closest to T + step, in the first band that holds both T and T + step.
+
+    The band search would settle in the lowest band whose delay at code 16 exceeds T, so the preset
+    looks from band 0 up. A line that holds the target in no band raises LineOutOfRange.
+    """
+    target = period + step
+    for band in sorted(table):
+        delays = interpolated(table[band])
+        if delays.min() <= period and target <= delays.max():
+            code = int(np.argmin(np.abs(delays - target)))
+            return band, code, delays
+    spans = {band: (float(interpolated(entry).min()), float(interpolated(entry).max())) for band, entry in table.items()}
+    raise spice.LineOutOfRange(f"no band holds T = {period * 1e9:.3f} ns and T + {step * 1e12:.0f} ps; "
+                               f"band spans in ns: { {b: (round(lo * 1e9, 3), round(hi * 1e9, 3)) for b, (lo, hi) in spans.items()} }")
+
+
+def detector_resolution(detector):
+    """Error beyond which a vote is judged: the detector's offset plus its hysteresis."""
+    offset = detector.get("offset")
+    hysteresis = detector.get("hysteresis")
+    for name, value in (("offset", offset), ("hysteresis", hysteresis)):
+        if value is None or not np.isfinite(value):
+            raise spice.SimulationError(f"sampler bench gave no {name}")
+    return abs(offset) + abs(hysteresis)
+
+
+# preset voltages
+
+def preset_deck(head, netlist, vdd, period, band, code, sel=2, fine=0, cycles=PRESET_CYCLES):
+    step = period / PRESET_STEPS_PER_CYCLE
+    probes = ["v(xdut.tap0)", "v(xdut.tap8)"]
+    return f"""line at the preset band and code, ending in its node voltages
 {includes(head, netlist)}
 {common(vdd, period, 2e-9)}
-{static_inputs(vdd, band, code, 2, 0)}
+{static_inputs(vdd, band, code, sel, fine)}
 .option method=trap
-.save {' '.join(LINE_PROBES)}
+.save {' '.join(probes)}
 .control
 set num_threads=1
-tran {step:.4g} {stop:.6g} 0 {step:.4g}
-wrdata line.txt {' '.join(LINE_PROBES)}
+tran {step:.4g} {cycles * period:.6g} 0 {step:.4g}
+wrdata preset.txt {' '.join(probes)}
+wrnodev settle.ic
 .endc
 .end
 """
 
 
-def line_delay(run_dir, head, netlist, vdd, period, band, code, cycles=CHAR_CYCLES):
-    """Delay tap0 to tap8, averaged over the last cycles of a run at a fixed band and code.
-
-    The band capacitors' floating bottom plates and the bias lines take about 150 ns to settle
-    from the operating point, so a short run only ranks the bands.
-    """
-    deck = characterise_deck(head, netlist, vdd, period, band, code, cycles)
-    spice.run(deck, run_dir, f"line_b{band}_c{code}_{cycles}")
-    t, values = spice.read_wrdata(run_dir / "line.txt")
-    rises = [measure.crossings(t, values[:, index], vdd / 2, "rise") for index in range(values.shape[1])]
-    return measure.chain_delay(rises, CHAR_AVERAGE)
+def keep_dut_nodes(text):
+    """The .ic lines of nodes inside the loop; ports, sources and the supply are left to the run."""
+    lines = [line for line in text.splitlines() if line.lower().startswith(".ic v(xdut.")]
+    if not lines:
+        raise spice.SimulationError("preset run wrote no node voltages inside the loop")
+    return "\n".join(lines)
 
 
-def preset(run_dir, head, netlist, vdd, period):
-    """Band and code whose delay is closest to T + 50 ps, from a three-point fit of D(code).
-
-    Short runs rank the bands at code 128. Where the chosen band's fit does not reach the target,
-    the next band towards it is fitted, once for each band at most.
-    """
-    target = period + PHASE_STEP
-    middle = {band: line_delay(run_dir, head, netlist, vdd, period, band, 128, BAND_CYCLES) for band in range(4)}
-    band = min(middle, key=lambda b: abs(middle[b] - target))
-    codes = np.arange(256)
-    tried = set()
-    while band not in tried and 0 <= band <= 3:
-        tried.add(band)
-        table = {code: line_delay(run_dir, head, netlist, vdd, period, band, code) for code in (0, 128, 255)}
-        fitted = fit_delay(table, codes)
-        if fitted.min() <= target <= fitted.max():
-            code = int(codes[np.argmin(np.abs(fitted - target))])
-            return band, code, table, middle
-        band += 1 if target > fitted.max() else -1
-    raise spice.LineOutOfRange(f"no band reaches T + 50 ps = {target * 1e9:.3f} ns; last band fitted: {table}")
+def preset_voltages(run_dir, head, netlist, vdd, period, band, code):
+    """Node voltages after PRESET_CYCLES at the preset, and the line delay over its last 16 cycles."""
+    spice.run(preset_deck(head, netlist, vdd, period, band, code), run_dir, "preset")
+    t, values = spice.read_wrdata(run_dir / "preset.txt")
+    tap0 = measure.crossings(t, values[:, 0], vdd / 2, "rise")
+    tap8 = measure.crossings(t, values[:, 1], vdd / 2, "rise")
+    errors = measure.phase_errors(tap0, tap8, period)
+    delay = period + float(np.mean(errors[-16:]))
+    return keep_dut_nodes((run_dir / "settle.ic").read_text()), delay
 
 
-def fit_delay(table, codes):
-    """D(c) = a + b / (c + c0) through three measured points (the current rises linearly with code)."""
-    (c1, d1), (c2, d2), (c3, d3) = sorted(table.items())
-    offsets = np.linspace(1.0, 5000.0, 50000)
-    ratio = (1 / (c1 + offsets) - 1 / (c2 + offsets)) / (1 / (c2 + offsets) - 1 / (c3 + offsets))
-    c0 = offsets[np.argmin(np.abs(ratio - (d1 - d2) / (d2 - d3)))]
-    b = (d1 - d3) / (1 / (c1 + c0) - 1 / (c3 + c0))
-    a = d1 - b / (c1 + c0)
-    return a + b / (codes + c0)
-
+# transistor run
 
 def compile_rtl(run_dir, band, code, sel=2, fine=0):
     vvp = run_dir / "ctrl.vvp"
@@ -156,7 +186,7 @@ def compile_rtl(run_dir, band, code, sel=2, fine=0):
     return vvp
 
 
-def loop_deck(head, netlist, vdd, period, cycles=CYCLES):
+def loop_deck(head, netlist, vdd, period, cycles, initial=""):
     stop = cycles * period
     step = period / STEPS_PER_CYCLE
     inputs = ["clk_upd", "rst_n"] + Q_PINS
@@ -172,6 +202,7 @@ a_ctrl [{digital_in}] [{digital_out}] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=1p
 a_drive [{digital_out}] [{' '.join(outputs)}] drive
 .model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p
+{initial}
 .option method=trap
 .save {' '.join(PROBES)}
 .control
@@ -184,10 +215,11 @@ wrdata wave.txt {' '.join(PROBES)}
 
 
 def read_updates(path):
+    """Update log of the controller: time code band k locked lol carry borrow q8 state, time in s."""
     rows = []
     for line in Path(path).read_text().splitlines():
         fields = line.split()
-        if len(fields) != 11:
+        if len(fields) != UPDATE_FIELDS:
             raise spice.SimulationError(f"garbled update line: {line!r}")
         try:
             rows.append([float(fields[0]) * 1e-12] + [int(x) for x in fields[1:]])
@@ -198,75 +230,90 @@ def read_updates(path):
     return np.array(rows)
 
 
-def figures(run_dir, vdd, period, window=WINDOW, locked_cycles=LOCKED_CYCLES):
-    t, values = spice.read_wrdata(run_dir / "wave.txt")
-    updates = read_updates(run_dir / "updates.txt")
-    tap0 = measure.crossings(t, values[:, 0], vdd / 2, "rise")
-    tap8 = measure.crossings(t, values[:, 1], vdd / 2, "rise")
-    strobe = measure.crossings(t, values[:, 2], vdd / 2, "rise")
-    clkout = measure.crossings(t, values[:, 3], vdd / 2, "rise")
-    errors = measure.phase_errors(tap0, tap8, period)
-    stop = t[-1]
-    gear = updates[:, 3]
-    lol = updates[:, 5]
-    shifted = np.nonzero(gear == 5)[0]
-    locked = 0
-    lock_time = float("nan")
-    if len(shifted):
-        first = shifted[0]
-        lock_time = updates[first, 0]
-        held = np.all(gear[first:] == 5) and not np.any(lol[first:])
-        locked = int(held and stop - lock_time >= locked_cycles * period)
-    window_start = stop - window * period
-    out = {
-        "locked": locked,
-        "lock_time_ns": lock_time * 1e9,
-        "static_phase_error_ps": measure.static_phase_error(errors, window) * 1e12,
-        "strobe_dj_ps": measure.tie_pkpk(strobe, period, window) * 1e12,
-        "quarter_error_ps": abs(measure.quarter_error(strobe, clkout, period, window)) * 1e12,
-        "analog_power_mw": measure.average_power(t, values[:, 4], -values[:, 5], window_start, stop) * 1e3,
-    }
-    return out, (t, tap0, errors, updates)
+def lock_held(times, gears, lols, hold_cycles, period, stop, k_lock=K_LOCK):
+    """Lock by one rule for every run: gear k_lock reached, then held to the end with no loss of lock.
+
+    The hold must last at least hold_cycles reference periods from the first update at k_lock to the
+    end of the record (stop). Returns (locked, time of the first update at k_lock or nan).
+    """
+    times = measure._times("times", times)
+    gears = measure._series("gears", gears)
+    lols = measure._series("lols", lols)
+    measure._same_length(("times", times), ("gears", gears), ("lols", lols))
+    period = measure._positive("period", period)
+    stop = measure._scalar("stop", stop)
+    if hold_cycles <= 0:
+        raise measure.MeasureError(f"hold_cycles: {hold_cycles} must be positive")
+
+    reached = np.flatnonzero(gears == k_lock)
+    if reached.size == 0:
+        return 0, float("nan")
+    first = reached[0]
+    held = bool(np.all(gears[first:] == k_lock) and not np.any(lols[first:]))
+    long_enough = stop - times[first] >= hold_cycles * period
+    return int(held and long_enough), float(times[first])
 
 
-def vote_check(tap0, errors, updates, period, resolution=25e-12):
+def update_check(ref_rises, clk_upd_rises, en4_rises, en4_falls, period, ratio=4):
+    """Divider check on the transistor waveform: updates ratio*T apart and one reference edge in each en4.
+
+    Returns (bad_intervals, bad_windows, intervals, windows): the clk_upd intervals further than T/4
+    from ratio*T, and the en4 pulses that do not hold exactly one reference rise.
+    """
+    ref = measure._times("ref_rises", ref_rises, 2)
+    updates = measure._times("clk_upd_rises", clk_upd_rises, 3)
+    rises = measure._times("en4_rises", en4_rises, 1)
+    falls = measure._times("en4_falls", en4_falls, 1)
+    period = measure._positive("period", period)
+
+    intervals = np.diff(updates)
+    bad_intervals = int(np.sum(np.abs(intervals - ratio * period) > period / 4))
+
+    # pair each en4 rise with the first fall after it; a pulse cut by the record's end is left out
+    partner = np.searchsorted(falls, rises, side="right")
+    paired = partner < falls.size
+    starts, ends = rises[paired], falls[partner[paired]]
+    if starts.size == 0:
+        raise measure.MeasureError("update_check: no whole en4 pulse")
+    inside = np.searchsorted(ref, ends) - np.searchsorted(ref, starts)
+    bad_windows = int(np.sum(inside != 1))
+    return bad_intervals, bad_windows, int(intervals.size), int(starts.size)
+
+
+def vote_check(tap0, errors, updates, period, resolution):
     """Votes and code steps of a transistor run against the line's own error.
 
-    Each registered vote is matched with the tap8 edge that its sampler saw. The sample is taken
-    about 1.6 periods before the update, on an edge launched one period earlier, so the launching
-    tap0 rise is the last one at least two periods before the update. Beyond the resolution a late
-    line (e > 0) must give a late vote (q8 = 0) and a code step must go up, and an early one the
-    reverse. Counters must follow the votes at the running modulus.
+    Each registered vote is matched with the tap8 edge that its sampler saw: the launching tap0 rise
+    is the last one at least two periods before the update. A vote or a step is judged where the
+    error lies beyond the resolution (the detector's offset plus hysteresis at the corner). A late
+    line (e > 0) must give a late vote (q8 = 0) and a code step up, an early line the reverse.
+    Returns (sign_errors, judged_votes, steps, wrong_steps, judged_steps).
     """
+    resolution = measure._positive("resolution", resolution)
     launched_error = []
     for time_update in updates[:, 0]:
         launched = np.nonzero(tap0[:len(errors)] <= time_update - 2.0 * period)[0]
         launched_error.append(errors[launched[-1]] if len(launched) else np.nan)
     launched_error = np.array(launched_error)
 
-    sign_errors = 0
-    count_errors = 0
-    wrong_steps = 0
-    steps = 0
+    sign_errors = judged_votes = wrong_steps = steps = judged_steps = 0
     for row in range(1, len(updates)):
         e, vote = launched_error[row], updates[row, 8]
-        if abs(e) > resolution and (e > 0) != (vote == 0):
-            sign_errors += 1
-        if updates[row, 3] == updates[row - 1, 3]:
-            modulus = 1 << int(updates[row, 3])
-            up = updates[row - 1, 9] + (vote == 0)
-            down = updates[row - 1, 10] + (vote == 1)
-            if (up % modulus, down % modulus) != (updates[row, 9], updates[row, 10]):
-                count_errors += 1
+        if np.isfinite(e) and abs(e) > resolution:
+            judged_votes += 1
+            if (e > 0) != (vote == 0):
+                sign_errors += 1
         step = updates[row, 1] - updates[row - 1, 1]
-        if step:
+        if step and updates[row, 2] == updates[row - 1, 2]:
             steps += 1
-            # the step comes from the vote of this update and the three before it
+            # the step comes from the vote of this update and the ones before it at the running modulus
             recent = launched_error[max(0, row - 3):row + 1]
             recent = recent[np.isfinite(recent)]
-            if len(recent) and abs(recent.mean()) > resolution and (recent.mean() > 0) != (step > 0):
-                wrong_steps += 1
-    return sign_errors, count_errors, steps, wrong_steps
+            if len(recent) and abs(recent.mean()) > resolution:
+                judged_steps += 1
+                if (recent.mean() > 0) != (step > 0):
+                    wrong_steps += 1
+    return sign_errors, judged_votes, steps, wrong_steps, judged_steps
 
 
 def simulate(deck, run_dir, name):
@@ -277,77 +324,130 @@ def simulate(deck, run_dir, name):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def run(corner, run_dir):
-    """The whole transistor loop: preset at T + 50 ps, gear 2^2 to 2^5, 600 cycles in lock."""
+def transistor_figures(run_dir, vdd, period, hold, resolution):
+    t, values = spice.read_wrdata(run_dir / "wave.txt")
+    updates = read_updates(run_dir / "updates.txt")
+    rise = {name: measure.crossings(t, values[:, index], vdd / 2, "rise")
+            for index, name in enumerate(["tap0", "tap8", "strobe", "clkout"])}
+    rise["clk_upd"] = measure.crossings(t, values[:, 6], vdd / 2, "rise")
+    rise["ref"] = measure.crossings(t, values[:, 7], vdd / 2, "rise")
+    en4_rises = measure.crossings(t, values[:, 8], vdd / 2, "rise")
+    en4_falls = measure.crossings(t, values[:, 8], vdd / 2, "fall")
+    errors = measure.phase_errors(rise["tap0"], rise["tap8"], period)
+    stop = t[-1]
+
+    locked, lock_time = lock_held(updates[:, 0], updates[:, 3], updates[:, 5], hold, period, stop)
+    bad_intervals, bad_windows, _, _ = update_check(rise["ref"], rise["clk_upd"], en4_rises, en4_falls, period)
+    sign_errors, judged_votes, steps, wrong_steps, judged_steps = vote_check(
+        rise["tap0"], errors, updates, period, resolution)
+    window_start = stop - WINDOW * period
+    out = {
+        "locked": locked,
+        "lock_time_ns": lock_time * 1e9,
+        "static_phase_error_ps": measure.static_phase_error(errors, WINDOW) * 1e12,
+        "strobe_dj_ps": measure.tie_pkpk(rise["strobe"], period, WINDOW) * 1e12,
+        "quarter_error_ps": abs(measure.quarter_error(rise["strobe"], rise["clkout"], period, WINDOW)) * 1e12,
+        "analog_power_mw": measure.average_power(t, values[:, 4], -values[:, 5], window_start, stop) * 1e3,
+        "update_interval_errors": bad_intervals,
+        "en4_window_errors": bad_windows,
+        "vote_sign_errors": sign_errors,
+        "judged_votes": judged_votes,
+        "corrections": steps,
+        "wrong_corrections": wrong_steps,
+        "judged_corrections": judged_steps,
+    }
+    return out, (rise["tap0"], errors, updates)
+
+
+def transistor_run(run_dir, head, netlist, vdd, period, band, code, cycles, hold, resolution):
+    """Transistor loop from preset voltages at (band, code), controller in d_cosim, figures over its end."""
+    run_dir = spice.prepare(run_dir)
+    initial, preset_delay = preset_voltages(run_dir, head, netlist, vdd, period, band, code)
+    compile_rtl(run_dir, band, code)
+    cpu = simulate(loop_deck(head, netlist, vdd, period, cycles, initial), run_dir, "loop")
+    out, trace = transistor_figures(run_dir, vdd, period, hold, resolution)
+    out["preset_error_ps"] = (preset_delay - period) * 1e12
+    out["cycles"] = cycles
+    out["cpu_s"] = cpu
+    return out, trace
+
+
+def transistor_verdict(out):
+    """Lock of the transistor run: held at k_lock, dividers right, judged votes and steps of the right sign."""
+    return int(out["locked"] == 1
+               and out["update_interval_errors"] == 0
+               and out["en4_window_errors"] == 0
+               and out["judged_votes"] > 0
+               and out["vote_sign_errors"] == 0
+               and out["judged_corrections"] > 0
+               and out["wrong_corrections"] == 0)
+
+
+def model_settling(blocks, period, band, code, cycles):
+    """Cycles the model takes to settle (R5's measure) from the transistor run's own start."""
+    from betdll import model
+
+    params = model.params_for_corner(blocks)
+    _, errors = model.phase_step_run(params, period, band, code, cycles)
+    return measure.settle_cycles(errors, 10e-12, WINDOW)
+
+
+def run(corner, run_dir, whole=False):
+    """The loop at one corner: the two-run form, or with whole=True the whole transistor run alone."""
+    from betdll import behavioural
+
     vdd = corners()[corner]["vdd"]
     period = 1 / FREQUENCY
     run_dir = spice.prepare(run_dir)
     head, netlist = spice.corner_files(run_dir, corner, CELLS)
-    band, code, table, middle = preset(run_dir, head, netlist, vdd, period)
-    compile_rtl(run_dir, band, code)
-    cpu = simulate(loop_deck(head, netlist, vdd, period), run_dir, "loop")
-    out, trace = figures(run_dir, vdd, period)
-    out["preset_band"] = band
-    out["preset_code"] = code
-    out["loop_cpu_s"] = cpu
+    blocks = measure_blocks(run_dir / "blocks", head, netlist, vdd, period)
+    band, code, delays = preset_point(blocks["table"], period)
+    resolution = detector_resolution(blocks["detector"])
+    out = {"preset_band": band, "preset_code": code, "judged_beyond_ps": resolution * 1e12}
+
+    if whole:
+        hold = FULL_HOLD
+        cycles = CYCLE_CAP
+        settle_locked = 1
+    else:
+        settle, _ = behavioural.run(run_dir / "settling", vdd, period, band, code, delays, blocks, SETTLING_CYCLES)
+        settle_locked, settle_lock_time = lock_held(settle["update_times"], settle["gears"], settle["lols"],
+                                                    SETTLING_HOLD, period, settle["stop"])
+        out.update({
+            "settling_locked": settle_locked,
+            "settling_lock_time_ns": settle_lock_time * 1e9,
+            "settling_static_phase_error_ps": settle["static_phase_error_ps"],
+            "settling_settle_cycles": settle["settle_cycles"],
+        })
+        hold = TRANSISTOR_HOLD
+        lock_cycles = settle_lock_time / period if np.isfinite(settle_lock_time) else CYCLE_CAP
+        cycles = int(min(CYCLE_CAP, np.ceil(lock_cycles) + hold + CYCLE_MARGIN))
+
+    figures, trace = transistor_run(run_dir / "transistor", head, netlist, vdd, period, band, code, cycles,
+                                    hold, resolution)
+    out.update(figures)
+    transistor_locked = transistor_verdict(figures)
+    out["transistor_locked"] = transistor_locked
+    out["locked"] = int(settle_locked == 1 and transistor_locked == 1)
+
+    tap0, errors, updates = trace
     try:
-        out["settle_cycles"] = measure.settle_cycles(trace[2], 10e-12, WINDOW)
-    except ValueError:
-        out["settle_cycles"] = float("nan")
-    print(f"# whole transistor loop at {corner}, every figure from this one run")
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
+        transistor_settle = measure.settle_cycles(errors, 10e-12, WINDOW)
+        model_settle = model_settling(blocks, period, band, code, len(errors))
+        out["transistor_settle_cycles"] = transistor_settle
+        out["model_settle_cycles"] = model_settle
+        out["model_settle_error_pct"] = measure.settle_error_pct(model_settle, max(transistor_settle, 1))
+    except measure.MeasureError as error:
+        print(f"# settling comparison not made: {error}")
     return out, trace
 
 
-RUN_B_CYCLES = 96
-RUN_B_SKIP = 64
-
-
-def run_two(corner, run_dir):
-    """Two-run form: behavioural settling run, then transistors started at its lock code."""
-    from betdll import behavioural
-
-    conditions = corners()[corner]
-    vdd = conditions["vdd"]
-    period = 1 / FREQUENCY
-    run_dir = spice.prepare(run_dir)
-    settle, (tap0_b, errors_b, updates_b) = behavioural.run(corner, run_dir / "settling")
-    tail = updates_b[updates_b[:, 0] >= updates_b[-1, 0] - WINDOW * period]
-    codes, counts = np.unique(tail[:, 1].astype(int), return_counts=True)
-    lock_code = int(codes[np.argmax(counts)])
-    band = int(settle["preset_band"])
-
-    head, netlist = spice.corner_files(run_dir, corner, CELLS)
-    compile_rtl(run_dir, band, lock_code)
-    cpu = simulate(loop_deck(head, netlist, vdd, period, RUN_B_CYCLES), run_dir, "transistor_run")
-    window = RUN_B_CYCLES - RUN_B_SKIP
-    short, (t, tap0, errors, updates) = figures(run_dir, vdd, period, window, 0)
-    sign_errors, count_errors, steps, wrong_steps = vote_check(tap0, errors, updates, period)
-    right_sign = steps > 0 and wrong_steps == 0 and sign_errors == 0
-    out = {
-        "locked": int(settle["locked"] == 1 and right_sign and count_errors == 0),
-        "settling_locked": settle["locked"],
-        "settling_lock_time_ns": settle["lock_time_ns"],
-        "settling_static_phase_error_ps": settle["static_phase_error_ps"],
-        "settle_cycles": settle["settle_cycles"],
-        "lock_code": lock_code,
-        "transistor_vote_sign_errors": sign_errors,
-        "transistor_count_errors": count_errors,
-        "transistor_corrections": steps,
-        "transistor_wrong_corrections": wrong_steps,
-        "static_phase_error_ps": short["static_phase_error_ps"],
-        "strobe_dj_ps": short["strobe_dj_ps"],
-        "quarter_error_ps": short["quarter_error_ps"],
-        "analog_power_mw": short["analog_power_mw"],
-        "transistor_cpu_s": cpu,
-    }
-    print(f"# two-run form at {corner}: settling figures from the behavioural run fitted to this corner's "
-          f"transistor line; the others from {RUN_B_CYCLES} transistor cycles started at code {lock_code}, "
-          f"measured over their last {window}")
+def report(corner, out, whole):
+    form = "whole transistor run" if whole else "two-run form"
+    print(f"# loop at {corner}, {form}: settling_* figures from the behavioural run; every other figure "
+          f"from the transistor run of {out.get('cycles', 0)} cycles, rows over its last {WINDOW}")
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
-    return out, (tap0_b, errors_b, updates_b)
 
 
 def main():
@@ -357,26 +457,23 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot")
     args = parser.parse_args()
+    whole = not args.two_run
     run_dir = Path(args.dir or ROOT / "build" / "loop" / args.corner)
     try:
-        if args.two_run:
-            out, (tap0, errors, updates) = run_two(args.corner, run_dir)
-        else:
-            out, (t, tap0, errors, updates) = run(args.corner, run_dir)
+        out, (tap0, errors, updates) = run(args.corner, run_dir, whole)
     except spice.LineOutOfRange as error:
         print(f"# {error}")
         print("locked = 0")
         return 0
-    except (spice.SimulationError, ValueError, subprocess.TimeoutExpired) as error:
+    except (spice.SimulationError, ValueError, subprocess.TimeoutExpired, ImportError) as error:
         print(f"loop failed: {error}", file=sys.stderr)
         return 1
+    report(args.corner, out, whole)
     if args.plot:
         from betdll import plots
-        # edges launched before the preset reached the line are left out
         launched = tap0[:len(errors)]
         keep = launched > updates[min(2, len(updates) - 1), 0]
-        plots.lock_transient(args.plot, updates[:, 0], updates[:, 1], updates[:, 3],
-                             launched[keep], errors[keep])
+        plots.lock_transient(args.plot, updates[:, 0], updates[:, 1], updates[:, 3], launched[keep], errors[keep])
     return 0
 
 

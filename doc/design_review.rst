@@ -72,3 +72,106 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - major
      - Both fields pass the shadow handshake, move at most one tap per update, and load into the interpolator only while the old and new taps are both low.
      - Logic bench case that writes the fields while running (register block and select timing not built yet).
+
+Review of the first loop
+------------------------
+
+The first closed loop was read at review as a designer would read it: netlists, benches, measurement code, sign-off configuration, pending list and the waveforms of a clean-clone run. Block benches were rerun at single corners and the cost of the loop run was measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The transistor run of the two-run form started at the behavioural lock code, within 6.7 ps of T at tt, and judged votes only beyond 25 ps, so no vote or correction was judged and a sampler of inverted sign still passed.
+     - blocking
+     - The transistor run starts from preset voltages at the code that gives D = T + 50 ps on the transistor line and settles through the gear shift. A vote or correction is judged where the error exceeds the sampler bench's offset plus hysteresis at the corner, and the run fails with no judged vote or correction.
+     - Loop bench at every corner. Unit tests in which the votes of a run are inverted and in which nothing is judged, both of which the check fails.
+   * - L2
+     - The count check compared the controller's counters with the votes that the controller logged, the RTL against itself. The divider was never checked, so a divide-by-8 passed.
+     - major
+     - The transistor run's clk_upd edges must come 4T apart, and every en4 pulse must hold exactly one reference edge, both read from the transistor waveform.
+     - Loop bench at every corner. Unit tests with a divide-by-8 and with en4 pulses that hold two edges or none.
+   * - L3
+     - The behavioural run declared lock when the gear reached 2^5, with no hold time and no loss-of-lock check, so a log reaching 2^5 in its last updates printed locked = 1.
+     - major
+     - One lock rule for both runs: 2^5 reached, then held with no loss of lock for 600 cycles (settling run) or 256 cycles (transistor run) to the end of the record.
+     - Unit tests of the rule on logs that lock late, drop the gear or raise loss of lock.
+   * - L4
+     - static_phase_error_ps and strobe_dj_ps were printed under the rows' names from the last 32 cycles of a 96-cycle transistor run, started at a code found with a sampler of zero offset and constants never taken from a bench. The whole loop at tt settled at 38.3 ps while the two-run bench printed 6.7 ps.
+     - blocking
+     - The rows' figures come only from the last 256 cycles of a transistor run in lock. The settling run's behavioural line takes its delay table, clock skew, decision points, sign and DAC settling from the benches that the same script runs at the corner. Figures of the settling run print under names of their own.
+     - Loop bench at every corner, signoff rows static_phase_error and strobe_dj.
+   * - L5
+     - The datasheet gave every figure as schematic while its lock times came from the behavioural run, and the README's table showed 6.7 ps beside the limit while the whole run's 38.3 ps stood below it.
+     - major
+     - Every figure names its run and says model, behavioural, schematic or extracted, and a claim says exactly what the code checks.
+     - Reading the README and datasheet against the benches.
+   * - L6
+     - The line's whole range was a delay ratio of about 2.3 at each corner where the rows need about 3.6. Most of the stage delay was unstarved, the starving devices' drain capacitance fed the virtual rails, the DAC span was 1.9, two additive band bits gave uneven steps, and the supply-tracking DAC reference widened the corner spread from 1.67 to 2.0.
+     - blocking
+     - A stage whose delay the starving current sets, less rail capacitance at the same matching area, thermometer band steps decoded from the two band bits, and a bias reference that neither tracks the supply nor widens the corner spread.
+     - Line bench at every corner (range, capture, overlap and code-step rows), doc/tuning_curves.png, ripple bench.
+   * - L7
+     - The sampler decided 35 to 57 ps late on real edges, and its decision depended on the previous one by 7 to 19 ps, because the latch's aperture was compensated on the data side alone and the SR latch loaded the latch nodes by its own state.
+     - blocking
+     - A symmetric sense-amplifier flop, its aperture matched on the clock and data paths, the latch nodes isolated by equal-load buffers, and equal clock and data slews.
+     - Sampler bench at every corner on tap-buffer edges with both previous decisions (project rows offset_ps and hysteresis_ps), whole-loop static error.
+   * - L8
+     - A one-code DAC step moved the line 2 to 4 times the step for about 25 ns, sometimes the wrong way first, because the major carry was make-before-break onto a high-impedance node and the line's bias lines had no decoupling. The band switches left unselected plates swinging.
+     - major
+     - Break-before-make at the major carry, a decoupled low-impedance line bias, band switches that hold every plate at a defined voltage, and band search waiting for the measured settling.
+     - DAC bench on the line at every corner (project rows on wrong-way steps and settling), line bench settle_updates, strobe jitter in the loop bench.
+   * - L9
+     - The whole transistor loop costs 3.3 to 3.5 s of CPU a cycle, about 50 minutes a corner, over the 30 minutes that CI allows a corner.
+     - major
+     - The two-run form of L1 and L4 in CI, with preset voltages. The whole loop stays a make target, run at every corner once per release and recorded.
+     - Loop bench CPU seconds printed, README table of whole runs.
+   * - L10
+     - The line bench stood 6 fF in for the interpolators and was 26 to 33% faster than the assembled top. The interpolators loaded the two taps that they selected, so the delay moved 10 ps between selects and the first spacing was 32 ps short.
+     - blocking
+     - Every tap, tap0 included, is buffered before the interpolators, so no stage's load depends on the strobe select, and every bench loads the taps with their real next stages.
+     - Line and taps benches on the assembled line with the real tap loads.
+
+Review of the plan for the controller, model and corners
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Band search waited 4 updates after the jump from code 255 while the line needs about 150 ns to settle, so at the slow corner band 0 still read the code-255 delay and search ended in band_err.
+     - blocking
+     - The line bench measures the settling after the jump and after a band switch in updates at 533 MHz. Band search waits 24 updates, and a project row holds the measured settling at 24 or fewer. The model applies the same settling.
+     - Line bench settle_updates (project row), model bench lock_sweep, logic bench lock at 533 MHz on the slow model.
+   * - P2
+     - A band switch wired to the other band bit changes bands 1 and 2 only, so no range row can catch it.
+     - blocking
+     - The fault is aimed at the spacing of taps in the band where 400 MHz falls at tt.
+     - Fault band_bit.
+   * - P3
+     - A divide-by-8 doubles the update period, but lock from reset at 300 MHz takes 3 to 11 us, so lock_time stays under 25 us and the fault is not caught.
+     - blocking
+     - The circuit fault that moves a model row is the sampler's inputs swapped, which gives sign -1 and runs the model to a rail. The divide-by-8 stays a unit test of the loop bench's 4T check.
+     - Fault swapped_inputs on lock_sweep, unit test of update_check.
+   * - P4
+     - The drawn line's configuration needed a limits file of its own.
+     - blocking
+     - A locked limits file for the drawn line (kind analog, three corners, tap_spacing on the block alone).
+     - The drawn line (not built yet, pending).
+   * - P5
+     - D(3, 0) at the fast corner must land in 3.45 to 3.9 ns extracted, about 6% of room, so an error of a few percent in the assumed extraction slowdown reopens the line, loop and model rows.
+     - major
+     - Band 3's step is set on its own by a separate capacitor step, and the layout first draws and extracts one stage to measure each band's slowdown before the whole line is drawn.
+     - The drawn line (not built yet, pending).

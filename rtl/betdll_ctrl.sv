@@ -1,79 +1,192 @@
-module betdll_ctrl (
-  input  logic       clk_upd,
-  input  logic       rst_n,
-  input  logic [8:1] q,
-  input  logic       preset_valid,
-  input  logic [1:0] preset_band,
-  input  logic [7:0] preset_code,
-  input  logic [2:0] k_acq,
-  input  logic [2:0] k_lock,
-  input  logic       gear_hold,
-  input  logic [2:0] strobe_sel_in,
-  input  logic [2:0] strobe_fine_in,
-  output logic [7:0] code,
-  output logic [1:0] band,
-  output logic [2:0] strobe_sel,
-  output logic [2:0] strobe_fine,
-  output logic       locked,
-  output logic       lol,
-  output logic [2:0] k,
-  output logic       carry,
-  output logic       borrow,
-  output logic [8:1] taps
+module betdll_ctrl #(
+  parameter int SETTLE_UPDATES = 24
+) (
+  input  logic        clk_upd,
+  input  logic        rst_n,
+  input  logic [8:1]  q,
+  input  logic        preset_valid,
+  input  logic [1:0]  preset_band,
+  input  logic [7:0]  preset_code,
+  input  logic        clk_reg,
+  input  logic [3:0]  reg_addr,
+  input  logic        reg_write,
+  input  logic [31:0] reg_wdata,
+  output logic [31:0] reg_rdata,
+  output logic [7:0]  code,
+  output logic [1:0]  band,
+  output logic [2:0]  strobe_sel,
+  output logic [2:0]  strobe_fine,
+  output logic        locked,
+  output logic [2:0]  k,
+  output logic        carry,
+  output logic        borrow,
+  output logic [3:0]  state
 );
 
-  logic       preset_seen;
-  logic       preset_entry;
-  logic       late;
-  logic       count, flush;
-  logic       step_up, step_down;
-  logic [4:0] up_count, down_count;
+  logic        upd_rst_n, reg_rst_n;
+
+  logic        enable_reg, gear_hold_reg, force_reg, restart_toggle;
+  logic        config_request, config_ack, snapshot_request, snapshot_ack;
+  logic [21:0] config_hold;
+  logic [67:0] snapshot_hold;
+  logic        enable, gear_hold, force_on;
+  logic        restart_sync, restart_seen, restart;
+  logic        config_sync, snapshot_sync;
+
+  logic [1:0]  force_band;
+  logic [7:0]  force_code;
+  logic [2:0]  k_acq, k_lock, strobe_sel_target, strobe_fine_target;
+
+  logic [1:0]  heartbeat;
+  logic        lol_toggle, band_err_toggle, harmonic_toggle;
+
+  logic        preset_seen, preset_entry;
+  logic        late;
+  logic        count, flush, start, stop;
+  logic        step_up, step_down;
+  logic [4:0]  up_count, down_count;
+  logic        load;
+  logic [1:0]  load_band;
+  logic [7:0]  load_code;
+  logic        balance_lol, rail_event, band_err_event, harmonic_event;
+  logic [8:1]  taps;
+  logic [10:0] balance;
+  logic [15:0] carries, borrows;
+
+  // reset release per domain
+  betdll_sync upd_reset (.clk(clk_upd), .rst_n(rst_n), .d(1'b1), .q(upd_rst_n));
+  betdll_sync reg_reset (.clk(clk_reg), .rst_n(rst_n), .d(1'b1), .q(reg_rst_n));
+
+  betdll_regs registers (
+    .clk(clk_reg), .rst_n(reg_rst_n),
+    .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .enable(enable_reg), .gear_hold(gear_hold_reg), .force_on(force_reg),
+    .restart_toggle(restart_toggle),
+    .config_request(config_request), .config_hold(config_hold), .config_ack(config_ack),
+    .snapshot_request(snapshot_request), .snapshot_ack(snapshot_ack), .snapshot_hold(snapshot_hold),
+    .heartbeat(heartbeat[1]), .locked(locked),
+    .lol_toggle(lol_toggle), .band_err_toggle(band_err_toggle), .harmonic_toggle(harmonic_toggle)
+  );
+
+  // crossings into clk_upd
+  betdll_sync #(.WIDTH(6), .RESET(6'b100000)) from_registers (
+    .clk(clk_upd), .rst_n(upd_rst_n),
+    .d({enable_reg, gear_hold_reg, force_reg, restart_toggle, config_request, snapshot_request}),
+    .q({enable, gear_hold, force_on, restart_sync, config_sync, snapshot_sync})
+  );
+
+  assign restart = restart_sync != restart_seen;
+
+  // the whole shadow loads on one edge, so the loop never sees half of a write
+  always_ff @(posedge clk_upd or negedge upd_rst_n) begin
+    if (!upd_rst_n) begin
+      restart_seen <= 1'b0;
+      config_ack   <= 1'b0;
+      {force_band, force_code, k_acq, k_lock, strobe_sel_target, strobe_fine_target}
+                   <= {2'd0, 8'd255, 3'd2, 3'd5, 3'd2, 3'd0};
+      snapshot_ack  <= 1'b0;
+      snapshot_hold <= {11'd0, 16'd0, 16'd0, 8'd255, 2'd0, 8'd0, 4'd0, 3'd2};
+    end else begin
+      restart_seen <= restart_sync;
+      if (config_sync != config_ack) begin
+        {force_band, force_code, k_acq, k_lock, strobe_sel_target, strobe_fine_target} <= config_hold;
+        config_ack <= config_sync;
+      end
+      if (snapshot_sync != snapshot_ack) begin
+        snapshot_hold <= {balance, carries, borrows, code, band, taps, state, k};
+        snapshot_ack  <= snapshot_sync;
+      end
+    end
+  end
+
+  // heartbeat and flag events towards clk_reg
+  always_ff @(posedge clk_upd or negedge upd_rst_n) begin
+    if (!upd_rst_n) begin
+      heartbeat       <= '0;
+      lol_toggle      <= 1'b0;
+      band_err_toggle <= 1'b0;
+      harmonic_toggle <= 1'b0;
+    end else begin
+      heartbeat <= heartbeat + 2'd1;
+      if (balance_lol || rail_event)
+        lol_toggle <= !lol_toggle;
+      if (band_err_event)
+        band_err_toggle <= !band_err_toggle;
+      if (harmonic_event)
+        harmonic_toggle <= !harmonic_toggle;
+    end
+  end
 
   // a preset is taken only on the first update with preset_valid high, so a tied-high preset_valid loads once
   assign preset_entry = preset_valid && !preset_seen;
 
   assign late = !q[8];
 
-  always_ff @(posedge clk_upd or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk_upd or negedge upd_rst_n) begin
+    if (!upd_rst_n) begin
       preset_seen <= 1'b0;
       taps        <= '0;
-      strobe_sel  <= '0;
-      strobe_fine <= '0;
       carry       <= 1'b0;
       borrow      <= 1'b0;
     end else begin
       preset_seen <= preset_valid;
       taps        <= q;
-      strobe_sel  <= strobe_sel_in;
-      strobe_fine <= strobe_fine_in;
       carry       <= step_up;
       borrow      <= step_down;
     end
   end
 
+  // strobe moves one step of sel or fine per update
+  always_ff @(posedge clk_upd or negedge upd_rst_n) begin
+    if (!upd_rst_n) begin
+      strobe_sel  <= '0;
+      strobe_fine <= '0;
+    end else if (strobe_sel != strobe_sel_target) begin
+      strobe_sel <= strobe_sel < strobe_sel_target ? strobe_sel + 3'd1 : strobe_sel - 3'd1;
+    end else if (strobe_fine != strobe_fine_target) begin
+      strobe_fine <= strobe_fine < strobe_fine_target ? strobe_fine + 3'd1 : strobe_fine - 3'd1;
+    end
+  end
+
+  betdll_seq #(.SETTLE_UPDATES(SETTLE_UPDATES)) sequencer (
+    .clk(clk_upd), .rst_n(upd_rst_n),
+    .enable(enable), .force_on(force_on), .restart(restart),
+    .preset_entry(preset_entry), .preset_band(preset_band), .preset_code(preset_code),
+    .force_band(force_band), .force_code(force_code),
+    .q(q), .code(code), .locked(locked), .state(state),
+    .load(load), .load_band(load_band), .load_code(load_code),
+    .start(start), .stop(stop),
+    .rail_event(rail_event), .band_err_event(band_err_event), .harmonic_event(harmonic_event)
+  );
+
   betdll_kcounter kcounter (
-    .clk(clk_upd), .rst_n(rst_n),
+    .clk(clk_upd), .rst_n(upd_rst_n),
     .count(count), .late(late), .k(k),
-    .flush(flush), .clear(preset_entry),
+    .flush(flush), .clear(start),
     .carry(step_up), .borrow(step_down),
     .up_count(up_count), .down_count(down_count)
   );
 
   betdll_code code_register (
-    .clk(clk_upd), .rst_n(rst_n),
+    .clk(clk_upd), .rst_n(upd_rst_n),
     .carry(step_up), .borrow(step_down),
-    .load(preset_entry), .load_band(preset_band), .load_code(preset_code),
+    .load(load), .load_band(load_band), .load_code(load_code),
     .band(band), .code(code)
   );
 
   betdll_lock lock_detector (
-    .clk(clk_upd), .rst_n(rst_n),
-    .start(preset_entry), .late(late),
+    .clk(clk_upd), .rst_n(upd_rst_n),
+    .start(start), .stop(stop), .late(late),
     .carry(step_up), .borrow(step_down),
     .k_acq(k_acq), .k_lock(k_lock), .gear_hold(gear_hold),
     .count(count), .flush(flush), .k(k),
-    .locked(locked), .lol(lol)
+    .locked(locked), .lol_event(balance_lol)
+  );
+
+  betdll_monitor monitor (
+    .clk(clk_upd), .rst_n(upd_rst_n),
+    .early(q[8]), .carry(carry), .borrow(borrow),
+    .balance(balance), .carries(carries), .borrows(borrows)
   );
 
 endmodule

@@ -2,6 +2,7 @@ module betdll_lock (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
+  input  logic       stop,
   input  logic       late,
   input  logic       carry,
   input  logic       borrow,
@@ -12,7 +13,7 @@ module betdll_lock (
   output logic       flush,
   output logic [2:0] k,
   output logic       locked,
-  output logic       lol
+  output logic       lol_event
 );
 
   localparam logic [1:0] IDLE = 2'd0;
@@ -31,7 +32,7 @@ module betdll_lock (
   logic [2:0] k_acq_limited, k_lock_limited;
   logic       acquiring, lock_event;
   logic signed [9:0] balance_next;
-  logic       window_end, lol_event, drop;
+  logic       window_end, drop;
 
   function automatic logic [2:0] limit_k(input logic [2:0] value);
     if (value < 3'd2)
@@ -45,7 +46,7 @@ module betdll_lock (
   assign k_acq_limited  = limit_k(k_acq);
   assign k_lock_limited = limit_k(k_lock);
 
-  assign count  = state != IDLE && !flush;
+  assign count  = state != IDLE && !stop && !flush;
   assign locked = state == LOCK;
 
   // carry and borrow within 32 updates
@@ -57,7 +58,7 @@ module betdll_lock (
   // balance over blocks of 256 votes
   assign balance_next = late ? balance - 10'sd1 : balance + 10'sd1;
   assign window_end   = window_votes == 8'd255;
-  assign lol_event    = state == LOCK && window_end
+  assign lol_event    = state == LOCK && !stop && !start && window_end
                       && (balance_next > BALANCE_LIMIT || balance_next < -BALANCE_LIMIT);
   assign drop         = state == LOCK && (lol_event || (gear_hold && high_gear));
 
@@ -67,7 +68,6 @@ module betdll_lock (
       high_gear    <= 1'b0;
       flush        <= 1'b0;
       k            <= 3'd2;
-      lol          <= 1'b0;
       carry_age    <= EXPIRED;
       borrow_age   <= EXPIRED;
       window_votes <= '0;
@@ -75,7 +75,7 @@ module betdll_lock (
     end else begin
       flush <= 1'b0;
 
-      if (start || drop || state != ACQUIRE || flush) begin
+      if (stop || start || drop || state != ACQUIRE || flush) begin
         carry_age  <= EXPIRED;
         borrow_age <= EXPIRED;
       end else begin
@@ -83,7 +83,7 @@ module betdll_lock (
         borrow_age <= borrow ? 5'd0 : (borrow_age == EXPIRED ? EXPIRED : borrow_age + 5'd1);
       end
 
-      if (state == LOCK && !start && !drop && !window_end) begin
+      if (state == LOCK && !stop && !start && !drop && !window_end) begin
         window_votes <= window_votes + 8'd1;
         balance      <= balance_next;
       end else begin
@@ -91,10 +91,12 @@ module betdll_lock (
         balance      <= '0;
       end
 
-      if (lol_event)
-        lol <= 1'b1;
-
-      if (start) begin
+      if (stop) begin
+        state     <= IDLE;
+        high_gear <= 1'b0;
+        flush     <= 1'b0;
+        k         <= k_acq_limited;
+      end else if (start) begin
         state     <= ACQUIRE;
         high_gear <= 1'b0;
         k         <= k_acq_limited;

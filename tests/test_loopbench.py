@@ -1,35 +1,16 @@
 import numpy as np
 import pytest
 
-from betdll import behavioural, loopbench, spice
+from betdll import behavioural, loopbench, measure, spice
 
 T = 2.5e-9
 PS = 1e-12
 
 
-# three-point fit of the line delay
-
-def hyperbola(codes, a=1.9e-9, b=2.4e-7, c0=300.0):
-    return a + b / (np.asarray(codes, dtype=float) + c0)
-
-
-def test_fit_delay_recovers_a_known_line():
-    codes = np.arange(256)
-    table = {code: hyperbola(code) for code in (0, 128, 255)}
-    fitted = loopbench.fit_delay(table, codes)
-    assert fitted[64] == pytest.approx(hyperbola(64), abs=0.05 * PS)
-    assert fitted[200] == pytest.approx(hyperbola(200), abs=0.05 * PS)
-
-
-def test_fit_delay_falls_with_code():
-    fitted = loopbench.fit_delay({code: hyperbola(code) for code in (0, 128, 255)}, np.arange(256))
-    assert fitted[0] > fitted[128] > fitted[255]
-
-
 # update log
 
-def update_line(time_ps=1000.0, code=100, band=1, k=2, locked=0, lol=0, carry=0, borrow=0, vote="0", up=0, down=0):
-    return f"{time_ps} {code} {band} {k} {locked} {lol} {carry} {borrow} {vote} {up} {down}"
+def update_line(time_ps=1000.0, code=100, band=1, k=2, locked=0, lol=0, carry=0, borrow=0, vote="0", state=3):
+    return f"{time_ps} {code} {band} {k} {locked} {lol} {carry} {borrow} {vote} {state}"
 
 
 def test_read_updates_converts_time_to_seconds(tmp_path):
@@ -38,6 +19,7 @@ def test_read_updates_converts_time_to_seconds(tmp_path):
     rows = loopbench.read_updates(path)
     assert rows[:, 0] == pytest.approx([5.25e-9, 15.25e-9])
     assert rows[:, 1].tolist() == [100, 101]
+    assert rows[:, 9].tolist() == [3, 3]
 
 
 @pytest.mark.parametrize("text", ["", update_line(vote="x") + "\n", "1000 100 1 2 0\n"])
@@ -53,96 +35,288 @@ def test_read_updates_rejects_missing_file(tmp_path):
         loopbench.read_updates(tmp_path / "absent.txt")
 
 
+# one lock rule for both runs
+
+def gear_log(count, shift_at, drop_at=None, lol_at=None):
+    times = (np.arange(count) + 1) * 4 * T
+    gears = np.where(np.arange(count) >= shift_at, 5, 2)
+    if drop_at is not None:
+        gears[drop_at:] = 2
+    lols = np.zeros(count)
+    if lol_at is not None:
+        lols[lol_at:] = 1
+    return times, gears, lols
+
+
+def test_lock_held_accepts_an_early_lock_held_to_the_end():
+    times, gears, lols = gear_log(200, 20)
+    locked, lock_time = loopbench.lock_held(times, gears, lols, 256, T, times[-1])
+    assert locked == 1
+    assert lock_time == pytest.approx(21 * 4 * T)
+
+
+def test_lock_held_fails_a_late_lock():
+    # gear 2^5 reached in the last five updates is no lock
+    times, gears, lols = gear_log(200, 195)
+    assert loopbench.lock_held(times, gears, lols, 256, T, times[-1])[0] == 0
+
+
+def test_lock_held_fails_a_dropped_lock():
+    times, gears, lols = gear_log(300, 20, drop_at=150)
+    assert loopbench.lock_held(times, gears, lols, 256, T, times[-1])[0] == 0
+
+
+def test_lock_held_fails_on_loss_of_lock_flag():
+    times, gears, lols = gear_log(300, 20, lol_at=250)
+    assert loopbench.lock_held(times, gears, lols, 256, T, times[-1])[0] == 0
+
+
+def test_lock_held_fails_when_gear_never_shifts():
+    times, gears, lols = gear_log(300, 400)
+    locked, lock_time = loopbench.lock_held(times, gears, lols, 256, T, times[-1])
+    assert locked == 0 and np.isnan(lock_time)
+
+
+def test_lock_held_hold_is_counted_in_reference_cycles():
+    # 64 updates are 256 cycles: exactly enough for the transistor run, not for the settling run
+    times, gears, lols = gear_log(164, 100)
+    stop = times[100] + 256 * T
+    assert loopbench.lock_held(times, gears, lols, 256, T, stop)[0] == 1
+    assert loopbench.lock_held(times, gears, lols, 600, T, stop)[0] == 0
+
+
+def test_lock_held_rejects_garbled_input():
+    times, gears, lols = gear_log(10, 2)
+    with pytest.raises(measure.MeasureError):
+        loopbench.lock_held(times, gears[:-1], lols, 256, T, times[-1])
+    with pytest.raises(measure.MeasureError):
+        loopbench.lock_held(times, gears, lols, 0, T, times[-1])
+
+
+# divider on the transistor waveform
+
+def divider_edges(ratio, cycles=64):
+    ref = 1e-9 + np.arange(cycles) * T
+    updates = ref[::ratio] + 0.4 * T
+    # en4 high for one period centred on the sampled reference rise
+    sampled = ref[2::ratio]
+    return ref, updates, sampled - T / 2, sampled + T / 2
+
+
+def test_update_check_passes_a_divide_by_4():
+    ref, updates, rises, falls = divider_edges(4)
+    bad_intervals, bad_windows, intervals, windows = loopbench.update_check(ref, updates, rises, falls, T)
+    assert (bad_intervals, bad_windows) == (0, 0)
+    assert intervals == 15 and windows >= 15
+
+
+def test_update_check_fails_a_divide_by_8():
+    ref, updates, rises, falls = divider_edges(8)
+    bad_intervals, _, intervals, _ = loopbench.update_check(ref, updates, rises, falls, T)
+    assert bad_intervals == intervals > 0
+
+
+def test_update_check_fails_an_en4_that_holds_two_edges():
+    ref, updates, rises, falls = divider_edges(4)
+    _, bad_windows, _, windows = loopbench.update_check(ref, updates, rises, falls + T, T)
+    assert bad_windows == windows
+
+
+def test_update_check_fails_an_en4_that_misses_the_edge():
+    ref, updates, rises, falls = divider_edges(4)
+    _, bad_windows, _, windows = loopbench.update_check(ref, updates, rises + 0.6 * T, falls + 0.4 * T, T)
+    assert bad_windows == windows
+
+
+def test_update_check_rejects_missing_edges():
+    ref, updates, rises, falls = divider_edges(4)
+    with pytest.raises(measure.MeasureError):
+        loopbench.update_check(ref, updates[:2], rises, falls, T)
+    with pytest.raises(measure.MeasureError):
+        loopbench.update_check(ref, updates, rises[5:], falls[:2], T)
+
+
 # votes and steps against the line
 
-def trajectory(error_ps, votes, codes, ups, downs, k=2):
+def trajectory(error_ps, votes, codes, k=2):
     """tap0 rises every period; updates every four periods, 2.6 periods after their launching rise."""
     count = 4 * len(votes) + 8
     tap0 = np.arange(count) * T
-    errors = np.full(count, np.nan)
+    errors = np.zeros(count)
     rows = []
     for index, vote in enumerate(votes):
         launch = 4 * index + 1
         errors[launch] = error_ps[index] * PS
-        rows.append([tap0[launch] + 2.6 * T, codes[index], 1, k, 0, 0, 0, 0, vote, ups[index], downs[index]])
-    errors = np.where(np.isnan(errors), 0.0, errors)
+        rows.append([tap0[launch] + 2.6 * T, codes[index], 1, k, 0, 0, 0, 0, vote, 3])
     return tap0, errors, np.array(rows, dtype=float)
 
 
 def test_vote_check_accepts_a_late_line_that_steps_up():
-    votes = [0, 0, 0, 0, 0]
-    tap0, errors, updates = trajectory([40] * 5, votes, [10, 10, 10, 10, 11], [0, 1, 2, 3, 0], [0] * 5)
-    assert loopbench.vote_check(tap0, errors, updates, T) == (0, 0, 1, 0)
+    tap0, errors, updates = trajectory([40] * 5, [0] * 5, [10, 10, 10, 10, 11])
+    assert loopbench.vote_check(tap0, errors, updates, T, 20 * PS) == (0, 4, 1, 0, 1)
 
 
 def test_vote_check_counts_an_early_vote_on_a_late_line():
-    votes = [0, 0, 1, 0, 0]
-    tap0, errors, updates = trajectory([40] * 5, votes, [10] * 5, [0, 1, 1, 2, 3], [0, 0, 1, 1, 1])
-    sign_errors, count_errors, steps, wrong = loopbench.vote_check(tap0, errors, updates, T)
-    assert (sign_errors, count_errors, steps) == (1, 0, 0)
+    tap0, errors, updates = trajectory([40] * 5, [0, 0, 1, 0, 0], [10] * 5)
+    assert loopbench.vote_check(tap0, errors, updates, T, 20 * PS)[0] == 1
 
 
-def test_vote_check_counts_a_step_the_wrong_way():
-    votes = [1, 1, 1, 1, 1]
-    tap0, errors, updates = trajectory([-40] * 5, votes, [10, 10, 10, 10, 11], [0] * 5, [0, 1, 2, 3, 0])
-    assert loopbench.vote_check(tap0, errors, updates, T) == (0, 0, 1, 1)
+def test_vote_check_fails_every_vote_of_an_inverted_sampler():
+    # a sampler of the wrong sign votes early on a late line and walks the code down
+    tap0, errors, updates = trajectory([40, 45, 50, 55, 60], [1] * 5, [10, 10, 10, 10, 9])
+    sign_errors, judged, steps, wrong, judged_steps = loopbench.vote_check(tap0, errors, updates, T, 20 * PS)
+    assert sign_errors == judged == 4
+    assert wrong == judged_steps == 1
 
 
 def test_vote_check_ignores_votes_inside_the_resolution():
-    votes = [1, 0, 1, 0]
-    tap0, errors, updates = trajectory([5, -5, 5, -5], votes, [10] * 4, [0, 1, 1, 2], [0, 0, 1, 1])
-    assert loopbench.vote_check(tap0, errors, updates, T)[0] == 0
+    tap0, errors, updates = trajectory([10] * 5, [1] * 5, [10] * 5)
+    assert loopbench.vote_check(tap0, errors, updates, T, 20 * PS) == (0, 0, 0, 0, 0)
 
 
-def test_vote_check_sees_counters_that_do_not_follow_votes():
-    votes = [0, 0, 0, 0]
-    tap0, errors, updates = trajectory([40] * 4, votes, [10] * 4, [0, 1, 1, 1], [0, 0, 1, 2])
-    assert loopbench.vote_check(tap0, errors, updates, T)[1] == 2
+def test_vote_check_judges_beyond_the_given_resolution():
+    tap0, errors, updates = trajectory([30] * 5, [1] * 5, [10] * 5)
+    assert loopbench.vote_check(tap0, errors, updates, T, 25 * PS)[1] == 4
+    assert loopbench.vote_check(tap0, errors, updates, T, 35 * PS)[1] == 0
 
 
-# delay table for the behavioural line
+def test_vote_check_rejects_a_zero_resolution():
+    tap0, errors, updates = trajectory([30] * 5, [1] * 5, [10] * 5)
+    with pytest.raises(measure.MeasureError):
+        loopbench.vote_check(tap0, errors, updates, T, 0.0)
+
+
+def good_figures(**changes):
+    out = {"locked": 1, "update_interval_errors": 0, "en4_window_errors": 0, "judged_votes": 30,
+           "vote_sign_errors": 0, "judged_corrections": 5, "wrong_corrections": 0}
+    out.update(changes)
+    return out
+
+
+def test_transistor_verdict_passes_a_clean_run():
+    assert loopbench.transistor_verdict(good_figures()) == 1
+
+
+@pytest.mark.parametrize("changes", [
+    {"locked": 0}, {"update_interval_errors": 40}, {"en4_window_errors": 1}, {"judged_votes": 0},
+    {"vote_sign_errors": 3}, {"judged_corrections": 0}, {"wrong_corrections": 1},
+])
+def test_transistor_verdict_fails_each_broken_condition(changes):
+    assert loopbench.transistor_verdict(good_figures(**changes)) == 0
+
+
+# preset from the line table
+
+def band_entry(fast, slow):
+    codes = np.array([0, 16, 64, 128, 192, 255])
+    return {"codes": codes, "delay": slow + (fast - slow) * codes / 255, "clock_skew": 0.0}
+
+
+def test_preset_point_picks_the_first_band_holding_t_and_the_step():
+    table = {0: band_entry(1.6e-9, 2.4e-9), 1: band_entry(2.2e-9, 3.3e-9), 2: band_entry(2.9e-9, 4.4e-9)}
+    band, code, delays = loopbench.preset_point(table, T)
+    assert band == 1
+    assert delays[code] == pytest.approx(T + 50 * PS, abs=3 * PS)
+
+
+def test_preset_point_takes_a_band_in_either_order_of_keys():
+    table = {2: band_entry(2.9e-9, 4.4e-9), 1: band_entry(2.2e-9, 3.3e-9)}
+    assert loopbench.preset_point(table, T)[0] == 1
+
+
+def test_preset_point_raises_when_no_band_reaches():
+    table = {0: band_entry(2.6e-9, 3.0e-9), 1: band_entry(2.8e-9, 3.6e-9)}
+    with pytest.raises(spice.LineOutOfRange):
+        loopbench.preset_point(table, T)
+
+
+def test_interpolated_rejects_a_garbled_table():
+    with pytest.raises(spice.SimulationError):
+        loopbench.interpolated({"codes": [0, 255], "delay": [2.5e-9]})
+    with pytest.raises(spice.SimulationError):
+        loopbench.interpolated({"codes": [0, 255], "delay": [2.5e-9, float("nan")]})
+
+
+def test_detector_resolution_adds_magnitudes():
+    assert loopbench.detector_resolution({"offset": -3 * PS, "hysteresis": 2 * PS}) == pytest.approx(5 * PS)
+    assert loopbench.detector_resolution({"offset": 3 * PS, "hysteresis": -2 * PS}) == pytest.approx(5 * PS)
+
+
+def test_detector_resolution_fails_without_a_figure():
+    with pytest.raises(spice.SimulationError):
+        loopbench.detector_resolution({"offset": 3 * PS})
+
+
+# preset voltages
+
+def test_keep_dut_nodes_drops_ports_and_sources():
+    text = "* header\n.ic v(vdd) = 1.2\n.ic v(xdut.tap0) = 0.3\n.ic v(code7) = 0\n.ic v(xdut.xline.mid) = 1.1\n"
+    assert loopbench.keep_dut_nodes(text) == ".ic v(xdut.tap0) = 0.3\n.ic v(xdut.xline.mid) = 1.1"
+
+
+def test_keep_dut_nodes_fails_on_an_empty_file():
+    with pytest.raises(spice.SimulationError):
+        loopbench.keep_dut_nodes("* nothing\n.ic v(vdd) = 1.2\n")
+
+
+# behavioural line
 
 def test_table_holds_delays_in_femtoseconds(tmp_path):
     path = tmp_path / "delay_table.mem"
-    fitted = hyperbola(np.arange(256))
-    behavioural.write_table(path, 1, fitted)
+    delays = np.linspace(3.3e-9, 2.2e-9, 256)
+    behavioural.write_table(path, 1, delays)
     rows = path.read_text().split()
     assert len(rows) == 1024
-    assert int(rows[256 + 7], 16) == round(fitted[7] * 1e15)
+    assert int(rows[256 + 7], 16) == round(delays[7] * 1e15)
 
 
-# a line that cannot reach the reference
+def test_table_rejects_a_short_table(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        behavioural.write_table(tmp_path / "t.mem", 1, np.ones(255) * 1e-9)
+
+
+def test_behavioural_parameters_keep_the_detector_sign():
+    blocks = {"table": {1: {"clock_skew": 4 * PS}}, "dac_settle": 1.2e-9,
+              "detector": {"offset": 3 * PS, "hysteresis": 2 * PS, "sign": -1}}
+    params = behavioural.parameters(1, 40, blocks)
+    assert params["SIGN"] == -1
+    assert float(params["POINT_AFTER_HIGH_PS"]) == pytest.approx(2.0)
+    assert float(params["POINT_AFTER_LOW_PS"]) == pytest.approx(4.0)
+    assert float(params["SKEW_PS"]) == pytest.approx(4.0)
+
+
+def test_behavioural_parameters_reject_a_bad_sign():
+    blocks = {"table": {1: {"clock_skew": 0.0}}, "dac_settle": 1e-9,
+              "detector": {"offset": 0.0, "hysteresis": 0.0, "sign": 0}}
+    with pytest.raises(spice.SimulationError):
+        behavioural.parameters(1, 40, blocks)
+
+
+# exits
 
 def test_out_of_range_line_prints_no_lock(monkeypatch, capsys, tmp_path):
-    def out_of_range(corner, run_dir):
+    def out_of_range(corner, run_dir, whole):
         raise spice.LineOutOfRange("no band reaches T + 50 ps")
 
-    monkeypatch.setattr(loopbench, "run_two", out_of_range)
+    monkeypatch.setattr(loopbench, "run", out_of_range)
     monkeypatch.setattr("sys.argv", ["loopbench", "--two-run", "--corner", "slow", "--dir", str(tmp_path)])
     assert loopbench.main() == 0
     assert "locked = 0" in capsys.readouterr().out.splitlines()
 
 
 def test_failed_simulation_exits_non_zero(monkeypatch, tmp_path):
-    def broken(corner, run_dir):
+    def broken(corner, run_dir, whole):
         raise spice.SimulationError("ngspice exit 1")
 
-    monkeypatch.setattr(loopbench, "run_two", broken)
+    monkeypatch.setattr(loopbench, "run", broken)
     monkeypatch.setattr("sys.argv", ["loopbench", "--two-run", "--corner", "tt", "--dir", str(tmp_path)])
     assert loopbench.main() == 1
 
 
-def test_out_of_range_is_caught_when_run_as_a_module(monkeypatch, capsys, tmp_path):
-    import runpy
+def test_missing_block_bench_exits_non_zero(monkeypatch, tmp_path):
+    def absent(corner, run_dir, whole):
+        raise ImportError("no module named betdll.linebench")
 
-    from betdll import behavioural
-
-    def out_of_range(corner, run_dir):
-        raise spice.LineOutOfRange("no band reaches T + 50 ps")
-
-    monkeypatch.setattr(behavioural, "run", out_of_range)
-    monkeypatch.setattr("sys.argv", ["loopbench", "--two-run", "--corner", "slow", "--dir", str(tmp_path)])
-    with pytest.raises(SystemExit) as stop:
-        runpy.run_module("betdll.loopbench", run_name="__main__")
-    assert stop.value.code == 0
-    assert "locked = 0" in capsys.readouterr().out.splitlines()
+    monkeypatch.setattr(loopbench, "run", absent)
+    monkeypatch.setattr("sys.argv", ["loopbench", "--two-run", "--corner", "tt", "--dir", str(tmp_path)])
+    assert loopbench.main() == 1

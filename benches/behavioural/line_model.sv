@@ -3,7 +3,10 @@ module betdll_behavioural #(
   parameter [1:0] PRESET_BAND = 2'd1,
   parameter [7:0] PRESET_CODE = 8'd128,
   parameter real FIXED_PS = 300.0,
-  parameter real OFFSET_PS = 0.0,
+  parameter real SKEW_PS = 0.0,
+  parameter real POINT_AFTER_HIGH_PS = 0.0,
+  parameter real POINT_AFTER_LOW_PS = 0.0,
+  parameter integer SIGN = 1,
   parameter real DAC_SETTLE_PS = 1000.0,
   parameter real RESET_PS = 4000.0
 ) (
@@ -28,30 +31,34 @@ module betdll_behavioural #(
   wire en4 = johnson[1] & ~johnson[0];
   wire clk_upd = ~johnson[1];
 
-  // controller
+  // register clock, 100 MHz
+  reg clk_reg = 1'b0;
+  always #5000 clk_reg = ~clk_reg;
+
+  // controller, STATUS read for the whole run
   wire [7:0] code;
   wire [1:0] band;
   wire [2:0] strobe_sel, strobe_fine, k;
-  wire locked, lol, carry, borrow;
-  wire [8:1] taps;
+  wire [3:0] state;
+  wire locked, carry, borrow;
+  wire [31:0] reg_rdata;
   reg [8:1] q = 8'd0;
   assign locked_out = locked;
 
   betdll_ctrl ctrl (
     .clk_upd(clk_upd), .rst_n(rst_n), .q(q),
     .preset_valid(1'b1), .preset_band(PRESET_BAND), .preset_code(PRESET_CODE),
-    .k_acq(3'd2), .k_lock(3'd5), .gear_hold(1'b0),
-    .strobe_sel_in(3'd2), .strobe_fine_in(3'd0),
+    .clk_reg(clk_reg), .reg_addr(4'd2), .reg_write(1'b0), .reg_wdata(32'd0), .reg_rdata(reg_rdata),
     .code(code), .band(band), .strobe_sel(strobe_sel), .strobe_fine(strobe_fine),
-    .locked(locked), .lol(lol), .k(k), .carry(carry), .borrow(borrow), .taps(taps)
+    .locked(locked), .k(k), .carry(carry), .borrow(borrow), .state(state)
   );
 
   // dac retimed on the falling edge, then settles
-  reg [9:0] index = {2'd0, 8'd255};
+  reg [9:0] index = {PRESET_BAND, PRESET_CODE};
   always @(negedge clk_upd) index <= #(DAC_SETTLE_PS) {band, code};
   real stage_ps;
   always @(index) stage_ps = delay_fs[index] / 8000.0;
-  initial stage_ps = delay_fs[{2'd0, 8'd255}] / 8000.0;
+  initial #1 stage_ps = delay_fs[{PRESET_BAND, PRESET_CODE}] / 8000.0;
 
   // line as transport delays
   reg [8:0] tap = 9'd0;
@@ -63,15 +70,21 @@ module betdll_behavioural #(
     end
   endgenerate
 
-  // samplers on the replica clock of the passed edge
-  integer j;
-  always @(posedge ref_in)
-    if (en4) begin
-      #(FIXED_PS + OFFSET_PS);
-      for (j = 1; j <= 8; j = j + 1) q[j] = tap[j];
+  // samplers on the replica clock, each deciding at its own point after its last decision
+  // a tap that rises within the decision point of the clock edge still reads low
+  generate
+    for (i = 1; i <= 8; i = i + 1) begin : samplers
+      always @(posedge ref_in)
+        if (en4) begin : sample
+          real wait_ps;
+          wait_ps = FIXED_PS + SKEW_PS - (q[i] ? POINT_AFTER_HIGH_PS : POINT_AFTER_LOW_PS);
+          #(wait_ps);
+          q[i] = (SIGN > 0) ? tap[i] : ~tap[i];
+        end
     end
+  endgenerate
 
-  // logs
+  // logs: time code band k locked lol carry borrow q8 state
   integer updates, edges;
   initial begin
     updates = $fopen("updates.txt", "w");
@@ -79,8 +92,8 @@ module betdll_behavioural #(
   end
   always @(posedge clk_upd) begin
     #1;
-    $fdisplay(updates, "%.3f %0d %0d %0d %0d %0d %0d %0d %b %0d %0d", $realtime, code, band, k, locked, lol, carry, borrow, q[8],
-      ctrl.up_count, ctrl.down_count);
+    $fdisplay(updates, "%.3f %0d %0d %0d %0d %0d %0d %0d %b %0d", $realtime, code, band, k, locked, reg_rdata[1],
+      carry, borrow, q[8], state);
   end
   always @(posedge tap[0]) $fdisplay(edges, "0 %.3f", $realtime);
   always @(posedge tap[8]) $fdisplay(edges, "8 %.3f", $realtime);

@@ -16,17 +16,36 @@ module betdll_cosim #(
   wire [7:0] code;
   wire [1:0] band;
   wire [2:0] strobe_sel, strobe_fine, k;
-  wire locked, lol, carry, borrow;
-  wire [8:1] taps;
+  wire [3:0] state;
+  wire locked, carry, borrow;
+  wire [31:0] reg_rdata;
+
+  // register clock, 100 MHz
+  reg clk_reg = 1'b0;
+  always #5000 clk_reg = ~clk_reg;
+
+  // register writes at start-up: strobe select, then STATUS is read for the rest of the run
+  reg [3:0] reg_addr = 4'd0;
+  reg reg_write = 1'b0;
+  reg [31:0] reg_wdata = 32'd0;
+  initial begin
+    @(posedge rst_n);
+    @(negedge clk_reg);
+    reg_addr = 4'd0;
+    reg_wdata = 32'd1 | (32'd2 << 4) | (32'd5 << 8) | ({29'd0, STROBE_SEL} << 16) | ({29'd0, STROBE_FINE} << 20);
+    reg_write = 1'b1;
+    @(negedge clk_reg);
+    reg_write = 1'b0;
+    reg_addr = 4'd2;
+  end
 
   betdll_ctrl ctrl (
     .clk_upd(clk_upd), .rst_n(rst_n),
     .q({q8, q7, q6, q5, q4, q3, q2, q1}),
     .preset_valid(1'b1), .preset_band(PRESET_BAND), .preset_code(PRESET_CODE),
-    .k_acq(3'd2), .k_lock(3'd5), .gear_hold(1'b0),
-    .strobe_sel_in(STROBE_SEL), .strobe_fine_in(STROBE_FINE),
+    .clk_reg(clk_reg), .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .code(code), .band(band), .strobe_sel(strobe_sel), .strobe_fine(strobe_fine),
-    .locked(locked), .lol(lol), .k(k), .carry(carry), .borrow(borrow), .taps(taps)
+    .locked(locked), .k(k), .carry(carry), .borrow(borrow), .state(state)
   );
 
   // the run starts from the preset: until the first update after reset the DAC and line see it
@@ -36,18 +55,19 @@ module betdll_cosim #(
     else started <= 1'b1;
   initial started = 1'b0;
 
+  // the strobe select starts where the run wants it, so the interpolator does not walk there first
   assign {code7, code6, code5, code4, code3, code2, code1, code0} = started ? code : PRESET_CODE;
   assign {band1, band0} = started ? band : PRESET_BAND;
-  assign {sel2, sel1, sel0} = strobe_sel;
-  assign {fine2, fine1, fine0} = strobe_fine;
+  assign {sel2, sel1, sel0} = started ? strobe_sel : STROBE_SEL;
+  assign {fine2, fine1, fine0} = started ? strobe_fine : STROBE_FINE;
 
-  // update log for the bench: one line per clk_upd edge after the registers settle
+  // update log: time code band k locked lol carry borrow q8 state
   integer log_file;
   initial log_file = $fopen("updates.txt", "w");
   always @(posedge clk_upd) begin
     #1;
-    $fdisplay(log_file, "%.3f %0d %0d %0d %0d %0d %0d %0d %b %0d %0d", $realtime, code, band, k, locked, lol, carry, borrow, q8,
-      ctrl.up_count, ctrl.down_count);
+    $fdisplay(log_file, "%.3f %0d %0d %0d %0d %0d %0d %0d %b %0d", $realtime, code, band, k, locked,
+      reg_addr == 4'd2 ? reg_rdata[1] : 1'b0, carry, borrow, q8, state);
     $fflush(log_file);
   end
 endmodule

@@ -1,23 +1,27 @@
 `timescale 1ns/1ps
 module tb_ctrl;
 
-  logic       clk_upd = 1'b0;
-  logic       rst_n = 1'b0;
-  logic [8:1] q = '0;
-  logic       preset_valid = 1'b0;
-  logic [1:0] preset_band = 2'd0;
-  logic [7:0] preset_code = 8'd0;
-  logic [2:0] k_acq = 3'd2;
-  logic [2:0] k_lock = 3'd5;
-  logic       gear_hold = 1'b0;
-  logic [2:0] strobe_sel_in = 3'd0;
-  logic [2:0] strobe_fine_in = 3'd0;
+  logic        clk_upd = 1'b0;
+  logic        clk_reg = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [8:1]  q = '0;
+  logic        preset_valid = 1'b0;
+  logic [1:0]  preset_band = 2'd0;
+  logic [7:0]  preset_code = 8'd0;
+  logic [3:0]  reg_addr = '0;
+  logic        reg_write = 1'b0;
+  logic [31:0] reg_wdata = '0;
 
-  logic [7:0] code;
-  logic [1:0] band;
-  logic [2:0] strobe_sel, strobe_fine, k;
-  logic       locked, lol, carry, borrow;
-  logic [8:1] taps;
+  logic [31:0] reg_rdata;
+  logic [7:0]  code;
+  logic [1:0]  band;
+  logic [2:0]  strobe_sel, strobe_fine, k;
+  logic        locked, carry, borrow;
+  logic [3:0]  state;
+  logic        lol = 1'b0;
+
+  // taps of a line at D = T, which pass the false-lock check
+  localparam logic [8:1] LOCK_WORD = 8'b0111_0000;
 
   integer errors = 0;
   integer n, carries, borrows, lock_update;
@@ -28,16 +32,26 @@ module tb_ctrl;
   betdll_ctrl dut (
     .clk_upd(clk_upd), .rst_n(rst_n), .q(q),
     .preset_valid(preset_valid), .preset_band(preset_band), .preset_code(preset_code),
-    .k_acq(k_acq), .k_lock(k_lock), .gear_hold(gear_hold),
-    .strobe_sel_in(strobe_sel_in), .strobe_fine_in(strobe_fine_in),
+    .clk_reg(clk_reg), .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata),
+    .reg_rdata(reg_rdata),
     .code(code), .band(band), .strobe_sel(strobe_sel), .strobe_fine(strobe_fine),
-    .locked(locked), .lol(lol), .k(k), .carry(carry), .borrow(borrow), .taps(taps)
+    .locked(locked), .k(k), .carry(carry), .borrow(borrow), .state(state)
   );
 
   always #5 clk_upd = ~clk_upd;
 
   initial begin
-    #1000000;
+    #2.3;
+    forever #5 clk_reg = ~clk_reg;
+  end
+
+  // loss of lock as the STATUS flag would see it, without the crossing delay
+  always @(posedge clk_upd)
+    if (dut.balance_lol || dut.rail_event)
+      lol <= 1'b1;
+
+  initial begin
+    #2000000;
     $fatal(1, "FAIL tb_ctrl: timeout");
   end
 
@@ -45,8 +59,8 @@ module tb_ctrl;
     if (condition) begin
       $display("PASS %s", name);
     end else begin
-      $display("FAIL %s (code %0d band %0d k %0d locked %b lol %b up %0d down %0d)",
-               name, code, band, k, locked, lol, dut.up_count, dut.down_count);
+      $display("FAIL %s (code %0d band %0d k %0d locked %b lol %b state %0d up %0d down %0d)",
+               name, code, band, k, locked, lol, state, dut.up_count, dut.down_count);
       errors = errors + 1;
     end
   endtask
@@ -59,14 +73,47 @@ module tb_ctrl;
     #1;
   endtask
 
+  // writes wait for the register domain to leave reset
+  task automatic write_reg(input logic [3:0] address, input logic [31:0] data);
+    @(negedge clk_reg);
+    while (!dut.reg_rst_n)
+      @(negedge clk_reg);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge clk_reg);
+    reg_write = 1'b0;
+  endtask
+
+  function automatic logic [31:0] ctrl_word(input logic hold, input logic [2:0] acq, input logic [2:0] lock);
+    ctrl_word = {9'd0, 3'd0, 1'b0, 3'd2, 3'd0, 1'b0, 1'b0, lock, 1'b0, acq, 1'b0, hold, 1'b0, 1'b1};
+  endfunction
+
+  // the write crosses while the votes go on
+  task automatic gear_write(input logic hold, input logic early, output integer updates);
+    fork
+      write_reg(4'd0, ctrl_word(hold, 3'd2, 3'd5));
+    join_none
+    updates = 0;
+    while (dut.gear_hold != hold && updates < 16) begin
+      vote(early);
+      updates = updates + 1;
+    end
+  endtask
+
+  task automatic setup(input logic hold, input logic [2:0] acq);
+    write_reg(4'd0, ctrl_word(hold, acq, 3'd5));
+    while (dut.gear_hold != hold || dut.k_acq != acq)
+      @(posedge clk_upd);
+    #1;
+  endtask
+
   task automatic restart();
     @(negedge clk_upd);
     rst_n = 1'b0;
     preset_valid = 1'b0;
-    gear_hold = 1'b0;
-    k_acq = 3'd2;
-    k_lock = 3'd5;
-    q = '0;
+    q = LOCK_WORD;
+    lol = 1'b0;
     @(negedge clk_upd);
     rst_n = 1'b1;
   endtask
@@ -94,29 +141,29 @@ module tb_ctrl;
   initial begin
     restart();
 
-    // reset state and hold without a preset
+    // reset state and hold with enable low
     #1;
-    check(code == 8'd255 && band == 2'd0 && k == 3'd2 && !locked && !lol
-          && !carry && !borrow && taps == 8'd0 && strobe_sel == 3'd0 && strobe_fine == 3'd0,
+    check(code == 8'd255 && band == 2'd0 && k == 3'd2 && !locked && state == 4'd0
+          && !carry && !borrow && strobe_sel == 3'd0 && strobe_fine == 3'd0,
           "reset leaves band 0 and code 255");
+    fork
+      write_reg(4'd0, ctrl_word(1'b0, 3'd2, 3'd5) & ~32'd1);
+    join_none
     ok = 1'b1;
     for (n = 0; n < 40; n = n + 1) begin
       vote(n >= 20);
-      ok = ok && code == 8'd255 && band == 2'd0 && !carry && !borrow && !locked;
+      ok = ok && code == 8'd255 && band == 2'd0 && !carry && !borrow && !locked && state == 4'd0;
     end
-    check(ok, "without a preset the code holds at 255");
+    check(ok, "with enable low the code holds at 255");
 
-    // registered side outputs
+    // taps register
     @(negedge clk_upd);
     q = 8'b1010_0110;
-    strobe_sel_in = 3'd5;
-    strobe_fine_in = 3'd3;
     #1;
-    ok = taps != 8'b1010_0110 && strobe_sel != 3'd5;
+    ok = dut.taps != 8'b1010_0110;
     @(posedge clk_upd);
     #1;
-    check(ok && taps == 8'b1010_0110 && strobe_sel == 3'd5 && strobe_fine == 3'd3,
-          "taps and strobe settings are registered on clk_upd");
+    check(ok && dut.taps == 8'b1010_0110, "taps are registered on clk_upd");
 
     // preset entry
     restart();
@@ -129,7 +176,7 @@ module tb_ctrl;
     q[8] = 1'b0;
     @(posedge clk_upd);
     #1;
-    check(taps[8] == 1'b0 && carry && code == 8'd129,
+    check(dut.taps[8] == 1'b0 && carry && code == 8'd129,
           "the fourth late vote raises the code at the edge that registers it");
     vote(1'b0);
     check(!carry && code == 8'd129, "carry lasts one update");
@@ -140,7 +187,7 @@ module tb_ctrl;
 
     // dither at k = 2
     restart();
-    gear_hold = 1'b1;
+    setup(1'b1, 3'd2);
     preset(2'd2, 8'd100);
     carries = 0;
     borrows = 0;
@@ -156,22 +203,17 @@ module tb_ctrl;
     check(locked && k == 3'd2, "gear_hold keeps k at 2 after lock");
 
     // gear_hold released and asserted again
+    gear_write(1'b0, 1'b1, n);
     up_before = dut.up_count;
     down_before = dut.down_count;
-    @(negedge clk_upd);
-    gear_hold = 1'b0;
-    q[8] = 1'b1;
-    @(posedge clk_upd);
-    #1;
+    vote(1'b1);
     check(k == 3'd5 && locked, "releasing gear_hold moves k to 5");
     check(dut.up_count == up_before && dut.down_count == (down_before == 5'd3 ? 5'd0 : down_before + 5'd1),
           "releasing gear_hold keeps the counts");
     vote(1'b0);
     vote(1'b1);
-    @(negedge clk_upd);
-    gear_hold = 1'b1;
-    @(posedge clk_upd);
-    #1;
+    gear_write(1'b1, 1'b0, n);
+    vote(1'b0);
     check(k == 3'd2 && !locked, "asserting gear_hold in lock drops k to 2");
     ok = 1'b1;
     for (n = 0; n < 40; n = n + 1) begin
@@ -182,7 +224,7 @@ module tb_ctrl;
 
     // code limits
     restart();
-    gear_hold = 1'b1;
+    setup(1'b1, 3'd2);
     preset(2'd0, 8'd254);
     carries = 0;
     repeat (12) begin
@@ -207,7 +249,7 @@ module tb_ctrl;
 
     // the 32 update age limit, at k_acq = 5
     restart();
-    k_acq = 3'd5;
+    setup(1'b0, 3'd5);
     preset(2'd1, 8'd128);
     ok = 1'b1;
     repeat (32) vote(1'b0);
@@ -217,7 +259,7 @@ module tb_ctrl;
     repeat (32) vote(1'b0);
     check(ok && carry && !locked, "carry and borrow 32 updates apart do not declare lock");
     restart();
-    k_acq = 3'd5;
+    setup(1'b0, 3'd5);
     preset(2'd1, 8'd128);
     vote(1'b1);
     repeat (32) vote(1'b0);
@@ -266,19 +308,15 @@ module tb_ctrl;
     repeat (17 - dut.down_count) vote(1'b1);
     check(locked && k == 3'd5 && dut.up_count == 5'd29 && dut.down_count == 5'd17,
           "lock at k = 5 with the up counter at 29 and the down counter at 17");
-    @(negedge clk_upd);
-    gear_hold = 1'b1;
-    q[8] = 1'b0;
-    @(posedge clk_upd);
-    #1;
-    check(!locked && k == 3'd2 && dut.up_count == 5'd30 && dut.down_count == 5'd17,
-          "forced drop to k = 2 with the up counter at 30 and the down counter at 17");
+    gear_write(1'b1, 1'b1, n);
+    vote(1'b1);
+    check(!locked && k == 3'd2 && dut.up_count == 5'd29 && dut.down_count == 5'd18 + n,
+          "forced drop to k = 2 with the up counter at 29 and the down counter above 17");
+    fork
+      write_reg(4'd0, ctrl_word(1'b0, 3'd2, 3'd5));
+    join_none
     code_before = code;
-    @(negedge clk_upd);
-    gear_hold = 1'b0;
-    q[8] = 1'b1;
-    @(posedge clk_upd);
-    #1;
+    vote(1'b0);
     check(carry && borrow && code == code_before, "stored overflows cancel in the drop update");
     check(dut.up_count == 5'd0 && dut.down_count == 5'd0, "both counters are cleared in the drop update");
     check(!locked, "no lock in the drop update");

@@ -1,0 +1,573 @@
+"""Delay line bench: delay against band and code, settling, and tap spacing under mismatch."""
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from betdll import measure, spice
+from betdll.corners import ROOT, corners
+
+CELLS = ["gate", "stage", "tapbuf", "dac"]
+HIERARCHY = ["circuits/dline.sp"]
+CODES = (0, 8, 16, 32, 64, 96, 128, 192, 255)
+BANDS = (0, 1, 2, 3)
+TAPS = 9
+UPDATE_PERIODS = 4
+STEPS_PER_CYCLE = 50
+EDGE = 80e-12
+
+PERIOD = 2.5e-9
+F_LOW, F_HIGH = 300e6, 533e6
+SETTLE_PERIOD = 1 / F_HIGH
+
+FIRST_UPDATES = 10
+SEGMENT_UPDATES = 6
+AVERAGE_CYCLES = 8
+SETTLE_HOLD_UPDATES = 28
+STEP_UPDATES = 6
+SEARCH_CODE = 16
+STEP_CODE = 20
+
+TAPS_CYCLES = 24
+TAPS_AVERAGE = 8
+SPREAD_BANDS = (1, 2)
+
+CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]
+PROBES = [f"tap{index}" for index in range(TAPS)] + ["clk_rep"]
+
+
+class LineBenchError(ValueError):
+    pass
+
+
+# deck
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def includes(head, netlist):
+    lines = [f".include {head}", f".include {netlist}"]
+    lines += [f".include {ROOT / path}" for path in HIERARCHY]
+    return "\n".join(lines)
+
+
+def pwl(levels, times, vdd, edge=50e-12):
+    """PWL text for a logic level that holds levels[i] from times[i] on."""
+    points = [(0.0, levels[0] * vdd)]
+    for previous, level, start in zip(levels, levels[1:], times[1:]):
+        if level != previous:
+            points.append((start, previous * vdd))
+            points.append((start + edge, level * vdd))
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def tap_loads():
+    """Every tap and clk_rep drives two tap buffers, as in the top."""
+    lines = []
+    for node in [f"tap{index}" for index in range(TAPS)] + ["clk_rep"]:
+        lines.append(f"xsb_{node} vdd 0 {node} {node}_s tapbuf")
+        lines.append(f"xib_{node} vdd 0 {node} {node}_i tapbuf")
+        lines.append(f"xsn_{node} 0 {node}_s 0 0 sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u")
+        lines.append(f"xsp_{node} vdd {node}_s vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u")
+    return "\n".join(lines)
+
+
+def line_deck(head, netlist, vdd, period, schedule, stop, data="line.txt"):
+    """A running line whose band and code follow schedule, a list of (update, band, code)."""
+    update = UPDATE_PERIODS * period
+    start = 0.2e-9
+    times = [start + count * update + 0.1e-9 for count, _, _ in schedule]
+    times[0] = 0.0
+    bands = [band for _, band, _ in schedule]
+    codes = [code for _, _, code in schedule]
+    sources = []
+    for index, pin in enumerate(CODE_PINS):
+        levels = [bits(code, 8)[index] for code in codes]
+        sources.append(f"v_{pin} {pin}_src 0 {pwl(levels, times, vdd)}")
+        sources.append(f"r_{pin} {pin}_src {pin} 100")
+    for bit, pin in ((0, "band0"), (1, "band1")):
+        levels = [(band >> bit) & 1 for band in bands]
+        sources.append(f"v_{pin} {pin}_src 0 {pwl(levels, times, vdd)}")
+        sources.append(f"r_{pin} {pin}_src {pin} 100")
+    high = period / 2 - EDGE
+    step = period / STEPS_PER_CYCLE
+    return f"""line delay against band and code
+{includes(head, netlist)}
+
+vsup sup 0 {vdd}
+rsup sup sup_l 1
+lsup sup_l vdd 0.2n
+
+vref_src ref_src 0 pulse(0 {vdd} {start:.6g} {EDGE:.6g} {EDGE:.6g} {high:.6g} {period:.6g})
+rref ref_src ref 100
+vupd_src upd_src 0 pulse(0 {vdd} {start:.6g} {EDGE:.6g} {EDGE:.6g} {update / 2 - EDGE:.6g} {update:.6g})
+rupd upd_src clk_upd 100
+{chr(10).join(sources)}
+
+xgate_line vdd 0 ref vdd line_in gate
+xgate_clk vdd 0 ref vdd clk_in gate
+xdac vdd 0 {' '.join(CODE_PINS)} clk_upd ibias dac
+xline vdd 0 line_in clk_in {' '.join(f'tap{index}' for index in range(TAPS))} clk_rep ibias band0 band1 dline
+{tap_loads()}
+
+.option method=trap
+.save {' '.join(f'v({node})' for node in PROBES)}
+.control
+set num_threads=1
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+wrdata {data} {' '.join(f'v({node})' for node in PROBES)}
+.endc
+.end
+"""
+
+
+# edge lists
+
+def edge_chains(tap_rises, max_stage):
+    """tap0 rise times and the delay of every later tap behind it, one row an edge.
+
+    Each tap's rise is paired with the first rise of the next tap after it, which holds while
+    every stage is faster than max_stage (half the period or less). Edges whose chain runs off
+    the end of the record are dropped.
+    """
+    if len(tap_rises) != TAPS:
+        raise LineBenchError(f"edge_chains: {len(tap_rises)} taps, need {TAPS}")
+    max_stage = measure._positive("max_stage", max_stage)
+    rises = [measure._times(f"tap{index}", tap_rises[index]) for index in range(TAPS)]
+    position = rises[0]
+    offsets = np.zeros((position.size, TAPS - 1))
+    valid = np.ones(position.size, dtype=bool)
+    for index in range(1, TAPS):
+        partner = np.searchsorted(rises[index], position, side="right")
+        inside = partner < rises[index].size
+        valid &= inside
+        later = np.where(inside, rises[index][np.minimum(partner, rises[index].size - 1)], np.inf)
+        stage = later - position
+        if np.any(stage[inside] > max_stage):
+            raise LineBenchError(f"edge_chains: a stage into tap{index} takes over {max_stage:.3g} s")
+        position = later
+        offsets[:, index - 1] = stage
+    if not np.any(valid):
+        raise LineBenchError("edge_chains: no edge reaches tap8")
+    return rises[0][valid], np.cumsum(offsets[valid], axis=1)
+
+
+def window_mean(starts, values, begin, end, minimum):
+    """Mean of the rows of values whose tap0 rise lies in [begin, end)."""
+    inside = (starts >= begin) & (starts < end)
+    if np.count_nonzero(inside) < minimum:
+        raise LineBenchError(f"window {begin:.4g} to {end:.4g} s holds {np.count_nonzero(inside)} edges, need {minimum}")
+    return values[inside].mean(axis=0)
+
+
+def skew(tap0_rises, clock_rises):
+    """Mean of clk_rep minus tap0 over the tap0 rises, each paired with the nearest clock rise."""
+    tap0 = measure._times("tap0_rises", tap0_rises)
+    clock = measure._times("clock_rises", clock_rises, 2)
+    index = np.clip(np.searchsorted(clock, tap0), 1, clock.size - 1)
+    before, after = clock[index - 1], clock[index]
+    nearest = np.where(np.abs(before - tap0) <= np.abs(after - tap0), before, after)
+    return float(np.mean(nearest - tap0))
+
+
+def settle_time(starts, delays, change, tolerance, tail):
+    """Time from change until every later delay lies within tolerance of the mean of the last tail."""
+    starts = measure._times("starts", starts)
+    delays = measure._series("delays", delays)
+    measure._same_length(("starts", starts), ("delays", delays))
+    tolerance = measure._positive("tolerance", tolerance)
+    after = starts >= change
+    if np.count_nonzero(after) < tail + 1:
+        raise LineBenchError(f"settle_time: {np.count_nonzero(after)} edges after the change, need {tail + 1}")
+    times, values = starts[after], delays[after]
+    final = values[-tail:].mean()
+    outside = np.flatnonzero(np.abs(values - final) > tolerance)
+    if outside.size and outside[-1] >= values.size - tail:
+        raise LineBenchError("settle_time: the line is still moving at the end of the hold")
+    if not outside.size:
+        return 0.0
+    return float(times[outside[-1] + 1] - change)
+
+
+# runs
+
+def simulate(deck, run_dir, name):
+    spice.run(deck, run_dir, name)
+    t, values = spice.read_wrdata(Path(run_dir) / f"{name}.txt")
+    if values.shape[1] != len(PROBES):
+        raise LineBenchError(f"{name}: {values.shape[1]} probes in the data, expected {len(PROBES)}")
+    return t, values
+
+
+def rises_of(t, values, vdd):
+    return [measure.crossings(t, values[:, index], vdd / 2, "rise") for index in range(values.shape[1])]
+
+
+def characterise(run_dir, head, netlist, vdd, period, band, codes=CODES):
+    """Settled delay and taps of one band at each code, from one run that steps the DAC code."""
+    codes = tuple(int(code) for code in codes)
+    if not codes or any(not 0 <= code <= 255 for code in codes):
+        raise LineBenchError(f"codes {codes} must lie in 0 to 255")
+    if band not in BANDS:
+        raise LineBenchError(f"band {band} is not one of {BANDS}")
+    starts = [0] + [FIRST_UPDATES + index * SEGMENT_UPDATES for index in range(1, len(codes))]
+    schedule = [(update, band, code) for update, code in zip(starts, codes)]
+    update = UPDATE_PERIODS * period
+    ends = starts[1:] + [starts[-1] + SEGMENT_UPDATES]
+    stop = 0.2e-9 + ends[-1] * update + period / 2
+
+    name = f"line_b{band}"
+    t, values = simulate(line_deck(head, netlist, vdd, period, schedule, stop, f"{name}.txt"), run_dir, name)
+    rises = rises_of(t, values, vdd)
+    tap0, taps = edge_chains(rises[:TAPS], period / 2)
+
+    delay, rows, drift = [], [], []
+    for end in ends:
+        finish = 0.2e-9 + end * update
+        last = window_mean(tap0, taps, finish - AVERAGE_CYCLES * period, finish, AVERAGE_CYCLES - 1)
+        before = window_mean(tap0, taps, finish - 2 * AVERAGE_CYCLES * period, finish - AVERAGE_CYCLES * period,
+                             AVERAGE_CYCLES - 1)
+        rows.append(np.concatenate(([0.0], last)))
+        delay.append(last[-1])
+        drift.append(last[-1] - before[-1])
+    return {
+        "codes": np.array(codes),
+        "delay": np.array(delay),
+        "taps": np.array(rows)[:, 1:],
+        "clock_skew": skew(tap0, rises[TAPS]),
+        "drift": np.array(drift),
+    }
+
+
+def table(run_dir, head, netlist, vdd, period, codes=CODES):
+    return {band: characterise(run_dir, head, netlist, vdd, period, band, codes) for band in BANDS}
+
+
+def settle_schedule():
+    """Reset at band 0 and code 255, the jump to code 16, then each band switch at code 16.
+
+    Each hold ends with a few updates at code 20, which give the size of one code step.
+    """
+    schedule = [(0, 0, 255)]
+    events = []
+    update = FIRST_UPDATES
+    for band in BANDS:
+        events.append((update, band))
+        schedule.append((update, band, SEARCH_CODE))
+        update += SETTLE_HOLD_UPDATES
+        schedule.append((update, band, STEP_CODE))
+        update += STEP_UPDATES
+    return schedule, events, update
+
+
+def settle_updates(run_dir, head, netlist, vdd):
+    """Updates at 533 MHz until the line is within one code step of its final delay, worst event."""
+    period = SETTLE_PERIOD
+    update = UPDATE_PERIODS * period
+    schedule, events, end = settle_schedule()
+    stop = 0.2e-9 + end * update + period / 2
+    t, values = simulate(line_deck(head, netlist, vdd, period, schedule, stop, "settle.txt"), run_dir, "settle")
+    tap0, taps = edge_chains(rises_of(t, values, vdd)[:TAPS], period / 2)
+    delays = taps[:, -1]
+
+    worst = 0.0
+    for count, band in events:
+        change = 0.2e-9 + count * update
+        hold_end = change + SETTLE_HOLD_UPDATES * update
+        step_end = hold_end + STEP_UPDATES * update
+        at_search = window_mean(tap0, delays[:, None], hold_end - AVERAGE_CYCLES * period, hold_end, AVERAGE_CYCLES - 1)[0]
+        at_step = window_mean(tap0, delays[:, None], step_end - AVERAGE_CYCLES * period, step_end, AVERAGE_CYCLES - 1)[0]
+        tolerance = abs(at_search - at_step) / (STEP_CODE - SEARCH_CODE)
+        if tolerance <= 0:
+            raise LineBenchError(f"band {band}: no delay step between codes {SEARCH_CODE} and {STEP_CODE}")
+        inside = tap0 < hold_end
+        elapsed = settle_time(tap0[inside], delays[inside], change, tolerance, AVERAGE_CYCLES)
+        worst = max(worst, math.ceil(elapsed / update - 1e-9))
+    return float(worst)
+
+
+# figures
+
+def band_overlap(tables):
+    """Least of (Dmax(b) - Dmin(b+1)) / (Dmax(b) - Dmin(b)) over adjacent bands."""
+    bands = sorted(tables)
+    if len(bands) < 2:
+        raise LineBenchError("band_overlap: needs two bands")
+    result = []
+    for low, high in zip(bands, bands[1:]):
+        d_low = measure._series(f"band {low}", tables[low]["delay"], 2)
+        d_high = measure._series(f"band {high}", tables[high]["delay"], 2)
+        span = d_low.max() - d_low.min()
+        if span <= 0:
+            raise LineBenchError(f"band {low}: no span")
+        result.append((d_low.max() - d_high.min()) / span)
+    return min(result)
+
+
+def code_step(tables, short=1 / F_HIGH, long=1 / F_LOW):
+    """Largest delay change for one code between measured codes whose delays reach [short, long]."""
+    worst = None
+    for band, row in tables.items():
+        codes = measure._series(f"band {band} codes", row["codes"], 2)
+        delay = measure._series(f"band {band} delay", row["delay"], 2)
+        measure._same_length(("codes", codes), ("delay", delay))
+        if np.any(np.diff(codes) <= 0):
+            raise LineBenchError(f"band {band}: codes are not increasing")
+        for index in range(codes.size - 1):
+            low, high = sorted((delay[index], delay[index + 1]))
+            if high < short or low > long:
+                continue
+            step = abs(delay[index] - delay[index + 1]) / (codes[index + 1] - codes[index])
+            worst = step if worst is None else max(worst, step)
+    if worst is None:
+        raise LineBenchError("code_step: no measured delay lies between the two periods")
+    return worst
+
+
+def stage_spread(tables, bands=SPREAD_BANDS):
+    """Worst difference of one stage's delay from the mean stage delay, over the given bands and codes."""
+    worst = 0.0
+    for band in bands:
+        taps = np.asarray(tables[band]["taps"], dtype=float)
+        if taps.ndim != 2 or taps.shape[1] != TAPS - 1 or not np.all(np.isfinite(taps)):
+            raise LineBenchError(f"band {band}: taps of shape {taps.shape}, need codes x {TAPS - 1}")
+        stages = np.diff(np.hstack((np.zeros((taps.shape[0], 1)), taps)), axis=1)
+        if np.any(stages <= 0):
+            raise LineBenchError(f"band {band}: taps out of order")
+        worst = max(worst, np.abs(stages - stages.mean(axis=1, keepdims=True)).max())
+    return worst
+
+
+def delay_at(row, code):
+    codes = list(int(c) for c in row["codes"])
+    if code not in codes:
+        raise LineBenchError(f"code {code} was not measured")
+    return float(row["delay"][codes.index(code)])
+
+
+def line_figures(tables, settle):
+    d_fast = delay_at(tables[0], 255)
+    d_band0 = delay_at(tables[0], 0)
+    d_slow = delay_at(tables[3], 0)
+    return {
+        "f_high_mhz": 1e-6 / d_fast,
+        "f_low_mhz": 1e-6 / d_slow,
+        "f_capture_mhz": 1.5e-6 / d_band0,
+        "band_overlap_pct": 100 * band_overlap(tables),
+        "code_step_ps": 1e12 * code_step(tables),
+        "settle_updates": settle,
+        "band_spread_ps": 1e12 * stage_spread(tables),
+    }
+
+
+# taps under mismatch
+
+def taps_deck(head, netlist, vdd, period, stop):
+    """One run that picks the band by the band search's rule and bisects the code for D = T.
+
+    The mismatch of a sample holds only within one ngspice run, so the search, the bisection and
+    the final measurement all run in the control block of one deck.
+    """
+    high = period / 2 - EDGE
+    step = period / STEPS_PER_CYCLE
+    edge = TAPS_CYCLES - TAPS_AVERAGE
+    sources = [f"v_{pin} {pin}_src 0 0\nr_{pin} {pin}_src {pin} 100" for pin in CODE_PINS + ["band0", "band1"]]
+    setters = []
+    for index, pin in enumerate(CODE_PINS):
+        weight = 2 ** (7 - index)
+        setters.append(f"let bit = floor(rest / {weight})")
+        setters.append(f"let rest = rest - bit * {weight}")
+        setters.append(f"alter v_{pin} dc = $&bit * {vdd}")
+    setters = "\n".join(setters)
+    measures = "\n".join(
+        f"meas tran t{index} when v(tap{index})={vdd / 2} rise={edge}"
+        for index in range(TAPS))
+    gathers = "\n".join(
+        f"let d{index} = t{index + 1} - t{index}" for index in range(TAPS - 1))
+    return f"""tap spacing at D = T
+{includes(head, netlist)}
+
+vsup sup 0 {vdd}
+rsup sup sup_l 1
+lsup sup_l vdd 0.2n
+
+vref_src ref_src 0 pulse(0 {vdd} 0.2n {EDGE:.6g} {EDGE:.6g} {high:.6g} {period:.6g})
+rref ref_src ref 100
+vupd upd_src 0 0
+rupd upd_src clk_upd 100
+{chr(10).join(sources)}
+
+xgate_line vdd 0 ref vdd line_in gate
+xgate_clk vdd 0 ref vdd clk_in gate
+xdac vdd 0 {' '.join(CODE_PINS)} clk_upd ibias dac
+xline vdd 0 line_in clk_in {' '.join(f'tap{index}' for index in range(TAPS))} clk_rep ibias band0 band1 dline
+{tap_loads()}
+
+.option method=trap
+.control
+set num_threads=1
+set period = {period}
+
+let band = 0
+let found = 0
+while band < 4
+  let high_bit = floor(band / 2)
+  let low_bit = band - 2 * high_bit
+  alter v_band0 dc = $&low_bit * {vdd}
+  alter v_band1 dc = $&high_bit * {vdd}
+  let rest = {SEARCH_CODE}
+{setters}
+  tran {step:.4g} {stop:.6g} 0 {step:.4g}
+{measures}
+  let dline = t8 - t0
+  echo "search band $&band code {SEARCH_CODE} d $&dline"
+  if dline > {period}
+    let found = 1
+    break
+  end
+  let band = band + 1
+end
+if found = 0
+  echo "search failed"
+  quit
+end
+
+let low = {SEARCH_CODE}
+let high = 255
+while high - low > 1
+  let code = floor((low + high) / 2)
+  let rest = code
+{setters}
+  tran {step:.4g} {stop:.6g} 0 {step:.4g}
+{measures}
+  let dline = t8 - t0
+  echo "bisect band $&band code $&code d $&dline"
+  if dline > {period}
+    let low = code
+  else
+    let high = code
+  end
+end
+
+* final point at the code whose delay is nearer T
+let code = low
+let rest = code
+{setters}
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+{measures}
+let dlow = t8 - t0
+let code = high
+let rest = code
+{setters}
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+{measures}
+let dhigh = t8 - t0
+if abs(dlow - {period}) < abs(dhigh - {period})
+  let code = low
+  let rest = code
+{setters}
+  tran {step:.4g} {stop:.6g} 0 {step:.4g}
+{measures}
+end
+let dline = t8 - t0
+echo "final band $&band code $&code d $&dline"
+echo "taps $&t0 $&t1 $&t2 $&t3 $&t4 $&t5 $&t6 $&t7 $&t8"
+.endc
+.end
+"""
+
+
+FINAL = re.compile(r"^final band (\S+) code (\S+) d (\S+)\s*$", re.MULTILINE)
+TAP_LINE = re.compile(r"^taps((?:\s+\S+){9})\s*$", re.MULTILINE)
+
+
+def read_taps(log):
+    """Band, code and the nine tap rise times of the final point of a taps run."""
+    finals = FINAL.findall(log)
+    taps = TAP_LINE.findall(log)
+    if len(finals) != 1 or len(taps) != 1:
+        raise LineBenchError("taps run: no single final point in the log")
+    try:
+        band, code, delay = (float(value) for value in finals[0])
+        rises = np.array([float(value) for value in taps[0].split()])
+    except ValueError:
+        raise LineBenchError(f"taps run: garbled final point {finals[0]!r}") from None
+    if band != int(band) or code != int(code):
+        raise LineBenchError(f"taps run: band {band} or code {code} is not whole")
+    return int(band), int(code), delay, rises
+
+
+def spacing_run(run_dir, head, netlist, vdd, period=PERIOD):
+    stop = 0.2e-9 + TAPS_CYCLES * period + 4 * period
+    log = spice.run(taps_deck(head, netlist, vdd, period, stop), run_dir, "taps")
+    band, code, delay, rises = read_taps(log)
+    if abs(delay - (rises[-1] - rises[0])) > 1e-15:
+        raise LineBenchError("taps run: the final delay does not match its taps")
+    return band, code, delay, rises
+
+
+# command benches
+
+def environment():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ.get("SIGNOFF_VDD", corners()[corner]["vdd"]))
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "line" / corner)).resolve()
+    spice.prepare(run_dir)
+    head, netlist = spice.corner_files(run_dir, corner, CELLS)
+    return corner, vdd, run_dir, head, netlist
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+def line_main():
+    corner, vdd, run_dir, head, netlist = environment()
+    tables = table(run_dir, head, netlist, vdd, PERIOD)
+    settle = settle_updates(run_dir, head, netlist, vdd)
+    figures = line_figures(tables, settle)
+    for band, row in tables.items():
+        print(f"d_b{band}_ns = " + " ".join(f"{value * 1e9:.4f}" for value in row["delay"]))
+        print(f"span_b{band} = {row['delay'].max() / row['delay'].min():.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"clock_skew_ps = {1e12 * np.mean([row['clock_skew'] for row in tables.values()]):.3f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+def taps_main():
+    corner, vdd, run_dir, head, netlist = environment()
+    band, code, delay, rises = spacing_run(run_dir, head, netlist, vdd)
+    error = measure.worst_spacing_error(rises, PERIOD)
+    spacing = np.diff(rises)
+    print(f"band = {band}")
+    print(f"code = {code}")
+    print(f"delay_ns = {delay * 1e9:.4f}")
+    print("spacings_ps = " + " ".join(f"{value * 1e12:.2f}" for value in spacing))
+    print(f"spacing_error_ps = {error * 1e12:.3f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--taps", action="store_true")
+    args = parser.parse_args(argv)
+    try:
+        taps_main() if args.taps else line_main()
+    except (spice.SimulationError, measure.MeasureError, LineBenchError) as error:
+        print(f"line bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,225 @@
+module betdll_seq #(
+  parameter int RESET_UPDATES = 16,
+  parameter int SETTLE_UPDATES = 24
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       force_on,
+  input  logic       restart,
+  input  logic       preset_entry,
+  input  logic [1:0] preset_band,
+  input  logic [7:0] preset_code,
+  input  logic [1:0] force_band,
+  input  logic [7:0] force_code,
+  input  logic [8:1] q,
+  input  logic [7:0] code,
+  input  logic       locked,
+  output logic [3:0] state,
+  output logic       load,
+  output logic [1:0] load_band,
+  output logic [7:0] load_code,
+  output logic       start,
+  output logic       stop,
+  output logic       rail_event,
+  output logic       band_err_event,
+  output logic       harmonic_event
+);
+
+  localparam logic [3:0] RESET    = 4'd0;
+  localparam logic [3:0] SETTLE   = 4'd1;
+  localparam logic [3:0] SAMPLE   = 4'd2;
+  localparam logic [3:0] LOOP     = 4'd3;
+  localparam logic [3:0] FORCED   = 4'd5;
+  localparam logic [3:0] BAND_ERR = 4'd6;
+  localparam logic [3:0] HARMONIC = 4'd7;
+
+  localparam logic [7:0] SEARCH_CODE = 8'd16;
+  localparam int SAMPLES = 16;
+  localparam int ACCEPT_HITS = 12;
+  localparam int RAIL_UPDATES = 64;
+  localparam int CHECK_SAMPLES = 16;
+  localparam int CHECK_MISSES = 8;
+
+  logic [3:0] mode, mode_next;
+  logic [5:0] updates, updates_next;
+  logic [4:0] hits, hits_next;
+  logic [1:0] search_band, search_band_next;
+  logic       last_try, last_try_next;
+  logic [6:0] rail_updates, rail_updates_next;
+  logic [4:0] check_samples, check_samples_next;
+  logic [4:0] check_misses, check_misses_next;
+
+  logic band_match, lock_match;
+  logic rail_push;
+  logic [4:0] hits_now, misses_now;
+
+  betdll_words words (.q(q), .band_match(band_match), .lock_match(lock_match));
+
+  // votes that push the code further into the rail it sits on
+  assign rail_push = (code == 8'd0 && q[8]) || (code == 8'd255 && !q[8]);
+
+  assign hits_now   = hits + {4'd0, band_match};
+  assign misses_now = check_misses + {4'd0, !lock_match};
+
+  assign state = (mode == LOOP && locked) ? 4'd4 : mode;
+
+  always_comb begin
+    mode_next          = mode;
+    updates_next       = updates;
+    hits_next          = hits;
+    search_band_next   = search_band;
+    last_try_next      = last_try;
+    rail_updates_next  = '0;
+    check_samples_next = '0;
+    check_misses_next  = '0;
+    load               = 1'b0;
+    load_band          = 2'd0;
+    load_code          = 8'd255;
+    start              = 1'b0;
+    stop               = 1'b0;
+    rail_event         = 1'b0;
+    band_err_event     = 1'b0;
+    harmonic_event     = 1'b0;
+
+    if (!enable || restart) begin
+      mode_next    = RESET;
+      updates_next = '0;
+      load         = 1'b1;
+      stop         = 1'b1;
+    end else if (force_on) begin
+      mode_next = FORCED;
+      load      = 1'b1;
+      load_band = force_band;
+      load_code = force_code;
+      stop      = 1'b1;
+    end else if (mode == FORCED) begin
+      mode_next = LOOP;
+      start     = 1'b1;
+    end else if (preset_entry) begin
+      mode_next = LOOP;
+      load      = 1'b1;
+      load_band = preset_band;
+      load_code = preset_code;
+      start     = 1'b1;
+    end else begin
+      case (mode)
+        RESET: begin
+          updates_next = updates + 6'd1;
+          if (updates == RESET_UPDATES - 1) begin
+            mode_next        = SETTLE;
+            updates_next     = '0;
+            search_band_next = 2'd0;
+            last_try_next    = 1'b0;
+            load             = 1'b1;
+            load_code        = SEARCH_CODE;
+          end
+        end
+
+        SETTLE: begin
+          updates_next = updates + 6'd1;
+          if (updates == SETTLE_UPDATES - 1) begin
+            mode_next    = SAMPLE;
+            updates_next = '0;
+            hits_next    = '0;
+          end
+        end
+
+        SAMPLE: begin
+          updates_next = updates + 6'd1;
+          hits_next    = hits_now;
+          if (updates == SAMPLES - 1) begin
+            updates_next = '0;
+            if (hits_now >= ACCEPT_HITS) begin
+              mode_next = LOOP;
+              start     = 1'b1;
+            end else if (search_band != 2'd3) begin
+              mode_next        = SETTLE;
+              search_band_next = search_band + 2'd1;
+              load             = 1'b1;
+              load_band        = search_band + 2'd1;
+              load_code        = SEARCH_CODE;
+            end else if (!last_try) begin
+              // last try at the longest delay the line has
+              mode_next     = SETTLE;
+              last_try_next = 1'b1;
+              load          = 1'b1;
+              load_band     = 2'd3;
+              load_code     = 8'd0;
+            end else begin
+              mode_next      = BAND_ERR;
+              load           = 1'b1;
+              band_err_event = 1'b1;
+            end
+          end
+        end
+
+        LOOP: begin
+          if (rail_push)
+            rail_updates_next = rail_updates + 7'd1;
+          if (locked) begin
+            check_samples_next = check_samples + 5'd1;
+            check_misses_next  = misses_now;
+          end
+
+          if (rail_push && rail_updates == RAIL_UPDATES - 1) begin
+            rail_event         = 1'b1;
+            mode_next          = SETTLE;
+            updates_next       = '0;
+            search_band_next   = 2'd0;
+            last_try_next      = 1'b0;
+            load               = 1'b1;
+            load_code          = SEARCH_CODE;
+            stop               = 1'b1;
+            rail_updates_next  = '0;
+            check_samples_next = '0;
+            check_misses_next  = '0;
+          end else if (locked && check_samples == CHECK_SAMPLES - 1) begin
+            check_samples_next = '0;
+            check_misses_next  = '0;
+            if (misses_now >= CHECK_MISSES) begin
+              harmonic_event    = 1'b1;
+              mode_next         = HARMONIC;
+              load              = 1'b1;
+              load_code         = SEARCH_CODE;
+              stop              = 1'b1;
+              rail_updates_next = '0;
+            end
+          end
+        end
+
+        HARMONIC: begin
+          mode_next        = SETTLE;
+          updates_next     = '0;
+          search_band_next = 2'd0;
+          last_try_next    = 1'b0;
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mode          <= RESET;
+      updates       <= '0;
+      hits          <= '0;
+      search_band   <= 2'd0;
+      last_try      <= 1'b0;
+      rail_updates  <= '0;
+      check_samples <= '0;
+      check_misses  <= '0;
+    end else begin
+      mode          <= mode_next;
+      updates       <= updates_next;
+      hits          <= hits_next;
+      search_band   <= search_band_next;
+      last_try      <= last_try_next;
+      rail_updates  <= rail_updates_next;
+      check_samples <= check_samples_next;
+      check_misses  <= check_misses_next;
+    end
+  end
+
+endmodule
