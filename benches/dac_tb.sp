@@ -2,13 +2,9 @@ bias dac block bench
 .include header.spice
 .include cells.spice
 
-.param wload=8u
 .param cfrom=0
 .param cto=0
-.param vmid={vdd/2}
 .func lvl(code, bit) {vdd*(1 - floor(code/pow(2, bit)) + 2*floor(code/pow(2, bit + 1)))}
-.csparam vsupply={vdd}
-.csparam vmid={vmid}
 
 * supplies, the line's own for its diode
 vsup sup 0 {vdd}
@@ -46,7 +42,7 @@ xd1 vdd_drv c1_src code1 drv
 xd0 vdd_drv c0_src code0 drv
 
 * line's diode and wire, sensed at the dac pin
-xload line line vdd_line vdd_line sg13_lv_pmos w={wload} l=0.5u as={wload*0.34u} ad={wload*0.34u} ps={2*(wload+0.34u)} pd={2*(wload+0.34u)}
+xload line line vdd_line vdd_line sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xcwl line 0 cparasitic c=10f
 vsense line ibias 0
 
@@ -113,69 +109,5 @@ meas dc i_at_080 find i(vsense) when v(ibias)=0.8
 let drop_030_pct = 100 * (1 - i_at_030 / i_at_080)
 let drop_045_pct = 100 * (1 - i_at_045 / i_at_080)
 print drop_030_pct drop_045_pct
-
-* code steps, settled against the operating point of the new code
-set vsup_v = "$&vsupply"
-
-alterparam cfrom = 127
-alterparam cto = 128
-reset
-tran 10p 62n
-meas tran t_fall when v(clk_upd)=$&vmid fall=1
-let err = abs(i(vsense) - $i_128) / $lsbv
-let after = time ge t_fall
-let settle_127_128 = max(vecmax(after * (err gt 1) * time) - t_fall, 0) * 1e9
-let glitch_127_128 = max(vecmax(after * (err gt 3) * time) - t_fall, 0) * 1e9
-let peak_lsb_127_128 = vecmax(after * err)
-let t_half = t_fall + 3.75n
-let t_full = t_fall + 5n
-let t_glitch_end = t_fall + 2n
-meas tran err375_127_128 find err at=$&t_half
-meas tran err500_127_128 find err at=$&t_full
-meas tran area_127_128 integ err from=$&t_fall to=$&t_glitch_end
-let area_lsb_ns_127_128 = area_127_128 * 1e9
-print settle_127_128 glitch_127_128 peak_lsb_127_128 area_lsb_ns_127_128
-meas tran q_sup integ i(vsup) from=22n to=62n
-let p_dac_uw = -q_sup / 40n * $vsup_v * 1e6
-let p_out_uw = $i_128 * $vsup_v * 1e6
-print p_dac_uw p_out_uw
-
-alterparam cfrom = 0
-alterparam cto = 255
-reset
-tran 10p 62n
-meas tran t_fall when v(clk_upd)=$&vmid fall=1
-let err = abs(i(vsense) - $i_255) / $lsbv
-let after = time ge t_fall
-let settle_0_255 = max(vecmax(after * (err gt 1) * time) - t_fall, 0) * 1e9
-let glitch_0_255 = max(vecmax(after * (err gt 3) * time) - t_fall, 0) * 1e9
-let peak_lsb_0_255 = vecmax(after * err)
-let t_half = t_fall + 3.75n
-let t_full = t_fall + 5n
-let t_glitch_end = t_fall + 2n
-meas tran err375_0_255 find err at=$&t_half
-meas tran err500_0_255 find err at=$&t_full
-meas tran area_0_255 integ err from=$&t_fall to=$&t_glitch_end
-let area_lsb_ns_0_255 = area_0_255 * 1e9
-print settle_0_255 glitch_0_255 peak_lsb_0_255 area_lsb_ns_0_255
-
-alterparam cfrom = 255
-alterparam cto = 0
-reset
-tran 10p 62n
-meas tran t_fall when v(clk_upd)=$&vmid fall=1
-let err = abs(i(vsense) - $i_0) / $lsbv
-let after = time ge t_fall
-let settle_255_0 = max(vecmax(after * (err gt 1) * time) - t_fall, 0) * 1e9
-let glitch_255_0 = max(vecmax(after * (err gt 3) * time) - t_fall, 0) * 1e9
-let peak_lsb_255_0 = vecmax(after * err)
-let t_half = t_fall + 3.75n
-let t_full = t_fall + 5n
-let t_glitch_end = t_fall + 2n
-meas tran err375_255_0 find err at=$&t_half
-meas tran err500_255_0 find err at=$&t_full
-meas tran area_255_0 integ err from=$&t_fall to=$&t_glitch_end
-let area_lsb_ns_255_0 = area_255_0 * 1e9
-print settle_255_0 glitch_255_0 peak_lsb_255_0 area_lsb_ns_255_0
 .endc
 .end

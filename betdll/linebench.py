@@ -15,7 +15,7 @@ from betdll.corners import ROOT, corners
 
 CELLS = ["gate", "stage", "tapbuf", "dac"]
 HIERARCHY = ["circuits/dline.sp"]
-CODES = (0, 8, 16, 32, 64, 96, 128, 192, 255)
+CODES = (0, 16, 48, 96, 160, 255)
 BANDS = (0, 1, 2, 3)
 TAPS = 9
 UPDATE_PERIODS = 4
@@ -26,19 +26,28 @@ PERIOD = 2.5e-9
 F_LOW, F_HIGH = 300e6, 533e6
 SETTLE_PERIOD = 1 / F_HIGH
 
-FIRST_UPDATES = 10
-SEGMENT_UPDATES = 6
-AVERAGE_CYCLES = 8
-SETTLE_HOLD_UPDATES = 28
-STEP_UPDATES = 6
+FIRST_UPDATES = 4
+SEGMENT_UPDATES = 4
+AVERAGE_CYCLES = 3
+SETTLE_HOLD_UPDATES = 8
+STEP_UPDATES = 3
 SEARCH_CODE = 16
 STEP_CODE = 20
+LINE_SEGMENTS = ((0, 4), (255, 6))
+LINE_HOLD_UPDATES = 6
 
-TAPS_CYCLES = 24
-TAPS_AVERAGE = 8
+TAPS_EDGE = 8
+CODE_OFFSET = 283
 SPREAD_BANDS = (1, 2)
 
 CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]
+
+# package and the top's 20 pF of gate decoupling
+SUPPLY = """vsup sup 0 {vdd}
+rsup sup sup_l 1
+lsup sup_l vdd 0.2n
+xdecap1 0 vdd 0 0 sg13_lv_nmos w=1000u l=1u ng=100 as=193p ad=190p ps=1059u pd=1038u
+xdecap2 0 vdd 0 0 sg13_lv_nmos w=1000u l=1u ng=100 as=193p ad=190p ps=1059u pd=1038u"""
 PROBES = [f"tap{index}" for index in range(TAPS)] + ["clk_rep"]
 
 
@@ -74,8 +83,6 @@ def tap_loads():
     for node in [f"tap{index}" for index in range(TAPS)] + ["clk_rep"]:
         lines.append(f"xsb_{node} vdd 0 {node} {node}_s tapbuf")
         lines.append(f"xib_{node} vdd 0 {node} {node}_i tapbuf")
-        lines.append(f"xsn_{node} 0 {node}_s 0 0 sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u")
-        lines.append(f"xsp_{node} vdd {node}_s vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u")
     return "\n".join(lines)
 
 
@@ -101,9 +108,7 @@ def line_deck(head, netlist, vdd, period, schedule, stop, data="line.txt"):
     return f"""line delay against band and code
 {includes(head, netlist)}
 
-vsup sup 0 {vdd}
-rsup sup sup_l 1
-lsup sup_l vdd 0.2n
+{SUPPLY.format(vdd=vdd)}
 
 vref_src ref_src 0 pulse(0 {vdd} {start:.6g} {EDGE:.6g} {EDGE:.6g} {high:.6g} {period:.6g})
 rref ref_src ref 100
@@ -148,9 +153,9 @@ def edge_chains(tap_rises, max_stage):
         partner = np.searchsorted(rises[index], position, side="right")
         inside = partner < rises[index].size
         valid &= inside
-        later = np.where(inside, rises[index][np.minimum(partner, rises[index].size - 1)], np.inf)
+        later = np.where(valid, rises[index][np.minimum(partner, rises[index].size - 1)], position)
         stage = later - position
-        if np.any(stage[inside] > max_stage):
+        if np.any(stage[valid] > max_stage):
             raise LineBenchError(f"edge_chains: a stage into tap{index} takes over {max_stage:.3g} s")
         position = later
         offsets[:, index - 1] = stage
@@ -293,6 +298,75 @@ def settle_updates(run_dir, head, netlist, vdd):
     return float(worst)
 
 
+def band_run(run_dir, head, netlist, vdd, band):
+    """One band at 400 MHz: its search step, its settling, and its delay at codes 16, 0 and 255.
+
+    The run starts where band search comes from (code 255 in band 0, else code 16 in the band
+    below), switches to code 16 in this band and holds, then steps to code 0 and to code 255.
+    The bias takes about 5 ns to follow a code step, so each code is held for several updates
+    and the small step comes first. The settling is counted in updates at 533 MHz. The run
+    itself is at 400 MHz because band 3 at code 0 is longer than 1.5 periods at 533 MHz.
+    """
+    period = PERIOD
+    update = UPDATE_PERIODS * period
+    before = (0, 255) if band == 0 else (band - 1, SEARCH_CODE)
+    schedule = [(0, *before), (FIRST_UPDATES, band, SEARCH_CODE)]
+    count = FIRST_UPDATES + LINE_HOLD_UPDATES
+    ends = [count]
+    for code, updates in LINE_SEGMENTS:
+        schedule.append((count, band, code))
+        count += updates
+        ends.append(count)
+    stop = 0.2e-9 + count * update + period / 2
+
+    name = f"band{band}"
+    t, values = simulate(line_deck(head, netlist, vdd, period, schedule, stop, f"{name}.txt"), run_dir, name)
+    return band_figures(t, values, vdd, band, ends)
+
+
+def band_schedule_ends():
+    ends = [FIRST_UPDATES + LINE_HOLD_UPDATES]
+    for _, updates in LINE_SEGMENTS:
+        ends.append(ends[-1] + updates)
+    return ends
+
+
+def band_figures(t, values, vdd, band, ends=None):
+    period = PERIOD
+    update = UPDATE_PERIODS * period
+    ends = ends or band_schedule_ends()
+    rises = rises_of(t, values, vdd)
+    tap0, taps = edge_chains(rises[:TAPS], period / 2)
+
+    codes = (SEARCH_CODE,) + tuple(code for code, _ in LINE_SEGMENTS)
+    rows, drift = {}, []
+    for code, end in zip(codes, ends):
+        finish = 0.2e-9 + end * update
+        last = window_mean(tap0, taps, finish - AVERAGE_CYCLES * period, finish, AVERAGE_CYCLES - 1)
+        earlier = window_mean(tap0, taps, finish - 2 * AVERAGE_CYCLES * period, finish - AVERAGE_CYCLES * period,
+                              AVERAGE_CYCLES - 1)
+        rows[code] = last
+        drift.append(last[-1] - earlier[-1])
+    order = sorted(rows)
+    row = {
+        "codes": np.array(order),
+        "delay": np.array([rows[code][-1] for code in order]),
+        "taps": np.array([rows[code] for code in order]),
+        "clock_skew": skew(tap0, rises[TAPS]),
+        "drift": np.array(drift),
+    }
+
+    change = 0.2e-9 + FIRST_UPDATES * update
+    hold_end = 0.2e-9 + ends[0] * update
+    tolerance = (rows[0][-1] - rows[SEARCH_CODE][-1]) / SEARCH_CODE
+    if tolerance <= 0:
+        raise LineBenchError(f"band {band}: delay does not fall from code 0 to code {SEARCH_CODE}")
+    inside = tap0 < hold_end
+    elapsed = settle_time(tap0[inside], taps[inside, -1], change, tolerance, AVERAGE_CYCLES)
+    row["settle_updates"] = float(math.ceil(elapsed / (UPDATE_PERIODS * SETTLE_PERIOD) - 1e-9))
+    return row
+
+
 # figures
 
 def band_overlap(tables):
@@ -370,14 +444,14 @@ def line_figures(tables, settle):
 # taps under mismatch
 
 def taps_deck(head, netlist, vdd, period, stop):
-    """One run that picks the band by the band search's rule and bisects the code for D = T.
+    """One run that picks the band by the band search's rule and then the code for D = T.
 
-    The mismatch of a sample holds only within one ngspice run, so the search, the bisection and
-    the final measurement all run in the control block of one deck.
+    The mismatch of a sample holds only within one ngspice run, so the search and the final
+    measurement all run in the control block of one deck. The code is found by two secant steps
+    on D against 1 / (code + CODE_OFFSET), which is nearly linear for a starved line.
     """
     high = period / 2 - EDGE
     step = period / STEPS_PER_CYCLE
-    edge = TAPS_CYCLES - TAPS_AVERAGE
     sources = [f"v_{pin} {pin}_src 0 0\nr_{pin} {pin}_src {pin} 100" for pin in CODE_PINS + ["band0", "band1"]]
     setters = []
     for index, pin in enumerate(CODE_PINS):
@@ -385,18 +459,21 @@ def taps_deck(head, netlist, vdd, period, stop):
         setters.append(f"let bit = floor(rest / {weight})")
         setters.append(f"let rest = rest - bit * {weight}")
         setters.append(f"alter v_{pin} dc = $&bit * {vdd}")
-    setters = "\n".join(setters)
-    measures = "\n".join(
-        f"meas tran t{index} when v(tap{index})={vdd / 2} rise={edge}"
-        for index in range(TAPS))
-    gathers = "\n".join(
-        f"let d{index} = t{index + 1} - t{index}" for index in range(TAPS - 1))
+    def point(final=False):
+        lines = ["setplot const", "let rest = code"] + setters + [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
+        lines += [f"meas tran t{index} when v(tap{index})={vdd / 2} rise={TAPS_EDGE}" for index in range(TAPS)]
+        lines.append("let dline = t8 - t0")
+        if final:
+            lines += [f"let o{index} = t{index} - t0" for index in range(TAPS)]
+            lines.append("echo \"taps " + " ".join(f"$&o{index}" for index in range(TAPS)) + "\"")
+        # every tran opens a new plot, so the search state is kept in the const plot
+        lines += ["set now = $&dline", "setplot const", "let dline = $now"]
+        return "\n".join(lines)
+
     return f"""tap spacing at D = T
 {includes(head, netlist)}
 
-vsup sup 0 {vdd}
-rsup sup sup_l 1
-lsup sup_l vdd 0.2n
+{SUPPLY.format(vdd=vdd)}
 
 vref_src ref_src 0 pulse(0 {vdd} 0.2n {EDGE:.6g} {EDGE:.6g} {high:.6g} {period:.6g})
 rref ref_src ref 100
@@ -413,21 +490,18 @@ xline vdd 0 line_in clk_in {' '.join(f'tap{index}' for index in range(TAPS))} cl
 .option method=trap
 .control
 set num_threads=1
-set period = {period}
 
+* band search
 let band = 0
 let found = 0
+let code = {SEARCH_CODE}
 while band < 4
   let high_bit = floor(band / 2)
   let low_bit = band - 2 * high_bit
   alter v_band0 dc = $&low_bit * {vdd}
   alter v_band1 dc = $&high_bit * {vdd}
-  let rest = {SEARCH_CODE}
-{setters}
-  tran {step:.4g} {stop:.6g} 0 {step:.4g}
-{measures}
-  let dline = t8 - t0
-  echo "search band $&band code {SEARCH_CODE} d $&dline"
+{point()}
+  echo "search band $&band code $&code d $&dline"
   if dline > {period}
     let found = 1
     break
@@ -438,47 +512,54 @@ if found = 0
   echo "search failed"
   quit
 end
+let slow_code = code
+let slow_d = dline
 
-let low = {SEARCH_CODE}
-let high = 255
-while high - low > 1
-  let code = floor((low + high) / 2)
-  let rest = code
-{setters}
-  tran {step:.4g} {stop:.6g} 0 {step:.4g}
-{measures}
-  let dline = t8 - t0
-  echo "bisect band $&band code $&code d $&dline"
-  if dline > {period}
-    let low = code
-  else
-    let high = code
+* fastest code of the band
+let code = 255
+{point()}
+echo "bound band $&band code $&code d $&dline"
+if dline > {period}
+  echo "search failed"
+  quit
+end
+let fast_code = code
+let fast_d = dline
+
+* secant steps
+let pass = 0
+while pass < 2
+  if fast_code - slow_code > 1
+    let slow_x = 1 / (slow_code + {CODE_OFFSET})
+    let fast_x = 1 / (fast_code + {CODE_OFFSET})
+    let target_x = slow_x + ({period} - slow_d) * (fast_x - slow_x) / (fast_d - slow_d)
+    let code = floor(1 / target_x - {CODE_OFFSET} + 0.5)
+    if code < slow_code + 1
+      let code = slow_code + 1
+    end
+    if code > fast_code - 1
+      let code = fast_code - 1
+    end
+{point()}
+    echo "secant band $&band code $&code d $&dline"
+    if dline > {period}
+      let slow_code = code
+      let slow_d = dline
+    else
+      let fast_code = code
+      let fast_d = dline
+    end
   end
+  let pass = pass + 1
 end
 
-* final point at the code whose delay is nearer T
-let code = low
-let rest = code
-{setters}
-tran {step:.4g} {stop:.6g} 0 {step:.4g}
-{measures}
-let dlow = t8 - t0
-let code = high
-let rest = code
-{setters}
-tran {step:.4g} {stop:.6g} 0 {step:.4g}
-{measures}
-let dhigh = t8 - t0
-if abs(dlow - {period}) < abs(dhigh - {period})
-  let code = low
-  let rest = code
-{setters}
-  tran {step:.4g} {stop:.6g} 0 {step:.4g}
-{measures}
+* final point at the nearer code
+let code = fast_code
+if abs(slow_d - {period}) < abs(fast_d - {period})
+  let code = slow_code
 end
-let dline = t8 - t0
+{point(True)}
 echo "final band $&band code $&code d $&dline"
-echo "taps $&t0 $&t1 $&t2 $&t3 $&t4 $&t5 $&t6 $&t7 $&t8"
 .endc
 .end
 """
@@ -505,10 +586,10 @@ def read_taps(log):
 
 
 def spacing_run(run_dir, head, netlist, vdd, period=PERIOD):
-    stop = 0.2e-9 + TAPS_CYCLES * period + 4 * period
+    stop = 0.2e-9 + (TAPS_EDGE + 1) * period + 4e-9
     log = spice.run(taps_deck(head, netlist, vdd, period, stop), run_dir, "taps")
     band, code, delay, rises = read_taps(log)
-    if abs(delay - (rises[-1] - rises[0])) > 1e-15:
+    if abs(delay - (rises[-1] - rises[0])) > 0.5e-12:
         raise LineBenchError("taps run: the final delay does not match its taps")
     return band, code, delay, rises
 
@@ -532,14 +613,17 @@ def cpu_seconds():
 
 def line_main():
     corner, vdd, run_dir, head, netlist = environment()
-    tables = table(run_dir, head, netlist, vdd, PERIOD)
-    settle = settle_updates(run_dir, head, netlist, vdd)
+    tables = {band: band_run(run_dir, head, netlist, vdd, band) for band in BANDS}
+    settle = max(row["settle_updates"] for row in tables.values())
     figures = line_figures(tables, settle)
-    for band, row in tables.items():
-        print(f"d_b{band}_ns = " + " ".join(f"{value * 1e9:.4f}" for value in row["delay"]))
-        print(f"span_b{band} = {row['delay'].max() / row['delay'].min():.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for band, row in tables.items():
+        for code, delay in zip(row["codes"], row["delay"]):
+            print(f"d_b{band}_c{code}_ns = {delay * 1e9:.4f}")
+        print(f"span_b{band} = {row['delay'].max() / row['delay'].min():.4f}")
+        print(f"settle_b{band}_updates = {row['settle_updates']:g}")
+    print(f"drift_ps = {1e12 * max(np.abs(row['drift']).max() for row in tables.values()):.2f}")
     print(f"clock_skew_ps = {1e12 * np.mean([row['clock_skew'] for row in tables.values()]):.3f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 

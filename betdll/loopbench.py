@@ -91,6 +91,17 @@ def measure_blocks(run_dir, head, netlist, vdd, period):
     return {"table": table, "detector": detector}
 
 
+def dac_settle(corner, run_dir, band):
+    """Worst settling of the line after a one-code step, from the DAC bench on the line in the preset band."""
+    from betdll import dacbench
+
+    figures = dacbench.run(corner, run_dir, band)
+    settle = figures.get("settle_ns")
+    if settle is None or not np.isfinite(settle) or settle < 0:
+        raise spice.SimulationError(f"dac bench gave no settling time ({settle!r})")
+    return settle * 1e-9
+
+
 def interpolated(entry):
     """Delay at every code 0 to 255 from a band's measured codes (monotonic in code)."""
     codes = np.asarray(entry["codes"], dtype=float)
@@ -403,6 +414,7 @@ def run(corner, run_dir, whole=False):
     blocks = measure_blocks(run_dir / "blocks", head, netlist, vdd, period)
     band, code, delays = preset_point(blocks["table"], period)
     resolution = detector_resolution(blocks["detector"])
+    blocks["dac_settle"] = dac_settle(corner, run_dir / "blocks" / "dac", band)
     out = {"preset_band": band, "preset_code": code, "judged_beyond_ps": resolution * 1e12}
 
     if whole:

@@ -1,6 +1,6 @@
 """Sampled z-domain model of the betdll loop at the update rate."""
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -126,13 +126,15 @@ class Line:
         return self.bands[band].delay[code]
 
     def positions(self, band, code, delay):
-        """Tap rise times after tap0 (tap1 to tap8) for a line of the given settled delay."""
-        entry = self.bands[band]
-        return delay * np.arange(1, TAPS + 1) / TAPS + entry.tap_errors[code]
+        """Tap rise times after tap0 (tap1 to tap8) for a line of the given delay."""
+        return delay * np.arange(1, TAPS + 1) / TAPS + self.bands[band].tap_errors[code]
 
 
 def settle_tau(line, settle_updates, period=1 / 533e6, div_ratio=4):
-    """Time constant that brings the jump from code 255 to 16 in band 0 within one code step in the measured updates."""
+    """Line time constant from the measured settling after the jump from code 255 to 16 in band 0.
+
+    The jump decays to one code step in settle_updates updates at 533 MHz.
+    """
     updates = _number("settle_updates", settle_updates)
     if updates < 0:
         raise ModelError(f"settle_updates: {updates} is negative")
@@ -205,10 +207,6 @@ class Controller:
     @property
     def expired(self):
         return self.rules.lock_window - 1
-
-    @property
-    def closed(self):
-        return self.state in (ACQUIRE, LOCK)
 
     def preset(self, band, code):
         self.band, self.code = band, code
@@ -375,20 +373,17 @@ class Loop:
 
     def __init__(self, params, period, seed=1):
         self.params = params
-        self.period = _number("period", period)
-        if self.period <= 0:
-            raise ModelError("period must be positive")
         if params.sign not in (1, -1):
             raise ModelError(f"detector sign {params.sign!r} is neither 1 nor -1")
         self.line = Line(params.bands)
         self.controller = Controller(params.rules)
         self.random = np.random.default_rng(seed)
         self.sigma = math.hypot(params.sampler_noise, math.sqrt(2) * params.reference_jitter)
-        self.alpha = math.exp(-self.period / params.settle_tau) if params.settle_tau > 0 else 0.0
+        self.set_period(period)
+        self.gain = 1.0
         self.history = [(self.controller.band, self.controller.code)] * max(params.latency, 1)
         self.delay = self.line.delay(0, CODE_MAX)
         self.previous = np.zeros(TAPS, dtype=bool)
-        self.updates = 0
 
     def preset(self, band, code):
         self.controller.preset(band, code)
@@ -412,20 +407,30 @@ class Loop:
             risen = ~risen
         return int(np.dot(risen, 1 << np.arange(TAPS)))
 
-    def step(self):
-        """One update: the line settles for div_ratio cycles, the samplers vote, the controller acts."""
-        params = self.params
-        band, code = self.history[-params.latency] if params.latency > 0 else (self.controller.band, self.controller.code)
-        target = self.line.delay(band, code)
+    def set_period(self, period):
+        self.period = _number("period", period)
+        if self.period <= 0:
+            raise ModelError("period must be positive")
+        tau = self.params.settle_tau
+        self.alpha = math.exp(-self.period / tau) if tau > 0 else 0.0
+
+    def sense(self, band, code):
+        """The line settles towards (band, code) for one update, then the samplers vote."""
+        target = self.line.delay(band, code) * self.gain
         errors = []
-        for _ in range(params.div_ratio):
+        for _ in range(self.params.div_ratio):
             self.delay = target + (self.delay - target) * self.alpha
             errors.append(self.delay - self.period)
-        word = self.sample(band, code)
+        return self.sample(band, code), errors
+
+    def step(self):
+        """One update of the closed loop, the controller acting on the vote."""
+        latency = self.params.latency
+        band, code = self.history[-latency] if latency > 0 else (self.controller.band, self.controller.code)
+        word, errors = self.sense(band, code)
         self.controller.step(word)
         self.history.append((self.controller.band, self.controller.code))
-        del self.history[:-max(params.latency, 1)]
-        self.updates += 1
+        del self.history[:-max(latency, 1)]
         return word, errors, (band, code)
 
     def strobe(self, band, code):
@@ -481,8 +486,13 @@ def run(params, period, updates, seed=1, preset=None):
 
 
 def lock_update(trace, k_lock=5, tolerance=LOCK_TOLERANCE, hold=HOLD_UPDATES):
-    """First update from which the loop stays at k_lock with |e| within tolerance to the end, held at least hold updates."""
-    good = (trace.locked == 1) & (trace.k == k_lock) & (np.abs(trace.error) <= tolerance)
+    """First update from which the loop stays in lock at k_lock to the end, held at least hold updates.
+
+    With a tolerance, |e| must also stay within it from that update on.
+    """
+    good = (trace.locked == 1) & (trace.k == k_lock)
+    if tolerance is not None:
+        good &= np.abs(trace.error) <= tolerance
     if not good[-1]:
         return None
     bad = np.flatnonzero(~good)
@@ -492,12 +502,12 @@ def lock_update(trace, k_lock=5, tolerance=LOCK_TOLERANCE, hold=HOLD_UPDATES):
     return first
 
 
-def lock_time(params, period, limit, seed=1, hold=HOLD_UPDATES):
-    """Seconds from reset to lock within 25 ps at k_lock, or None when the run of limit plus hold sees none."""
+def lock_time(params, period, limit, seed=1, hold=HOLD_UPDATES, tolerance=LOCK_TOLERANCE):
+    """Seconds from reset to a held lock at k_lock (within tolerance), or None when the run of limit plus hold has none."""
     update_period = params.div_ratio * period
     updates = int(math.ceil(limit / update_period)) + hold
     trace = run(params, period, updates, seed)
-    first = lock_update(trace, params.rules.k_lock, hold=hold)
+    first = lock_update(trace, params.rules.k_lock, tolerance, hold)
     if first is None:
         return None, trace
     return float(trace.time[first]), trace

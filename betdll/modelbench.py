@@ -1,5 +1,4 @@
 """Model bench: block measurements at the corner, then the z-domain model's lock and wander figures."""
-import math
 import os
 import resource
 import sys
@@ -141,11 +140,19 @@ def cpu_seconds():
 def measure_blocks(run_dir, head, netlist, vdd):
     from betdll import linebench, samplerbench
 
+    timing = divider(run_dir / "divider", head, netlist, vdd)
+    detector = samplerbench.detector(run_dir / "sampler", head, netlist, vdd)
     line_table = linebench.table(run_dir / "line", head, netlist, vdd, LINE_PERIOD)
     settle = linebench.settle_updates(run_dir / "settle", head, netlist, vdd)
-    detector = samplerbench.detector(run_dir / "sampler", head, netlist, vdd)
-    timing = divider(run_dir / "divider", head, netlist, vdd)
     return line_table, settle, detector, timing
+
+
+def corner_params(run_dir, head, netlist, vdd):
+    """Model parameters of one corner from its block simulations, and the measured figures."""
+    line_table, settle, detector, timing = measure_blocks(run_dir, head, netlist, vdd)
+    params = model.params_for_corner(line_table, detector, timing["div_ratio"], settle,
+                                     duty_error=timing["duty_error"], latency=timing["latency"])
+    return params, parameter_figures(params, line_table, settle, detector, timing)
 
 
 def model_figures(params):
@@ -159,13 +166,19 @@ def model_figures(params):
     else:
         figures["lock_time_us"] = first * 1e6
 
+    # the sweep asks for the controller's lock alone, and its static error is printed beside it
     failed = []
+    errors = []
     for frequency in SWEEP:
-        time, _ = model.lock_time(params, 1 / (frequency * 1e6), LOCK_LIMIT, SEED)
+        time, trace = model.lock_time(params, 1 / (frequency * 1e6), LOCK_LIMIT, SEED, tolerance=None)
         if time is None or time > LOCK_LIMIT:
             failed.append(frequency)
+        else:
+            errors.append(abs(np.mean(trace.error[-model.HOLD_UPDATES:])))
     figures["lock_failures"] = len(failed)
     figures["lock_sweep_points"] = len(SWEEP)
+    if errors:
+        figures["sweep_static_error_ps"] = max(errors) * 1e12
     if failed:
         notes.append("no lock within 25 us at " + ", ".join(f"{frequency} MHz" for frequency in failed))
 
@@ -208,10 +221,7 @@ def main():
     try:
         spice.prepare(run_dir)
         head, netlist = spice.corner_files(run_dir, corner, CELLS)
-        line_table, settle, detector, timing = measure_blocks(run_dir, head, netlist, vdd)
-        params = model.params_for_corner(line_table, detector, timing["div_ratio"], settle,
-                                         duty_error=timing["duty_error"], latency=timing["latency"])
-        figures = parameter_figures(params, line_table, settle, detector, timing)
+        params, figures = corner_params(run_dir, head, netlist, vdd)
         results, notes = model_figures(params)
     except Exception as error:
         print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)

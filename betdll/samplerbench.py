@@ -16,13 +16,12 @@ START = 1e-9
 EDGE = 80e-12
 EVENT_SPACING = 2
 FIRST_EVENT = 3
-SETTLE = 1.0e-9
+READ_BEFORE = 0.3e-9
 BIAS_CURRENT = 150e-6
 SPAN = 500e-12
 POINTS = 7
 RESOLUTION = 0.5e-12
 MAX_RUNS = 8
-NEIGHBOURS = 7
 
 
 class DetectorError(RuntimeError):
@@ -30,7 +29,7 @@ class DetectorError(RuntimeError):
 
 
 def pwl(points):
-    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    return " ".join(f"{time * 1e12:.4f}p {value:.6g}" for time, value in points)
 
 
 def data_wave(skews, vdd, cycles):
@@ -78,11 +77,8 @@ def deck(head, netlist, vdd, events, run_dir):
         skews[cycle] = skew
         previous = skew
     skews[event_cycles[-1] + 1:] = previous
-    stop = START + event_cycles[-1] * PERIOD + PERIOD
+    stop = START + (event_cycles[-1] + EVENT_SPACING) * PERIOD
     high = PERIOD / 2 - EDGE
-    neighbours = "\n".join(
-        f"xnb{index} vdd 0 {'vdd' if index % 2 else '0'} vref clks qn{index} qbn{index} sampler"
-        for index in range(NEIGHBOURS))
     return f"""sampler decision point
 .include {head}
 .include {netlist}
@@ -90,6 +86,8 @@ def deck(head, netlist, vdd, events, run_dir):
 vsup sup 0 {vdd}
 rsup sup sup_l 1
 lsup sup_l vdd 0.2n
+xdecap1 0 vdd 0 0 sg13_lv_nmos w=1000u l=1u ng=100 as=193p ad=190p ps=1059u pd=1038u
+xdecap2 0 vdd 0 0 sg13_lv_nmos w=1000u l=1u ng=100 as=193p ad=190p ps=1059u pd=1038u
 
 * line bias at a mid code, band 1
 iline ibias 0 {BIAS_CURRENT}
@@ -122,9 +120,9 @@ xrd vdd 0 tap_in tap ibias nbias b0 b1 stage
 xtbd vdd 0 tap tapb tapbuf
 {clock_dummy('tapb')}
 
-* sampler under test and the other seven on the clock buffer
+* sampler under test, the other seven stand as their clock inputs
 xdut vdd 0 tapb vref clks q qb sampler
-{neighbours}
+{clock_dummy('clks')}
 
 * reference divider of the top
 xrref_top vdd vref 0 rppd w=0.5u l=20u
@@ -135,7 +133,7 @@ xcref2 vref 0 cap_cmim w=25u l=25u
 .option method=trap
 .control
 set num_threads=1
-tran 1p {stop:.6g} 0 2p
+tran 1p {stop:.6g} 0 5p
 wrdata {run_dir / 'pins.txt'} v(clks) v(tapb) v(q) v(qb)
 .endc
 .end
@@ -153,10 +151,13 @@ def tap_load(node, suffix):
 
 
 def clock_dummy(node):
-    """Seven samplers' clock inputs on a tap buffer, as in the top."""
+    """Seven samplers' clock inputs: their first inverters and what those drive."""
     return "\n".join([
-        f"xdummy_n 0 {node} 0 0 sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u",
-        f"xdummy_p vdd {node} vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u",
+        f"xdummy_{node}_p1 {node}_dummy {node} vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u",
+        f"xdummy_{node}_n1 {node}_dummy {node} 0 0 sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u",
+        f"xdummy_{node}_p2 vdd {node}_dummy vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u",
+        f"xdummy_{node}_n2 0 {node}_dummy 0 0 sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u",
+        f"xdummy_{node}_w {node}_dummy 0 cparasitic c=35f",
     ])
 
 
@@ -172,9 +173,11 @@ def decisions(time, clock, data, q, vdd, roles):
         nearest = data_rises[np.argmin(np.abs(data_rises - clock_time))]
         if abs(nearest - clock_time) > PERIOD / 2:
             raise DetectorError(f"no data edge near the clock edge at {clock_time:.4g} s")
-        level = float(np.interp(clock_time + SETTLE, time, q))
+        # q is read just before the next event, well after the latch has reset
+        read = clock_time + EVENT_SPACING * PERIOD - READ_BEFORE
+        level = float(np.interp(read, time, q))
         if 0.2 * vdd < level < 0.8 * vdd:
-            raise DetectorError(f"q at {level:.3f} V is unresolved {SETTLE * 1e9:.1f} ns after the clock")
+            raise DetectorError(f"q at {level:.3f} V is unresolved at {read:.4g} s")
         bit = int(level > vdd / 2)
         if role == "test":
             if previous is None:
@@ -210,12 +213,17 @@ def run_tests(run_dir, head, netlist, vdd, tests, lead, lag, name):
     time, values = spice.read_wrdata(Path(run_dir) / "pins.txt")
     roles = [role for _, role in events]
     found = decisions(time, values[:, 0], values[:, 1], values[:, 2], vdd, roles)
+    with open(Path(run_dir) / "decisions.txt", "a") as handle:
+        for (prime, skew), result in zip(tests, found):
+            handle.write(f"{name} {prime} {skew * 1e12:.4f} {result['skew'] * 1e12:.4f} "
+                         f"{result['previous']} {result['decision']}\n")
     return [(skew, result) for (prime, skew), result in zip(tests, found)]
 
 
 def detector(run_dir, head, netlist, vdd):
     """Decision point of the sampler for either previous decision, in seconds of data minus clock edge."""
     run_dir = spice.prepare(run_dir)
+    (run_dir / "decisions.txt").unlink(missing_ok=True)
     grid = list(np.linspace(-SPAN, SPAN, POINTS + 2))
     tests = [(prime, skew) for prime in ("lead", "lag") for skew in grid]
     found = run_tests(run_dir, head, netlist, vdd, tests, -SPAN, SPAN, "detector0")

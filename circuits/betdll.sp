@@ -12,6 +12,9 @@ xline vdd vss line_in clk_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 clk_re
 xdac vdd vss code7 code6 code5 code4 code3 code2 code1 code0 clk_upd ibias dac
 
 * tap and clock buffers
+* every tap and clk_rep drives two buffers, one towards the samplers and one towards the
+* interpolators, so no stage's load depends on the strobe select
+xtb0 vdd vss tap0 tapb0 tapbuf
 xtb1 vdd vss tap1 tapb1 tapbuf
 xtb2 vdd vss tap2 tapb2 tapbuf
 xtb3 vdd vss tap3 tapb3 tapbuf
@@ -21,6 +24,16 @@ xtb6 vdd vss tap6 tapb6 tapbuf
 xtb7 vdd vss tap7 tapb7 tapbuf
 xtb8 vdd vss tap8 tapb8 tapbuf
 xtbc vdd vss clk_rep clks tapbuf
+xti0 vdd vss tap0 tapi0 tapbuf
+xti1 vdd vss tap1 tapi1 tapbuf
+xti2 vdd vss tap2 tapi2 tapbuf
+xti3 vdd vss tap3 tapi3 tapbuf
+xti4 vdd vss tap4 tapi4 tapbuf
+xti5 vdd vss tap5 tapi5 tapbuf
+xti6 vdd vss tap6 tapi6 tapbuf
+xti7 vdd vss tap7 tapi7 tapbuf
+xti8 vdd vss tap8 tapi8 tapbuf
+xtic vdd vss clk_rep clki tapbuf
 
 * each tap buffer carries a load equal to seven samplers' clock inputs, so tap and clock buffers have one delay
 xdn1 vss tapb1 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u ; with xdp1, tap buffer delay within 1 ps of the clock buffer's at tt
@@ -57,8 +70,8 @@ xcref1 vref vss cap_cmim w=25u l=25u ; with xcref2 about 1.9 pF, holds the kick 
 xcref2 vref vss cap_cmim w=25u l=25u
 
 * strobe and clock outputs
-xint_strobe vdd vss tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 sel2 sel1 sel0 fine2 fine1 fine0 pi_strobe interp
-xint_clk vdd vss tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vss vss vss vss vss vss pi_clk interp
+xint_strobe vdd vss tapi1 tapi2 tapi3 tapi4 tapi5 tapi6 tapi7 tapi8 sel2 sel1 sel0 fine2 fine1 fine0 pi_strobe interp
+xint_clk vdd vss tapi1 tapi2 tapi3 tapi4 tapi5 tapi6 tapi7 tapi8 vss vss vss vss vss vss pi_clk interp
 xob_strobe vdd vss pi_strobe strobe outbuf
 xob_clk vdd vss pi_clk clkout outbuf
 

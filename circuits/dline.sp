@@ -1,8 +1,16 @@
 .subckt dline vdd vss line_in clk_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 clk_rep ibias b0 b1
+
 * bias mirrors, every starving device carries twice the ibias sink current
-xdp ibias ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmp nbias ibias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xdn nbias nbias vss vss sg13_lv_nmos w=4u l=0.7u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdp ibias ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; half the stage pmos
+xmp nbias ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; copies ibias into the n diode
+xdn nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; half the stage nmos
+
+* bias decoupling
+* nbias sets every rising tap and gets the larger share. with less, the ripple of eleven stages
+* switching on one edge bends the first and last tap spacings by 10 ps. both settle in about 4 ns
+* against their diodes, half an update at 533 MHz
+xcp vdd ibias vdd vdd sg13_lv_pmos w=160u l=2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u ; about 4 pF
+xcn vss nbias vss vss sg13_lv_nmos w=320u l=2u ng=80 as=62p ad=60.8p ps=359u pd=350.4u ; about 8 pF
 
 * band bit buffers
 * the controller drives b0 and b1 through a bridge, so each bit lands on a gate first
@@ -31,19 +39,10 @@ xs8 vdd vss tap7 tap8 ibias nbias b0i b1i stage
 
 * dummy stage gives tap8 the next-stage load of every other tap
 xsd vdd vss tap8 dummy ibias nbias b0i b1i stage
-xwd dummy vss cparasitic c=5f
-
-* tap0 and clk_rep carry the load of a tap
-* tap1 to tap8 each drive a tap buffer and two interpolator inputs outside, so tap0 gets
-* a tap buffer and clk_rep an inverter of stage input size (its own buffer is outside),
-* and both get 6 fF in place of the interpolator gates
-xbt0 vdd vss tap0 tap0_dummy tapbuf
-xpcr clk_rep_dummy clk_rep vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xncr clk_rep_dummy clk_rep vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xct0 tap0 vss cap_cmim w=1.95u l=1.95u
-xccr clk_rep vss cap_cmim w=1.95u l=1.95u
+xwd dummy vss cparasitic c=10f
 
 * tap and replica wires
+* the tap buffers of every tap, tap0 and clk_rep included, are placed in the top
 xwtap0 tap0 vss cparasitic c=10f
 xwtap1 tap1 vss cparasitic c=10f
 xwtap2 tap2 vss cparasitic c=10f

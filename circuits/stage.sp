@@ -1,25 +1,30 @@
 .subckt stage vdd vss in out pbias nbias b0 b1
-* first starved inverter
-xsp1 vp1 pbias vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xip1 mid in vp1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xin1 mid in vn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsn1 vn1 nbias vss vss sg13_lv_nmos w=16u l=0.7u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
-* second starved inverter, twice as wide for the tap load
-xsp2 vp2 pbias vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xip2 out mid vp2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xin2 out mid vn2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsn2 vn2 nbias vss vss sg13_lv_nmos w=16u l=0.7u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* starved inverter
+xsp vp pbias vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; twice the dline diode, 16 um2 of gate for matching
+xip mid in vp vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; passes the starving current with under 0.15 V drop
+xin mid in vn vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; same for the n side, which sets every rising tap
+xsn vn nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; wide at minimum length keeps vdsat near 0.2 V, so mid can fall to mid-rail starved
 
-* band capacitors, 5.4 fF on b0 and 19.4 fF on b1
-xcm0 mid bm0 cap_cmim w=1.84u l=1.84u
-xsm0 bm0 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcm1 mid bm1 cap_cmim w=3.54u l=3.54u
-xsm1 bm1 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xco0 out bo0 cap_cmim w=1.84u l=1.84u
-xso0 bo0 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xco1 out bo1 cap_cmim w=3.54u l=3.54u
-xso1 bo1 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* output inverter
+xop out mid vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; threshold at vdd/2 with xon, so the rising and falling swings of mid match
+xon out mid vss vss sg13_lv_nmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; drives the tap: two tap buffers, the next stage and 10 fF of wire
+
+* band capacitors on mid
+* band 1 adds c1, band 2 adds c2, band 3 adds c3; an unselected capacitor is shorted across by its p switches, so neither plate floats
+xc1 mid plate1 cap_cmim w=3.46u l=3.46u ; 18.5 fF, band 1 step
+xn1a plate1 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on for b0 or b1, about 1 kohm against 18.5 fF
+xn1b plate1 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp1a mid b0 short1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, it only carries the plate parasitic
+xp1b short1 b1 plate1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc2 mid plate2 cap_cmim w=3.64u l=3.64u ; 20.5 fF, band 2 step
+xn2 plate2 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp2 mid b1 plate2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc3 mid plate3 cap_cmim w=5.24u l=5.24u ; 42 fF, band 3 step set on its own
+xn3a plate3 b1 series3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two in series for b0 and b1, each twice as wide
+xn3b series3 b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp3a mid b0 plate3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp3b mid b1 plate3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 xwm mid vss cparasitic c=5f
 .ends stage

@@ -77,7 +77,7 @@ module betdll_ctrl #(
 
   assign restart = restart_sync != restart_seen;
 
-  // the whole shadow loads on one edge, so the loop never sees half of a write
+  // shadow and snapshot, each moved as one word on one edge
   always_ff @(posedge clk_upd or negedge upd_rst_n) begin
     if (!upd_rst_n) begin
       restart_seen <= 1'b0;

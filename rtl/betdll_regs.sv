@@ -72,8 +72,7 @@ module betdll_regs (
   assign reference_back = heartbeat_sync != heartbeat_seen && lost;
   assign restart_now    = restart_write || reference_back;
 
-  assign config_now = {force_band, force_code, k_acq, k_lock, strobe_sel, strobe_fine};
-
+  // writable fields
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       enable       <= 1'b1;
@@ -112,6 +111,8 @@ module betdll_regs (
   end
 
   // shadow handshake towards clk_upd
+  assign config_now = {force_band, force_code, k_acq, k_lock, strobe_sel, strobe_fine};
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       config_request <= 1'b0;
@@ -207,7 +208,7 @@ module betdll_regs (
     end
   end
 
-  // read port
+  // locked reads 0 while the reference is lost, because the stopped clk_upd side still holds it high
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       reg_rdata <= '0;
@@ -216,7 +217,7 @@ module betdll_regs (
         CTRL:    reg_rdata <= {9'd0, strobe_fine, 1'b0, strobe_sel, 3'd0, force_on, 1'b0, k_lock,
                                1'b0, k_acq, 1'b0, gear_hold, 1'b0, enable};
         FORCE:   reg_rdata <= {22'd0, force_band, force_code};
-        STATUS:  reg_rdata <= {17'd0, k, state, 2'd0, lor, dither_excess, harmonic, band_err, lol, locked_sync};
+        STATUS:  reg_rdata <= {17'd0, k, state, 2'd0, lor, dither_excess, harmonic, band_err, lol, locked_sync && !lost};
         CODE:    reg_rdata <= {22'd0, band, code};
         BALANCE: reg_rdata <= {21'd0, balance};
         CARRIES: reg_rdata <= {16'd0, carries};

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
-BENCHES = ["tb_kcounter", "tb_ctrl"]
+BENCHES = ["tb_kcounter", "tb_words", "tb_ctrl", "tb_seq", "tb_regs"]
 TOP = "betdll_ctrl"
 
 

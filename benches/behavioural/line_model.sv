@@ -55,7 +55,7 @@ module betdll_behavioural #(
 
   // dac retimed on the falling edge, then settles
   reg [9:0] index = {PRESET_BAND, PRESET_CODE};
-  always @(negedge clk_upd) index <= #(DAC_SETTLE_PS) {band, code};
+  always @(negedge clk_upd) if (state != 4'd0) index <= #(DAC_SETTLE_PS) {band, code};
   real stage_ps;
   always @(index) stage_ps = delay_fs[index] / 8000.0;
   initial #1 stage_ps = delay_fs[{PRESET_BAND, PRESET_CODE}] / 8000.0;

@@ -29,8 +29,9 @@ module betdll_cosim #(
   reg reg_write = 1'b0;
   reg [31:0] reg_wdata = 32'd0;
   initial begin
+    // the register block leaves reset two register clocks after rst_n
     @(posedge rst_n);
-    @(negedge clk_reg);
+    repeat (3) @(negedge clk_reg);
     reg_addr = 4'd0;
     reg_wdata = 32'd1 | (32'd2 << 4) | (32'd5 << 8) | ({29'd0, STROBE_SEL} << 16) | ({29'd0, STROBE_FINE} << 20);
     reg_write = 1'b1;
@@ -48,11 +49,11 @@ module betdll_cosim #(
     .locked(locked), .k(k), .carry(carry), .borrow(borrow), .state(state)
   );
 
-  // the run starts from the preset: until the first update after reset the DAC and line see it
+  // the run starts from the preset: until the controller has taken it the DAC and line see it
   logic started;
   always @(posedge clk_upd or negedge rst_n)
     if (!rst_n) started <= 1'b0;
-    else started <= 1'b1;
+    else if (state != 4'd0) started <= 1'b1;
   initial started = 1'b0;
 
   // the strobe select starts where the run wants it, so the interpolator does not walk there first

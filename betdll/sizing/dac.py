@@ -1,4 +1,4 @@
-"""Sizes of the bias DAC: current cells, reference, switches and retiming latches."""
+"""Sizes of the bias DAC: current cells, constant-gm reference, cascode bias and steering switches."""
 import math
 
 import numpy as np
@@ -10,12 +10,22 @@ VDD = 1.2
 I_MIN = 100e-6
 LSB_PER_MIN = 256
 I_LSB = I_MIN / LSB_PER_MIN
-REF_FINGERS = 64
+REF_FINGERS = 32
+REF_RATIO = 4
+UNIT_FINGERS = 16
 
 CELL_W_UM = 0.3
 CELL_L_UM = 4.0
 SWITCH_W_UM = 0.3
-LOAD_W_UM = 8.0
+LOAD_W_UM = 16.0
+CELL_DRAIN_V = 0.12
+
+# every cascode and its replica run at one current density, so every cell drain sits at the
+# replica's resistor voltage; the fixed part's cascode is twice as long for a higher output
+# resistance, since it carries two thirds of the current
+CASCODE_A_PER_SQUARE = 0.78e-6
+CASCODE_L_UM = 1.0
+FIXED_CASCODE_L_UM = 2.0
 
 # kit mismatch model of sg13_lv_nmos: sigma(vth) and sigma(factuo) per root area, sigma(w)
 AVT_V_UM = 3.9e-3
@@ -28,9 +38,9 @@ RPPD_W_UM = 0.5
 
 DNL_SIGMA_TARGET = 0.25
 
-# the long finger needs about 25 mV less vgs than the 1 um table suggests, so the tt
-# bench gave 7 % more current than planned and the resistor was lengthened by that much
-REF_TRIM = 1.07
+# the core drains are held equal, but the cells sit at 0.12 V under their cascodes and give
+# about 6 % less than the diode at 0.39 V, so the resistor is shortened until code 0 gives imin
+REF_TRIM = 0.97
 
 
 def table(kind, length=1.0, corner="tt"):
@@ -90,13 +100,40 @@ def major_dnl_sigma(gm_over_id):
     return math.sqrt(sum(p ** 2 for p in parts))
 
 
-def reference(nmos, vdd=VDD):
-    vgs = cell_bias(nmos)["vgs"]
+def reference(nmos):
+    """Constant-gm core: the diode of REF_FINGERS cell fingers and a REF_RATIO times wider twin on the resistor.
+
+    Both run at the core current, so the resistor drops the difference of their gate voltages.
+    """
     current = REF_FINGERS * I_LSB
-    resistance = (vdd - vgs) / current
+    per_um = current / (REF_FINGERS * CELL_W_UM) * CELL_L_UM
+    drop = vgs_for_density(nmos, per_um) - vgs_for_density(nmos, per_um / REF_RATIO)
+    resistance = drop / current * REF_TRIM
+    return dict(current=current, drop=drop, resistance=resistance, length_um=rppd_length(resistance))
+
+
+def rppd_length(resistance):
     heads = 2 * RPPD_HEAD / (RPPD_W_UM * 1e-6)
-    length = (resistance - heads) / RPPD_SHEET * RPPD_W_UM * REF_TRIM
-    return dict(current=current, resistance=resistance * REF_TRIM, length_um=round(length))
+    return round((resistance - heads) / RPPD_SHEET * RPPD_W_UM, 1)
+
+
+def cascode_bias():
+    """Resistor under the cascode replica, which sets the drain of every cell."""
+    current = REF_FINGERS * I_LSB
+    resistance = CELL_DRAIN_V / current
+    return dict(current=current, resistance=resistance, length_um=rppd_length(resistance))
+
+
+def cascodes():
+    """Width of each cascode at CASCODE_A_PER_SQUARE, by the current it carries."""
+    widths = {}
+    for name, fingers, length in (("replica", 2 * UNIT_FINGERS, CASCODE_L_UM),
+                                  ("fixed", LSB_PER_MIN, FIXED_CASCODE_L_UM),
+                                  ("unit", UNIT_FINGERS, CASCODE_L_UM),
+                                  ("b8", 8, CASCODE_L_UM), ("b4", 4, CASCODE_L_UM),
+                                  ("b2", 2, CASCODE_L_UM), ("b1", 1, CASCODE_L_UM)):
+        widths[name] = (fingers * I_LSB / CASCODE_A_PER_SQUARE * length, length)
+    return widths
 
 
 def load_node(pmos, vdd=VDD):
@@ -107,17 +144,12 @@ def load_node(pmos, vdd=VDD):
     return node
 
 
-def switch_drop(nmos, node_v, current=16 * I_LSB, stack=2):
-    """Drop across the series switches of a unit cell, in triode with the gate at vdd."""
+def switch_drop(nmos, node_v, current=UNIT_FINGERS * I_LSB):
+    """Drop across a steering switch of a unit cell, in triode with the gate at vdd."""
     overdrive = VDD - node_v - at(nmos, "vth", VDD)
     slope = at(nmos, "id_per_um", VDD) / (VDD - at(nmos, "vth", VDD)) ** 2 * 2
     resistance = 1 / (slope * overdrive * SWITCH_W_UM)
-    return stack * current * resistance
-
-
-def compression(early_v, node):
-    """Share of current lost from zero to full scale as the output node falls."""
-    return (node["zero"] - node["full"]) / early_v
+    return current * resistance
 
 
 def sizes():
@@ -133,14 +165,16 @@ def sizes():
         unit_sigma=finger_sigma(bias["gm_over_id"], 16),
         major_dnl_sigma=major_dnl_sigma(bias["gm_over_id"]),
         reference=reference(nmos),
+        cascode=cascode_bias(),
+        cascodes=cascodes(),
         node=node,
-        compression=compression(bias["early_v"], node),
         switch_drop=switch_drop(nmos_short, node["full"]),
-        fingers=dict(unit=16, imin=LSB_PER_MIN, ref=REF_FINGERS),
+        fingers=dict(unit=UNIT_FINGERS, imin=LSB_PER_MIN, ref=REF_FINGERS, twin=REF_FINGERS * REF_RATIO),
         junctions={
             "unit": junction_text(16 * CELL_W_UM, 16),
             "imin": junction_text(LSB_PER_MIN * CELL_W_UM, LSB_PER_MIN),
             "ref": junction_text(REF_FINGERS * CELL_W_UM, REF_FINGERS),
+            "twin": junction_text(REF_FINGERS * REF_RATIO * CELL_W_UM, REF_FINGERS * REF_RATIO),
             "b8": junction_text(8 * CELL_W_UM, 8),
             "b4": junction_text(4 * CELL_W_UM, 4),
             "b2": junction_text(2 * CELL_W_UM, 2),
@@ -163,9 +197,13 @@ if __name__ == "__main__":
     print(f"sigma lsb finger = {s['lsb_sigma'] * 100:.2f} %, unit cell = {s['unit_sigma'] * 100:.2f} %")
     print(f"sigma dnl at major step = {s['major_dnl_sigma']:.3f} lsb (target {DNL_SIGMA_TARGET})")
     ref = s["reference"]
-    print(f"reference = {ref['current'] * 1e6:.1f} uA, r = {ref['resistance'] / 1e3:.1f} kohm, rppd l = {ref['length_um']} um")
+    print(f"core = {ref['current'] * 1e6:.1f} uA a side, drop {ref['drop'] * 1e3:.0f} mV, "
+          f"r = {ref['resistance'] / 1e3:.2f} kohm, rppd l = {ref['length_um']} um")
+    cas = s["cascode"]
+    print(f"cascode bias r = {cas['resistance'] / 1e3:.1f} kohm, rppd l = {cas['length_um']} um")
+    for name, (width, length) in s["cascodes"].items():
+        print(f"cascode {name}: w = {width:.2f} um, l = {length} um")
     print(f"output node = {s['node']['zero']:.3f} V at zero, {s['node']['full']:.3f} V at full scale")
-    print(f"compression from zero to full scale = {s['compression'] * 100:.2f} %")
     print(f"unit cell switch drop at full scale = {s['switch_drop'] * 1e3:.1f} mV")
     for name, text in s["junctions"].items():
         print(f"junction {name}: {text}")

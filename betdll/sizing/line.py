@@ -16,16 +16,18 @@ CMIM_PERIMETER = 40e-18  # F/um
 FINGER_MAX_UM = 4.0
 Z1, Z2 = 0.34, 0.38
 
-STARVE_L_UM = {"n": 0.7, "p": 0.5}
-INV1 = {"n": 1.0, "p": 2.0}
-INV2 = {"n": 2.0, "p": 4.0}
+STARVE_L_UM = {"n": 0.5, "p": 0.5}
+INV1 = {"n": 2.5, "p": 5.0}
+INV2 = {"n": 2.8, "p": 5.0}
 STARVE = {"n": 16.0, "p": 32.0}
 DIODE_P_UM = 16.0
-MIRROR_P_UM = 8.0
-DIODE_N_UM = 4.0
+MIRROR_P_UM = 16.0
+DIODE_N_UM = 8.0
+DECAP_UM = {"p": (160.0, 2.0), "n": (320.0, 2.0)}
 SWITCH_UM = 1.0
-BAND_CAP_FF = {"b0": 5.4, "b1": 19.4}
-IMIN, IMAX = 100e-6, 200e-6
+SHORT_UM = 0.5
+BAND_CAP_FF = {"c1": 18.5, "c2": 20.5, "c3": 42.0}
+IMIN, IMAX = 100e-6, 190e-6
 
 
 def table(kind, length, corner="tt"):
@@ -84,6 +86,12 @@ def mirror():
     return ratio_p, ratio_n
 
 
+def band_steps():
+    """Capacitance switched onto mid in each band: the two bits decode into three thermometer steps."""
+    c1, c2, c3 = BAND_CAP_FF["c1"], BAND_CAP_FF["c2"], BAND_CAP_FF["c3"]
+    return {0: 0.0, 1: c1, 2: c1 + c2, 3: c1 + c2 + c3}
+
+
 def starving_mismatch(corner="tt"):
     ratio_p, ratio_n = mirror()
     out = {}
@@ -102,21 +110,25 @@ def main():
     print(f"nbias branch = {MIRROR_P_UM / DIODE_P_UM:g} x ibias")
     for kind, (vgs, gmid, sigma) in starving_mismatch().items():
         print(f"starve {kind}: w={STARVE[kind]:g}u l={STARVE_L_UM[kind]}u at Imin vgs={vgs:.2f} gm/id={gmid:.1f} sigma(dI/I)={sigma * 100:.2f}%")
-    for bit, c_ff in BAND_CAP_FF.items():
-        print(f"band cap {bit}: {c_ff:g} fF -> cmim {cmim_side_um(c_ff)}u x {cmim_side_um(c_ff)}u")
+    for name, c_ff in BAND_CAP_FF.items():
+        print(f"band cap {name}: {c_ff:g} fF -> cmim {cmim_side_um(c_ff)}u x {cmim_side_um(c_ff)}u")
+    for band, c_ff in band_steps().items():
+        print(f"band {band}: {c_ff:g} fF on mid")
     lines = [
-        device("sp1", "vp1", "pbias", "vdd", "vdd", "p", STARVE["p"], STARVE_L_UM["p"]),
-        device("ip1", "mid", "in", "vp1", "vdd", "p", INV1["p"], 0.13),
-        device("in1", "mid", "in", "vn1", "vss", "n", INV1["n"], 0.13),
-        device("sn1", "vn1", "nbias", "vss", "vss", "n", STARVE["n"], STARVE_L_UM["n"]),
-        device("sp2", "vp2", "pbias", "vdd", "vdd", "p", STARVE["p"], STARVE_L_UM["p"]),
-        device("ip2", "out", "mid", "vp2", "vdd", "p", INV2["p"], 0.13),
-        device("in2", "out", "mid", "vn2", "vss", "n", INV2["n"], 0.13),
-        device("sn2", "vn2", "nbias", "vss", "vss", "n", STARVE["n"], STARVE_L_UM["n"]),
-        device("sw", "bot", "b", "vss", "vss", "n", SWITCH_UM, 0.13),
+        device("sp", "vp", "pbias", "vdd", "vdd", "p", STARVE["p"], STARVE_L_UM["p"]),
+        device("ip", "mid", "in", "vp", "vdd", "p", INV1["p"], 0.13),
+        device("in", "mid", "in", "vn", "vss", "n", INV1["n"], 0.13),
+        device("sn", "vn", "nbias", "vss", "vss", "n", STARVE["n"], STARVE_L_UM["n"]),
+        device("op", "out", "mid", "vdd", "vdd", "p", INV2["p"], 0.13),
+        device("on", "out", "mid", "vss", "vss", "n", INV2["n"], 0.13),
+        device("n1a", "plate1", "b0", "vss", "vss", "n", SWITCH_UM, 0.13),
+        device("n3a", "plate3", "b1", "series3", "vss", "n", 2 * SWITCH_UM, 0.13),
+        device("p1a", "mid", "b0", "short1", "vdd", "p", SHORT_UM, 0.13),
         device("dp", "ibias", "ibias", "vdd", "vdd", "p", DIODE_P_UM, STARVE_L_UM["p"]),
         device("mp", "nbias", "ibias", "vdd", "vdd", "p", MIRROR_P_UM, STARVE_L_UM["p"]),
         device("dn", "nbias", "nbias", "vss", "vss", "n", DIODE_N_UM, STARVE_L_UM["n"]),
+        device("cp", "vdd", "ibias", "vdd", "vdd", "p", *DECAP_UM["p"]),
+        device("cn", "vss", "nbias", "vss", "vss", "n", *DECAP_UM["n"]),
     ]
     print("\n".join(lines))
 

@@ -1,4 +1,4 @@
-"""Sizes of the StrongARM sampler and its NAND SR latch, from the gm/ID tables."""
+"""Sizes of the two-pair StrongARM sampler, its input buffers and its NOR SR latch, from the gm/ID tables."""
 import math
 
 from betdll.tables import load as table, at, cgg_per_um
@@ -8,6 +8,9 @@ VREF = 0.6
 GRID_UM = 0.1
 WIRE_OUT_F = 10e-15
 WIRE_STAGE_F = 5e-15
+PAIR_UM = 1.0
+PRECHARGE_UM = 0.3
+PRECHARGE_COUNT = 4
 
 
 def snap_down(width):
@@ -23,64 +26,64 @@ def switch_resistance(data, width_um=1.0):
     return 0.75 * VDD / (at(data, "id_per_um", VDD) * width_um)
 
 
-def input_width(nmos, share=0.1):
-    """Widest input device whose gate stays under a tenth of a 10 fF wire."""
-    return snap_down(share * WIRE_OUT_F / cgg_per_um(nmos, VREF))
+def gate(nmos_um, pmos_um, nmos, pmos):
+    return nmos_um * cgg_per_um(nmos, VDD / 2) + pmos_um * cgg_per_um(pmos, VDD / 2)
 
 
-def tail_width(nmos, input_um, drop=0.05):
-    """Tail switch that carries the balanced pair current with a small drop."""
-    current = 2 * input_um * at(nmos, "id_per_um", VREF)
+def ratio(nmos, pmos):
+    """p:n width for a trip point at vdd/2."""
+    return at(nmos, "id_per_um", VREF) / at(pmos, "id_per_um", VREF)
+
+
+def inverter_for(load, delay, nmos, pmos):
+    wn = snap_up(math.log(2) * switch_resistance(nmos) * load / delay)
+    return wn, snap_up(wn * ratio(nmos, pmos))
+
+
+def tail_width(nmos, drop=0.05):
+    """Tail switch that carries both pairs at the flip point (di and ci high, two vref devices) with a small drop."""
+    current = 2 * PAIR_UM * (at(nmos, "id_per_um", VDD) + at(nmos, "id_per_um", VREF))
     overdrive = VDD - at(nmos, "vth", VDD)
     x = drop / overdrive
     per_um = at(nmos, "id_per_um", VDD) * (2 * x - x * x)
     return snap_up(current / per_um)
 
 
-def nand_widths(nmos, pmos, load, delay):
-    """Two-high NMOS stack and single PMOS that switch the load in the given delay."""
-    wn = snap_up(2 * math.log(2) * switch_resistance(nmos) * load / delay)
-    wp = snap_up(math.log(2) * switch_resistance(pmos) * load / delay)
+def nor_widths(nmos, pmos, load, delay):
+    """Single NMOS and two-high PMOS stack that switch the load in the given delay."""
+    wn = snap_up(math.log(2) * switch_resistance(nmos) * load / delay)
+    wp = snap_up(2 * math.log(2) * switch_resistance(pmos) * load / delay)
     return wn, wp
 
 
-def inverter_widths(nmos, pmos, wn=0.3):
-    """Input inverter with its trip point at vdd/2; kept small because its delay offsets the latch aperture."""
-    ratio = at(nmos, "id_per_um", VREF) / at(pmos, "id_per_um", VREF)
-    return wn, round(wn * ratio / 0.05) * 0.05
-
-
-def precharge_width(pmos, load, time):
-    """Smallest reset PMOS that restores its node within five time constants."""
-    return max(0.3, snap_up(5 * switch_resistance(pmos) * load / time))
-
-
-def sizes(nand_delay=50e-12, precharge_time=1e-9):
+def sizes(buffer_delay=40e-12, nor_delay=60e-12):
     nmos = table("n")
     pmos = table("p")
-    w_inv_n, w_inv_p = inverter_widths(nmos, pmos)
-    w_in = input_width(nmos)
-    w_tail = tail_width(nmos, w_in)
+    w_tail = tail_width(nmos)
 
-    # the latch commits on charge, so its own devices stay small
-    w_cross_n = 1.0
-    w_cross_p = 0.5
+    # di and ci each carry one pair gate, so the two buffers stay equal by construction
+    pair_load = WIRE_STAGE_F + gate(PAIR_UM, 0, nmos, pmos)
+    w_pair_n, w_pair_p = inverter_for(pair_load, buffer_delay, nmos, pmos)
 
-    # output load of the q and qb nands
-    nand_load = WIRE_OUT_F + 2 * (cgg_per_um(nmos, VDD / 2) + cgg_per_um(pmos, VDD / 2))
-    w_nand_n, w_nand_p = nand_widths(nmos, pmos, nand_load, nand_delay)
+    # ct carries the tail and the precharge gates at the same delay as ci
+    clock_load = WIRE_STAGE_F + gate(w_tail, PRECHARGE_COUNT * PRECHARGE_UM, nmos, pmos)
+    w_clock_n, w_clock_p = inverter_for(clock_load, buffer_delay, nmos, pmos)
 
-    # latch node: stage wire, one nand input, own drains
-    latch_load = WIRE_STAGE_F + (w_nand_n + w_nand_p) * cgg_per_um(nmos, VDD / 2) + 2e-15
-    w_pre = precharge_width(pmos, latch_load, precharge_time)
+    # pin inverter drives both second-stage inverters
+    pin_load = WIRE_STAGE_F + gate(w_pair_n + w_clock_n, w_pair_p + w_clock_p, nmos, pmos)
+    w_pin_n, w_pin_p = inverter_for(pin_load, 2 * buffer_delay, nmos, pmos)
+
+    # nor latch output: wire, the other nor and the controller input
+    nor_load = WIRE_OUT_F + 2 * gate(1.0, 1.0, nmos, pmos)
+    w_nor_n, w_nor_p = nor_widths(nmos, pmos, nor_load, nor_delay)
 
     return {
-        "inverter_n": w_inv_n, "inverter_p": w_inv_p, "input": w_in, "tail": w_tail,
-        "cross_n": w_cross_n, "cross_p": w_cross_p,
-        "precharge": w_pre, "nand_n": w_nand_n, "nand_p": w_nand_p,
-        "latch_load_ff": latch_load * 1e15, "nand_load_ff": nand_load * 1e15,
-        "d_load_ff": (w_inv_n * cgg_per_um(nmos, VDD / 2) + w_inv_p * cgg_per_um(pmos, VDD / 2)) * 1e15,
-        "clk_load_ff": (w_tail * cgg_per_um(nmos, VDD / 2) + 2 * w_pre * cgg_per_um(pmos, VDD / 2)) * 1e15,
+        "pin_n": w_pin_n, "pin_p": w_pin_p, "pair_buffer_n": w_pair_n, "pair_buffer_p": w_pair_p,
+        "clock_buffer_n": w_clock_n, "clock_buffer_p": w_clock_p,
+        "pair": PAIR_UM, "tail": w_tail, "precharge": PRECHARGE_UM,
+        "nor_n": w_nor_n, "nor_p": w_nor_p,
+        "pin_load_ff": gate(w_pin_n, w_pin_p, nmos, pmos) * 1e15,
+        "pair_load_ff": pair_load * 1e15, "clock_load_ff": clock_load * 1e15, "nor_load_ff": nor_load * 1e15,
     }
 
 

@@ -15,6 +15,13 @@ cancel.
 
 Steering each cell to vdd through a PMOS dual of its switch network kept the
 cells in saturation and cut the kick to 7.6 mV, at a cost of 37 devices (177 in
-all), which is still far from one LSB. That variant was not kept. A real fix
-needs a low-impedance cell gate (a buffered bias), which costs power. Until then,
-large code jumps (band changes) settle over about 100 ns.
+all). That variant was not kept.
+
+The DAC now steers every cell between ibias and a dummy load through a pair of
+NMOS switches under a cascode, so no cell ever turns off and its gate charge does
+not change with the code. The kick on the cell gate is gone. What remains after a
+full-scale step is a tail in the cascode bias: the long cascode of the fixed part
+couples the 0.13 V swing of ibias into vcas, which recovers through the replica in
+about 30 ns. On the assembled line at tt the sink current is 2.5 % short of its
+final value one period after 0 to 255 and takes about 90 ns to come within a
+quarter of an LSB, which is shorter than the line's own settling after such a step.

@@ -12,3 +12,10 @@ taken out again. The stack nodes are therefore not the main source. The
 state of the SR latch, which changes the gate load that each latch node
 sees, and the recovery of vref between the two clock pulses of the bench
 are the remaining candidates. Neither has been separated yet.
+
+On real edges (gate, replica stage and tap buffer on clock and data, design
+review L7) the same sampler decided at +42.0 and +34.7 ps at tt after a
+decision of 1 and 0. Each latch node now drives one inverter and the
+SR latch is fed from those inverters, so the load on the latch nodes no longer
+depends on the stored state. The present sampler's hysteresis is 0.23 ps at
+tt, 0.13 ps at fast and 0.00 ps at slow (sampler bench).

@@ -19,3 +19,7 @@ delay takes back part of what remains. The x-node reset devices were removed
 to stay within 20 devices, and the latch devices were made small because
 the commit time is set by charge. The flip point fell to about 19 ps for an
 80 ps tap edge and about -5 ps for a 200 ps edge at tt.
+
+The inverter was later removed. The present sampler has a second input pair
+that compares the clock with vref, so the tap and the clock pass through the
+same aperture and only their mismatch remains (see sampler-aperture-load).

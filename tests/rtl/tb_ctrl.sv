@@ -329,6 +329,46 @@ module tb_ctrl;
     vote(1'b1);
     check(locked && k == 3'd5, "lock returns on the eighth alternating vote after the drop");
 
+    // false-lock check needs 8 misses in a block of 16 samples
+    restart();
+    preset(2'd1, 8'd128);
+    acquire(lock_update);
+    ok = locked;
+    for (n = 0; n < 16; n = n + 1) begin
+      @(negedge clk_upd);
+      q = n % 2 == 1 && n < 14 ? {n % 2 == 0, 7'd0} : {n % 2 == 0, LOCK_WORD[7:1]};
+      @(posedge clk_upd);
+      #1;
+    end
+    check(ok && locked && state == 4'd4, "7 false-lock misses in 16 samples keep lock");
+    for (n = 0; n < 16; n = n + 1) begin
+      @(negedge clk_upd);
+      q = n % 2 == 1 ? {n % 2 == 0, 7'd0} : {n % 2 == 0, LOCK_WORD[7:1]};
+      @(posedge clk_upd);
+      #1;
+      ok = ok && (n == 15 || state == 4'd4);
+    end
+    check(ok && !locked && state == 4'd7 && band == 2'd0 && code == 8'd16,
+          "8 false-lock misses in 16 samples raise harmonic and restart band search");
+    q = LOCK_WORD;
+
+    // the rail rule counts consecutive outward votes only
+    restart();
+    setup(1'b1, 3'd2);
+    preset(2'd0, 8'd0);
+    ok = 1'b1;
+    repeat (3) begin
+      repeat (63) vote(1'b1);
+      vote(1'b0);
+      ok = ok && state == 4'd3 && code == 8'd0;
+    end
+    check(ok && !lol, "63 early votes at code 0 and a late one do not restart band search");
+    for (n = 0; n < 64; n = n + 1) begin
+      vote(1'b1);
+      ok = ok && (n == 63 || state == 4'd3);
+    end
+    check(ok && lol && state == 4'd1 && code == 8'd16, "64 early votes in a row at code 0 set lol and restart band search");
+
     if (errors != 0)
       $fatal(1, "FAIL tb_ctrl: %0d checks failed", errors);
     $display("PASS tb_ctrl");

@@ -1,0 +1,254 @@
+import math
+
+import numpy as np
+import pytest
+
+from betdll import linebench
+from betdll.linebench import LineBenchError
+
+T = 2.5e-9
+PS = 1e-12
+
+
+def chain(count, stages, period=T, start=1e-9):
+    """Rise times of taps 0 to 8 for count edges through stages of the given delays."""
+    tap0 = start + period * np.arange(count)
+    offsets = np.concatenate(([0.0], np.cumsum(stages)))
+    return [tap0 + offset for offset in offsets]
+
+
+def row(codes, delay, stages=None):
+    delay = np.asarray(delay, dtype=float)
+    if stages is None:
+        taps = np.outer(delay, np.arange(1, 9) / 8)
+    else:
+        taps = np.cumsum(stages, axis=1)
+    return {"codes": np.asarray(codes), "delay": delay, "taps": taps}
+
+
+# edge chains
+
+def test_edge_chains_known_line():
+    stages = [100 * PS] * 7 + [130 * PS]
+    tap0, taps = linebench.edge_chains(chain(6, stages), T / 2)
+    assert tap0.size == 6
+    assert taps[:, -1] == pytest.approx([830 * PS] * 6, abs=1e-15)
+    assert taps[2, 0] == pytest.approx(100 * PS, abs=1e-15)
+    assert np.diff(taps[0])[-1] == pytest.approx(130 * PS, abs=1e-15)
+
+
+def test_edge_chains_line_longer_than_period():
+    stages = [400 * PS] * 8
+    tap0, taps = linebench.edge_chains(chain(5, stages), T / 2)
+    assert taps[:, -1] == pytest.approx([3.2e-9] * tap0.size, abs=1e-15)
+
+
+def test_edge_chains_drops_edges_that_run_off_the_record():
+    rises = chain(5, [300 * PS] * 8)
+    rises[8] = rises[8][:-2]
+    tap0, taps = linebench.edge_chains(rises, T / 2)
+    assert tap0.size == 3
+
+
+def test_edge_chains_slow_stage_raises():
+    with pytest.raises(LineBenchError):
+        linebench.edge_chains(chain(4, [100 * PS] * 7 + [1.4e-9]), T / 2)
+
+
+@pytest.mark.parametrize("change", ["missing_tap", "nan", "backwards", "empty_tap8"])
+def test_edge_chains_garbled(change):
+    rises = chain(4, [100 * PS] * 8)
+    if change == "missing_tap":
+        rises = rises[:8]
+    elif change == "nan":
+        rises[3] = rises[3].copy()
+        rises[3][1] = math.nan
+    elif change == "backwards":
+        rises[2] = rises[2][::-1]
+    elif change == "empty_tap8":
+        rises[8] = rises[0][:0]
+    with pytest.raises(ValueError):
+        linebench.edge_chains(rises, T / 2)
+
+
+# windows, skew, settling
+
+def test_window_mean_counts_edges():
+    starts = np.arange(10) * T
+    values = np.arange(10, dtype=float)[:, None]
+    assert linebench.window_mean(starts, values, 2 * T, 5 * T, 3)[0] == pytest.approx(3.0)
+    with pytest.raises(LineBenchError):
+        linebench.window_mean(starts, values, 2 * T, 5 * T, 4)
+
+
+@pytest.mark.parametrize("offset", [12 * PS, -7 * PS])
+def test_skew_sign(offset):
+    tap0 = 1e-9 + T * np.arange(8)
+    assert linebench.skew(tap0, tap0 + offset) == pytest.approx(offset, abs=1e-16)
+
+
+def test_skew_pairs_the_nearest_clock_edge():
+    tap0 = 1e-9 + T * np.arange(8)
+    clock = np.concatenate(([0.2e-9], tap0 + 20 * PS))
+    assert linebench.skew(tap0, clock) == pytest.approx(20 * PS, abs=1e-16)
+
+
+def settling(tau, change=10e-9, count=200, period=T):
+    starts = period * np.arange(count)
+    delays = np.where(starts < change, 2.0e-9, 1.5e-9 + 0.3e-9 * np.exp(-(starts - change) / tau))
+    return starts, delays
+
+
+def test_settle_time_known_exponential():
+    starts, delays = settling(tau=20e-9)
+    elapsed = linebench.settle_time(starts, delays, 10e-9, 3 * PS, 8)
+    # 0.3 ns exp(-t / 20 ns) falls below 3 ps at 20 ns * ln(100) = 92.1 ns, the next edge on the grid
+    assert elapsed == pytest.approx(92.5e-9, abs=T)
+
+
+def test_settle_time_already_settled():
+    starts, delays = settling(tau=0.1e-9)
+    assert linebench.settle_time(starts, delays, 10e-9, 3 * PS, 8) <= T
+
+
+def test_settle_time_still_moving_raises():
+    starts, delays = settling(tau=400e-9)
+    with pytest.raises(LineBenchError):
+        linebench.settle_time(starts, delays, 10e-9, 1 * PS, 8)
+
+
+def test_settle_time_too_few_edges_raises():
+    starts, delays = settling(tau=1e-9, count=6)
+    with pytest.raises(LineBenchError):
+        linebench.settle_time(starts, delays, 10e-9, 3 * PS, 8)
+
+
+# figures
+
+CODES = (0, 16, 48, 96, 160, 255)
+
+
+def band(low, high):
+    """A band whose delay falls as 1/current from high at code 0 to low at code 255."""
+    current = 1 + np.asarray(CODES) / 255
+    delay = high + (low - high) * (1 - 1 / current) / (1 - 1 / 2)
+    return row(CODES, delay)
+
+
+def tables(lows=(0.9, 1.25, 1.7, 2.3), highs=(1.35, 1.8, 2.4, 3.3)):
+    return {index: band(low * 1e-9, high * 1e-9) for index, (low, high) in enumerate(zip(lows, highs))}
+
+
+def test_band_overlap_known():
+    result = linebench.band_overlap(tables())
+    # bands 2 and 3 overlap least: (2.4 - 2.3) / (2.4 - 1.7)
+    assert result == pytest.approx(0.10 / 0.70, rel=1e-9)
+
+
+@pytest.mark.parametrize("worst", [0, 2])
+def test_band_overlap_picks_the_least_in_either_place(worst):
+    lows = [0.9, 1.25, 1.6, 2.1]
+    lows[worst + 1] = [1.33, 1.25, 2.35][worst]
+    result = linebench.band_overlap(tables(lows=lows))
+    table = tables(lows=lows)
+    expected = min((table[b]["delay"].max() - table[b + 1]["delay"].min())
+                   / (table[b]["delay"].max() - table[b]["delay"].min()) for b in range(3))
+    assert result == pytest.approx(expected)
+    assert expected < 0.1
+
+
+def test_band_overlap_negative_for_a_gap():
+    assert linebench.band_overlap(tables(lows=(0.9, 1.5, 1.9, 2.6))) < 0
+
+
+def test_code_step_known_line():
+    flat = {0: row(CODES, 3.0e-9 - np.asarray(CODES) * 4 * PS)}
+    assert linebench.code_step(flat) == pytest.approx(4 * PS)
+
+
+@pytest.mark.parametrize("steep", [0, 1])
+def test_code_step_picks_the_largest_in_either_band(steep):
+    slopes = [3 * PS, 5 * PS]
+    slopes[steep], slopes[1 - steep] = 5 * PS, 3 * PS
+    table = {index: row(CODES, 3.2e-9 - np.asarray(CODES) * slope) for index, slope in enumerate(slopes)}
+    assert linebench.code_step(table) == pytest.approx(5 * PS)
+
+
+def test_code_step_ignores_codes_outside_the_periods():
+    steep = row(CODES, 1.2e-9 - np.asarray(CODES) * 1 * PS)
+    steep["delay"][0] = 1.1e-9 + 40 * PS * 16
+    table = {0: steep, 1: row(CODES, 3.0e-9 - np.asarray(CODES) * 2 * PS)}
+    assert linebench.code_step(table) == pytest.approx(2 * PS)
+
+
+def test_code_step_without_a_delay_in_range_raises():
+    with pytest.raises(LineBenchError):
+        linebench.code_step({0: row(CODES, np.full(len(CODES), 1.0e-9))})
+
+
+def test_stage_spread_known_and_both_bands():
+    even = np.full((len(CODES), 8), 250 * PS)
+    odd = even.copy()
+    odd[:, 3] += 40 * PS
+    for first, second in ((even, odd), (odd, even)):
+        table = {1: row(CODES, even.sum(axis=1), first), 2: row(CODES, even.sum(axis=1), second)}
+        assert linebench.stage_spread(table) == pytest.approx(35 * PS, abs=1e-15)
+
+
+def test_stage_spread_garbled_raises():
+    table = {1: row(CODES, np.ones(len(CODES)) * 2e-9), 2: row(CODES, np.ones(len(CODES)) * 2e-9)}
+    table[2]["taps"] = table[2]["taps"][:, :5]
+    with pytest.raises(LineBenchError):
+        linebench.stage_spread(table)
+
+
+def test_line_figures_known():
+    figures = linebench.line_figures(tables(), 6.0)
+    assert figures["f_high_mhz"] == pytest.approx(1e3 / 0.9)
+    assert figures["f_low_mhz"] == pytest.approx(1e3 / 3.3)
+    assert figures["f_capture_mhz"] == pytest.approx(1.5e3 / 1.35)
+    assert figures["settle_updates"] == 6.0
+    assert figures["band_spread_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_line_figures_missing_code_raises():
+    table = tables()
+    table[0] = row(CODES[:-1], table[0]["delay"][:-1])
+    with pytest.raises(LineBenchError):
+        linebench.line_figures(table, 6.0)
+
+
+# taps run log
+
+LOG = """search band 0 code 16 d 1.9e-09
+search band 1 code 16 d 2.61e-09
+bisect band 1 code 135 d 2.49e-09
+final band 1 code 131 d 2.5e-09
+taps 1.0e-08 1.03e-08 1.06e-08 1.09e-08 1.12e-08 1.15e-08 1.18e-08 1.21e-08 1.25e-08
+"""
+
+
+def test_read_taps_known():
+    band, code, delay, rises = linebench.read_taps(LOG)
+    assert (band, code) == (1, 131)
+    assert delay == pytest.approx(2.5e-9)
+    assert rises.size == 9
+    assert rises[-1] - rises[0] == pytest.approx(2.5e-9)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    LOG.replace("final band 1 code 131 d 2.5e-09\n", ""),
+    LOG.replace("taps 1.0e-08", "taps 1.0e-08 1.0e-08"),
+    LOG.replace("code 131 d", "code 13x d"),
+    LOG + "final band 1 code 131 d 2.5e-09\n",
+    "search failed\n",
+])
+def test_read_taps_garbled_raises(log):
+    with pytest.raises(LineBenchError):
+        linebench.read_taps(log)
+
+
+def test_pwl_holds_levels_between_changes():
+    text = linebench.pwl([0, 1, 1, 0], [0.0, 1e-9, 2e-9, 3e-9], 1.2, edge=50e-12)
+    assert text == "pwl(0 0 1e-09 0 1.05e-09 1.2 3e-09 1.2 3.05e-09 0)"

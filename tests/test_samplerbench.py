@@ -1,0 +1,111 @@
+import numpy as np
+import pytest
+
+from betdll import samplerbench
+from betdll.samplerbench import DetectorError
+
+VDD = 1.2
+PERIOD = samplerbench.PERIOD
+SPACING = samplerbench.EVENT_SPACING * PERIOD
+
+
+def square(time, rises, width, edge=20e-12):
+    """Trapezoid pulses rising through vdd/2 at the given times."""
+    volts = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - rise - width) / edge + 0.5, 0, 1)
+        volts += VDD * (up - down)
+    return volts
+
+
+def waves(skews, bits):
+    time = np.arange(0, (len(skews) + 1) * SPACING, 1e-12)
+    clocks = 2e-9 + SPACING * np.arange(len(skews))
+    clock = square(time, clocks, PERIOD / 2)
+    data = square(time, clocks + np.asarray(skews), PERIOD / 2)
+    q = np.zeros_like(time)
+    for clock_time, bit in zip(clocks, bits):
+        q[time >= clock_time + 100e-12] = VDD * bit
+    return time, clock, data, q
+
+
+def test_decisions_read_skew_and_previous_bit():
+    time, clock, data, q = waves([-300e-12, 40e-12, 300e-12, -25e-12], [1, 0, 0, 1])
+    found = samplerbench.decisions(time, clock, data, q, VDD, ["prime", "test", "prime", "test"])
+    assert [entry["decision"] for entry in found] == [0, 1]
+    assert [entry["previous"] for entry in found] == [1, 0]
+    assert found[0]["skew"] == pytest.approx(40e-12, abs=0.1e-12)
+    assert found[1]["skew"] == pytest.approx(-25e-12, abs=0.1e-12)
+
+
+def test_decisions_reject_unresolved_q():
+    time, clock, data, q = waves([-300e-12, 40e-12], [1, 0])
+    q[time > 3e-9] = VDD / 2
+    with pytest.raises(DetectorError, match="unresolved"):
+        samplerbench.decisions(time, clock, data, q, VDD, ["prime", "test"])
+
+
+def test_decisions_reject_missing_clock_edge():
+    time, clock, data, q = waves([-300e-12, 40e-12], [1, 0])
+    with pytest.raises(DetectorError, match="clock edges"):
+        samplerbench.decisions(time, clock, data, q, VDD, ["prime", "test", "test"])
+
+
+def test_decisions_reject_test_without_prime():
+    time, clock, data, q = waves([-300e-12, 40e-12], [1, 0])
+    with pytest.raises(DetectorError, match="no decision before"):
+        samplerbench.decisions(time, clock, data, q, VDD, ["test", "test"])
+
+
+def test_flip_brackets_the_change():
+    points = [(20e-12, 19e-12, 0), (-20e-12, -21e-12, 1), (0.0, -1e-12, 1), (10e-12, 9e-12, 0)]
+    low, high = samplerbench.flip(points)
+    assert low == (0.0, -1e-12, 1)
+    assert high == (10e-12, 9e-12, 0)
+
+
+def test_flip_rejects_several_changes():
+    with pytest.raises(DetectorError, match="2 times"):
+        samplerbench.flip([(0.0, 0.0, 1), (1.0, 1.0, 0), (2.0, 2.0, 1)])
+
+
+def test_flip_rejects_no_change():
+    with pytest.raises(DetectorError, match="0 times"):
+        samplerbench.flip([(0.0, 0.0, 1), (1.0, 1.0, 1)])
+
+
+def test_sign_both_ways():
+    assert samplerbench.sign_of([(-1.0, -1.0, 1), (1.0, 1.0, 0)]) == 1
+    assert samplerbench.sign_of([(1.0, 1.0, 1), (-1.0, -1.0, 0)]) == -1
+    with pytest.raises(DetectorError):
+        samplerbench.sign_of([(-1.0, -1.0, 0), (1.0, 1.0, 0)])
+
+
+def test_summary_offset_and_hysteresis():
+    figures = samplerbench.summary(after_one=30e-12, after_zero=40e-12, sign=1)
+    assert figures["offset"] == pytest.approx(35e-12)
+    assert figures["hysteresis"] == pytest.approx(10e-12)
+    swapped = samplerbench.summary(after_one=40e-12, after_zero=30e-12, sign=-1)
+    assert swapped["hysteresis"] == pytest.approx(-10e-12)
+    assert swapped["sign"] == -1
+
+
+def test_summary_rejects_bad_input():
+    with pytest.raises(DetectorError):
+        samplerbench.summary(float("nan"), 0.0, 1)
+    with pytest.raises(DetectorError):
+        samplerbench.summary(0.0, 0.0, 0)
+
+
+def test_schedule_primes_every_test():
+    events = samplerbench.schedule([("lead", 5e-12), ("lag", -5e-12)], -400e-12, 400e-12)
+    assert events == [(-400e-12, "prime"), (5e-12, "test"), (400e-12, "prime"), (-5e-12, "test")]
+    with pytest.raises(DetectorError):
+        samplerbench.schedule([("early", 0.0)], -400e-12, 400e-12)
+
+
+def test_data_wave_places_rising_edges():
+    points = samplerbench.data_wave([0.0, 50e-12], VDD, 2)
+    rises = [time for (time, value), (_, after) in zip(points, points[1:]) if value == 0 and after == VDD]
+    assert rises == pytest.approx([samplerbench.START, samplerbench.START + PERIOD + 50e-12])
