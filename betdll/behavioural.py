@@ -49,8 +49,8 @@ def parameters(band, code, blocks):
     """Compile-time parameters of the behavioural line from the block benches of the corner."""
     entry = blocks["table"][band]
     detector = blocks["detector"]
-    after_high = detector.get("point_after_high", detector["offset"] - detector["hysteresis"] / 2)
-    after_low = detector.get("point_after_low", detector["offset"] + detector["hysteresis"] / 2)
+    after_high = detector.get("after_one", detector["offset"] - detector["hysteresis"] / 2)
+    after_low = detector.get("after_zero", detector["offset"] + detector["hysteresis"] / 2)
     sign = int(detector["sign"])
     if sign not in (1, -1):
         raise spice.SimulationError(f"sampler bench gave sign {detector['sign']!r}")

@@ -1,8 +1,10 @@
 """Bias DAC on the assembled line at one corner: currents, supply sensitivity and code steps."""
 import argparse
+import hashlib
 import os
 import re
 import resource
+import shutil
 import sys
 from pathlib import Path
 
@@ -73,11 +75,11 @@ def line_instance(ports, band):
     return "xline " + " ".join(nodes) + " dline", bits
 
 
-def includes(head, netlist):
-    return f".include {head}\n.include {netlist}\n.include {LINE}"
+def includes(head, netlist, line):
+    return f".include {head}\n.include {netlist}\n.include {line}"
 
 
-def circuit(vdd, band, band_bits, code_sources):
+def circuit(vdd, band, band_bits, code_sources, ports):
     """Supply, reference, gates, line with loaded taps and the dac; code sources are supplied."""
     period = 1 / FREQUENCY
     high = period / 2 - 80e-12
@@ -101,7 +103,7 @@ rclk clk_src clk_upd 100
 xgl vdd 0 ref_in vdd line_in gate
 xgc vdd 0 ref_in 0 clk_in gate
 {band_lines}
-{line_instance(line_ports(), band)[0]}
+{line_instance(ports, band)[0]}
 {loads}
 {code_sources}
 vsense ibias_line ibias 0
@@ -116,7 +118,7 @@ def static_codes(vdd, code):
     )
 
 
-def op_deck(head, netlist, vdd, band, band_bits):
+def op_deck(head, netlist, line, vdd, band, band_bits):
     """Operating points at codes 0, 128 and 255, and at 128 with vdd 10 mV either side."""
     cases = [("i_code0", 0, vdd), ("i_code128", 128, vdd), ("i_code255", 255, vdd),
              ("i_low", 128, vdd - SUPPLY_STEP), ("i_high", 128, vdd + SUPPLY_STEP)]
@@ -128,8 +130,8 @@ def op_deck(head, netlist, vdd, band, band_bits):
         control += ["op", f"let {name} = i(vsense)", f"print {name}"]
     body = "\n".join(control)
     return f"""dac currents on the line
-{includes(head, netlist)}
-{circuit(vdd, band, band_bits, static_codes(vdd, 0))}
+{includes(head, netlist, line)}
+{circuit(vdd, band, band_bits, static_codes(vdd, 0), line_ports(line))}
 .control
 set num_threads=1
 {body}
@@ -163,15 +165,15 @@ def pwl_codes(vdd, rows):
     return "\n".join(lines)
 
 
-def tran_deck(head, netlist, vdd, band, band_bits, rows, name):
+def tran_deck(head, netlist, line, vdd, band, band_bits, rows, name):
     period = 1 / FREQUENCY
     step = period / STEPS_PER_CYCLE
     # edges launched just before the end of the last hold need time to reach tap8
     stop = rows[-1][4] + TAIL
     probes = ["v(ref_in)", "v(clk_upd)", "i(vsense)"] + [f"v(tap{index})" for index in range(TAPS)]
     return f"""dac code steps on the line
-{includes(head, netlist)}
-{circuit(vdd, band, band_bits, pwl_codes(vdd, rows))}
+{includes(head, netlist, line)}
+{circuit(vdd, band, band_bits, pwl_codes(vdd, rows), line_ports(line))}
 .option method=trap
 .save {' '.join(probes)}
 .control
@@ -328,6 +330,13 @@ def cycle_means(time, values, start, period, count):
     return edges[:-1] + period / 2, np.array(means)
 
 
+def wrong_way_count(items, limit=QUARTER):
+    """Number of steps that move the wrong way by more than limit on either edge."""
+    if not items:
+        raise MeasureError("no steps to count")
+    return len({item["name"] for item in items if item["wrong_way"] > limit})
+
+
 def worst(items, key):
     """Item with the largest value of key; raises on an empty list."""
     if not items:
@@ -361,11 +370,13 @@ def analyse(t, values, vdd, rows):
             raise MeasureError(f"no clk_upd fall near {passed * 1e9:.2f} ns")
         # full-scale steps settle to a quarter of the mean one-code step
         tolerance = QUARTER if kind == "one" else QUARTER / FULL_CODES
+        if kind == "one":
+            glitch = excursion(strobe[0], strobe[1], nearest, end, window, **cycle)
         for edge, (stamp, delay) in traces.items():
             figures = step_response(stamp, delay, nearest, end, window, tolerance, **cycle)
             figures.update(name=f"{code_from}_{code}", edge=edge, start=nearest, end=end)
             if kind == "one":
-                figures["strobe"] = excursion(strobe[0], strobe[1], nearest, end, window, **cycle)
+                figures["strobe"] = glitch
                 one.append(figures)
             else:
                 figures["error_5ns"] = error_at(stamp, delay, nearest, end, window, FULL_SCALE_CHECK) * FULL_CODES
@@ -383,27 +394,11 @@ def simulate(deck, run_dir, name):
     return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def run(corner, run_dir, band=BAND, netlist_override=None):
-    vdd = corners()[corner]["vdd"]
-    run_dir = spice.prepare(run_dir)
-    head, netlist = spice.corner_files(run_dir, corner, CELLS)
-    if netlist_override:
-        netlist = Path(netlist_override).resolve()
-    _, band_bits = line_instance(line_ports(), band)
-    if band >> len(band_bits):
-        raise spice.SimulationError(f"band {band} needs more than {len(band_bits)} band bits")
-
-    deck, names = op_deck(head, netlist, vdd, band, band_bits)
-    log, cpu_op = simulate(deck, run_dir, "currents")
-    current = spice.measures(log, names)
-    for name, value in current.items():
-        if not value > 0:
-            raise spice.SimulationError(f"{name} = {value}: the dac sinks no current from the line")
-
-    one, full, cpu = [], [], cpu_op
-    for name, schedule in RUNS.items():
+def step_runs(run_dir, head, netlist, line, vdd, band, band_bits, runs):
+    one, full, cpu = [], [], 0.0
+    for name, schedule in runs.items():
         rows = schedule_times(schedule)
-        deck, probes = tran_deck(head, netlist, vdd, band, band_bits, rows, name)
+        deck, probes = tran_deck(head, netlist, line, vdd, band, band_bits, rows, name)
         _, cpu_run = simulate(deck, run_dir, name)
         cpu += cpu_run
         t, values = spice.read_wrdata(run_dir / f"{name}.txt")
@@ -412,6 +407,47 @@ def run(corner, run_dir, band=BAND, netlist_override=None):
         run_one, run_full = analyse(t, values, vdd, rows)
         one += run_one
         full += run_full
+    return one, full, cpu
+
+
+def one_code_settle(corner, run_dir, band, line_source=LINE):
+    """Worst settling of the line delay after a one-code step (31 to 32 and 127 to 128, both ways), in s."""
+    vdd = corners()[corner]["vdd"]
+    run_dir = spice.prepare(run_dir)
+    head, netlist = spice.corner_files(run_dir, corner, CELLS)
+    line = run_dir / "dline.sp"
+    shutil.copy(line_source, line)
+    _, band_bits = line_instance(line_ports(line), band)
+    if band >> len(band_bits):
+        raise spice.SimulationError(f"band {band} needs more than {len(band_bits)} band bits")
+    runs = {name: schedule for name, schedule in RUNS.items() if name.startswith("one")}
+    one, _, _ = step_runs(run_dir, head, netlist, line, vdd, band, band_bits, runs)
+    return worst([item for item in one if item["edge"] != "current"], "settle")["settle"]
+
+
+def run(corner, run_dir, band=BAND, netlist_override=None, line_source=LINE):
+    vdd = corners()[corner]["vdd"]
+    run_dir = spice.prepare(run_dir)
+    head, netlist = spice.corner_files(run_dir, corner, CELLS)
+    if netlist_override:
+        netlist = Path(netlist_override).resolve()
+
+    # every run of the corner sees the same line, even if its file changes meanwhile
+    line = run_dir / "dline.sp"
+    shutil.copy(line_source, line)
+    _, band_bits = line_instance(line_ports(line), band)
+    if band >> len(band_bits):
+        raise spice.SimulationError(f"band {band} needs more than {len(band_bits)} band bits")
+
+    deck, names = op_deck(head, netlist, line, vdd, band, band_bits)
+    log, cpu_op = simulate(deck, run_dir, "currents")
+    current = spice.measures(log, names)
+    for name, value in current.items():
+        if not value > 0:
+            raise spice.SimulationError(f"{name} = {value}: the dac sinks no current from the line")
+
+    one, full, cpu = step_runs(run_dir, head, netlist, line, vdd, band, band_bits, RUNS)
+    cpu += cpu_op
 
     line_one = [item for item in one if item["edge"] != "current"]
     line_full = [item for item in full if item["edge"] != "current"]
@@ -425,7 +461,7 @@ def run(corner, run_dir, band=BAND, netlist_override=None):
         "span": current["i_code255"] / current["i_code0"],
         "supply_sensitivity_pct_per_10mv":
             abs(current["i_high"] - current["i_low"]) / 2 / current["i_code128"] * 100,
-        "step_wrong_way": sum(item["wrong_way"] > QUARTER for item in line_one),
+        "step_wrong_way": wrong_way_count(line_one),
         "step_wrong_way_pct": worst(line_one, "wrong_way")["wrong_way"] * 100,
         "step_overshoot_pct": worst(line_one, "overshoot")["overshoot"] * 100,
         "settle_ns": worst(line_one, "settle")["settle"] * 1e9,
@@ -448,7 +484,7 @@ def run(corner, run_dir, band=BAND, netlist_override=None):
         out[f"overshoot_{key}_pct"] = item["overshoot"] * 100
         out[f"wrong_way_{key}_pct"] = item["wrong_way"] * 100
     out["dac_cpu_s"] = cpu
-    return out
+    return out, hashlib.md5(line.read_bytes()).hexdigest()[:8]
 
 
 def main():
@@ -457,15 +493,17 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--band", type=int, default=BAND)
     parser.add_argument("--netlist", help="cells netlist in place of the one built from circuits/ (outside signoff)")
+    parser.add_argument("--line", default=str(LINE), help="dline file in place of circuits/dline.sp (outside signoff)")
     args = parser.parse_args()
     run_dir = Path(args.dir or ROOT / "build" / "dac" / args.corner)
     try:
-        out = run(args.corner, run_dir, args.band, args.netlist)
+        out, line_digest = run(args.corner, run_dir, args.band, args.netlist, args.line)
     except (spice.SimulationError, MeasureError, OSError) as error:
         print(f"dac bench failed: {error}", file=sys.stderr)
         return 1
     print(f"# dac on the assembled line at {args.corner}, band {args.band}, {FREQUENCY / 1e6:.0f} MHz reference; "
-          f"line delay from tap0 to tap8 on rising and falling edges, strobe at tap{STROBE_TAP}")
+          f"line delay from tap0 to tap8 on rising and falling edges, strobe at tap{STROBE_TAP}; "
+          f"dline.sp md5 {line_digest}")
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -5,7 +5,6 @@ import os
 import re
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -27,14 +26,14 @@ F_LOW, F_HIGH = 300e6, 533e6
 SETTLE_PERIOD = 1 / F_HIGH
 
 FIRST_UPDATES = 4
-SEGMENT_UPDATES = 4
+SEGMENT_UPDATES = 3
 AVERAGE_CYCLES = 3
-SETTLE_HOLD_UPDATES = 8
+SETTLE_HOLD_UPDATES = 12
 STEP_UPDATES = 3
 SEARCH_CODE = 16
 STEP_CODE = 20
 LINE_SEGMENTS = ((0, 4), (255, 6))
-LINE_HOLD_UPDATES = 6
+LINE_HOLD_UPDATES = 8
 
 TAPS_EDGE = 8
 CODE_OFFSET = 283
@@ -201,6 +200,21 @@ def settle_time(starts, delays, change, tolerance, tail):
     return float(times[outside[-1] + 1] - change)
 
 
+def update_mean(starts, delays, width=UPDATE_PERIODS):
+    """Mean of each run of width consecutive edges, stamped with the last edge of the run.
+
+    The DAC's latch clock and the clock path ripple the delay from edge to edge within an
+    update, and the loop samples once an update, so settling is judged on this mean.
+    """
+    starts = measure._times("starts", starts)
+    delays = measure._series("delays", delays)
+    measure._same_length(("starts", starts), ("delays", delays))
+    if starts.size < width:
+        raise LineBenchError(f"update_mean: {starts.size} edges, need {width}")
+    kernel = np.ones(width) / width
+    return starts[width - 1:], np.convolve(delays, kernel, mode="valid")
+
+
 # runs
 
 def simulate(deck, run_dir, name):
@@ -216,7 +230,11 @@ def rises_of(t, values, vdd):
 
 
 def characterise(run_dir, head, netlist, vdd, period, band, codes=CODES):
-    """Settled delay and taps of one band at each code, from one run that steps the DAC code."""
+    """Settled delay and taps of one band at each code, from one run that steps the DAC code.
+
+    Run it at 400 MHz or below. At 533 MHz band 3 at low codes is longer than 1.5 periods, the
+    clock's high time can close up along the line and lose edges, which edge_chains reports.
+    """
     codes = tuple(int(code) for code in codes)
     if not codes or any(not 0 <= code <= 255 for code in codes):
         raise LineBenchError(f"codes {codes} must lie in 0 to 255")
@@ -293,7 +311,8 @@ def settle_updates(run_dir, head, netlist, vdd):
         if tolerance <= 0:
             raise LineBenchError(f"band {band}: no delay step between codes {SEARCH_CODE} and {STEP_CODE}")
         inside = tap0 < hold_end
-        elapsed = settle_time(tap0[inside], delays[inside], change, tolerance, AVERAGE_CYCLES)
+        starts, means = update_mean(tap0[inside], delays[inside])
+        elapsed = settle_time(starts, means, change, tolerance, AVERAGE_CYCLES)
         worst = max(worst, math.ceil(elapsed / update - 1e-9))
     return float(worst)
 
@@ -362,7 +381,8 @@ def band_figures(t, values, vdd, band, ends=None):
     if tolerance <= 0:
         raise LineBenchError(f"band {band}: delay does not fall from code 0 to code {SEARCH_CODE}")
     inside = tap0 < hold_end
-    elapsed = settle_time(tap0[inside], taps[inside, -1], change, tolerance, AVERAGE_CYCLES)
+    starts, means = update_mean(tap0[inside], taps[inside, -1])
+    elapsed = settle_time(starts, means, change, tolerance, AVERAGE_CYCLES)
     row["settle_updates"] = float(math.ceil(elapsed / (UPDATE_PERIODS * SETTLE_PERIOD) - 1e-9))
     return row
 

@@ -26,6 +26,7 @@ SETTLING_CYCLES = 1400
 CYCLE_CAP = 900
 CYCLE_MARGIN = 48
 PRESET_CYCLES = 64
+PRESET_TOLERANCE = 10e-12
 STEPS_PER_CYCLE = 200
 PRESET_STEPS_PER_CYCLE = 100
 K_LOCK = 5
@@ -82,24 +83,22 @@ def static_inputs(vdd, band, code, sel, fine):
 
 # blocks at the corner
 
-def measure_blocks(run_dir, head, netlist, vdd, period):
-    """Line table over every band, and the detector on tap-buffer edges, from their own benches."""
-    from betdll import linebench, samplerbench
+def measure_blocks(run_dir, head, netlist, vdd):
+    """The model bench's block measurements at the corner: line table, settling, detector and divider."""
+    from betdll import modelbench
 
-    table = linebench.table(run_dir / "line", head, netlist, vdd, period)
-    detector = samplerbench.detector(run_dir / "sampler", head, netlist, vdd)
-    return {"table": table, "detector": detector}
+    table, settle, detector, timing = modelbench.measure_blocks(run_dir, head, netlist, vdd)
+    return {"table": table, "settle": settle, "detector": detector, "timing": timing}
 
 
 def dac_settle(corner, run_dir, band):
-    """Worst settling of the line after a one-code step, from the DAC bench on the line in the preset band."""
+    """Worst settling of the line after a one-code step, from the DAC bench's step runs in the preset band."""
     from betdll import dacbench
 
-    figures = dacbench.run(corner, run_dir, band)
-    settle = figures.get("settle_ns")
-    if settle is None or not np.isfinite(settle) or settle < 0:
+    settle = dacbench.one_code_settle(corner, run_dir, band)
+    if not np.isfinite(settle) or settle < 0:
         raise spice.SimulationError(f"dac bench gave no settling time ({settle!r})")
-    return settle * 1e-9
+    return settle
 
 
 def interpolated(entry):
@@ -370,13 +369,39 @@ def transistor_figures(run_dir, vdd, period, hold, resolution):
     return out, (rise["tap0"], errors, updates)
 
 
-def transistor_run(run_dir, head, netlist, vdd, period, band, code, cycles, hold, resolution):
-    """Transistor loop from preset voltages at (band, code), controller in d_cosim, figures over its end."""
+def corrected_code(code, delay, target, delays):
+    """Code expected to give the target on the assembled top, from one measured delay and the table's slope."""
+    low, high = max(code - 8, 0), min(code + 8, 255)
+    slope = (delays[high] - delays[low]) / (high - low)
+    if not slope < 0:
+        raise spice.SimulationError(f"line table is not falling with code near {code}")
+    return int(np.clip(round(code + (target - delay) / slope), 0, 255))
+
+
+def preset(run_dir, head, netlist, vdd, period, band, code, delays, step=PHASE_STEP, tolerance=PRESET_TOLERANCE):
+    """Preset voltages at the code that gives D = T + step on the assembled top.
+
+    The line bench's table predicts the code; the top's own delay at it is measured, and where it
+    misses by more than the tolerance the code is moved by the table's slope and measured once more.
+    """
+    target = period + step
+    initial, delay = preset_voltages(run_dir, head, netlist, vdd, period, band, code)
+    if abs(delay - target) > tolerance:
+        moved = corrected_code(code, delay, target, delays)
+        if moved != code:
+            code = moved
+            initial, delay = preset_voltages(run_dir, head, netlist, vdd, period, band, code)
+    return code, initial, delay
+
+
+def transistor_run(run_dir, head, netlist, vdd, period, band, code, cycles, hold, resolution, delays):
+    """Transistor loop from preset voltages near D = T + 50 ps, controller in d_cosim, figures over its end."""
     run_dir = spice.prepare(run_dir)
-    initial, preset_delay = preset_voltages(run_dir, head, netlist, vdd, period, band, code)
+    code, initial, preset_delay = preset(run_dir, head, netlist, vdd, period, band, code, delays)
     compile_rtl(run_dir, band, code)
     cpu = simulate(loop_deck(head, netlist, vdd, period, cycles, initial), run_dir, "loop")
     out, trace = transistor_figures(run_dir, vdd, period, hold, resolution)
+    out["transistor_preset_code"] = code
     out["preset_error_ps"] = (preset_delay - period) * 1e12
     out["cycles"] = cycles
     out["cpu_s"] = cpu
@@ -398,7 +423,9 @@ def model_settling(blocks, period, band, code, cycles):
     """Cycles the model takes to settle (R5's measure) from the transistor run's own start."""
     from betdll import model
 
-    params = model.params_for_corner(blocks)
+    timing = blocks["timing"]
+    params = model.params_for_corner(blocks["table"], blocks["detector"], timing["div_ratio"], blocks["settle"],
+                                     duty_error=timing["duty_error"], latency=timing["latency"])
     _, errors = model.phase_step_run(params, period, band, code, cycles)
     return measure.settle_cycles(errors, 10e-12, WINDOW)
 
@@ -411,7 +438,7 @@ def run(corner, run_dir, whole=False):
     period = 1 / FREQUENCY
     run_dir = spice.prepare(run_dir)
     head, netlist = spice.corner_files(run_dir, corner, CELLS)
-    blocks = measure_blocks(run_dir / "blocks", head, netlist, vdd, period)
+    blocks = measure_blocks(run_dir / "blocks", head, netlist, vdd)
     band, code, delays = preset_point(blocks["table"], period)
     resolution = detector_resolution(blocks["detector"])
     blocks["dac_settle"] = dac_settle(corner, run_dir / "blocks" / "dac", band)
@@ -436,7 +463,7 @@ def run(corner, run_dir, whole=False):
         cycles = int(min(CYCLE_CAP, np.ceil(lock_cycles) + hold + CYCLE_MARGIN))
 
     figures, trace = transistor_run(run_dir / "transistor", head, netlist, vdd, period, band, code, cycles,
-                                    hold, resolution)
+                                    hold, resolution, delays)
     out.update(figures)
     transistor_locked = transistor_verdict(figures)
     out["transistor_locked"] = transistor_locked
@@ -445,7 +472,7 @@ def run(corner, run_dir, whole=False):
     tap0, errors, updates = trace
     try:
         transistor_settle = measure.settle_cycles(errors, 10e-12, WINDOW)
-        model_settle = model_settling(blocks, period, band, code, len(errors))
+        model_settle = model_settling(blocks, period, band, figures["transistor_preset_code"], len(errors))
         out["transistor_settle_cycles"] = transistor_settle
         out["model_settle_cycles"] = model_settle
         out["model_settle_error_pct"] = measure.settle_error_pct(model_settle, max(transistor_settle, 1))

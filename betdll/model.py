@@ -11,7 +11,7 @@ BANDS = 4
 
 RESET, BAND_SETTLE, BAND_SAMPLE, ACQUIRE, LOCK, FORCED, BAND_ERR, HARMONIC = range(8)
 
-# estimates, not simulated: ngspice devices are silent in transient and .noise was not run on the sampler
+# estimates, because ngspice devices are silent in transient and the sampler has no .noise run
 SAMPLER_NOISE = 0.5e-12
 REFERENCE_JITTER = 1e-12
 

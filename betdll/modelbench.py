@@ -55,7 +55,7 @@ xgate_line vdd 0 ref vdd line_in gate
 xgate_clk vdd 0 ref en4 clk_in gate
 xdiv vdd 0 ref rst_n en4 clk_upd div4
 
-* the dac's retiming latches load clk_upd as in the top; a pmos diode stands in for the line's bias input
+* the dac's latches load clk_upd as in the top, and a pmos diode stands in for the line's bias input
 xdac vdd 0 {' '.join(pins)} clk_upd ibias dac
 xdiode ibias ibias vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcl line_in 0 cparasitic c=10f

@@ -120,9 +120,9 @@ xrd vdd 0 tap_in tap ibias nbias b0 b1 stage
 xtbd vdd 0 tap tapb tapbuf
 {clock_dummy('tapb')}
 
-* sampler under test, the other seven stand as their clock inputs
+* sampler under test and the other seven on the clock buffer
 xdut vdd 0 tapb vref clks q qb sampler
-{clock_dummy('clks')}
+{neighbours()}
 
 * reference divider of the top
 xrref_top vdd vref 0 rppd w=0.5u l=20u
@@ -150,8 +150,18 @@ def tap_load(node, suffix):
     ])
 
 
+def neighbours():
+    """Seven more samplers on the clock and vref, their taps held at the two levels."""
+    return "\n".join(f"xnb{index} vdd 0 {'vdd' if index % 2 else '0'} vref clks qn{index} qbn{index} sampler"
+                     for index in range(7))
+
+
 def clock_dummy(node):
-    """Seven samplers' clock inputs: their first inverters and what those drive."""
+    """Stand-in for seven samplers' clock inputs on a tap buffer, as proposed for the top.
+
+    The first inverters are real and the gates they drive are lumped, so it loads the buffer
+    a little less than seven sampler pins do.
+    """
     return "\n".join([
         f"xdummy_{node}_p1 {node}_dummy {node} vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u",
         f"xdummy_{node}_n1 {node}_dummy {node} 0 0 sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u",
@@ -221,7 +231,10 @@ def run_tests(run_dir, head, netlist, vdd, tests, lead, lag, name):
 
 
 def detector(run_dir, head, netlist, vdd):
-    """Decision point of the sampler for either previous decision, in seconds of data minus clock edge."""
+    """Decision point of the sampler after a 1 and after a 0, as data minus clock edge at the pins.
+
+    A positive offset means that a tap crossing vdd/2 that long after the clock still reads as risen.
+    """
     run_dir = spice.prepare(run_dir)
     (run_dir / "decisions.txt").unlink(missing_ok=True)
     grid = list(np.linspace(-SPAN, SPAN, POINTS + 2))

@@ -1,16 +1,16 @@
 .subckt dline vdd vss line_in clk_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 clk_rep ibias b0 b1
 
-* bias mirrors, every starving device carries twice the ibias sink current
-xdp ibias ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; half the stage pmos
-xmp nbias ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; copies ibias into the n diode
-xdn nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; half the stage nmos
+* bias mirrors, every starving device carries 2.13 times the ibias sink current
+xdp ibias ibias vdd vdd sg13_lv_pmos w=15u l=0.5u ng=4 as=3.975p ad=2.85p ps=24.62u pd=16.52u ; 15 against the stage's 32 um sets the line's share of the dac current
+xmp nbias ibias vdd vdd sg13_lv_pmos w=15u l=0.5u ng=4 as=3.975p ad=2.85p ps=24.62u pd=16.52u ; copies ibias into the n diode
+xdn nbias nbias vss vss sg13_lv_nmos w=7.5u l=0.5u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u ; 7.5 against the stage's 16 um, the same ratio
 
 * bias decoupling
-* nbias sets every rising tap and gets the larger share. with less, the ripple of eleven stages
-* switching on one edge bends the first and last tap spacings by 10 ps. both settle in about 4 ns
-* against their diodes, half an update at 533 MHz
-xcp vdd ibias vdd vdd sg13_lv_pmos w=160u l=2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u ; about 4 pF
-xcn vss nbias vss vss sg13_lv_nmos w=320u l=2u ng=80 as=62p ad=60.8p ps=359u pd=350.4u ; about 8 pF
+* nbias sets every rising tap and gets the larger share. with 1 pF on each, the ripple of eleven
+* stages switching on one edge bent the first and last tap spacings by 10 ps, and with 8 pF the
+* line took over 60 ns to follow a code step. these settle in about 8 ns, one update at 533 MHz
+xcp vdd ibias vdd vdd sg13_lv_pmos w=80u l=2u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u ; about 2 pF
+xcn vss nbias vss vss sg13_lv_nmos w=160u l=2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u ; about 4 pF
 
 * band bit buffers
 * the controller drives b0 and b1 through a bridge, so each bit lands on a gate first

@@ -142,6 +142,19 @@ def test_cycle_means_remove_a_ripple_of_the_period():
         dacbench.cycle_means(time, values[:-1], 0.0, 2.5 * NS, 4)
 
 
+def test_wrong_way_count_counts_each_step_once():
+    items = [
+        {"name": "31_32", "edge": "rise", "wrong_way": 0.3},
+        {"name": "31_32", "edge": "fall", "wrong_way": 0.6},
+        {"name": "32_31", "edge": "rise", "wrong_way": 0.25},
+        {"name": "127_128", "edge": "fall", "wrong_way": 0.26},
+    ]
+    assert dacbench.wrong_way_count(items) == 2
+    assert dacbench.wrong_way_count(items[2:3]) == 0
+    with pytest.raises(MeasureError):
+        dacbench.wrong_way_count([])
+
+
 def test_worst_picks_the_largest_in_either_order():
     small, large = {"settle": 1.0}, {"settle": 3.0}
     assert dacbench.worst([small, large], "settle") is large

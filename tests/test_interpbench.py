@@ -80,7 +80,7 @@ def test_next_current_rejects_a_rising_delay():
 
 
 def test_line_delay_pairs_launched_edges():
-    time = np.arange(0, 60e-9, 5e-12)
+    time = np.arange(0, 100e-9, 5e-12)
     tap0 = VDD * ((np.mod(time - 0.3e-9, PERIOD) < PERIOD / 2) & (time > 0.3e-9))
     tap8 = VDD * ((np.mod(time - 2.7e-9, PERIOD) < PERIOD / 2) & (time > 2.7e-9))
     assert interpbench.line_delay(time, tap0, tap8, VDD) == pytest.approx(2.4e-9, abs=10e-12)
@@ -104,7 +104,7 @@ def test_low_window_fails_when_never_low_together():
 
 
 def test_line_delay_rejects_a_drifting_line():
-    time = np.arange(0, 60e-9, 5e-12)
+    time = np.arange(0, 100e-9, 5e-12)
     tap0 = VDD * ((np.mod(time - 0.3e-9, PERIOD) < PERIOD / 2) & (time > 0.3e-9))
     stretch = 1 + 0.05 * time / time[-1]
     tap8 = VDD * ((np.mod(time * stretch - 2.7e-9, PERIOD) < PERIOD / 2) & (time * stretch > 2.7e-9))

@@ -123,6 +123,22 @@ def test_settle_time_too_few_edges_raises():
         linebench.settle_time(starts, delays, 10e-9, 3 * PS, 8)
 
 
+def test_update_mean_removes_an_alternating_ripple():
+    starts = T * np.arange(12)
+    delays = 2e-9 + np.where(np.arange(12) % 2, 4 * PS, -4 * PS)
+    stamps, means = linebench.update_mean(starts, delays)
+    assert stamps[0] == pytest.approx(3 * T)
+    assert means == pytest.approx(np.full(9, 2e-9), abs=1e-16)
+
+
+def test_update_mean_known_ramp_and_short_input():
+    starts = T * np.arange(6)
+    stamps, means = linebench.update_mean(starts, np.arange(6) * PS, width=4)
+    assert means == pytest.approx([1.5 * PS, 2.5 * PS, 3.5 * PS])
+    with pytest.raises(LineBenchError):
+        linebench.update_mean(starts[:3], np.arange(3) * PS)
+
+
 # figures
 
 CODES = (0, 16, 48, 96, 160, 255)

@@ -320,3 +320,23 @@ def test_missing_block_bench_exits_non_zero(monkeypatch, tmp_path):
     monkeypatch.setattr(loopbench, "run", absent)
     monkeypatch.setattr("sys.argv", ["loopbench", "--two-run", "--corner", "tt", "--dir", str(tmp_path)])
     assert loopbench.main() == 1
+
+
+# preset correction
+
+def test_corrected_code_moves_towards_the_target():
+    delays = np.linspace(3.0e-9, 2.0e-9, 256)
+    step = delays[0] - delays[1]
+    # measured 10 steps short of the target, so the code falls by 10 to lengthen the line
+    assert loopbench.corrected_code(100, 2.55e-9 - 10 * step, 2.55e-9, delays) == 90
+    assert loopbench.corrected_code(100, 2.55e-9 + 10 * step, 2.55e-9, delays) == 110
+
+
+def test_corrected_code_stays_inside_the_range():
+    delays = np.linspace(3.0e-9, 2.0e-9, 256)
+    assert loopbench.corrected_code(5, 2.0e-9, 2.9e-9, delays) == 0
+
+
+def test_corrected_code_rejects_a_rising_table():
+    with pytest.raises(spice.SimulationError):
+        loopbench.corrected_code(100, 2.5e-9, 2.55e-9, np.linspace(2.0e-9, 3.0e-9, 256))

@@ -71,13 +71,13 @@ module betdll_behavioural #(
   endgenerate
 
   // samplers on the replica clock, each deciding at its own point after its last decision
-  // a tap that rises within the decision point of the clock edge still reads low
+  // the point is data minus clock at the pins, so a positive point lets a tap that rises after the clock read high
   generate
     for (i = 1; i <= 8; i = i + 1) begin : samplers
       always @(posedge ref_in)
         if (en4) begin : sample
           real wait_ps;
-          wait_ps = FIXED_PS + SKEW_PS - (q[i] ? POINT_AFTER_HIGH_PS : POINT_AFTER_LOW_PS);
+          wait_ps = FIXED_PS + SKEW_PS + (q[i] ? POINT_AFTER_HIGH_PS : POINT_AFTER_LOW_PS);
           #(wait_ps);
           q[i] = (SIGN > 0) ? tap[i] : ~tap[i];
         end

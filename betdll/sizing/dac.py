@@ -38,9 +38,10 @@ RPPD_W_UM = 0.5
 
 DNL_SIGMA_TARGET = 0.25
 
-# the core drains are held equal, but the cells sit at 0.12 V under their cascodes and give
-# about 6 % less than the diode at 0.39 V, so the resistor is shortened until code 0 gives imin
-REF_TRIM = 0.97
+# the 1 um table puts 108 mV between the diode and its twin, more than the 4 um fingers show,
+# and the cells sit at 0.12 V under their cascodes; the dac bench gave 100 uA at code 0 at tt
+# with 13.5 um of rppd, 0.825 of the table's resistance
+REF_TRIM = 0.825
 
 
 def table(kind, length=1.0, corner="tt"):

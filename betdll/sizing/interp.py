@@ -61,10 +61,16 @@ def tree_delay(wn, unit_n, unit_p):
     return resistance * (inner + 2 * inner + 3 * end), wp
 
 
-def tg_widths(unit_n, unit_p, target=SPACING / 2):
+def tg_widths(unit_n, unit_p, target=SPACING / 2, margin=3):
+    """Narrowest switch whose tree meets the target at tt, widened by the margin.
+
+    At the slow corner the narrowest switch left the fine range 18 ps short on buffered taps,
+    and the interp bench met the range within 3 ps with three times that width.
+    """
     wn = 0.15
     while tree_delay(wn, unit_n, unit_p)[0] > target:
         wn = round(wn + 0.15, 3)
+    wn = round(margin * wn, 3)
     delay, wp = tree_delay(wn, unit_n, unit_p)
     return wn, wp, delay
 

@@ -18,15 +18,15 @@ Z1, Z2 = 0.34, 0.38
 
 STARVE_L_UM = {"n": 0.5, "p": 0.5}
 INV1 = {"n": 2.5, "p": 5.0}
-INV2 = {"n": 2.8, "p": 5.0}
+INV2 = {"n": 2.5, "p": 5.5}
 STARVE = {"n": 16.0, "p": 32.0}
-DIODE_P_UM = 16.0
-MIRROR_P_UM = 16.0
-DIODE_N_UM = 8.0
-DECAP_UM = {"p": (160.0, 2.0), "n": (320.0, 2.0)}
+DIODE_P_UM = 15.0
+MIRROR_P_UM = 15.0
+DIODE_N_UM = 7.5
+DECAP_UM = {"p": (80.0, 2.0), "n": (160.0, 2.0)}
 SWITCH_UM = 1.0
 SHORT_UM = 0.5
-BAND_CAP_FF = {"c1": 18.5, "c2": 20.5, "c3": 42.0}
+BAND_CAP_FF = {"c1": 20.0, "c2": 20.5, "c3": 35.0}
 IMIN, IMAX = 100e-6, 190e-6
 
 

@@ -4,7 +4,6 @@ import math
 from betdll.tables import load as table, at, cgg_per_um
 
 VDD = 1.2
-VREF = 0.6
 GRID_UM = 0.1
 WIRE_OUT_F = 10e-15
 WIRE_STAGE_F = 5e-15
@@ -30,52 +29,50 @@ def gate(nmos_um, pmos_um, nmos, pmos):
     return nmos_um * cgg_per_um(nmos, VDD / 2) + pmos_um * cgg_per_um(pmos, VDD / 2)
 
 
-def ratio(nmos, pmos):
-    """p:n width for a trip point at vdd/2."""
-    return at(nmos, "id_per_um", VREF) / at(pmos, "id_per_um", VREF)
-
-
-def inverter_for(load, delay, nmos, pmos):
+def inverter_for(load, delay, nmos):
+    """PMOS twice the NMOS, so that tap and clock keep equal rise and fall edges."""
     wn = snap_up(math.log(2) * switch_resistance(nmos) * load / delay)
-    return wn, snap_up(wn * ratio(nmos, pmos))
+    return wn, 2 * wn
 
 
-def tail_width(nmos, drop=0.05):
-    """Tail switch that carries both pairs at the flip point (di and ci high, two vref devices) with a small drop."""
-    current = 2 * PAIR_UM * (at(nmos, "id_per_um", VDD) + at(nmos, "id_per_um", VREF))
-    overdrive = VDD - at(nmos, "vth", VDD)
-    x = drop / overdrive
-    per_um = at(nmos, "id_per_um", VDD) * (2 * x - x * x)
-    return snap_up(current / per_um)
+def tail_width():
+    """As wide as the two signal devices together.
+
+    The tail limits the current once di or ci is high. Both sides share it, so its drop
+    moves the decision of neither.
+    """
+    return 2 * PAIR_UM
 
 
-def nor_widths(nmos, pmos, load, delay):
-    """Single NMOS and two-high PMOS stack that switch the load in the given delay."""
+def nor_widths(nmos, load, delay):
+    """NMOS for the delay and a two-high PMOS stack at twice its width.
+
+    q is registered 1.5 periods after the sampled edge, so its rise need not match its fall.
+    """
     wn = snap_up(math.log(2) * switch_resistance(nmos) * load / delay)
-    wp = snap_up(2 * math.log(2) * switch_resistance(pmos) * load / delay)
-    return wn, wp
+    return wn, 2 * wn
 
 
-def sizes(buffer_delay=40e-12, nor_delay=60e-12):
+def sizes(buffer_delay=30e-12, nor_delay=50e-12):
     nmos = table("n")
     pmos = table("p")
-    w_tail = tail_width(nmos)
+    w_tail = tail_width()
 
     # di and ci each carry one pair gate, so the two buffers stay equal by construction
     pair_load = WIRE_STAGE_F + gate(PAIR_UM, 0, nmos, pmos)
-    w_pair_n, w_pair_p = inverter_for(pair_load, buffer_delay, nmos, pmos)
+    w_pair_n, w_pair_p = inverter_for(pair_load, buffer_delay, nmos)
 
-    # ct carries the tail and the precharge gates at the same delay as ci
+    # ct carries the tail and the precharge gates and rises ahead of ci, so the tail is open when the pairs switch
     clock_load = WIRE_STAGE_F + gate(w_tail, PRECHARGE_COUNT * PRECHARGE_UM, nmos, pmos)
-    w_clock_n, w_clock_p = inverter_for(clock_load, buffer_delay, nmos, pmos)
+    w_clock_n, w_clock_p = inverter_for(clock_load, buffer_delay / 2, nmos)
 
     # pin inverter drives both second-stage inverters
     pin_load = WIRE_STAGE_F + gate(w_pair_n + w_clock_n, w_pair_p + w_clock_p, nmos, pmos)
-    w_pin_n, w_pin_p = inverter_for(pin_load, 2 * buffer_delay, nmos, pmos)
+    w_pin_n, w_pin_p = inverter_for(pin_load, 1.5 * buffer_delay, nmos)
 
     # nor latch output: wire, the other nor and the controller input
     nor_load = WIRE_OUT_F + 2 * gate(1.0, 1.0, nmos, pmos)
-    w_nor_n, w_nor_p = nor_widths(nmos, pmos, nor_load, nor_delay)
+    w_nor_n, w_nor_p = nor_widths(nmos, nor_load, nor_delay)
 
     return {
         "pin_n": w_pin_n, "pin_p": w_pin_p, "pair_buffer_n": w_pair_n, "pair_buffer_p": w_pair_p,

@@ -19,9 +19,10 @@ all). That variant was not kept.
 
 The DAC now steers every cell between ibias and a dummy load through a pair of
 NMOS switches under a cascode, so no cell ever turns off and its gate charge does
-not change with the code. The kick on the cell gate is gone. What remains after a
-full-scale step is a tail in the cascode bias: the long cascode of the fixed part
-couples the 0.13 V swing of ibias into vcas, which recovers through the replica in
-about 30 ns. On the assembled line at tt the sink current is 2.5 % short of its
-final value one period after 0 to 255 and takes about 90 ns to come within a
-quarter of an LSB, which is shorter than the line's own settling after such a step.
+not change with the code. The kick on the cell gate is gone. A slower tail remains
+after a full-scale step, with a time constant near 30 ns. It is most likely the
+cascode bias, since the long cascode of the fixed part couples the 0.13 V swing of
+ibias into vcas and the replica restores vcas slowly, but vcas was not probed. In the dac bench at tt the sink current is about 2.5 % short of its
+final value a few periods after 0 to 255 and is not yet within a quarter of an LSB
+at the end of the 100 ns hold (74 ns after 255 to 0). The line's delay itself takes
+80 to 96 ns after such a step.

@@ -17,5 +17,15 @@ current then moves by 0.02 % per 10 mV (operating points at tt, 1.17 to 1.23 V).
 
 The cells were the next limit. With their drains on ibias, which follows vdd, the
 DAC output still moved by 0.22 % per 10 mV. Each cell now sits under a cascode
-biased from a replica, which holds the cell drain at 0.12 V at tt. The fixed
-part's cascode is long (2 um) because it carries two thirds of the current.
+biased from a replica, which holds the cell drain at 0.12 V at tt, and the fixed
+part's cascode is 2 um long because it carries two thirds of the current. The
+output then moves by 0.09 % per 10 mV at tt and 0.10 % at fast (code 128, dac
+bench operating points on the assembled line).
+
+At slow it still moves by 0.24 % per 10 mV. There the line's diode leaves ibias at
+only 0.30 V at code 255 (operating point with the diode alone as the load),
+because the current is 29 % higher than at tt and the PMOS is weak at 125 C, and
+the cascodes of the fixed part run out of saturation already near mid-scale. With
+the cell drain at 0.10 V instead, slow reached 0.20 % but tt rose to 0.11 %,
+because the cells then leave saturation themselves (operating points with the
+diode alone as the load). A wider diode in the line would give the headroom back.

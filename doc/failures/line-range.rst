@@ -1,38 +1,45 @@
 Delay line: range and band span
 ===============================
 
-The first line missed its range on the schematic. Band 0 at the top DAC current
-took 1.95 ns at the slow corner on the line bench (2.57 ns in the assembled top,
-target 1.49 ns), band 3 at the bottom current took 2.65 ns at the fast corner
-(target 2.9 ns to 3.25 ns), and the span inside a band was 1.16 to 1.38 against
-1.55 to 1.6. The two additive band bits gave band ratios of 1.16, 1.39 and 1.09,
-and bands 1 and 2 did not overlap.
+The first line missed its range on the schematic. In the assembled top, band 0
+at the top DAC current took 2.571 ns at the slow corner (target 1.49 ns), band 3
+at the bottom current took 2.919 ns at the fast corner (target 2.9 ns to
+3.25 ns), and the span inside a band was 1.16 to 1.38 against 1.55 to 1.6. The
+two additive band bits gave band ratios of 1.16, 1.39 and 1.09, and bands 1 and
+2 did not overlap. On the present line bench at tt the first line's band 0 ran
+from 1.417 ns (code 255) to 1.713 ns (code 0), a span of 1.21.
 
 Most of the stage delay was not set by the starving current. The kit's nmos is
 weak near threshold (about 24 uA/um at a gate drive of 0.6 V), so a rising tap
-waits for mid to fall well below vdd/2, and the starving nmos (16 um by 0.7 um
-at the DAC's current) sat in triode as its rail rose. The charge held on that
-rail then drained into mid instead of being starved.
+waits for mid to fall well below vdd/2, and the starving nmos (16 um by 0.7 um)
+fell into triode as its rail rose. The charge held on that rail then drained
+into mid unstarved.
 
 The stage now starves its first inverter only. The starving nmos is 16 um by
-0.5 um at twice the DAC current, which keeps its saturation voltage near 0.2 V,
-and the switch devices pass the current with little drop. The second inverter
-is plain and sized for a threshold near vdd/2, so the tap edge is sharp and
-rising and falling delays match. The band capacitors sit on mid as three
-thermometer steps (18.5, 20.5 and 42 fF) decoded from the two band bits by
+0.5 um at 2.13 times the DAC current, which keeps its saturation voltage near
+0.2 V, and the switch devices pass the current with little drop. The second
+inverter is plain, so the tap edge is sharp. The band capacitors sit on mid as
+three thermometer steps (20, 20.5 and 35 fF) decoded from the two band bits by
 series and parallel switches, so band 3's step is set on its own.
 
-Schematic line bench figures, D in ns:
+Line bench, schematic, D in ns, spans and band ratios at code 0:
 
-========  ============  ============  ============  ============
-corner    D(0, 255)     D(0, 0)       D(3, 0)       least span
-========  ============  ============  ============  ============
-first     2.571 (slow)  3.181 (slow)  2.919 (fast)  1.16
-========  ============  ============  ============  ============
+=======  =========  =======  =======  ===========  ===========  =======
+corner   D(0, 255)  D(0, 0)  D(3, 0)  span         band ratios  overlap
+=======  =========  =======  =======  ===========  ===========  =======
+tt       1.016      1.372    3.254    1.35 - 1.51  1.32 - 1.36  19.6 %
+slow     1.298      1.476    3.283    1.14 - 1.24  1.30 - 1.31  -92.8 %
+fast     0.879      1.300    3.038    1.48 - 1.57  1.31 - 1.34  37.6 %
+=======  =========  =======  =======  ===========  ===========  =======
 
-The span inside a band is still short of 1.55 (about 1.4 to 1.48 at tt). At the
-delay that the range needs, the fixed part of the stage (switch turn-on and the
-output inverter into the tap load) is about 45 % of the stage delay at full
-current. Raising the current or starving both inverters lowered the span
-further (see the stage notes). The range targets are met with this span because
-the band steps are set near the low end of their allowed ratio.
+The slow corner is not closed, because its bands do not overlap (see the note
+on the slow span). At tt the span inside a band is 1.35 to 1.51, still short of
+1.55. At the speed that the range needs, the fixed part of the stage (switch
+turn-on and the output inverter into the tap load) is about 45 % of the stage
+delay at full current, and raising the current or starving both inverters
+lowered the span further (see the stage notes). At tt and fast the overlap
+still reaches 15 %, because the band ratios sit at 1.31 to 1.36.
+
+Because D(3, 0) changes little from tt to fast, the schematic target of 2.9 to
+3.25 ns at fast leaves D(3, 0) at 3.25 ns at tt, so the schematic line reaches
+307 MHz at tt, not 300 MHz. The target assumes a 20 % slowdown on extraction.

@@ -17,3 +17,12 @@ tap side has an identical inverter (dt) driving a copy of that load. di and ci
 each carry exactly one pair gate and one wire. The decision point fell to
 0.00 ps at tt, -0.05 ps at slow and 0.11 ps at fast, within the 0.5 ps
 resolution of the bench.
+
+These figures had the seven other samplers on the clock buffer stood in by
+the same lumped dummy that loads each tap buffer. With seven real samplers on
+the clock buffer, as in the top, the decision point is +4.05 ps at slow and
++1.76 ps at fast, with at most 0.15 ps of hysteresis. The lumped dummy
+(first inverters and the gates they drive, as fixed MOS capacitors) loads a
+tap buffer less than real sampler pins load the clock buffer, whose second
+stages switch, so the clock reaches the pairs a little later. A dummy whose
+second stage switches as in the sampler would take this back.
