@@ -35,23 +35,48 @@ xti7 vdd vss tap7 tapi7 tapbuf
 xti8 vdd vss tap8 tapi8 tapbuf
 xtic vdd vss clk_rep clki tapbuf
 
-* each tap buffer carries a load equal to seven samplers' clock inputs, so tap and clock buffers have one delay
-xdn1 vss tapb1 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u ; with xdp1, tap buffer delay within 1 ps of the clock buffer's at tt
-xdp1 vdd tapb1 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u ; stands for the latch-node resets
-xdn2 vss tapb2 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u
-xdp2 vdd tapb2 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
-xdn3 vss tapb3 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u
-xdp3 vdd tapb3 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
-xdn4 vss tapb4 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u
-xdp4 vdd tapb4 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
-xdn5 vss tapb5 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u
-xdp5 vdd tapb5 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
-xdn6 vss tapb6 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u
-xdp6 vdd tapb6 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
-xdn7 vss tapb7 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u
-xdp7 vdd tapb7 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
-xdn8 vss tapb8 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.28p ad=0.95p ps=8.0u pd=6.2u
-xdp8 vdd tapb8 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
+* each tap buffer carries seven samplers' clock inputs, so tap and clock buffers have one delay
+* the first inverter of each pin is real and the gates it drives are lumped, as in the sampler bench
+xdp1a tapb1_d tapb1 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; seven clock-pin inverters of the sampler
+xdn1a tapb1_d tapb1 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
+xdp1b vdd tapb1_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; the gates that those inverters drive, lumped
+xdn1b vss tapb1_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
+xdw1 tapb1_d vss cparasitic c=35f ; their wiring
+xdp2a tapb2_d tapb2 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u
+xdn2a tapb2_d tapb2 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
+xdp2b vdd tapb2_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u
+xdn2b vss tapb2_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
+xdw2 tapb2_d vss cparasitic c=35f
+xdp3a tapb3_d tapb3 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u
+xdn3a tapb3_d tapb3 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
+xdp3b vdd tapb3_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u
+xdn3b vss tapb3_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
+xdw3 tapb3_d vss cparasitic c=35f
+xdp4a tapb4_d tapb4 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u
+xdn4a tapb4_d tapb4 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
+xdp4b vdd tapb4_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u
+xdn4b vss tapb4_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
+xdw4 tapb4_d vss cparasitic c=35f
+xdp5a tapb5_d tapb5 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u
+xdn5a tapb5_d tapb5 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
+xdp5b vdd tapb5_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u
+xdn5b vss tapb5_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
+xdw5 tapb5_d vss cparasitic c=35f
+xdp6a tapb6_d tapb6 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u
+xdn6a tapb6_d tapb6 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
+xdp6b vdd tapb6_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u
+xdn6b vss tapb6_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
+xdw6 tapb6_d vss cparasitic c=35f
+xdp7a tapb7_d tapb7 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u
+xdn7a tapb7_d tapb7 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
+xdp7b vdd tapb7_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u
+xdn7b vss tapb7_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
+xdw7 tapb7_d vss cparasitic c=35f
+xdp8a tapb8_d tapb8 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u
+xdn8a tapb8_d tapb8 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
+xdp8b vdd tapb8_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u
+xdn8b vss tapb8_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
+xdw8 tapb8_d vss cparasitic c=35f
 
 * samplers
 xs1 vdd vss tapb1 vref clks q1 qb1 sampler

@@ -20,8 +20,8 @@ resolution of the bench.
 
 These figures had the seven other samplers on the clock buffer stood in by
 the same lumped dummy that loads each tap buffer. With seven real samplers on
-the clock buffer, as in the top, the decision point is +4.05 ps at slow and
-+1.76 ps at fast, with at most 0.15 ps of hysteresis. The lumped dummy
+the clock buffer, as in the top, the decision point is +2.90 ps at tt, +4.05 ps at
+slow and +1.76 ps at fast, with at most 0.15 ps of hysteresis. The lumped dummy
 (first inverters and the gates they drive, as fixed MOS capacitors) loads a
 tap buffer less than real sampler pins load the clock buffer, whose second
 stages switch, so the clock reaches the pairs a little later. A dummy whose

@@ -17,5 +17,6 @@ On real edges (gate, replica stage and tap buffer on clock and data, design
 review L7) the same sampler decided at +42.0 and +34.7 ps at tt after a
 decision of 1 and 0. Each latch node now drives one inverter and the
 SR latch is fed from those inverters, so the load on the latch nodes no longer
-depends on the stored state. The present sampler's hysteresis is 0.23 ps at
-tt, 0.13 ps at fast and 0.00 ps at slow (sampler bench).
+depends on the stored state. The present sampler's hysteresis is 0.01 ps at
+tt, 0.15 ps at slow and 0.00 ps at fast (sampler bench, seven real samplers
+on the clock buffer).

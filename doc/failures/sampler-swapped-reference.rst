@@ -13,5 +13,5 @@ cancel, so the decision again does not depend on the tap.
 
 The planted fault tests/faults/swapped_inputs.patch therefore swaps the tap
 and the clock on the two pairs. The sampler bench then measures sign = -1
-with the decision point unchanged (0.11 ps offset, 0.01 ps hysteresis at tt,
+with the decision point unchanged (2.90 ps offset, 0.01 ps hysteresis at tt,
 sampler bench on a patched copy of the project).
