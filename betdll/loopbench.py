@@ -4,6 +4,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,7 @@ PRESET_TOLERANCE = 10e-12
 STEPS_PER_CYCLE = 200
 PRESET_STEPS_PER_CYCLE = 100
 K_LOCK = 5
+BLOCK_WORKERS = 4
 
 CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]
 BAND_PINS = ["band1", "band0"]
@@ -84,11 +86,25 @@ def static_inputs(vdd, band, code, sel, fine):
 # blocks at the corner
 
 def measure_blocks(run_dir, head, netlist, vdd):
-    """The model bench's block measurements at the corner: line table, settling, detector and divider."""
-    from betdll import modelbench
+    """The model bench's block measurements at the corner: line table, settling, detector and divider.
 
-    table, settle, detector, timing = modelbench.measure_blocks(run_dir, head, netlist, vdd)
-    return {"table": table, "settle": settle, "detector": detector, "timing": timing}
+    The runs are independent, so they share BLOCK_WORKERS processes. The loop bench is the longest
+    bench of the sign-off run, and this keeps its block runs off the critical path.
+    """
+    from betdll import linebench, modelbench, samplerbench
+
+    with ProcessPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        detector = pool.submit(samplerbench.detector, run_dir / "sampler", head, netlist, vdd)
+        bands = {band: pool.submit(linebench.characterise, run_dir / "line", head, netlist, vdd,
+                                   modelbench.LINE_PERIOD, band) for band in linebench.BANDS}
+        settle = pool.submit(linebench.settle_updates, run_dir / "settle", head, netlist, vdd)
+        timing = pool.submit(modelbench.divider, run_dir / "divider", head, netlist, vdd)
+        return {
+            "table": {band: future.result() for band, future in bands.items()},
+            "settle": settle.result(),
+            "detector": detector.result(),
+            "timing": timing.result(),
+        }
 
 
 def dac_settle(corner, run_dir, band):

@@ -3,7 +3,7 @@ betdll datasheet
 
 betdll locks a line of eight current-starved stages to one reference period between 300 and 533 MHz and gives eight phases 45 degrees apart. A current-mode interpolator between two adjacent taps places the strobe in steps of T/64, and a tapered buffer drives it into a 0.4 pF tree. The PHY clock leaves through an identical interpolator and buffer fixed at phase 0, so the strobe trails it by (sel + fine/8)·T/8. The kit is IHP SG13G2 with sg13_lv devices at 1.2 V.
 
-This sheet describes the first closed loop. Every figure is from schematic simulation in ngspice and names its run. No block is drawn yet.
+Every analog figure in this sheet is from schematic simulation in ngspice, and each names the run that made it. No block is drawn yet, so no figure is extracted.
 
 Pins
 ----
@@ -26,7 +26,7 @@ Pins
      - asynchronous reset of the divider and controller, active low
    * - code[7:0], band[1:0]
      - in
-     - bias DAC code and capacitor band, from the controller
+     - bias DAC code and band, from the controller
    * - sel[2:0], fine[2:0]
      - in
      - strobe tap pair and fine step, from the controller
@@ -43,95 +43,93 @@ Pins
      - out
      - PHY clock into a 0.4 pF tree
 
+The controller's ports and its register map (CTRL, FORCE, STATUS, CODE, BALANCE, CARRIES, BORROWS, LIMITS, TAPS) are given in rtl/README.rst.
+
 Operation
 ---------
 
-The receiver output passes two identical gates. One feeds the line through a replica stage, so tap0 has a tap's edge. The other passes every fourth reference pulse, selected by div4's en4, through a second replica stage and a tap buffer to the eight samplers. Each sampler compares its buffered tap with vdd/2 on that edge. The controller registers q8 on the rising edge of clk_upd, 1.5 reference periods after the sampled edge, and counts it: a late vote (q8 = 0) in the up counter, an early vote in the down counter. A carry raises the code and a borrow lowers it. The DAC retimes the code on the falling edge of clk_upd and sinks I = Imin + code·Ilsb from the line's bias diode.
+The receiver output passes two identical gates. One feeds the line through a replica stage, so tap0 has a tap's edge. The other passes every fourth reference pulse, selected by div4's en4, through a second replica stage (clk_rep) and a tap buffer to the eight samplers. Every tap, tap0 and clk_rep included, drives two tap buffers, one towards the samplers and one towards the interpolators, so no stage's load depends on the strobe select. Each sampler compares its buffered tap and the buffered clock with vdd/2 on two input pairs of one StrongARM latch, so its decision changes where the tap and the clock cross vdd/2 together. The controller registers q[8:1] on the rising edge of clk_upd and counts q8: a late vote (q8 = 0) in the up counter, an early vote in the down counter. A carry raises the code and a borrow lowers it, and both in one update cancel. The DAC latches the code while clk_upd is low and sinks I = Imin + code·Ilsb from the line's bias diode, and the line's mirrors give every starving device 2.13 times that current.
 
-Acquisition runs at k = 2. Lock is declared when a carry and a borrow have both occurred within 32 updates, and k becomes 5. A balance beyond ±64 over 256 votes sets the sticky loss-of-lock flag and returns k to 2, after which the stored overflows cancel in one update and both counters and the lock history are cleared. In this release the loop starts from a preset band and code. Band search, the rail rule, the false-lock check, the monitor and the register block are not built.
+Each stage is one starved inverter and a plain output inverter. Three capacitors on the starved node are switched in thermometer steps by the two band bits (band 1 adds the first, band 2 the second, band 3 the third, which is sized on its own), and a capacitor that is not selected is shorted across so that neither plate floats.
+
+Start-up and calibration
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Reset leaves band 0 and code 255 (minimum delay). After 16 updates band search sets code 16 in band 0, waits 24 updates for the line to settle, and takes 16 samples. The band is accepted when at least 12 show (q1, q2, q4, q8) = (0, 0, 1, 0), which holds only for T < D < 1.5T. Otherwise the next band is tried. If no band passes, band 3 is tried once more at code 0, and then band_err is raised and the code returns to 255. The loop closes at k = 2 from the accepted code. Lock is declared when a carry and a borrow have both occurred within 32 updates, and k becomes 5.
+
+In lock, a balance beyond ±64 over 256 votes sets the sticky loss-of-lock flag and returns to k = 2, after which the stored overflows cancel in one update and both counters and the lock history are cleared. In every closed-loop state 64 updates at a code rail with votes pushing outward set loss of lock and restart band search. The false-lock check samples (q2, q6) and (q3, q5), which must read (0, 1) together (0.8T < D < 1.33T), and a failure in 8 of 16 samples sets harmonic and restarts band search. The monitor reports the balance over 1024 votes and the carries and borrows over 2^14 updates, and sets dither_excess above the LIMITS dither limit. Loss of reference is a watchdog on the 100 MHz register clock, and a returning reference restarts the sequencer from reset.
+
+Specification rows
+------------------
+
+The figures of the rows are those of the sign-off run (``signoff run signoff/betdll.toml``) on the schematics, at each corner. The rows that are not met stand in signoff/pending with their reasons. The table below gives the figures that the benches printed when they were run one corner at a time during design (runs named in the last column), all from schematic simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12 26
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - run
+   * - line_covers_533 (f_high)
+     - 533 MHz min
+     - 984
+     - 770
+     - 1137
+     - line bench
+   * - line_covers_300 (f_low)
+     - 300 MHz max
+     - 307.3
+     - 304.6
+     - 329.1
+     - line bench (missed)
+   * - band0_capture
+     - 533 MHz min
+     - 1093
+     - 1016
+     - 1154
+     - line bench
+   * - band_overlap
+     - 10% min
+     - 19.6%
+     - -92.8%
+     - 37.6%
+     - line bench (missed at slow)
+   * - line_fast_floor
+     - 250 MHz min, fast
+     -
+     -
+     - 329.1
+     - line bench
+   * - tap_spacing, worst of 10 samples
+     - 20 ps max
+     - 7.95 ps
+     -
+     -
+     - taps bench, seeds 1 to 10
+   * - interp_inl
+     - 20 ps max, slow
+     - 4.16 ps
+     - 5.5 ps
+     - 12.92 ps
+     - interp bench
+   * - model and loop rows
+     -
+     -
+     -
+     -
+     - sign-off run; see signoff/pending for those not met
 
 Block figures
 -------------
 
-Each figure is from the block's own bench (benches/NAME_tb.sp, run by ``python3 -m betdll.bench``) on the schematic at 400 MHz, with ideal bench sources on the inputs where the text says so.
+Line
+~~~~
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - figure
-     - tt
-     - slow
-     - fast
-   * - refrx delay, rise / fall
-     - 111 / 119 ps
-     - 155 / 164 ps
-     - 84 / 88 ps
-   * - refrx duty error
-     - 0.30%
-     - 0.34%
-     - 0.14%
-   * - gate delay
-     - 141 ps
-     - 209 ps
-     - 97 ps
-   * - outbuf 20 to 80% edge, near / far end of the tree
-     - 82 / 97 ps
-     - 116 / 127 ps
-     - 56 / 76 ps
-   * - DAC current at code 0 / 255
-     - 101 / 194 uA
-     - 82 / 153 uA
-     - 128 / 245 uA
-   * - DAC DNL at codes 1, 16, 128, 255
-     - 0.04, -0.08, 0.09, -0.03 LSB
-     - 0.09, -0.03, 0.42, -0.16 LSB
-     - 0.04, -0.08, 0.09, -0.02 LSB
-   * - sampler timing offset, q previously 1 / 0 (200 ps edge, ideal sources)
-     - -3.1 / -26.2 ps
-     - -1.4 / -39.7 ps
-     - 1.5 ps / not run
-   * - interp rising INL over eight fine codes (ideal taps)
-     - 2.3 ps
-     - 4.4 ps
-     - 8.3 ps
-   * - interp fixed delay
-     - 647 ps
-     - 961 ps
-     - 428 ps
-
-Line delay D from tap0 to tap8 at the DAC's 100 and 200 uA, from the line bench (benches/line_tb.sp, 100 ohm sources on line_in and clk_in, bench current sink on ibias), in ns:
-
-.. list-table::
-   :header-rows: 1
-
-   * - band
-     - tt 100 / 200 uA
-     - slow 100 / 200 uA
-     - fast 100 / 200 uA
-   * - 0
-     - 1.711 / 1.407
-     - 2.254 / 1.948
-     - 1.383 / 1.051
-   * - 1
-     - 2.042 / 1.661
-     - 2.705 / 2.322
-     - 1.639 / 1.229
-   * - 2
-     - 2.987 / 2.393
-     - 3.988 / 3.400
-     - 2.394 / 1.743
-   * - 3
-     - 3.316 / 2.645
-     - 4.436 / 3.773
-     - 2.646 / 1.921
-
-The line does not yet reach 533 MHz at the slow corner or 300 MHz at the fast corner, and its bands do not overlap everywhere. Its span inside a band is 1.16 to 1.38, short of the planned 1.55 to 1.6. The cause and the ways out are in the failure notes.
-
-Loop figures
-------------
-
-From the loop bench in its two-run form, outside signoff, on the schematics. The settling run is behavioural, with the line fitted to the transistor line at the corner. The other figures are from 96 transistor cycles started at the settling run's lock code, over the last 32.
+Delay D from tap0 to tap8 on the assembled line (gate, replica stages, the real DAC through 100 ohm, every tap loaded with its two real tap buffers) from the line bench (``python3 -m betdll.linebench``) at 400 MHz, in ns. doc/tuning_curves.png shows D against code for every band at the three corners (generated by ``python3 -m betdll.tuning``).
 
 .. list-table::
    :header-rows: 1
@@ -140,31 +138,154 @@ From the loop bench in its two-run form, outside signoff, on the schematics. The
      - tt
      - slow
      - fast
-   * - band, lock code
-     - 1, 44
-     - 400 MHz out of range
-     - 3, 88
-   * - behavioural lock time from +50 ps
-     - 0.58 us
-     - not run
-     - 0.70 us
-   * - static phase error (transistors)
-     - 6.7 ps
-     - not run
+   * - D(0, 255)
+     - 1.016
+     - 1.298
+     - 0.879
+   * - D(0, 0)
+     - 1.372
+     - 1.476
+     - 1.300
+   * - D(3, 0)
+     - 3.254
+     - 3.283
+     - 3.038
+   * - span in a band
+     - 1.35 to 1.51
+     - 1.14 to 1.24
+     - 1.48 to 1.57
+   * - adjacent band maxima ratio
+     - 1.32 to 1.36
+     - 1.30 to 1.31
+     - 1.31 to 1.34
+   * - largest one-code step in range
+     - 7.5 ps
+     - 5.6 ps
+     - 7.2 ps
+   * - settling after 255 to 16 and after a band switch
+     - 8 updates
+     - 10 updates
+     - 10 updates
+   * - band_spread_ps (bands 1 and 2)
+     - 5.0 ps
+     - 2.4 ps
+     - 5.6 ps
+
+Against the first loop's line, which the assembled top held to a delay ratio of about 2.3 at each corner, three changes gave the range. Starving only the first inverter, with the second a plain inverter, raised the share of the delay that the starving current sets. Wide starving devices at 0.5 um keep the virtual rail small. Thermometer band capacitors on the starved node gave even band steps with a separately sized band 3. The range still falls short at two ends. At slow the span in a band is only 1.14 to 1.24, because the DAC's new reference raises the current by 29% there while the stage's fixed part is slowest, so the bands do not overlap. At every corner D(3, 0) is short of the 3.333 ns of 300 MHz, because band 3 was sized for the architecture's schematic target at fast (2.9 to 3.25 ns), which assumes the extraction slowdown of the drawn line.
+
+DAC
+~~~
+
+From the DAC bench (``python3 -m betdll.dacbench``) on the real line in band 1 at 400 MHz, with code steps through the DAC's own latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - current at code 0 / 128 / 255
+     - 99.7 / 145.9 / 191.3 uA
+     - 128.8 / 187.1 / 240.0 uA
+     - 87.1 / 127.9 / 168.2 uA
+   * - supply sensitivity at code 128
+     - 0.087% per 10 mV
+     - 0.239% per 10 mV
+     - 0.098% per 10 mV
+   * - one-code steps moving the wrong way first by over a quarter step
+     - 0
+     - 0
+     - 0
+   * - worst one-code settling of the line to a quarter step
+     - 13.9 ns
+     - 16.7 ns
+     - 16.6 ns
+   * - DAC current settling after a one-code step
+     - 2.9 ns
+     - 3.1 ns
+     - 2.8 ns
+   * - strobe time error during a one-code step, beyond the intended move
+     - 0.07 ps
+     - 0.05 ps
+     - 0.10 ps
+
+The first loop's DAC moved the line 3.3 to 4.5 times a one-code step the wrong way first and took 23 to 46 ns to settle. Steering every cell between ibias and a dummy under a cascode, with each cell latched on the same edge, removed the wrong-way moves, and the constant-gm reference took the supply sensitivity from 1.2% to under 0.25% per 10 mV. The line's bias network, not the DAC, now sets the settling.
+
+Sampler
+~~~~~~~
+
+From the sampler bench (``python3 -m betdll.samplerbench``): gate, replica stage and tap buffer on both the tap and the clock path, 400 MHz, clock gated by en4, eight samplers on the clock buffer, decision point searched by bisection. The offset is the data edge minus the clock edge at which the decision changes, so a positive offset lets a tap that crosses vdd/2 that much after the clock still read as risen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - decision point after a 1 / after a 0
+     - 2.90 / 2.90 ps
+     - 3.97 / 4.12 ps
+     - 1.76 / 1.76 ps
+   * - offset (mean)
+     - 2.90 ps
+     - 4.05 ps
+     - 1.76 ps
+   * - hysteresis
+     - 0.01 ps
      - 0.15 ps
-   * - strobe deterministic jitter, pk-pk (transistors)
-     - 1.8 ps
-     - not run
-     - 2.1 ps
-   * - strobe minus clkout minus T/4 (transistors)
-     - 15.2 ps
-     - not run
-     - 14.0 ps
-   * - analog power at 400 MHz (transistors)
-     - 2.05 mW
-     - not run
-     - 2.57 mW
+     - 0.00 ps
+   * - sign
+     - +1
+     - +1
+     - +1
 
-One whole transistor loop at tt (``make loop-full``, outside CI) locked at 165 ns and held gear 2^5 to 2.2 us, but settled with a static phase error of 38.3 ps (strobe jitter 7.3 ps pk-pk, quarter error 47.7 ps, power 2.05 mW, all over its last 256 cycles). The sampler's decision point sits about 38 ps late on the loop's edges. The two-run form starts its transistor run at a behavioural lock code that assumes no sampler offset, so its static phase error is not the loop's.
+The first loop's sampler decided 35 to 57 ps late, depending on the previous decision by up to 19 ps. Comparing the clock with vref on a second input pair gives both paths one aperture, and buffering the latch nodes removed the dependence on the previous decision.
+
+Interpolator
+~~~~~~~~~~~~
+
+From the interpolator bench (``python3 -m betdll.interpbench``): the real line in band 1 with the bias searched for D = T at 400 MHz, every tap buffered, sel 2 with fine 0 to 7 and then sel 3, the output into outbuf and the 0.4 pF tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - rising-edge INL, nine points
+     - 4.16 ps
+     - 5.5 ps
+     - 12.92 ps
+   * - falling-edge INL
+     - 17.66 ps
+     - 7.69 ps
+     - 29.52 ps
+   * - fine range minus the tap spacing
+     - 7.51 ps
+     - 6.73 ps
+     - 21.20 ps
+
+Controller
+~~~~~~~~~~
+
+The controller's testbenches (tests/rtl/, Icarus) hold 127 self-checking checks, including the acceptance word and the false-lock word over D/T from 0 to 8. The reset test (``python3 -m betdll.resetbench``) checks 538 output bits after reset, none unknown. Yosys synthesises betdll_ctrl to 1979 generic cells, 527 of them flip-flops, with no latch. The OpenROAD flow has not been run.
+
+Loop
+----
+
+The loop bench runs the specification's two-run form at each corner (README, Loop run time). Its figures are those of the sign-off run. doc/lock_transient.png shows the code, gear and phase error of the transistor run at tt.
 
 These are the jitter of noiseless runs, deterministic only. Random jitter and phase noise are not estimated yet.
+
+Known limitations
+-----------------
+
+- The line does not reach 300 MHz at any corner on the schematic, and its bands do not overlap at the slow corner, so 400 MHz cannot lock there and the model's lock rows fail.
+- The line's bias settles a one-code step in 14 to 17 ns, over the half update (3.75 ns at 533 MHz) that the plan gives it.
+- At the fast corner the interpolator's fine range is 21 ps longer than a tap spacing and its falling-edge INL is 30 ps.
+- The strobe and clkout interpolators share one tap buffer per tap, so the clkout edge moves by up to 37 ps when the strobe select changes (interpolator bench, tt).
+- strobe_sel and strobe_fine move one step per update in the controller, but no tap-side retiming loads them only while the old and new taps are low.
+- The OpenROAD flow, the ripple bench, the crossings, the phase-noise estimate and the drawn line are not built.

@@ -159,12 +159,12 @@ Review of the plan for the controller, model and corners
      - A band switch wired to the other band bit changes bands 1 and 2 only, so no range row can catch it.
      - blocking
      - The fault is aimed at the spacing of taps in the band where 400 MHz falls at tt.
-     - Fault band_bit.
+     - Fault band_bit, caught by the project row band_spread (line bench, stage-to-stage spread in bands 1 and 2), because 400 MHz falls in band 3 at every corner of this line.
    * - P3
      - A divide-by-8 doubles the update period, but lock from reset at 300 MHz takes 3 to 11 us, so lock_time stays under 25 us and the fault is not caught.
      - blocking
      - The circuit fault that moves a model row is the sampler's inputs swapped, which gives sign -1 and runs the model to a rail. The divide-by-8 stays a unit test of the loop bench's 4T check.
-     - Fault swapped_inputs on lock_sweep, unit test of update_check.
+     - Fault swapped_inputs_sign on the project row sampler_sign, and a model test in which a detector of sign -1 runs to a rail and fails lock. The same patch against lock_sweep stands pending while lock_sweep fails on the clean design. The divide-by-8 is a unit test of update_check.
    * - P4
      - The drawn line's configuration needed a limits file of its own.
      - blocking
