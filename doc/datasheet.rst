@@ -276,7 +276,7 @@ The controller's testbenches (tests/rtl/, Icarus) hold 127 self-checking checks,
 Loop
 ----
 
-The loop bench runs the specification's two-run form at each corner (README, Loop run time). Its figures are those of the sign-off run. doc/lock_transient.png shows the code, gear and phase error of the transistor run at tt.
+The loop bench runs the specification's two-run form at each corner (README, Loop run time). Its figures are those of the sign-off run. ``make loop`` plots the code, gear and phase error of its transistor run (doc/lock_transient.png); the plot has not been made for this release's circuits.
 
 These are the jitter of noiseless runs, deterministic only. Random jitter and phase noise are not estimated yet.
 
