@@ -38,6 +38,7 @@ LINE_HOLD_UPDATES = 8
 TAPS_EDGE = 8
 CODE_OFFSET = 283
 SPREAD_BANDS = (1, 2)
+SPREAD_LIMIT = 20e-12
 
 CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]
 
@@ -661,11 +662,27 @@ def taps_main():
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
+def spread_check():
+    """Stage-to-stage spread in bands 1 and 2 against the band_spread row's limit; non-zero when it is exceeded."""
+    corner, vdd, run_dir, head, netlist = environment()
+    tables = {band: band_run(run_dir, head, netlist, vdd, band) for band in SPREAD_BANDS}
+    spread = stage_spread(tables)
+    print(f"band_spread_ps = {spread * 1e12:.3f}")
+    if spread > SPREAD_LIMIT:
+        print(f"band spread of {spread * 1e12:.1f} ps exceeds {SPREAD_LIMIT * 1e12:.0f} ps: a stage switches "
+              f"other capacitors than the rest")
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--taps", action="store_true")
+    parser.add_argument("--spread-check", action="store_true")
     args = parser.parse_args(argv)
     try:
+        if args.spread_check:
+            return spread_check()
         taps_main() if args.taps else line_main()
     except (spice.SimulationError, measure.MeasureError, LineBenchError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)

@@ -19,7 +19,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 CASES = ROOT / "tests" / "logic"
 CASE_MODULE = "ctrl_cases"
 SPEC_CASES = 12
-WORKERS = 2
+WORKERS = 3
 
 
 class LogicBenchError(RuntimeError):
@@ -47,7 +47,8 @@ def measure(run_dir, corners_to_measure=CORNERS, workers=WORKERS):
         vdd = corners()[corner]["vdd"]
         head, netlist = files[corner]
         if part == "detector":
-            return samplerbench.detector(run_dir / corner / "sampler", head, netlist, vdd)
+            return samplerbench.detector(run_dir / corner / "sampler", head, netlist, vdd,
+                                         samplerbench.MODEL_RESOLUTION)
         return linebench.characterise(run_dir / corner / f"line_b{part}", head, netlist, vdd, LINE_PERIOD, part)
 
     jobs = [(corner, part) for corner in corners_to_measure for part in ("detector", *linebench.BANDS)]

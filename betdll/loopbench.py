@@ -4,7 +4,6 @@ import os
 import resource
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,13 +24,13 @@ TRANSISTOR_HOLD = 256
 FULL_HOLD = 600
 SETTLING_CYCLES = 1400
 CYCLE_CAP = 900
-CYCLE_MARGIN = 48
+CI_CYCLES = 256
+CI_WINDOW = 64
 PRESET_CYCLES = 64
 PRESET_TOLERANCE = 10e-12
 STEPS_PER_CYCLE = 200
 PRESET_STEPS_PER_CYCLE = 100
 K_LOCK = 5
-BLOCK_WORKERS = 4
 
 CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]
 BAND_PINS = ["band1", "band0"]
@@ -41,6 +40,7 @@ Q_PINS = [f"q{bit}" for bit in range(8, 0, -1)]
 PROBES = ["v(xdut.tap0)", "v(xdut.tap8)", "v(strobe_far)", "v(clkout_far)", "v(vdd)", "i(vsup)",
           "v(clk_upd)", "v(xdut.ref)", "v(xdut.en4)", "v(xdut.clks)"]
 UPDATE_FIELDS = 10
+ROW_FIGURES = ("static_phase_error_ps", "strobe_dj_ps", "quarter_error_ps", "analog_power_mw")
 
 
 def bits(value, width):
@@ -86,25 +86,11 @@ def static_inputs(vdd, band, code, sel, fine):
 # blocks at the corner
 
 def measure_blocks(run_dir, head, netlist, vdd):
-    """The model bench's block measurements at the corner: line table, settling, detector and divider.
+    """The model bench's block measurements at the corner: line table, settling, detector and divider."""
+    from betdll import modelbench
 
-    The runs are independent, so they share BLOCK_WORKERS processes. The loop bench is the longest
-    bench of the sign-off run, and this keeps its block runs off the critical path.
-    """
-    from betdll import linebench, modelbench, samplerbench
-
-    with ProcessPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
-        detector = pool.submit(samplerbench.detector, run_dir / "sampler", head, netlist, vdd)
-        bands = {band: pool.submit(linebench.characterise, run_dir / "line", head, netlist, vdd,
-                                   modelbench.LINE_PERIOD, band) for band in linebench.BANDS}
-        settle = pool.submit(linebench.settle_updates, run_dir / "settle", head, netlist, vdd)
-        timing = pool.submit(modelbench.divider, run_dir / "divider", head, netlist, vdd)
-        return {
-            "table": {band: future.result() for band, future in bands.items()},
-            "settle": settle.result(),
-            "detector": detector.result(),
-            "timing": timing.result(),
-        }
+    table, settle, detector, timing = modelbench.measure_blocks(run_dir, head, netlist, vdd)
+    return {"table": table, "settle": settle, "detector": detector, "timing": timing}
 
 
 def dac_settle(corner, run_dir, band):
@@ -350,7 +336,7 @@ def simulate(deck, run_dir, name):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def transistor_figures(run_dir, vdd, period, hold, resolution):
+def transistor_figures(run_dir, vdd, period, hold, resolution, window=WINDOW):
     t, values = spice.read_wrdata(run_dir / "wave.txt")
     updates = read_updates(run_dir / "updates.txt")
     rise = {name: measure.crossings(t, values[:, index], vdd / 2, "rise")
@@ -366,13 +352,13 @@ def transistor_figures(run_dir, vdd, period, hold, resolution):
     bad_intervals, bad_windows, _, _ = update_check(rise["ref"], rise["clk_upd"], en4_rises, en4_falls, period)
     sign_errors, judged_votes, steps, wrong_steps, judged_steps = vote_check(
         rise["tap0"], errors, updates, period, resolution)
-    window_start = stop - WINDOW * period
+    window_start = stop - window * period
     out = {
         "locked": locked,
         "lock_time_ns": lock_time * 1e9,
-        "static_phase_error_ps": measure.static_phase_error(errors, WINDOW) * 1e12,
-        "strobe_dj_ps": measure.tie_pkpk(rise["strobe"], period, WINDOW) * 1e12,
-        "quarter_error_ps": abs(measure.quarter_error(rise["strobe"], rise["clkout"], period, WINDOW)) * 1e12,
+        "static_phase_error_ps": measure.static_phase_error(errors, window) * 1e12,
+        "strobe_dj_ps": measure.tie_pkpk(rise["strobe"], period, window) * 1e12,
+        "quarter_error_ps": abs(measure.quarter_error(rise["strobe"], rise["clkout"], period, window)) * 1e12,
         "analog_power_mw": measure.average_power(t, values[:, 4], -values[:, 5], window_start, stop) * 1e3,
         "update_interval_errors": bad_intervals,
         "en4_window_errors": bad_windows,
@@ -410,13 +396,13 @@ def preset(run_dir, head, netlist, vdd, period, band, code, delays, step=PHASE_S
     return code, initial, delay
 
 
-def transistor_run(run_dir, head, netlist, vdd, period, band, code, cycles, hold, resolution, delays):
+def transistor_run(run_dir, head, netlist, vdd, period, band, code, cycles, hold, resolution, delays, window=WINDOW):
     """Transistor loop from preset voltages near D = T + 50 ps, controller in d_cosim, figures over its end."""
     run_dir = spice.prepare(run_dir)
     code, initial, preset_delay = preset(run_dir, head, netlist, vdd, period, band, code, delays)
     compile_rtl(run_dir, band, code)
     cpu = simulate(loop_deck(head, netlist, vdd, period, cycles, initial), run_dir, "loop")
-    out, trace = transistor_figures(run_dir, vdd, period, hold, resolution)
+    out, trace = transistor_figures(run_dir, vdd, period, hold, resolution, window)
     out["transistor_preset_code"] = code
     out["preset_error_ps"] = (preset_delay - period) * 1e12
     out["cycles"] = cycles
@@ -475,17 +461,19 @@ def run(corner, run_dir, whole=False):
             "settling_settle_cycles": settle["settle_cycles"],
         })
         hold = TRANSISTOR_HOLD
-        lock_cycles = settle_lock_time / period if np.isfinite(settle_lock_time) else CYCLE_CAP
-        cycles = int(min(CYCLE_CAP, np.ceil(lock_cycles) + hold + CYCLE_MARGIN))
+        cycles = CI_CYCLES
 
+    window = WINDOW if whole else CI_WINDOW
     figures, trace = transistor_run(run_dir / "transistor", head, netlist, vdd, period, band, code, cycles,
-                                    hold, resolution, delays)
-    out.update(figures)
+                                    hold, resolution, delays, window)
     transistor_locked = transistor_verdict(figures)
-    out["transistor_locked"] = transistor_locked
-    out["locked"] = int(settle_locked == 1 and transistor_locked == 1)
+    figures["transistor_locked"] = transistor_locked
+    figures["locked"] = int(settle_locked == 1 and transistor_locked == 1)
+    out.update(row_names(figures, window))
 
     tap0, errors, updates = trace
+    if not (figures["locked"] == 1 and window == WINDOW):
+        return out, trace
     try:
         transistor_settle = measure.settle_cycles(errors, 10e-12, WINDOW)
         model_settle = model_settling(blocks, period, band, figures["transistor_preset_code"], len(errors))
@@ -497,10 +485,22 @@ def run(corner, run_dir, whole=False):
     return out, trace
 
 
+def row_names(figures, window):
+    """The rows' names only for figures over the last 256 cycles of a run in lock; others are renamed."""
+    if figures["locked"] == 1 and window == WINDOW:
+        return dict(figures)
+    renamed = {}
+    for name, value in figures.items():
+        renamed[f"run_{name}_last{window}" if name in ROW_FIGURES else name] = value
+    return renamed
+
+
 def report(corner, out, whole):
     form = "whole transistor run" if whole else "two-run form"
     print(f"# loop at {corner}, {form}: settling_* figures from the behavioural run; every other figure "
-          f"from the transistor run of {out.get('cycles', 0)} cycles, rows over its last {WINDOW}")
+          f"from the transistor run of {out.get('cycles', 0)} cycles. The rows' figures are printed under "
+          f"their names only from the last {WINDOW} cycles of a transistor run in lock; run_*_lastN figures "
+          f"are over the last N cycles of a run that was not")
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
 

@@ -2,6 +2,7 @@
 import os
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,7 @@ SWEEP = tuple(range(300, 531, 10)) + (533,)
 WANDER_FREQUENCIES = (300e6, 400e6, 533e6)
 WANDER_CYCLES = 100_000
 SEED = 1
+BLOCK_WORKERS = 4
 
 
 class DividerError(ValueError):
@@ -138,13 +140,18 @@ def cpu_seconds():
 
 
 def measure_blocks(run_dir, head, netlist, vdd):
+    """Line table, settling, detector and divider of the corner; the runs are independent and share BLOCK_WORKERS."""
     from betdll import linebench, samplerbench
 
-    timing = divider(run_dir / "divider", head, netlist, vdd)
-    detector = samplerbench.detector(run_dir / "sampler", head, netlist, vdd)
-    line_table = linebench.table(run_dir / "line", head, netlist, vdd, LINE_PERIOD)
-    settle = linebench.settle_updates(run_dir / "settle", head, netlist, vdd)
-    return line_table, settle, detector, timing
+    with ProcessPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        detector = pool.submit(samplerbench.detector, run_dir / "sampler", head, netlist, vdd,
+                               samplerbench.MODEL_RESOLUTION)
+        bands = {band: pool.submit(linebench.characterise, run_dir / "line", head, netlist, vdd, LINE_PERIOD, band)
+                 for band in linebench.BANDS}
+        settle = pool.submit(linebench.settle_updates, run_dir / "settle", head, netlist, vdd)
+        timing = pool.submit(divider, run_dir / "divider", head, netlist, vdd)
+        line_table = {band: future.result() for band, future in bands.items()}
+        return line_table, settle.result(), detector.result(), timing.result()
 
 
 def corner_params(run_dir, head, netlist, vdd):

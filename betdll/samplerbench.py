@@ -21,6 +21,7 @@ BIAS_CURRENT = 150e-6
 SPAN = 150e-12
 POINTS = 7
 RESOLUTION = 1e-12
+MODEL_RESOLUTION = 5e-12
 MAX_RUNS = 8
 
 
@@ -230,7 +231,7 @@ def run_tests(run_dir, head, netlist, vdd, tests, lead, lag, name):
     return [(skew, result) for (prime, skew), result in zip(tests, found)]
 
 
-def detector(run_dir, head, netlist, vdd):
+def detector(run_dir, head, netlist, vdd, resolution=RESOLUTION):
     """Decision point of the sampler after a 1 and after a 0, as data minus clock edge at the pins.
 
     A positive offset means that a tap crossing vdd/2 that long after the clock still reads as risen.
@@ -254,7 +255,7 @@ def detector(run_dir, head, netlist, vdd):
     prime_for = {1: "lead" if sign == 1 else "lag", 0: "lag" if sign == 1 else "lead"}
     for count in range(1, MAX_RUNS + 1):
         brackets = {previous: flip(points[previous]) for previous in (0, 1)}
-        if all(abs(high[1] - low[1]) <= RESOLUTION for low, high in brackets.values()):
+        if all(abs(high[1] - low[1]) <= resolution for low, high in brackets.values()):
             break
         tests = []
         for previous, (low, high) in brackets.items():
@@ -263,7 +264,7 @@ def detector(run_dir, head, netlist, vdd):
         for skew, result in run_tests(run_dir, head, netlist, vdd, tests, -SPAN, SPAN, f"detector{count}"):
             points[result["previous"]].append((skew, result["skew"], result["decision"]))
     else:
-        raise DetectorError(f"decision point not within {RESOLUTION * 1e12:.1f} ps after {MAX_RUNS} runs")
+        raise DetectorError(f"decision point not within {resolution * 1e12:.1f} ps after {MAX_RUNS} runs")
 
     after = {previous: 0.5 * (low[1] + high[1]) for previous, (low, high) in brackets.items()}
     return summary(after[1], after[0], sign)
@@ -284,16 +285,32 @@ def summary(after_one, after_zero, sign):
     }
 
 
+def sign_check(run_dir, head, netlist, vdd):
+    """Sign from one short run with the tap well before and well after the clock; non-zero when it is not +1."""
+    tests = [(prime, skew) for prime in ("lead", "lag") for skew in (-SPAN, SPAN)]
+    found = run_tests(run_dir, head, netlist, vdd, tests, -SPAN, SPAN, "sign")
+    sign = sign_of([(skew, result["skew"], result["decision"]) for skew, result in found])
+    print(f"sign = {sign}")
+    if sign != 1:
+        print("sampler sign -1: a tap that rose before the clock reads low")
+        return 1
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir")
+    parser.add_argument("--sign-check", action="store_true")
     args = parser.parse_args()
     run_dir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sampler" / args.corner)
     vdd = float(os.environ.get("SIGNOFF_VDD", corners()[args.corner]["vdd"]))
     try:
         spice.prepare(run_dir)
         head, netlist = spice.corner_files(run_dir, args.corner, CELLS)
+        if args.sign_check:
+            (run_dir / "decisions.txt").unlink(missing_ok=True)
+            return sign_check(run_dir, head, netlist, vdd)
         figures = detector(run_dir, head, netlist, vdd)
     except (spice.SimulationError, DetectorError, measure.MeasureError) as error:
         print(error, file=sys.stderr)

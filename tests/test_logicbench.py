@@ -124,7 +124,7 @@ def test_measure_assembles_every_corner_from_its_own_runs(tmp_path, monkeypatch)
     def characterise(run_dir, head, netlist, vdd, period, band):
         return {"corner": Path(head).parent.name, "band": band, "vdd": vdd}
 
-    def detector(run_dir, head, netlist, vdd):
+    def detector(run_dir, head, netlist, vdd, resolution):
         return {"corner": Path(head).parent.name, "sign": 1}
 
     monkeypatch.setattr(logicbench, "corner_files", lambda run_dir, corner: (run_dir / "header.spice", "cells"))

@@ -340,3 +340,27 @@ def test_corrected_code_stays_inside_the_range():
 def test_corrected_code_rejects_a_rising_table():
     with pytest.raises(spice.SimulationError):
         loopbench.corrected_code(100, 2.5e-9, 2.55e-9, np.linspace(2.0e-9, 3.0e-9, 256))
+
+
+# row names only for a run in lock over the last 256 cycles
+
+def run_figures(locked):
+    return {"locked": locked, "static_phase_error_ps": 3.0, "strobe_dj_ps": 2.0, "quarter_error_ps": 9.0,
+            "analog_power_mw": 2.5, "judged_votes": 30}
+
+
+def test_row_names_kept_for_a_locked_run_over_256_cycles():
+    assert loopbench.row_names(run_figures(1), 256) == run_figures(1)
+
+
+def test_row_names_moved_for_a_run_not_in_lock():
+    renamed = loopbench.row_names(run_figures(0), 256)
+    assert "static_phase_error_ps" not in renamed and "analog_power_mw" not in renamed
+    assert renamed["run_static_phase_error_ps_last256"] == 3.0
+    assert renamed["judged_votes"] == 30
+
+
+def test_row_names_moved_for_a_short_window_even_in_lock():
+    renamed = loopbench.row_names(run_figures(1), 64)
+    assert "strobe_dj_ps" not in renamed
+    assert renamed["run_strobe_dj_ps_last64"] == 2.0
