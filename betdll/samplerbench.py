@@ -303,7 +303,7 @@ def main():
     parser.add_argument("--dir")
     parser.add_argument("--sign-check", action="store_true")
     args = parser.parse_args()
-    run_dir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sampler" / args.corner)
+    run_dir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sampler" / args.corner).resolve()
     vdd = float(os.environ.get("SIGNOFF_VDD", corners()[args.corner]["vdd"]))
     try:
         spice.prepare(run_dir)

@@ -268,3 +268,25 @@ def test_read_taps_garbled_raises(log):
 def test_pwl_holds_levels_between_changes():
     text = linebench.pwl([0, 1, 1, 0], [0.0, 1e-9, 2e-9, 3e-9], 1.2, edge=50e-12)
     assert text == "pwl(0 0 1e-09 0 1.05e-09 1.2 3e-09 1.2 3.05e-09 0)"
+
+
+# spread check of the band-bit fault
+
+def spread_tables(monkeypatch, odd_stage_ps):
+    stage = np.full(8, 300e-12)
+    stage[3] += odd_stage_ps * 1e-12
+    taps = np.cumsum(stage)[None, :].repeat(3, axis=0)
+    monkeypatch.setattr(linebench, "environment", lambda: ("tt", 1.2, None, "h", "n"))
+    monkeypatch.setattr(linebench, "band_run", lambda run_dir, head, netlist, vdd, band: {"taps": taps})
+
+
+def test_spread_check_passes_an_even_line(monkeypatch, capsys):
+    spread_tables(monkeypatch, 4)
+    assert linebench.spread_check() == 0
+    assert "band_spread_ps = 3.500" in capsys.readouterr().out
+
+
+def test_spread_check_fails_one_stage_on_other_capacitors(monkeypatch, capsys):
+    spread_tables(monkeypatch, 60)
+    assert linebench.spread_check() == 1
+    assert "band spread" in capsys.readouterr().out

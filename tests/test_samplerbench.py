@@ -109,3 +109,32 @@ def test_data_wave_places_rising_edges():
     points = samplerbench.data_wave([0.0, 50e-12], VDD, 2)
     rises = [time for (time, value), (_, after) in zip(points, points[1:]) if value == 0 and after == VDD]
     assert rises == pytest.approx([samplerbench.START, samplerbench.START + PERIOD + 50e-12])
+
+
+# sign check of the swapped-inputs fault
+
+def sign_runs(monkeypatch, early_reads):
+    def run_tests(run_dir, head, netlist, vdd, tests, lead, lag, name):
+        return [(skew, {"skew": skew, "decision": early_reads if skew < 0 else 1 - early_reads, "previous": 0})
+                for _, skew in tests]
+    monkeypatch.setattr(samplerbench, "run_tests", run_tests)
+
+
+def test_sign_check_passes_a_sampler_that_reads_an_early_tap_as_risen(monkeypatch, capsys, tmp_path):
+    sign_runs(monkeypatch, 1)
+    assert samplerbench.sign_check(tmp_path, "h", "n", 1.2) == 0
+    assert "sign = 1" in capsys.readouterr().out
+
+
+def test_sign_check_fails_an_inverted_sampler(monkeypatch, capsys, tmp_path):
+    sign_runs(monkeypatch, 0)
+    assert samplerbench.sign_check(tmp_path, "h", "n", 1.2) == 1
+    assert "sampler sign -1" in capsys.readouterr().out
+
+
+def test_sign_check_fails_a_sampler_that_never_changes(monkeypatch, tmp_path):
+    def run_tests(run_dir, head, netlist, vdd, tests, lead, lag, name):
+        return [(skew, {"skew": skew, "decision": 0, "previous": 0}) for _, skew in tests]
+    monkeypatch.setattr(samplerbench, "run_tests", run_tests)
+    with pytest.raises(DetectorError):
+        samplerbench.sign_check(tmp_path, "h", "n", 1.2)
