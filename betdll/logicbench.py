@@ -20,6 +20,8 @@ CASES = ROOT / "tests" / "logic"
 CASE_MODULE = "ctrl_cases"
 SPEC_CASES = 12
 WORKERS = 3
+# the cases judge the controller, so one coarse run of the sampler bench is enough for each corner's offset
+DETECTOR_RESOLUTION = 50e-12
 
 
 class LogicBenchError(RuntimeError):
@@ -47,8 +49,7 @@ def measure(run_dir, corners_to_measure=CORNERS, workers=WORKERS):
         vdd = corners()[corner]["vdd"]
         head, netlist = files[corner]
         if part == "detector":
-            return samplerbench.detector(run_dir / corner / "sampler", head, netlist, vdd,
-                                         samplerbench.MODEL_RESOLUTION)
+            return samplerbench.detector(run_dir / corner / "sampler", head, netlist, vdd, DETECTOR_RESOLUTION)
         return linebench.characterise(run_dir / corner / f"line_b{part}", head, netlist, vdd, LINE_PERIOD, part)
 
     jobs = [(corner, part) for corner in corners_to_measure for part in ("detector", *linebench.BANDS)]
