@@ -276,7 +276,7 @@ The controller's testbenches (tests/rtl/, Icarus) hold 127 self-checking checks,
 Loop
 ----
 
-The loop bench runs the specification's two-run form at each corner (README, Loop run time), with its transistor run capped at 256 cycles from D = T + 50 ps, so it shows the settling and the signs of votes and corrections but not 256 cycles in lock. The loop rows therefore stand pending, and the capped run's own figures are named run_NAME_last64. ``make loop`` plots the code, gear and phase error of its transistor run (doc/lock_transient.png); the plot has not been made for this release's circuits.
+The loop bench runs the specification's two-run form at each corner (README, Loop run time), with its transistor run capped at 192 cycles from D = T + 50 ps, so it shows the settling and the signs of votes and corrections but not 256 cycles in lock. The loop rows therefore stand pending, and the capped run's own figures are named run_NAME_last64. ``make loop`` plots the code, gear and phase error of its transistor run (doc/lock_transient.png); the plot has not been made for this release's circuits.
 
 These are the jitter of noiseless runs, deterministic only. Random jitter and phase noise are not estimated yet.
 

@@ -130,7 +130,7 @@ The first closed loop was read at review as a designer would read it: netlists, 
    * - L9
      - The whole transistor loop costs 3.3 to 3.5 s of CPU a cycle, about 50 minutes a corner, over the 30 minutes that CI allows a corner.
      - major
-     - The two-run form of L1 and L4 in CI, with preset voltages and a transistor run capped at 256 cycles, because the grown top costs 4 to 8 s of CPU a cycle here and the whole sign-off run must fit CI's time. The rows that need 256 cycles in lock stand pending. The whole loop stays a make target, to be run at every corner once per release and recorded.
+     - The two-run form of L1 and L4 in CI, with preset voltages and a transistor run capped at 192 cycles, because the grown top costs 4 to 8 s of CPU a cycle here and the whole sign-off run must fit CI's time. The rows that need 256 cycles in lock stand pending. The whole loop stays a make target, to be run at every corner once per release and recorded.
      - Loop bench CPU seconds printed. The whole runs have not been made on this release's circuits (pending whole_loop).
    * - L10
      - The line bench stood 6 fF in for the interpolators and was 26 to 33% faster than the assembled top. The interpolators loaded the two taps that they selected, so the delay moved 10 ps between selects and the first spacing was 32 ps short.

@@ -42,7 +42,7 @@ In short, the line now reaches 533 MHz with margin at every corner and its taps 
 The closed transistor loop costs about 4 to 7 s of CPU per reference cycle at T/200 steps, depending on the load of the machine, so the specification's whole run of about 880 cycles takes 60 to 100 minutes a corner. The loop bench therefore uses the specification's two-run form at every corner:
 
 1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv). The line's delay per code in the preset band, the clock skew between clk_rep and tap0, the sampler's decision points after a 1 and after a 0 and its sign, and the DAC's one-code settling all come from the line, sampler and DAC benches that the same script runs at that corner. The real controller RTL closes the loop in d_cosim from the code that gives D = T + 50 ps, through gear 2^2 to 2^5, and must hold 2^5 for 600 cycles with no loss of lock.
-2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there and corrected once by the table's slope), with the controller in d_cosim, and runs 256 reference cycles. Every vote and correction judged (an error beyond the sampler bench's offset plus hysteresis) must have the right sign, with at least one of each judged, the clk_upd edges must come 4T apart, and every en4 pulse must hold exactly one reference edge. The lock rule is the same as the settling run's but with a hold of 256 cycles, which a run of 256 cycles cannot meet, so loop.locked is 0 in CI. The cap keeps the sign-off run inside CI's time on this machine. The rows' figures (static phase error, strobe jitter, power, model agreement) are printed under their names only from the last 256 cycles of a transistor run in lock, and the capped run prints them over its last 64 cycles as run_NAME_last64.
+2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there and corrected once by the table's slope), with the controller in d_cosim, and runs 192 reference cycles. Every vote and correction judged (an error beyond the sampler bench's offset plus hysteresis) must have the right sign, with at least one of each judged, the clk_upd edges must come 4T apart, and every en4 pulse must hold exactly one reference edge. The lock rule is the same as the settling run's but with a hold of 256 cycles, which a run of 192 cycles cannot meet, so loop.locked is 0 in CI. The cap keeps the sign-off run inside CI's time on this machine. The rows' figures (static phase error, strobe jitter, power, model agreement) are printed under their names only from the last 256 cycles of a transistor run in lock, and the capped run prints them over its last 64 cycles as run_NAME_last64.
 
 `make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner, and is the run that can meet the loop rows. It has not been run on this release's circuits.
 
