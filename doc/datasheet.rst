@@ -176,7 +176,7 @@ Against the first loop's line, which the assembled top held to a delay ratio of 
 DAC
 ~~~
 
-From the DAC bench (``python3 -m betdll.dacbench``) on the real line in band 1 at 400 MHz, with code steps through the DAC's own latch.
+From the DAC bench (``python3 -m betdll.dacbench``) in a sign-off run on a clean clone (``signoff run signoff/betdll.toml``), on the real line in band 1 at 400 MHz, with code steps through the DAC's own latch.
 
 .. list-table::
    :header-rows: 1
@@ -186,31 +186,31 @@ From the DAC bench (``python3 -m betdll.dacbench``) on the real line in band 1 a
      - slow
      - fast
    * - current at code 0 / 128 / 255
-     - 99.7 / 145.9 / 191.3 uA
-     - 128.8 / 187.1 / 240.0 uA
+     - 99.7 / 145.8 / 191.2 uA
+     - 128.8 / 186.5 / 237.6 uA
      - 87.1 / 127.9 / 168.2 uA
    * - supply sensitivity at code 128
-     - 0.087% per 10 mV
-     - 0.239% per 10 mV
+     - 0.088% per 10 mV
+     - 0.292% per 10 mV
      - 0.098% per 10 mV
    * - one-code steps moving the wrong way first by over a quarter step
      - 0
-     - 0
+     - 1 (33.6% of the step)
      - 0
    * - worst one-code settling of the line to a quarter step
-     - 13.9 ns
-     - 16.7 ns
-     - 16.6 ns
+     - 14.0 ns
+     - 17.4 ns
+     - 46.0 ns
    * - DAC current settling after a one-code step
      - 2.9 ns
      - 3.1 ns
-     - 2.8 ns
+     - 2.9 ns
    * - strobe time error during a one-code step, beyond the intended move
      - 0.07 ps
-     - 0.05 ps
-     - 0.10 ps
+     - 0.06 ps
+     - 0.09 ps
 
-The first loop's DAC moved the line 3.3 to 4.5 times a one-code step the wrong way first and took 23 to 46 ns to settle. Steering every cell between ibias and a dummy under a cascode, with each cell latched on the same edge, removed the wrong-way moves, and the constant-gm reference took the supply sensitivity from 1.2% to under 0.25% per 10 mV. The line's bias network, not the DAC, now sets the settling.
+The first loop's DAC moved the line 3.3 to 4.5 times a one-code step the wrong way first and took 23 to 46 ns to settle. Steering every cell between ibias and a dummy under a cascode, with each cell latched on the same edge, removed the wrong-way moves at tt and fast, and the constant-gm reference took the supply sensitivity from 1.2% to under 0.3% per 10 mV. At slow one step still moves the wrong way first, because the dummy node sits 50 to 90 mV off ibias near the carries and the current dips for one period after a step. The line's bias network, not the DAC, sets the settling.
 
 Sampler
 ~~~~~~~
