@@ -443,7 +443,6 @@ def run(corner, run_dir, whole=False):
     blocks = measure_blocks(run_dir / "blocks", head, netlist, vdd)
     band, code, delays = preset_point(blocks["table"], period)
     resolution = detector_resolution(blocks["detector"])
-    blocks["dac_settle"] = dac_settle(corner, run_dir / "blocks" / "dac", band)
     out = {"preset_band": band, "preset_code": code, "judged_beyond_ps": resolution * 1e12}
 
     if whole:
@@ -451,6 +450,7 @@ def run(corner, run_dir, whole=False):
         cycles = CYCLE_CAP
         settle_locked = 1
     else:
+        blocks["dac_settle"] = dac_settle(corner, run_dir / "blocks" / "dac", band)
         settle, _ = behavioural.run(run_dir / "settling", vdd, period, band, code, delays, blocks, SETTLING_CYCLES)
         settle_locked, settle_lock_time = lock_held(settle["update_times"], settle["gears"], settle["lols"],
                                                     SETTLING_HOLD, period, settle["stop"])
