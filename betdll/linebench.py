@@ -32,7 +32,9 @@ SETTLE_HOLD_UPDATES = 12
 STEP_UPDATES = 3
 SEARCH_CODE = 16
 STEP_CODE = 20
-LINE_SEGMENTS = ((0, 4), (255, 6))
+# code 0 to 255 in three steps: in one jump the line's delay falls by up to 1.5 ns within a few ns
+# at slow in band 3, and the falling edge of a 400 MHz pulse catches up with its rising edge
+LINE_SEGMENTS = ((0, 4), (48, 3), (128, 3), (255, 6))
 LINE_HOLD_UPDATES = 8
 
 TAPS_EDGE = 8
@@ -322,7 +324,8 @@ def band_run(run_dir, head, netlist, vdd, band):
     """One band at 400 MHz: its search step, its settling, and its delay at codes 16, 0 and 255.
 
     The run starts where band search comes from (code 255 in band 0, else code 16 in the band
-    below), switches to code 16 in this band and holds, then steps to code 0 and to code 255.
+    below), switches to code 16 in this band and holds, then steps to code 0 and up to code 255
+    through codes 48 and 128.
     The bias takes about 5 ns to follow a code step, so each code is held for several updates
     and the small step comes first. The settling is counted in updates at 533 MHz. The run
     itself is at 400 MHz because band 3 at code 0 is longer than 1.5 periods at 533 MHz.

@@ -3,9 +3,9 @@
 * constant-gm reference
 xrp1 vbn vgp vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; long for matching, wide to stay saturated at slow
 xrp2 rnb vgp vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xrn1 vbn vbn vss vss sg13_lv_nmos w=9.6u l=4u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u ; 32 cell fingers at 12.5 uA, the diode that every cell mirrors
+xrn1 vbn vbn vss vss sg13_lv_nmos w=9.6u l=4u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u ; 32 cell fingers at 16.6 uA, the diode that every cell mirrors
 xrn2 rnb vbn rs vss sg13_lv_nmos w=38.4u l=4u ng=128 as=7.386p ad=7.296p ps=88.24u pd=87.04u ; four times xrn1
-xrr rs vss vss rppd w=0.5u l=13.5u ; sets 12.5 uA, and 1/(beta r^2) rises at slow and falls at fast
+xrr rs vss vss rppd w=0.5u l=11.7u ; sets 16.6 uA, so that 383 fingers give the full-scale current that 511 gave, and 1/(beta r^2) rises at slow and falls at fast
 
 * amplifier on the core drains
 * it holds rnb at vbn and drives the pmos gates, so neither mirror half sees the supply
@@ -25,7 +25,7 @@ xsi vgp su vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.
 * cascode bias
 xcp vcas vgp vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xcn vcas vcas rc vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; same current density as every cascode
-xcr rc vss vss rppd w=0.5u l=18u ; 0.12 V across the cells at tt, clear of the line's diode at slow
+xcr rc vss vss rppd w=0.5u l=13.5u ; 0.12 V across the cells at tt, clear of the line's diode at slow
 xcd vcas vss cap_cmim w=8u l=8u
 
 * latch clock
@@ -334,13 +334,13 @@ xcwnb0 onb0 vss cparasitic c=5f
 xcwfb0 offb0 vss cparasitic c=5f
 
 * fixed part
-xcmin cmin vbn vss vss sg13_lv_nmos w=76.8u l=4u ng=256 as=14.68p ad=14.59p ps=175.3u pd=174.1u ; 256 fingers give imin
-xkmin ibias vcas cmin vss sg13_lv_nmos w=256u l=2u ng=64 as=49.84p ad=48.64p ps=288.9u pd=280.3u ; long, because two thirds of the current pass it
+xcmin cmin vbn vss vss sg13_lv_nmos w=38.4u l=4u ng=128 as=7.386p ad=7.296p ps=88.24u pd=87.04u ; 128 fingers give imin, a span of 383/128 = 3 so the slow corner's band span reaches 1.5
+xkmin ibias vcas cmin vss sg13_lv_nmos w=256u l=2u ng=64 as=49.84p ad=48.64p ps=288.9u pd=280.3u ; long, because a third to all of the current passes it
 
 * current cells, steered to ibias or to the dummy load
 * the cell stays on through a switch-over, so neither vbn nor vcas sees its charge
 xct1 ct1 vbn vss vss sg13_lv_nmos w=4.8u l=4u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u ; 16 fingers a unit
-xkt1 kt1 vcas ct1 vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 0.78 uA a square, like xcn
+xkt1 kt1 vcas ct1 vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 1.04 uA a square, like xcn
 xst1 ibias ont1 kt1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; one switch size everywhere for equal edges
 xsdt1 dummy offt1 kt1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xct2 ct2 vbn vss vss sg13_lv_nmos w=4.8u l=4u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
