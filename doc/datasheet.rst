@@ -76,33 +76,33 @@ The figures of the rows are those of the sign-off run (``signoff run signoff/bet
      - run
    * - line_covers_533 (f_high)
      - 533 MHz min
-     - 984
-     - 770
-     - 1137
+     - 858
+     - 749
+     - 911
      - line bench
    * - line_covers_300 (f_low)
      - 300 MHz max
-     - 307.3
-     - 304.6
-     - 329.1
-     - line bench (missed)
+     - 255.5
+     - 272.0
+     - 274.7
+     - line bench
    * - band0_capture
      - 533 MHz min
-     - 1093
-     - 1016
-     - 1154
+     - 699
+     - 752
+     - 695
      - line bench
    * - band_overlap
      - 10% min
-     - 19.6%
-     - -92.8%
-     - 37.6%
-     - line bench (missed at slow)
+     - 75.5%
+     - 66.1%
+     - 77.6%
+     - line bench
    * - line_fast_floor
      - 250 MHz min, fast
      -
      -
-     - 329.1
+     - 274.7
      - line bench
    * - tap_spacing, worst of 10 samples
      - 20 ps max
@@ -139,39 +139,41 @@ Delay D from tap0 to tap8 on the assembled line (gate, replica stages, the real 
      - slow
      - fast
    * - D(0, 255)
-     - 1.016
-     - 1.298
-     - 0.879
+     - 1.166
+     - 1.335
+     - 1.098
    * - D(0, 0)
-     - 1.372
-     - 1.476
-     - 1.300
+     - 2.147
+     - 1.995
+     - 2.159
    * - D(3, 0)
-     - 3.254
-     - 3.283
-     - 3.038
+     - 3.914
+     - 3.676
+     - 3.640
    * - span in a band
-     - 1.35 to 1.51
-     - 1.14 to 1.24
-     - 1.48 to 1.57
-   * - adjacent band maxima ratio
-     - 1.32 to 1.36
-     - 1.30 to 1.31
-     - 1.31 to 1.34
+     - 1.84 to 1.96
+     - 1.49 to 1.70
+     - 1.96 to 2.02
+   * - adjacent band ratio at code 0
+     - 1.21 to 1.24
+     - 1.21 to 1.24
+     - 1.15 to 1.23
    * - largest one-code step in range
-     - 7.5 ps
-     - 5.6 ps
-     - 7.2 ps
+     - 12.5 ps
+     - 11.8 ps
+     - 13.3 ps
    * - settling after 255 to 16 and after a band switch
-     - 8 updates
-     - 10 updates
-     - 10 updates
+     - 9 updates
+     - 9 updates
+     - 9 updates
    * - band_spread_ps (bands 1 and 2)
-     - 5.0 ps
-     - 2.4 ps
-     - 5.6 ps
+     - 6.4 ps
+     - 4.9 ps
+     - 8.5 ps
 
-Against the first loop's line, which the assembled top held to a delay ratio of about 2.3 at each corner, three changes gave the range. Starving only the first inverter, with the second a plain inverter, raised the share of the delay that the starving current sets. Wide starving devices at 0.5 um keep the virtual rail small. Thermometer band capacitors on the starved node gave even band steps with a separately sized band 3. The range still falls short at two ends. At slow the span in a band is only 1.14 to 1.24, because the DAC's new reference raises the current by 29% there while the stage's fixed part is slowest, so the bands do not overlap. At every corner D(3, 0) is short of the 3.333 ns of 300 MHz, because band 3 was sized for the architecture's schematic target at fast (2.9 to 3.25 ns), which assumes the extraction slowdown of the drawn line.
+Against the first loop's line, which the assembled top held to a delay ratio of about 2.3 at each corner, these changes gave the range. Starving only the first inverter, with the second a plain inverter, raised the share of the delay that the starving current sets. Wide starving devices at 0.5 um keep the virtual rail small. Thermometer band capacitors on the starved node gave even band steps with a separately sized band 3. At slow this was not enough: the DAC's constant-gm reference gives its highest current there, the 5 um switch devices of the starved inverter then limited the current themselves, and the span in a band fell to 1.14 to 1.24, so the bands did not overlap. Doubling the switch devices (10 and 5 um) let the starving devices set the current again, and halving the DAC's fixed part (128 of 383 fingers, a DAC span of 3, with the reference raised to 16.6 uA to keep the full-scale current) made the starved part of the delay dominant at the low codes. The span in a band at slow rose to 1.49 to 1.70. The wider spans at tt and fast then allowed band steps of about 1.2 (15, 15.4 and 22 fF), with band 3's step set so that D(3, 0) lies between 300 MHz at slow and 250 MHz at fast. The cost is a larger code step at the low codes, where the delay goes as the inverse of the current: 12 to 13 ps at most for the whole line, a quarter of that on the strobe.
+
+The line bench's code sequence in each band steps from code 0 to 255 through codes 48 and 128. In one jump the delay in band 3 fell by up to 1.5 ns within a few ns, and the falling edge of a 400 MHz pulse caught up with its rising edge along the line. The loop's code moves one step an update, so this only concerns the bench. The largest drift between the last two three-cycle windows of a code is 118 to 135 ps, on the intermediate codes, which are held for only three updates after a large step.
 
 DAC
 ~~~

@@ -43,3 +43,19 @@ still reaches 15 %, because the band ratios sit at 1.31 to 1.36.
 Because D(3, 0) changes little from tt to fast, the schematic target of 2.9 to
 3.25 ns at fast leaves D(3, 0) at 3.25 ns at tt, so the schematic line reaches
 307 MHz at tt, not 300 MHz. The target assumes a 20 % slowdown on extraction.
+
+The third attempt closed both ends (see the note on the slow span for the trials). The switch
+devices of the starved inverter are twice as wide, the DAC's fixed part is halved to a span of 3
+with the reference raised to keep the full-scale current, and the band steps are 15, 15.4 and
+22 fF. Line bench, schematic, one corner at a time on that design:
+
+=======  =========  =======  =======  ===========  ================  =======
+corner   D(0, 255)  D(0, 0)  D(3, 0)  span         ratios at code 0  overlap
+=======  =========  =======  =======  ===========  ================  =======
+tt       1.166      2.147    3.914    1.84 - 1.96  1.21 - 1.24       75.5 %
+slow     1.335      1.995    3.676    1.49 - 1.70  1.21 - 1.24       66.1 %
+fast     1.098      2.159    3.640    1.96 - 2.02  1.15 - 1.23       77.6 %
+=======  =========  =======  =======  ===========  ================  =======
+
+D(3, 0) at fast now sits 9 % above 3.333 ns and 9 % below the 4 ns of 250 MHz, which leaves the
+extraction slowdown of the drawn line to be measured and the band 3 step retuned to it.

@@ -35,3 +35,25 @@ devices raise the span at tt to 1.43, but both slow the line at tt and fast by
 about 13 %, which moves D(3, 0) at fast past 3.25 ns. No change was kept. A DAC
 whose current does not rise at slow, or a stage whose fixed part tracks the
 process less, is needed to close this corner.
+
+Fix
+---
+
+Operating points at slow showed that at the top codes the 5 um and 2.5 um switch devices of the
+starved inverter (0.13 um long) carried about 0.5 mA with a large drop, so they, not the starving
+devices, set the current. The wider starving nmos of the trials above could not help for that
+reason. Three changes closed the corner, tried first on 8-update holds of band 0 and band 3
+(D in ns at codes 255 and 0):
+
+============================================================  =====  =====  =====
+change, at slow                                               c255   c0     span
+============================================================  =====  =====  =====
+line as it stood                                              1.292  1.471  1.14
+DAC fixed part 128 instead of 256 fingers (span 3)            1.351  1.979  1.46
+the same with the reference raised to 16.6 uA                 1.301  1.736  1.33
+both, and switch devices of 10 and 5 um                       1.317  1.960  1.49
+============================================================  =====  =====  =====
+
+The last row was kept, and the band steps were then cut to about 1.2 (15, 15.4 and 22 fF)
+because the span at tt and fast rose to near 2. On the line bench the span in a band at slow is
+now 1.49 to 1.70 and the least overlap is 66.1 % (tt 75.5 %, fast 77.6 %).
