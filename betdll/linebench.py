@@ -294,8 +294,12 @@ def settle_schedule():
 
 
 def settle_updates(run_dir, head, netlist, vdd):
-    """Updates at 533 MHz until the line is within one code step of its final delay, worst event."""
-    period = SETTLE_PERIOD
+    """Updates at 533 MHz until the line is within one code step of its final delay, worst event.
+
+    The run itself is at 400 MHz. At 533 MHz band 3 at code 16 is near two periods long at
+    fast, and the high time drifts along the line until pulses merge.
+    """
+    period = PERIOD
     update = UPDATE_PERIODS * period
     schedule, events, end = settle_schedule()
     stop = 0.2e-9 + end * update + period / 2
@@ -316,7 +320,7 @@ def settle_updates(run_dir, head, netlist, vdd):
         inside = tap0 < hold_end
         starts, means = update_mean(tap0[inside], delays[inside])
         elapsed = settle_time(starts, means, change, tolerance, AVERAGE_CYCLES)
-        worst = max(worst, math.ceil(elapsed / update - 1e-9))
+        worst = max(worst, math.ceil(elapsed / (UPDATE_PERIODS * SETTLE_PERIOD) - 1e-9))
     return float(worst)
 
 

@@ -37,9 +37,12 @@ xs6 vdd vss tap5 tap6 ibias nbias b0i b1i stage
 xs7 vdd vss tap6 tap7 ibias nbias b0i b1i stage
 xs8 vdd vss tap7 tap8 ibias nbias b0i b1i stage
 
-* dummy stage gives tap8 the next-stage load of every other tap
+* dummy stages give tap8 and clk_rep the next-stage load of every other tap
+* without the second, clk_rep led tap0 by about 30 ps and the model locked that much short
 xsd vdd vss tap8 dummy ibias nbias b0i b1i stage
 xwd dummy vss cparasitic c=10f
+xsdc vdd vss clk_rep dummy_clk ibias nbias b0i b1i stage
+xwdc dummy_clk vss cparasitic c=10f
 
 * tap and replica wires
 * the tap buffers of every tap, tap0 and clk_rep included, are placed in the top
