@@ -106,22 +106,53 @@ The figures of the rows are those of the sign-off run (``signoff run signoff/bet
      - line bench
    * - tap_spacing, worst of 10 samples
      - 20 ps max
-     - 7.95 ps
+     - 10.76 ps
      -
      -
      - taps bench, seeds 1 to 10
    * - interp_inl
      - 20 ps max, slow
-     - 4.16 ps
-     - 5.5 ps
-     - 12.92 ps
+     - 4.16 ps *
+     - 4.33 ps
+     - 12.92 ps *
      - interp bench
-   * - model and loop rows
+   * - strobe_wander
+     - 8 ps max
+     - 3.06 ps
+     - 3.02 ps
+     - 3.69 ps
+     - model bench
+   * - lock_time (300 MHz)
+     - 25 us max
+     - 3.91 us
+     - 3.05 us
+     - 3.43 us
+     - model bench
+   * - lock_sweep (300 to 533 MHz)
+     - 0 failures
+     - 0
+     - 0
+     - 0
+     - model bench
+   * - logic_bench, logic_bench_cases
+     - 0 of 12 fail
+     - 0 of 12 (all corners' models in one run)
+     -
+     -
+     - logic bench
+   * - loop rows
      -
      -
      -
      -
-     - sign-off run; see signoff/pending for those not met
+     - sign-off run; pending (capped transistor run)
+
+The figures marked * are from the previous release's line (DAC span of 2), not rerun on this one
+before the sign-off run. The model bench's figures come from its own block simulations at each
+corner (schematic) and the z-domain model; the wander run uses a sampler noise of 0.5 ps rms and a
+reference jitter of 1 ps rms, both estimates. Across the lock sweep the largest static error in
+lock on the model is 7.0, 5.1 and 3.4 ps at tt, slow and fast. The logic bench ran its twelve cases
+of the specification and its eight cases of the review with no failure and no miss.
 
 Block figures
 -------------
@@ -172,6 +203,8 @@ Delay D from tap0 to tap8 on the assembled line (gate, replica stages, the real 
      - 8.5 ps
 
 Against the first loop's line, which the assembled top held to a delay ratio of about 2.3 at each corner, these changes gave the range. Starving only the first inverter, with the second a plain inverter, raised the share of the delay that the starving current sets. Wide starving devices at 0.5 um keep the virtual rail small. Thermometer band capacitors on the starved node gave even band steps with a separately sized band 3. At slow this was not enough: the DAC's constant-gm reference gives its highest current there, the 5 um switch devices of the starved inverter then limited the current themselves, and the span in a band fell to 1.14 to 1.24, so the bands did not overlap. Doubling the switch devices (10 and 5 um) let the starving devices set the current again, and halving the DAC's fixed part (128 of 383 fingers, a DAC span of 3, with the reference raised to 16.6 uA to keep the full-scale current) made the starved part of the delay dominant at the low codes. The span in a band at slow rose to 1.49 to 1.70. The wider spans at tt and fast then allowed band steps of about 1.2 (15, 15.4 and 22 fF), with band 3's step set so that D(3, 0) lies between 300 MHz at slow and 250 MHz at fast. The cost is a larger code step at the low codes, where the delay goes as the inverse of the current: 12 to 13 ps at most for the whole line, a quarter of that on the strobe.
+
+clk_rep drives a dummy stage, as tap8 does, so that it carries the same load as tap0. Without it clk_rep led tap0 by about 30 ps once the stage's input devices were widened, and the model locked that much short.
 
 The line bench's code sequence in each band steps from code 0 to 255 through codes 48 and 128. In one jump the delay in band 3 fell by up to 1.5 ns within a few ns, and the falling edge of a 400 MHz pulse caught up with its rising edge along the line. The loop's code moves one step an update, so this only concerns the bench. The largest drift between the last two three-cycle windows of a code is 118 to 135 ps, on the intermediate codes, which are held for only three updates after a large step.
 
@@ -285,8 +318,8 @@ These are the jitter of noiseless runs, deterministic only. Random jitter and ph
 Known limitations
 -----------------
 
-- The line does not reach 300 MHz at any corner on the schematic, and its bands do not overlap at the slow corner, so 400 MHz cannot lock there and the model's lock rows fail.
-- The line's bias settles a one-code step in 14 to 17 ns, over the half update (3.75 ns at 533 MHz) that the plan gives it.
+- The line's bias settles a one-code step in about 18 ns at tt and slow, over the half update (3.75 ns at 533 MHz) that the plan gives it.
+- The high time of the line's pulses shrinks by 10 to 34 ps a stage at 400 MHz, so the strobe's duty cycle depends on the band and code.
 - At the fast corner the interpolator's fine range is 21 ps longer than a tap spacing and its falling-edge INL is 30 ps.
 - The strobe and clkout interpolators share one tap buffer per tap, so the clkout edge moves by up to 37 ps when the strobe select changes (interpolator bench, tt).
 - strobe_sel and strobe_fine move one step per update in the controller, but no tap-side retiming loads them only while the old and new taps are low.

@@ -115,7 +115,7 @@ The first closed loop was read at review as a designer would read it: netlists, 
    * - L6
      - The line's whole range was a delay ratio of about 2.3 at each corner where the rows need about 3.6. Most of the stage delay was unstarved, the starving devices' drain capacitance fed the virtual rails, the DAC span was 1.9, two additive band bits gave uneven steps, and the supply-tracking DAC reference widened the corner spread from 1.67 to 2.0.
      - blocking
-     - A stage whose delay the starving current sets, less rail capacitance at the same matching area, thermometer band steps decoded from the two band bits, and a bias reference that neither tracks the supply nor widens the corner spread.
+     - A stage whose delay the starving current sets, with switch devices wide enough that the starving devices, not they, set the current at slow; a DAC span of 3 (128 fixed fingers of 383); less rail capacitance at the same matching area; thermometer band steps of about 1.2 decoded from the two band bits; and a constant-gm bias reference that does not track the supply. The line bench meets every range row at tt, slow and fast on the schematic.
      - Line bench at every corner (range, capture, overlap and code-step rows), doc/tuning_curves.png, ripple bench.
    * - L7
      - The sampler decided 35 to 57 ps late on real edges, and its decision depended on the previous one by 7 to 19 ps, because the latch's aperture was compensated on the data side alone and the SR latch loaded the latch nodes by its own state.
@@ -131,7 +131,7 @@ The first closed loop was read at review as a designer would read it: netlists, 
      - The whole transistor loop costs 3.3 to 3.5 s of CPU a cycle, about 50 minutes a corner, over the 30 minutes that CI allows a corner.
      - major
      - The two-run form of L1 and L4 in CI, with preset voltages and a transistor run capped at 192 cycles, because the grown top costs 4 to 8 s of CPU a cycle here and the whole sign-off run must fit CI's time. The rows that need 256 cycles in lock stand pending. The whole loop stays a make target, to be run at every corner once per release and recorded.
-     - Loop bench CPU seconds printed. The whole runs have not been made on this release's circuits (pending whole_loop).
+     - Loop bench CPU seconds printed. ``make loop-full`` at tt was started on this release's circuits; its result, and which corners were not run, are in the README (pending whole_loop).
    * - L10
      - The line bench stood 6 fF in for the interpolators and was 26 to 33% faster than the assembled top. The interpolators loaded the two taps that they selected, so the delay moved 10 ps between selects and the first spacing was 32 ps short.
      - blocking

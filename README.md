@@ -35,7 +35,7 @@ ref_in ─► refrx ─┬─► gate (en=1)   ─► replica stage ─► tap0 
 
 The figures of the specification's rows, at each corner, are those of `signoff run signoff/betdll.toml` and are recorded in doc/datasheet.rst with the run that made each. Every analog figure is from schematic simulation; nothing is extracted yet. signoff/pending lists every row that is not met or not built, with its reason.
 
-In short, the line now reaches 533 MHz with margin at every corner and its taps are spaced within 8 ps of T/8 under mismatch, the sampler's decision point lies within 5 ps of its clock at every corner, the interpolator's INL at slow is 5.5 ps, and the controller, reset test and logic bench are built. The line misses 300 MHz at every corner (D(3, 0) is 3.04 to 3.28 ns against 3.33 ns) and its bands do not overlap at the slow corner, so the loop cannot lock at 400 MHz at slow, and the model's lock rows and four of the logic bench's twelve cases fail. The line's bias settles a one-code step in 14 to 17 ns, not within half an update.
+In short, the line reaches 300 and 533 MHz with overlapping bands at every corner on the schematic (D(3, 0) from 3.64 to 3.91 ns, least overlap 66%), its taps are spaced within 20 ps of T/8 under mismatch, the sampler's decision point lies within 5 ps of its clock at every corner, and the interpolator's INL at slow is 4.3 ps. On the model, fitted at each corner to the block benches, the loop locks at 300 MHz within 3.1 to 3.9 us from reset, locks from reset at every point from 300 to 533 MHz, and its strobe wanders 3.0 to 3.7 ps peak to peak. The controller's twelve specification cases and eight review cases pass in the logic bench. The line's bias settles a one-code step in about 18 ns, not within half an update, and the capped transistor loop run in CI cannot show 256 cycles in lock, so the loop rows stand pending.
 
 ## Loop run time
 
