@@ -211,7 +211,7 @@ The line bench's code sequence in each band steps from code 0 to 255 through cod
 DAC
 ~~~
 
-From the DAC bench (``python3 -m betdll.dacbench``) in a sign-off run on a clean clone (``signoff run signoff/betdll.toml``), on the real line in band 1 at 400 MHz, with code steps through the DAC's own latch.
+From the DAC bench (``python3 -m betdll.dacbench``), run one corner at a time on the real line in band 1 at 400 MHz, with code steps through the DAC's own latch. The tt run was made before clk_rep got its dummy stage, slow and fast after.
 
 .. list-table::
    :header-rows: 1
@@ -221,31 +221,31 @@ From the DAC bench (``python3 -m betdll.dacbench``) in a sign-off run on a clean
      - slow
      - fast
    * - current at code 0 / 128 / 255
-     - 99.7 / 145.8 / 191.2 uA
-     - 128.8 / 186.5 / 237.6 uA
-     - 87.1 / 127.9 / 168.2 uA
+     - 63.5 / 118.5 / 172.5 uA
+     - 83.1 / 153.2 / 216.2 uA
+     - 55.1 / 103.6 / 151.5 uA
    * - supply sensitivity at code 128
-     - 0.088% per 10 mV
-     - 0.292% per 10 mV
-     - 0.098% per 10 mV
+     - 0.093% per 10 mV
+     - 0.246% per 10 mV
+     - 0.092% per 10 mV
    * - one-code steps moving the wrong way first by over a quarter step
-     - 0
-     - 1 (33.6% of the step)
-     - 0
+     - 0 (worst 1.8%)
+     - 0 (worst 9.2%)
+     - 0 (worst 0%)
    * - worst one-code settling of the line to a quarter step
-     - 14.0 ns
-     - 17.4 ns
-     - 46.0 ns
+     - 17.9 ns
+     - 18.6 ns
+     - 17.7 ns
    * - DAC current settling after a one-code step
-     - 2.9 ns
-     - 3.1 ns
-     - 2.9 ns
+     - 2.8 ns
+     - 3.0 ns
+     - 2.7 ns
    * - strobe time error during a one-code step, beyond the intended move
-     - 0.07 ps
-     - 0.06 ps
+     - 0.10 ps
+     - 0.14 ps
      - 0.09 ps
 
-The first loop's DAC moved the line 3.3 to 4.5 times a one-code step the wrong way first and took 23 to 46 ns to settle. Steering every cell between ibias and a dummy under a cascode, with each cell latched on the same edge, removed the wrong-way moves at tt and fast, and the constant-gm reference took the supply sensitivity from 1.2% to under 0.3% per 10 mV. At slow one step still moves the wrong way first, because the dummy node sits 50 to 90 mV off ibias near the carries and the current dips for one period after a step. The line's bias network, not the DAC, sets the settling.
+The DAC has a fixed part of 128 unit fingers and 255 binary-weighted fingers above it, so its span is 3 by design and 2.6 to 2.75 as measured on the line's diode. Its constant-gm reference sets 16.6 uA at tt. The first loop's DAC moved the line 3.3 to 4.5 times a one-code step the wrong way first and took 23 to 46 ns to settle. Steering every cell between ibias and a dummy under a cascode, with each cell latched on the same edge, removed the wrong-way moves, and the constant-gm reference took the supply sensitivity from 1.2% to under 0.3% per 10 mV. The line's bias network, not the DAC, sets the settling (failure note "Line bias too slow for a one-code step").
 
 Sampler
 ~~~~~~~
@@ -260,21 +260,23 @@ From the sampler bench (``python3 -m betdll.samplerbench``): gate, replica stage
      - slow
      - fast
    * - decision point after a 1 / after a 0
-     - 2.90 / 2.90 ps
-     - 3.97 / 4.12 ps
+     - 2.90 / 2.90 ps *
+     - 4.30 / 4.27 ps
      - 1.76 / 1.76 ps
    * - offset (mean)
-     - 2.90 ps
-     - 4.05 ps
-     - 1.76 ps
+     - 2.90 ps *
+     - 4.29 ps
+     - 1.76 ps *
    * - hysteresis
-     - 0.01 ps
-     - 0.15 ps
-     - 0.00 ps
+     - 0.01 ps *
+     - 0.03 ps
+     - 0.00 ps *
    * - sign
      - +1
      - +1
      - +1
+
+The figures marked * are from the previous release's stage, not rerun before the sign-off run.
 
 The first loop's sampler decided 35 to 57 ps late, depending on the previous decision by up to 19 ps. Comparing the clock with vref on a second input pair gives both paths one aperture, and buffering the latch nodes removed the dependence on the previous decision.
 

@@ -35,7 +35,7 @@ ref_in ─► refrx ─┬─► gate (en=1)   ─► replica stage ─► tap0 
 
 The figures of the specification's rows, at each corner, are those of `signoff run signoff/betdll.toml` and are recorded in doc/datasheet.rst with the run that made each. Every analog figure is from schematic simulation; nothing is extracted yet. signoff/pending lists every row that is not met or not built, with its reason.
 
-In short, the line reaches 300 and 533 MHz with overlapping bands at every corner on the schematic (D(3, 0) from 3.64 to 3.91 ns, least overlap 66%), its taps are spaced within 20 ps of T/8 under mismatch, the sampler's decision point lies within 5 ps of its clock at every corner, and the interpolator's INL at slow is 4.3 ps. On the model, fitted at each corner to the block benches, the loop locks at 300 MHz within 3.1 to 3.9 us from reset, locks from reset at every point from 300 to 533 MHz, and its strobe wanders 3.0 to 3.7 ps peak to peak. The controller's twelve specification cases and eight review cases pass in the logic bench. The line's bias settles a one-code step in about 18 ns, not within half an update, and the capped transistor loop run in CI cannot show 256 cycles in lock, so the loop rows stand pending.
+In short, the line reaches 300 and 533 MHz with overlapping bands at every corner on the schematic (D(3, 0) from 3.64 to 3.91 ns, least overlap 66%), its taps are spaced within 10.8 ps of T/8 under mismatch at tt, the sampler's decision point lies within 5 ps of its clock at every corner, and the interpolator's INL at slow is 4.3 ps. On the model, fitted at each corner to the block benches, the loop locks at 300 MHz within 3.1 to 3.9 us from reset, locks from reset at every point from 300 to 533 MHz, and its strobe wanders 3.0 to 3.7 ps peak to peak. The controller's twelve specification cases and eight review cases pass in the logic bench. The line's bias settles a one-code step in about 18 ns, not within half an update, and the capped transistor loop run in CI cannot show 256 cycles in lock, so the loop rows stand pending.
 
 ## Loop run time
 
@@ -44,7 +44,7 @@ The closed transistor loop costs about 4 to 7 s of CPU per reference cycle at T/
 1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv). The line's delay per code in the preset band, the clock skew between clk_rep and tap0, the sampler's decision points after a 1 and after a 0 and its sign, and the DAC's one-code settling all come from the line, sampler and DAC benches that the same script runs at that corner. The real controller RTL closes the loop in d_cosim from the code that gives D = T + 50 ps, through gear 2^2 to 2^5, and must hold 2^5 for 600 cycles with no loss of lock.
 2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there and corrected once by the table's slope), with the controller in d_cosim, and runs 192 reference cycles. Every vote and correction judged (an error beyond the sampler bench's offset plus hysteresis) must have the right sign, with at least one of each judged, the clk_upd edges must come 4T apart, and every en4 pulse must hold exactly one reference edge. The lock rule is the same as the settling run's but with a hold of 256 cycles, which a run of 192 cycles cannot meet, so loop.locked is 0 in CI. The cap keeps the sign-off run inside CI's time on this machine. The rows' figures (static phase error, strobe jitter, power, model agreement) are printed under their names only from the last 256 cycles of a transistor run in lock, and the capped run prints them over its last 64 cycles as run_NAME_last64.
 
-`make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner, and is the run that can meet the loop rows. It has not been run on this release's circuits.
+`make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner, and is the run that can meet the loop rows. On this release's circuits it was started at tt alongside the sign-off run and had not finished when the release was made, so no whole-loop figure is recorded here. It was not run at slow or fast.
 
 ## Use
 
