@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from betdll.corners import ROOT, header
@@ -26,7 +27,12 @@ class LineOutOfRange(Exception):
 def prepare(run_dir):
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(os.path.expandvars(KIT_INIT), run_dir / ".spiceinit")
+
+    # parallel runs share a folder: a plain copy truncates the file that a starting ngspice reads,
+    # which then runs without the kit's OSDI models, so the copy is renamed into place
+    partial = run_dir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    shutil.copy(os.path.expandvars(KIT_INIT), partial)
+    os.replace(partial, run_dir / ".spiceinit")
     return run_dir
 
 

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -38,3 +40,17 @@ def test_wrdata_rejects_empty_or_one_row(tmp_path, text):
     path.write_text(text)
     with pytest.raises((spice.SimulationError, ValueError)):
         spice.read_wrdata(path)
+
+
+
+def test_prepare_writes_the_spiceinit_elsewhere_and_renames_it(tmp_path, monkeypatch):
+    source = tmp_path / "kit.spiceinit"
+    source.write_text("osdi psp103.osdi\n")
+    monkeypatch.setattr(spice, "KIT_INIT", str(source))
+    written = []
+    copy = spice.shutil.copy
+    monkeypatch.setattr(spice.shutil, "copy", lambda src, dst: written.append(Path(dst)) or copy(src, dst))
+    run_dir = spice.prepare(tmp_path / "run")
+    assert written and all(path.name != ".spiceinit" for path in written)
+    assert (run_dir / ".spiceinit").read_text() == source.read_text()
+    assert [path.name for path in run_dir.iterdir()] == [".spiceinit"]
