@@ -3,26 +3,36 @@ CORNER ?= tt
 CORNERS = tt slow fast
 SIGNOFF_SIM = signoff sim signoff/betdll.toml
 
-.PHONY: all tables line taps dac sampler interp model logic reset loop loop-full tuning test check signoff rtl clean
+.PHONY: all layout extract tables line taps dac sampler interp model logic reset loop loop-full tuning test check signoff rtl clean
 
 all: check
+
+layout:
+	$(PYTHON) layout/dline.py --out build/gds/dline.gds
+	$(PYTHON) layout/dline.py --stage-only --out build/gds/stage.gds
+
+extract: layout
+	signoff extract signoff/betdll.toml dline stage
+
+doc/layout.png: layout
+	$(PYTHON) layout/plot.py build/gds/dline.gds $@
 
 tables:
 	for corner in $(CORNERS); do $(PYTHON) -m betdll.tables --corner $$corner || exit 1; done
 
-line taps dac sampler interp model:
+line taps dac sampler interp model: layout
 	$(SIGNOFF_SIM) $@ --corner $(CORNER)
 
-logic reset:
+logic reset: extract
 	$(SIGNOFF_SIM) $@
 
-loop:
+loop: extract
 	$(PYTHON) -m betdll.loopbench --two-run --corner $(CORNER) --plot doc/lock_transient.png
 
-loop-full:
+loop-full: extract
 	$(PYTHON) -m betdll.loopbench --corner $(CORNER) --plot build/lock_transient_full_$(CORNER).png
 
-tuning:
+tuning: extract
 	$(PYTHON) -m betdll.tuning
 
 rtl:
@@ -32,8 +42,9 @@ rtl:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/betdll.toml
+# both configurations run, so that a failure of the line's own sign-off still shows the loop's
+signoff: extract
+	signoff run signoff/dline.toml; line=$$?; signoff run signoff/betdll.toml; loop=$$?; test $$line -eq 0 -a $$loop -eq 0
 
 check: test signoff
 

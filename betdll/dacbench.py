@@ -14,7 +14,7 @@ from betdll import spice
 from betdll.corners import ROOT, corners
 from betdll.measure import MeasureError, crossings
 
-CELLS = ["gate", "stage", "tapbuf", "dac"]
+CELLS = ["gate", "dline", "tapbuf", "dac"]
 LINE = ROOT / "circuits" / "dline.sp"
 
 FREQUENCY = 400e6
@@ -76,7 +76,22 @@ def line_instance(ports, band):
 
 
 def includes(head, netlist, line):
+    if Path(line).resolve() == Path(netlist).resolve():
+        return f".include {head}\n.include {netlist}"
     return f".include {head}\n.include {netlist}\n.include {line}"
+
+
+def line_file(run_dir, netlist, line_source):
+    """The file that defines dline: the netlist when it holds the drawn line, else a copy of line_source.
+
+    The copy keeps every run of the corner on the same line, even if its file changes meanwhile.
+    """
+    if Path(line_source) == LINE and re.search(r"^\.subckt\s+dline\s", Path(netlist).read_text(),
+                                                re.MULTILINE | re.IGNORECASE):
+        return Path(netlist)
+    line = run_dir / "dline.sp"
+    shutil.copy(line_source, line)
+    return line
 
 
 def circuit(vdd, band, band_bits, code_sources, ports):
@@ -415,8 +430,7 @@ def one_code_settle(corner, run_dir, band, line_source=LINE):
     vdd = corners()[corner]["vdd"]
     run_dir = spice.prepare(run_dir)
     head, netlist = spice.corner_files(run_dir, corner, CELLS)
-    line = run_dir / "dline.sp"
-    shutil.copy(line_source, line)
+    line = line_file(run_dir, netlist, line_source)
     _, band_bits = line_instance(line_ports(line), band)
     if band >> len(band_bits):
         raise spice.SimulationError(f"band {band} needs more than {len(band_bits)} band bits")
@@ -432,9 +446,7 @@ def run(corner, run_dir, band=BAND, netlist_override=None, line_source=LINE):
     if netlist_override:
         netlist = Path(netlist_override).resolve()
 
-    # every run of the corner sees the same line, even if its file changes meanwhile
-    line = run_dir / "dline.sp"
-    shutil.copy(line_source, line)
+    line = line_file(run_dir, netlist, line_source)
     _, band_bits = line_instance(line_ports(line), band)
     if band >> len(band_bits):
         raise spice.SimulationError(f"band {band} needs more than {len(band_bits)} band bits")

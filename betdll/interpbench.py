@@ -10,8 +10,8 @@ import numpy as np
 from betdll import measure, spice
 from betdll.corners import ROOT, corners
 
-CELLS = ["gate", "stage", "tapbuf", "dac", "interp", "outbuf"]
-HIERARCHY = ["circuits/dline.sp"]
+CELLS = ["gate", "dline", "tapbuf", "dac", "interp", "outbuf"]
+HIERARCHY = []
 PERIOD = 2.5e-9
 START = 0.2e-9
 EDGE = 80e-12

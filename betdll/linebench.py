@@ -12,8 +12,8 @@ import numpy as np
 from betdll import measure, spice
 from betdll.corners import ROOT, corners
 
-CELLS = ["gate", "stage", "tapbuf", "dac"]
-HIERARCHY = ["circuits/dline.sp"]
+CELLS = ["gate", "dline", "tapbuf", "dac"]
+HIERARCHY = []
 CODES = (0, 16, 48, 96, 160, 255)
 BANDS = (0, 1, 2, 3)
 TAPS = 9
@@ -624,12 +624,12 @@ def spacing_run(run_dir, head, netlist, vdd, period=PERIOD):
 
 # command benches
 
-def environment():
+def environment(cells=CELLS, folder="line"):
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ.get("SIGNOFF_VDD", corners()[corner]["vdd"]))
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "line" / corner)).resolve()
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / folder / corner)).resolve()
     spice.prepare(run_dir)
-    head, netlist = spice.corner_files(run_dir, corner, CELLS)
+    head, netlist = spice.corner_files(run_dir, corner, cells)
     return corner, vdd, run_dir, head, netlist
 
 

@@ -12,7 +12,7 @@ import numpy as np
 from betdll import spice
 from betdll.corners import ROOT, corners, header
 
-CELLS = ["gate", "stage", "tapbuf", "dac", "sampler"]
+CELLS = ["gate", "dline", "tapbuf", "dac", "sampler"]
 CORNERS = ("tt", "slow", "fast")
 LINE_PERIOD = 1 / 400e6
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -34,7 +34,7 @@ def corner_files(run_dir, corner):
     head = run_dir / "header.spice"
     head.write_text(header(corner))
     netlist = run_dir / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in CELLS))
+    netlist.write_text("\n".join(spice.cell_text(name) for name in CELLS))
     return head, netlist
 
 

@@ -11,8 +11,8 @@ import numpy as np
 from betdll import measure, spice
 from betdll.corners import ROOT, corners
 
-CELLS = ["refrx", "gate", "div4", "stage", "tapbuf", "dac", "sampler", "interp", "outbuf"]
-HIERARCHY = ["circuits/dline.sp", "circuits/betdll.sp"]
+CELLS = ["refrx", "gate", "div4", "dline", "tapbuf", "dac", "sampler", "interp", "outbuf"]
+HIERARCHY = ["circuits/betdll.sp"]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 COSIM = ROOT / "benches" / "loop" / "cosim.sv"
 

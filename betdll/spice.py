@@ -36,6 +36,19 @@ def prepare(run_dir):
     return run_dir
 
 
+DRAWN = ("dline", "stage")
+
+
+def cell_text(name):
+    """A block's netlist outside signoff: the extracted one for a drawn block, else its schematic."""
+    if name in DRAWN:
+        path = ROOT / "build" / "extracted" / f"{name}.spice"
+        if not path.exists():
+            raise SimulationError(f"{path} is missing: run make extract")
+        return path.read_text()
+    return (ROOT / "circuits" / f"{name}.sp").read_text()
+
+
 def corner_files(run_dir, corner, cells=None):
     """Header and netlist for a corner: signoff's own inside a bench, else built here."""
     run_dir = Path(run_dir).resolve()
@@ -44,12 +57,11 @@ def corner_files(run_dir, corner, cells=None):
     head = run_dir / "header.spice"
     head.write_text(header(corner))
     netlist = run_dir / "cells.spice"
-    text = [(ROOT / "circuits" / f"{name}.sp").read_text() for name in (cells or [])]
-    netlist.write_text("\n".join(text))
+    netlist.write_text("\n".join(cell_text(name) for name in (cells or [])))
     return head, netlist
 
 
-CELLS = ["refrx", "gate", "div4", "stage", "tapbuf", "dac", "sampler", "interp", "outbuf"]
+CELLS = ["refrx", "gate", "div4", "dline", "tapbuf", "dac", "sampler", "interp", "outbuf"]
 
 
 def run(deck, run_dir, name="deck", timeout=3600):

@@ -31,7 +31,7 @@ def plot(results, path):
         for frequency in (linebench.F_HIGH, linebench.F_LOW):
             axis.axhline(1e9 / frequency, color="grey", linestyle="--", linewidth=0.8)
             axis.text(255, 1e9 / frequency, f"{frequency / 1e6:.0f} MHz", ha="right", va="bottom", fontsize=8)
-        axis.set_title(f"{corner}, schematic")
+        axis.set_title(f"{corner}, extracted line")
         axis.set_xlabel("DAC code")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("D, tap0 to tap8 (ns)")

@@ -5,7 +5,7 @@ xrp1 vbn vgp vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=1
 xrp2 rnb vgp vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrn1 vbn vbn vss vss sg13_lv_nmos w=9.6u l=4u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u ; 32 cell fingers at 16.6 uA, the diode that every cell mirrors
 xrn2 rnb vbn rs vss sg13_lv_nmos w=38.4u l=4u ng=128 as=7.386p ad=7.296p ps=88.24u pd=87.04u ; four times xrn1
-xrr rs vss vss rppd w=0.5u l=11.7u ; sets 16.6 uA, so that 383 fingers give the full-scale current that 511 gave, and 1/(beta r^2) rises at slow and falls at fast
+xrr rs vss vss rppd w=0.5u l=11.7u ; sets 16.6 uA, so that full scale (396 fingers) is 3% above that of the first 511-finger design, and 1/(beta r^2) rises at slow and falls at fast
 
 * amplifier on the core drains
 * it holds rnb at vbn and drives the pmos gates, so neither mirror half sees the supply
@@ -334,7 +334,7 @@ xcwnb0 onb0 vss cparasitic c=5f
 xcwfb0 offb0 vss cparasitic c=5f
 
 * fixed part
-xcmin cmin vbn vss vss sg13_lv_nmos w=38.4u l=4u ng=128 as=7.386p ad=7.296p ps=88.24u pd=87.04u ; 128 fingers give imin, a span of 383/128 = 3 so the slow corner's band span reaches 1.5
+xcmin cmin vbn vss vss sg13_lv_nmos w=42.3u l=4u ng=141 as=8.136p ad=8.037p ps=97.2u pd=95.88u ; 141 fingers give imin, a span of 396/141 = 2.8: the drawn line's wiring slows band 0 by a third, and 128 left D(0, 0) outside band 0's capture at tt
 xkmin ibias vcas cmin vss sg13_lv_nmos w=256u l=2u ng=64 as=49.84p ad=48.64p ps=288.9u pd=280.3u ; long, because a third to all of the current passes it
 
 * current cells, steered to ibias or to the dummy load

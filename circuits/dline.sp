@@ -40,20 +40,6 @@ xs8 vdd vss tap7 tap8 ibias nbias b0i b1i stage
 * dummy stages give tap8 and clk_rep the next-stage load of every other tap
 * without the second, clk_rep led tap0 by about 30 ps and the model locked that much short
 xsd vdd vss tap8 dummy ibias nbias b0i b1i stage
-xwd dummy vss cparasitic c=10f
 xsdc vdd vss clk_rep dummy_clk ibias nbias b0i b1i stage
-xwdc dummy_clk vss cparasitic c=10f
 
-* tap and replica wires
-* the tap buffers of every tap, tap0 and clk_rep included, are placed in the top
-xwtap0 tap0 vss cparasitic c=10f
-xwtap1 tap1 vss cparasitic c=10f
-xwtap2 tap2 vss cparasitic c=10f
-xwtap3 tap3 vss cparasitic c=10f
-xwtap4 tap4 vss cparasitic c=10f
-xwtap5 tap5 vss cparasitic c=10f
-xwtap6 tap6 vss cparasitic c=10f
-xwtap7 tap7 vss cparasitic c=10f
-xwtap8 tap8 vss cparasitic c=10f
-xwclk_rep clk_rep vss cparasitic c=10f
 .ends dline

@@ -209,3 +209,19 @@ def test_runs_cover_the_carries_and_full_scale_both_ways():
         steps += [(a, b, kind) for a, (b, _, kind) in zip(codes, schedule[1:]) if kind]
     assert {(31, 32), (32, 31), (127, 128), (128, 127)} == {(a, b) for a, b, kind in steps if kind == "one"}
     assert {(0, 255), (255, 0)} == {(a, b) for a, b, kind in steps if kind == "full"}
+
+
+def test_line_comes_from_the_netlist_that_holds_the_drawn_line(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dline vdd vss line_in\n.ends dline\n")
+    assert dacbench.line_file(tmp_path, netlist, dacbench.LINE) == netlist
+    assert dacbench.includes("head.spice", netlist, netlist).count(".include") == 2
+
+
+def test_line_is_copied_when_the_netlist_lacks_it(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dac vdd vss\n.ends dac\n")
+    line = dacbench.line_file(tmp_path, netlist, dacbench.LINE)
+    assert line == tmp_path / "dline.sp"
+    assert line.read_text() == dacbench.LINE.read_text()
+    assert dacbench.includes("head.spice", netlist, line).count(".include") == 3

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from betdll import logicbench, model
+from betdll import logicbench, model, spice
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -62,6 +62,9 @@ def test_corner_files_hold_the_corner_and_the_cells(tmp_path, monkeypatch):
     init = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
     init.mkdir(parents=True)
     (init / ".spiceinit").write_text("* kit init\n")
+
+    # schematics stand in for the extracted line, which a clean clone has not built yet
+    monkeypatch.setattr(spice, "DRAWN", ())
     head, netlist = logicbench.corner_files(tmp_path / "fast", "fast")
     assert "mos_ff" in head.read_text() and ".temp -40" in head.read_text()
     text = netlist.read_text()

@@ -54,3 +54,22 @@ def test_prepare_writes_the_spiceinit_elsewhere_and_renames_it(tmp_path, monkeyp
     assert written and all(path.name != ".spiceinit" for path in written)
     assert (run_dir / ".spiceinit").read_text() == source.read_text()
     assert [path.name for path in run_dir.iterdir()] == [".spiceinit"]
+
+
+def test_drawn_block_reads_its_extracted_netlist(tmp_path, monkeypatch):
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "build" / "extracted" / "dline.spice").write_text("* extracted dline\n")
+    (tmp_path / "circuits" / "dline.sp").write_text("* schematic dline\n")
+    (tmp_path / "circuits" / "gate.sp").write_text("* schematic gate\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    assert spice.cell_text("dline") == "* extracted dline\n"
+    assert spice.cell_text("gate") == "* schematic gate\n"
+
+
+def test_drawn_block_without_extraction_fails(tmp_path, monkeypatch):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "stage.sp").write_text("* schematic stage\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(spice.SimulationError, match="make extract"):
+        spice.cell_text("stage")
