@@ -12,7 +12,7 @@ import numpy as np
 from betdll import spice
 from betdll.corners import ROOT, corners, header
 
-CELLS = ["gate", "dline", "tapbuf", "dac", "sampler"]
+CELLS = ["gate", "dline", "stage", "tapbuf", "dac", "sampler"]
 CORNERS = ("tt", "slow", "fast")
 LINE_PERIOD = 1 / 400e6
 RTL = sorted((ROOT / "rtl").glob("*.sv"))

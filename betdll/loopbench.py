@@ -11,7 +11,7 @@ import numpy as np
 from betdll import measure, spice
 from betdll.corners import ROOT, corners
 
-CELLS = ["refrx", "gate", "div4", "dline", "tapbuf", "dac", "sampler", "interp", "outbuf"]
+CELLS = ["refrx", "gate", "div4", "dline", "stage", "tapbuf", "dac", "sampler", "interp", "outbuf"]
 HIERARCHY = ["circuits/betdll.sp"]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 COSIM = ROOT / "benches" / "loop" / "cosim.sv"

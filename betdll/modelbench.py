@@ -10,7 +10,7 @@ import numpy as np
 from betdll import measure, model, spice
 from betdll.corners import ROOT, corners
 
-CELLS = ["refrx", "gate", "div4", "dline", "tapbuf", "dac", "sampler"]
+CELLS = ["refrx", "gate", "div4", "dline", "stage", "tapbuf", "dac", "sampler"]
 LINE_PERIOD = 1 / 400e6
 DIVIDER_PERIOD = 1 / 400e6
 DIVIDER_CYCLES = 40

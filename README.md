@@ -2,7 +2,7 @@
 
 betdll is an eight-phase delay-locked loop for 300 to 533 MHz. It gives the clock and the quarter-cycle strobe of a DDR-class DRAM PHY, in IHP SG13G2 on sg13_lv devices at 1.2 V (1.14 to 1.26 V, -40 to 125 C). Its loop is the K-counter of the classic all-digital PLL: a sense-amplifier sampler votes early or late on the last tap every fourth reference edge, and split up and down counters of modulus 2^k step an 8-bit bias DAC. A carry raises the code (more current, less delay), a borrow lowers it, and a carry and a borrow in the same update cancel. The modulus shifts from 2^2 while acquiring to 2^5 in lock.
 
-Every analog block is a transistor schematic. The controller is synthesisable SystemVerilog with its start-up sequencer, band search, false-lock check, monitor and register block, and runs in Icarus inside ngspice through d_cosim. A sampled z-domain model takes its parameters from the block benches of each corner. Nothing is drawn yet.
+Every analog block is a transistor schematic, and the delay line is also drawn: layout/dline.py draws it with gdstk around the kit's PCells, and every bench that holds the line simulates its extracted netlist. The controller is synthesisable SystemVerilog with its start-up sequencer, band search, false-lock check, monitor and register block, and runs in Icarus inside ngspice through d_cosim. A sampled z-domain model takes its parameters from the block benches of each corner.
 
 ## Block diagram
 
@@ -22,7 +22,7 @@ ref_in ─► refrx ─┬─► gate (en=1)   ─► replica stage ─► tap0 
 | div4 | circuits/div4.sp | two-bit Johnson counter on falling edges, en4 and clk_upd |
 | stage | circuits/stage.sp | one starved inverter and a plain output inverter, three band capacitors on the starved node in thermometer steps, every unselected capacitor shorted across |
 | tapbuf | circuits/tapbuf.sp | two inverters; two on every tap, tap0 and clk_rep included, one towards the samplers and one towards the interpolators |
-| dline | circuits/dline.sp | eight stages, two replica stages, a dummy stage, bias mirrors with decoupling, band-bit buffers |
+| dline | circuits/dline.sp, layout/dline.py | eight stages, two replica stages, two dummy stages, bias mirrors with decoupling, band-bit buffers; drawn, 288 by 53 um |
 | dac | circuits/dac.sp | constant-gm reference with start-up, 15 thermometer and 4 binary cascoded cells steered between ibias and a dummy, each with its own latch on clk_upd |
 | sampler | circuits/sampler.sp | StrongARM with two input pairs (tap against vref, clock against vref) and equal buffer chains on tap and clock, buffered latch nodes, NOR SR latch |
 | interp | circuits/interp.sp | pair select and eight current units split 8 - f to f on one integrating node, squared by an inverter |
@@ -33,9 +33,9 @@ ref_in ─► refrx ─┬─► gate (en=1)   ─► replica stage ─► tap0 
 
 ## Results
 
-The figures of the specification's rows, at each corner, are those of `signoff run signoff/betdll.toml` and are recorded in doc/datasheet.rst with the run that made each. Every analog figure is from schematic simulation; nothing is extracted yet. signoff/pending lists every row that is not met or not built, with its reason.
+The figures of the specification's rows, at each corner, are those of `signoff run signoff/betdll.toml` and are recorded in doc/datasheet.rst with the run that made each. The benches that hold the delay line simulate its extracted netlist; the other blocks are schematics. `signoff run signoff/dline.toml` signs off the drawn line alone (DRC, LVS, extraction and its tap_spacing row). signoff/pending lists every row that is not met or not built, with its reason.
 
-In short, the line reaches 300 and 533 MHz with overlapping bands at every corner on the schematic (D(3, 0) from 3.64 to 3.91 ns, least overlap 66%), its taps are spaced within 10.8 ps of T/8 under mismatch at tt, the sampler's decision point lies within 5 ps of its clock at every corner, and the interpolator's INL at slow is 4.3 ps. On the model, fitted at each corner to the block benches, the loop locks at 300 MHz within 3.1 to 3.9 us from reset, locks from reset at every point from 300 to 533 MHz, and its strobe wanders 3.0 to 3.7 ps peak to peak. The controller's twelve specification cases and eight review cases pass in the logic bench. The line's bias settles a one-code step in about 18 ns, not within half an update, and the capped transistor loop run in CI cannot show 256 cycles in lock, so the loop rows stand pending.
+In short, the extracted line reaches 300 and 533 MHz with overlapping bands at every corner (D(3, 0) from 3.66 to 4.02 ns, D(0, 255) at most 1.62 ns, least overlap 75%, line bench run outside signoff on the extracted netlist), extraction slows it by 1.5 in band 0 and 1.2 in band 3, its taps are spaced within 14.4 ps of T/8 under mismatch at tt (taps bench, extracted, ten samples), the sampler's decision point lies within 5 ps of its clock at every corner, and the interpolator's INL at slow is 4.3 ps. On the model, fitted at each corner to the block benches, the loop locks at 300 MHz within 3.1 to 3.9 us from reset, locks from reset at every point from 300 to 533 MHz, and its strobe wanders 3.0 to 3.7 ps peak to peak. The controller's twelve specification cases and eight review cases pass in the logic bench. The line's bias settles a one-code step in about 18 ns, not within half an update, and the capped transistor loop run in CI cannot show 256 cycles in lock, so the loop rows stand pending.
 
 ## Loop run time
 
@@ -44,26 +44,29 @@ The closed transistor loop costs about 4 to 7 s of CPU per reference cycle at T/
 1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv). The line's delay per code in the preset band, the clock skew between clk_rep and tap0, the sampler's decision points after a 1 and after a 0 and its sign, and the DAC's one-code settling all come from the line, sampler and DAC benches that the same script runs at that corner. The real controller RTL closes the loop in d_cosim from the code that gives D = T + 50 ps, through gear 2^2 to 2^5, and must hold 2^5 for 600 cycles with no loss of lock.
 2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there and corrected once by the table's slope), with the controller in d_cosim, and runs 192 reference cycles. Every vote and correction judged (an error beyond the sampler bench's offset plus hysteresis) must have the right sign, with at least one of each judged, the clk_upd edges must come 4T apart, and every en4 pulse must hold exactly one reference edge. The lock rule is the same as the settling run's but with a hold of 256 cycles, which a run of 192 cycles cannot meet, so loop.locked is 0 in CI. The cap keeps the sign-off run inside CI's time on this machine. The rows' figures (static phase error, strobe jitter, power, model agreement) are printed under their names only from the last 256 cycles of a transistor run in lock, and the capped run prints them over its last 64 cycles as run_NAME_last64.
 
-`make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner, and is the run that can meet the loop rows. On this release's circuits it was started at tt alongside the sign-off run and had not finished when the release was made, so no whole-loop figure is recorded here. It was not run at slow or fast.
+`make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner, and is the run that can meet the loop rows. On this release's circuits (extracted line) it was started at tt in the background beside the sign-off run; WHOLE_LOOP_RESULT It was not run at slow or fast.
 
 ## Use
 
 | command | what it does |
 |---|---|
+| `make layout` | build/gds/dline.gds and build/gds/stage.gds from layout/dline.py |
+| `make extract` | the extracted line and stage in build/extracted, for runs outside signoff |
 | `make line`, `taps`, `dac`, `sampler`, `interp`, `model` | one bench through `signoff sim` at `CORNER` (default tt) |
 | `make logic`, `make reset` | the cocotb logic bench and the Icarus reset test |
 | `make loop` | the two-run loop bench at `CORNER`, writing doc/lock_transient.png |
 | `make loop-full` | the whole transistor loop at `CORNER` |
-| `make tuning` | doc/tuning_curves.png from the line bench at the three corners |
+| `make tuning` | doc/tuning_curves.png from the line bench on the extracted line at the three corners |
+| `make doc/layout.png` | the picture of the drawn line |
 | `make tables` | gm/ID and FO4 tables at the three corners, from which the blocks are sized |
 | `make test` | the project's pytest suite (measurement code, model, RTL testbenches, synthesis) |
-| `make check` | the tests, then `signoff run signoff/betdll.toml` |
+| `make check` | the tests, the layout, then `signoff run signoff/dline.toml` and `signoff run signoff/betdll.toml` |
 
 The test command is `make check`; .ci/run installs the Python packages of requirements.txt and runs it.
 
 ## Tools
 
-betdll needs ngspice 45 with the OSDI PSP103 models of the kit, Icarus Verilog 13 with its ngspice d_cosim library, Yosys with read_slang, Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb, and the IHP SG13G2 kit under $PDK_ROOT. It also needs `signoff`, the sign-off command of this machine, which judges the project against the locked limits in signoff/betdll.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending.
+betdll needs ngspice 45 with the OSDI PSP103 models of the kit, Icarus Verilog 13 with its ngspice d_cosim library, Yosys with read_slang, Python 3.11 with numpy, scipy, matplotlib, pytest, cocotb, gdstk and the klayout module, and the IHP SG13G2 kit under $PDK_ROOT. It also needs `signoff`, the sign-off command of this machine, which judges the project against the locked limits in signoff/betdll.limits.toml and the drawn line against signoff/dline.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending.
 
 ## Documents
 
