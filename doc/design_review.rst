@@ -159,7 +159,7 @@ Review of the plan for the controller, model and corners
      - A band switch wired to the other band bit changes bands 1 and 2 only, so no range row can catch it.
      - blocking
      - The fault is aimed at the spacing of taps in the band where 400 MHz falls at tt.
-     - Fault band_bit, caught by the project row band_spread (line bench, stage-to-stage spread in bands 1 and 2), because 400 MHz falls in band 3 at every corner of this line.
+     - Fault band_bit, caught by the project row band_spread (line bench, stage-to-stage spread in bands 1 and 2). The patch swaps the bits in the schematic and in the drawn line alike, so LVS still matches and the extracted line carries the fault; by hand at tt its spread check read 56 ps against 20 ps.
    * - P3
      - A divide-by-8 doubles the update period, but lock from reset at 300 MHz takes 3 to 11 us, so lock_time stays under 25 us and the fault is not caught.
      - blocking
@@ -169,9 +169,9 @@ Review of the plan for the controller, model and corners
      - The drawn line's configuration needed a limits file of its own.
      - blocking
      - A locked limits file for the drawn line (kind analog, three corners, tap_spacing on the block alone).
-     - The drawn line (not built yet, pending).
+     - signoff/dline.toml, which includes that file unchanged: DRC, LVS and extraction of the drawn line, its taps bench on the extracted line alone, and the band_cap fault (a floating capacitor plate, caught by LVS).
    * - P5
      - D(3, 0) at the fast corner must land in 3.45 to 3.9 ns extracted, about 6% of room, so an error of a few percent in the assumed extraction slowdown reopens the line, loop and model rows.
      - major
      - Band 3's step is set on its own by a separate capacitor step, and the layout first draws and extracts one stage to measure each band's slowdown before the whole line is drawn.
-     - The drawn line (not built yet, pending).
+     - The first drawn stage slowed band 0 by about 1.5 and band 3 by 1.2 against the bare schematic, which moved band 0's capture under 533 MHz at tt. The DAC's fixed part was raised to 141 fingers rather than the band steps changed, and the line bench on the extracted line meets every range row at the three corners, with D(3, 0) at fast 3.66 ns (datasheet, Line).
