@@ -62,7 +62,7 @@ In lock, a balance beyond ±64 over 256 votes sets the sticky loss-of-lock flag 
 Specification rows
 ------------------
 
-The figures of the rows are those of the sign-off run (``signoff run signoff/betdll.toml``) at each corner. The rows that are not met stand in signoff/pending with their reasons. The table below gives the figures that the benches printed when they were run one corner at a time during design (runs named in the last column). The line rows are from the line bench on the extracted line with the 141-finger DAC, run outside signoff on build/extracted/dline.spice. The other rows are from runs on the schematic line of the last release and were not rerun on the extracted one before the sign-off run.
+The figures of the rows are those of the sign-off run (``signoff run signoff/betdll.toml``) at each corner. The rows that are not met stand in signoff/pending with their reasons. The table below gives the figures that the benches printed when they were run one corner at a time during design (runs named in the last column). The line rows are from the line bench on the extracted line with the 141-finger DAC, run outside signoff on build/extracted/dline.spice. The figures marked (extracted) at tt are from single-corner runs on the extracted line (``signoff sim signoff/betdll.toml BENCH --corner tt``). The other figures are from runs on the schematic line of the last release and were not rerun on the extracted one before the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -106,25 +106,25 @@ The figures of the rows are those of the sign-off run (``signoff run signoff/bet
      - line bench, extracted
    * - tap_spacing, worst of 10 samples
      - 20 ps max
-     - 10.76 ps
+     - 14.4 ps (extracted)
      -
      -
      - taps bench, seeds 1 to 10
    * - interp_inl
      - 20 ps max, slow
-     - 4.16 ps *
+     - 4.62 ps (extracted)
      - 4.33 ps
      - 12.92 ps *
      - interp bench
    * - strobe_wander
      - 8 ps max
-     - 3.06 ps
+     - 2.66 ps (extracted)
      - 3.02 ps
      - 3.69 ps
      - model bench
    * - lock_time (300 MHz)
      - 25 us max
-     - 3.91 us
+     - 4.6 us (extracted)
      - 3.05 us
      - 3.43 us
      - model bench
