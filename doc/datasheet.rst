@@ -62,7 +62,7 @@ In lock, a balance beyond ±64 over 256 votes sets the sticky loss-of-lock flag 
 Specification rows
 ------------------
 
-The figures of the rows are those of the sign-off run (``signoff run signoff/betdll.toml``) at each corner. The rows that are not met stand in signoff/pending with their reasons. The table below gives the figures that the benches printed when they were run one corner at a time during design (runs named in the last column). The line rows are from the line bench on the extracted line with the 141-finger DAC, run outside signoff on build/extracted/dline.spice. The figures marked (extracted) at tt are from single-corner runs on the extracted line (``signoff sim signoff/betdll.toml BENCH --corner tt``). The other figures are from runs on the schematic line of the last release and were not rerun on the extracted one before the sign-off run.
+The figures of the rows are those of the sign-off run (``signoff run signoff/betdll.toml``) at each corner. The rows that are not met stand in signoff/pending with their reasons. The table below gives the figures that the benches printed when they were run one corner at a time during design (runs named in the last column). The line rows are from the line bench on the extracted line with the 141-finger DAC, run outside signoff on build/extracted/dline.spice. The figures marked (extracted) at tt are from single-corner runs on the extracted line (``signoff sim signoff/betdll.toml BENCH --corner tt``), and those marked (extracted, sign-off run) from the clean-clone sign-off run of this release. The other figures are from runs on the schematic line of the last release and were not rerun on the extracted one before the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -113,20 +113,20 @@ The figures of the rows are those of the sign-off run (``signoff run signoff/bet
    * - interp_inl
      - 20 ps max, slow
      - 4.62 ps (extracted)
-     - 4.33 ps
+     - 5.45 ps (extracted, sign-off run)
      - 12.92 ps *
      - interp bench
    * - strobe_wander
      - 8 ps max
      - 2.66 ps (extracted)
-     - 3.02 ps
-     - 3.69 ps
+     - 5.39 ps (extracted, sign-off run)
+     - 3.28 ps (extracted, sign-off run)
      - model bench
    * - lock_time (300 MHz)
      - 25 us max
      - 4.6 us (extracted)
-     - 3.05 us
-     - 3.43 us
+     - 3.57 us (extracted, sign-off run)
+     - 4.03 us (extracted, sign-off run)
      - model bench
    * - lock_sweep (300 to 533 MHz)
      - 0 failures
@@ -237,7 +237,7 @@ Layout
 
 The line is 288 by 53 um (15,402 um2 in the sign-off run's figure dline.area_um2) and is drawn by layout/dline.py with gdstk around the kit's own transistor and MIM PCells. One stage is drawn once, 21.6 by 18.6 um, and placed twelve times in a row: the clock replica and its dummy, then the line replica, the eight stages and the dummy. The vss rail runs along the bottom with the n devices above it, the vdd rail along the top with the p devices below it, and the nets of a stage run on Metal2 tracks between the two rows, joined to the device bars by Metal3. The three band capacitors sit over the p devices, their top plates joined on TopMetal1. Each tap leaves its stage upwards on Metal4 at the same place, so every tap carries the same wire (11.8 fF extracted). The bias mirrors, the band-bit buffers and the bias decoupling sit at the row's end, with the decoupling devices below the vss rail and above the vdd rail. doc/layout.png shows the block (``make doc/layout.png``).
 
-``signoff run signoff/dline.toml`` checks the drawn line alone: DRC in the kit's KLayout deck, LVS against circuits/dline.sp and circuits/stage.sp, extraction, and the tap_spacing row on the extracted line alone, loaded as in the top, with the bias current searched for D = T at 400 MHz in each run (``python3 -m betdll.dlinebench``).
+``signoff run signoff/dline.toml`` checks the drawn line alone: DRC in the kit's KLayout deck, LVS against circuits/dline.sp and circuits/stage.sp, extraction, and the tap_spacing row on the extracted line alone, loaded as in the top, with the bias current searched for D = T at 400 MHz in each run (``python3 -m betdll.dlinebench``). In the clean-clone sign-off run it passed DRC with no error, matched in LVS, and gave a worst tap spacing error of 13.12 ps over ten mismatch samples at tt (3.09 to 13.12 ps). Single runs without mismatch at slow and fast (``signoff sim signoff/dline.toml taps --samples 0``) gave 4.3 and 10.6 ps. The extracted line carries 1,073 fF of wiring capacitance (dline.wiring_fF).
 
 DAC
 ~~~
@@ -281,7 +281,7 @@ The DAC has a fixed part of 141 unit fingers and 255 binary-weighted fingers abo
 Sampler
 ~~~~~~~
 
-From the sampler bench (``python3 -m betdll.samplerbench``): gate, replica stage and tap buffer on both the tap and the clock path, 400 MHz, clock gated by en4, eight samplers on the clock buffer, decision point searched by bisection. The offset is the data edge minus the clock edge at which the decision changes, so a positive offset lets a tap that crosses vdd/2 that much after the clock still read as risen.
+From the sampler bench (``python3 -m betdll.samplerbench``): gate, replica stage and tap buffer on both the tap and the clock path, 400 MHz, clock gated by en4, eight samplers on the clock buffer, decision point searched by bisection. The replica stages are the drawn stage, extracted. The offset is the data edge minus the clock edge at which the decision changes, so a positive offset lets a tap that crosses vdd/2 that much after the clock still read as risen. The figures are from the clean-clone sign-off run of this release.
 
 .. list-table::
    :header-rows: 1
@@ -290,24 +290,18 @@ From the sampler bench (``python3 -m betdll.samplerbench``): gate, replica stage
      - tt
      - slow
      - fast
-   * - decision point after a 1 / after a 0
-     - 2.90 / 2.90 ps *
-     - 4.30 / 4.27 ps
-     - 1.76 / 1.76 ps
    * - offset (mean)
-     - 2.90 ps *
-     - 4.29 ps
-     - 1.76 ps *
+     - 2.90 ps
+     - 4.02 ps
+     - 1.77 ps
    * - hysteresis
-     - 0.01 ps *
-     - 0.03 ps
-     - 0.00 ps *
+     - 0.00 ps
+     - 0.48 ps
+     - 0.00 ps
    * - sign
      - +1
      - +1
      - +1
-
-The figures marked * are from the previous release's stage, not rerun before the sign-off run.
 
 The first loop's sampler decided 35 to 57 ps late, depending on the previous decision by up to 19 ps. Comparing the clock with vref on a second input pair gives both paths one aperture, and buffering the latch nodes removed the dependence on the previous decision.
 
