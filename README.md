@@ -44,7 +44,7 @@ The closed transistor loop costs about 4 to 7 s of CPU per reference cycle at T/
 1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv). The line's delay per code in the preset band, the clock skew between clk_rep and tap0, the sampler's decision points after a 1 and after a 0 and its sign, and the DAC's one-code settling all come from the line, sampler and DAC benches that the same script runs at that corner. The real controller RTL closes the loop in d_cosim from the code that gives D = T + 50 ps, through gear 2^2 to 2^5, and must hold 2^5 for 600 cycles with no loss of lock.
 2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there and corrected once by the table's slope), with the controller in d_cosim, and runs 192 reference cycles. Every vote and correction judged (an error beyond the sampler bench's offset plus hysteresis) must have the right sign, with at least one of each judged, the clk_upd edges must come 4T apart, and every en4 pulse must hold exactly one reference edge. The lock rule is the same as the settling run's but with a hold of 256 cycles, which a run of 192 cycles cannot meet, so loop.locked is 0 in CI. The cap keeps the sign-off run inside CI's time on this machine. The rows' figures (static phase error, strobe jitter, power, model agreement) are printed under their names only from the last 256 cycles of a transistor run in lock, and the capped run prints them over its last 64 cycles as run_NAME_last64.
 
-`make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner, and is the run that can meet the loop rows. On this release's circuits (extracted line) it was started at tt in the background beside the sign-off run and had not finished when the release was committed. It was not run at slow or fast.
+`make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner, and is the run that can meet the loop rows. On this release's circuits (extracted line) it ran at tt, beside the sign-off run, to its 900-cycle limit and did not lock for good. From reset it closed the loop in band 0, reached gear 2^5 with lock declared at about 0.33 us (code 14), left lock at about 0.445 us when the false-lock check flagged a harmonic and restarted band search, rejected bands 0 and 1, accepted band 2 at about 1.7 us and was still slewing at k = 2 (code 30) when the run ended. ngspice also printed three Icarus 'time reversal' errors of 0.4 ps in d_cosim (at 185, 225 and 445 ns, the same times as in the sign-off run's tt loop run), so the bench reported the run as failed. The harmonic flag came in the update of the third time reversal (445 ns), so the co-simulation link is suspect, but the cause is not found yet. It was not run at slow or fast.
 
 ## Use
 
