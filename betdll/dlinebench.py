@@ -9,10 +9,11 @@ from betdll.corners import ROOT
 from betdll.linebench import EDGE, PERIOD, SUPPLY, TAP_LINE, TAPS, TAPS_EDGE
 
 CELLS = ["gate", "tapbuf", "interp", "dline"]
-BLOCKS = ["gate", "tapbuf", "interp", "dline"]
+LOADS = ["gate", "tapbuf", "interp"]
 TAP_NODES = [f"tap{index}" for index in range(TAPS)]
 
-# the dac's sink current at codes 16 and 255 on the line's diode, from the dac bench at each corner
+# the dac's sink current at codes 16 and 255 on the line's diode, from the dac bench of the
+# 128-finger fixed part at each corner; they bound the search and set the band rule's current
 BIAS_RANGE = {
     "tt": (70.3e-6, 172.5e-6),
     "slow": (91.5e-6, 216.2e-6),
@@ -38,11 +39,14 @@ def defined(netlist_text, name):
 
 
 def missing_blocks(netlist_text):
-    """Schematics the bench includes itself, because the netlist it was given lacks them."""
-    missing = [name for name in BLOCKS if not defined(netlist_text, name)]
-    if "dline" in missing and not defined(netlist_text, "stage"):
-        missing.insert(missing.index("dline"), "stage")
-    return missing
+    """Schematics of the top's loads that the bench includes itself when the netlist lacks them.
+
+    The line itself must come with the netlist, extracted, so that a missing line fails the run
+    rather than simulating its schematic.
+    """
+    if not defined(netlist_text, "dline"):
+        raise DlineBenchError("the netlist holds no dline")
+    return [name for name in LOADS if not defined(netlist_text, name)]
 
 
 def includes(head, netlist, netlist_text):

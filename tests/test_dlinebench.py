@@ -51,11 +51,15 @@ def test_deck_has_no_ideal_capacitor_and_one_bias_sink():
     assert len(sinks) == 1 and sinks[0].split()[1:3] == ["ibias", "0"]
 
 
-def test_deck_includes_the_line_only_when_the_netlist_lacks_it():
+def test_deck_includes_the_loads_but_never_the_line():
     included = lambda text: re.findall(r"^\.include \S*circuits/(\w+)\.sp$", text, re.MULTILINE)
-    assert included(deck("")) == ["gate", "tapbuf", "interp", "stage", "dline"]
     assert included(deck(SCHEMATIC)) == ["gate", "tapbuf", "interp"]
     assert included(deck(EXTRACTED)) == ["gate", "tapbuf", "interp"]
+
+
+def test_deck_without_the_line_fails():
+    with pytest.raises(DlineBenchError, match="no dline"):
+        deck("")
 
 
 def test_deck_rejects_a_bias_range_that_does_not_rise():
