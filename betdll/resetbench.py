@@ -14,7 +14,7 @@ ADDRESSES = 16
 
 # every output port of betdll_ctrl except reg_rdata, with its width
 PORTS = {
-    "code": 8, "band": 2, "strobe_sel": 3, "strobe_fine": 3, "locked": 1,
+    "code": 8, "band": 2, "strobe_pos": 6, "locked": 1,
     "k": 3, "carry": 1, "borrow": 1, "state": 4,
 }
 
@@ -130,6 +130,7 @@ def main():
         return 1
     print(f"unknown_outputs = {unknown}")
     print(f"outputs_checked = {checked}")
+    print(f"cpu_s = {sum(os.times()[:4]):.1f}")
     return 0
 
 

@@ -14,8 +14,7 @@ module betdll_ctrl #(
   output logic [31:0] reg_rdata,
   output logic [7:0]  code,
   output logic [1:0]  band,
-  output logic [2:0]  strobe_sel,
-  output logic [2:0]  strobe_fine,
+  output logic [5:0]  strobe_pos,
   output logic        locked,
   output logic [2:0]  k,
   output logic        carry,
@@ -36,6 +35,7 @@ module betdll_ctrl #(
   logic [1:0]  force_band;
   logic [7:0]  force_code;
   logic [2:0]  k_acq, k_lock, strobe_sel_target, strobe_fine_target;
+  logic [5:0]  position, position_next, position_target;
 
   logic [1:0]  heartbeat;
   logic        lol_toggle, band_err_toggle, harmonic_toggle;
@@ -136,15 +136,26 @@ module betdll_ctrl #(
     end
   end
 
-  // strobe moves one step of sel or fine per update
+  // strobe position 8 sel + fine, one step per update towards the shadow
+  // the retiming in the analog top samples strobe_pos at any time, so it leaves a register in Gray
+  // code and changes in one bit at most
+  always_comb begin
+    position_target = {strobe_sel_target, strobe_fine_target};
+    if (position < position_target)
+      position_next = position + 6'd1;
+    else if (position > position_target)
+      position_next = position - 6'd1;
+    else
+      position_next = position;
+  end
+
   always_ff @(posedge clk_upd or negedge upd_rst_n) begin
     if (!upd_rst_n) begin
-      strobe_sel  <= '0;
-      strobe_fine <= '0;
-    end else if (strobe_sel != strobe_sel_target) begin
-      strobe_sel <= strobe_sel < strobe_sel_target ? strobe_sel + 3'd1 : strobe_sel - 3'd1;
-    end else if (strobe_fine != strobe_fine_target) begin
-      strobe_fine <= strobe_fine < strobe_fine_target ? strobe_fine + 3'd1 : strobe_fine - 3'd1;
+      position   <= '0;
+      strobe_pos <= '0;
+    end else begin
+      position   <= position_next;
+      strobe_pos <= position_next ^ (position_next >> 1);
     end
   end
 

@@ -26,7 +26,7 @@ def test_clean_rtl_has_no_unknown_output(tmp_path):
 
 
 @pytest.mark.parametrize("file_name, reset_line, bits", [
-    ("betdll_ctrl.sv", "      strobe_sel  <= '0;\n", 3),
+    ("betdll_ctrl.sv", "      position   <= '0;\n", 6),
     ("betdll_regs.sv", "      lor_limit    <= 8'd32;\n", 8),
 ])
 def test_unreset_register_is_caught(tmp_path, file_name, reset_line, bits):

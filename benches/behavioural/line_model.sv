@@ -38,7 +38,8 @@ module betdll_behavioural #(
   // controller, STATUS read for the whole run
   wire [7:0] code;
   wire [1:0] band;
-  wire [2:0] strobe_sel, strobe_fine, k;
+  wire [2:0] k;
+  wire [5:0] strobe_pos;
   wire [3:0] state;
   wire locked, carry, borrow;
   wire [31:0] reg_rdata;
@@ -49,7 +50,7 @@ module betdll_behavioural #(
     .clk_upd(clk_upd), .rst_n(rst_n), .q(q),
     .preset_valid(1'b1), .preset_band(PRESET_BAND), .preset_code(PRESET_CODE),
     .clk_reg(clk_reg), .reg_addr(4'd2), .reg_write(1'b0), .reg_wdata(32'd0), .reg_rdata(reg_rdata),
-    .code(code), .band(band), .strobe_sel(strobe_sel), .strobe_fine(strobe_fine),
+    .code(code), .band(band), .strobe_pos(strobe_pos),
     .locked(locked), .k(k), .carry(carry), .borrow(borrow), .state(state)
   );
 

@@ -10,12 +10,13 @@ module betdll_cosim #(
   input  q8, q7, q6, q5, q4, q3, q2, q1,
   output code7, code6, code5, code4, code3, code2, code1, code0,
   output band1, band0,
-  output sel2, sel1, sel0,
-  output fine2, fine1, fine0
+  output pos5, pos4, pos3, pos2, pos1, pos0
 );
   wire [7:0] code;
   wire [1:0] band;
-  wire [2:0] strobe_sel, strobe_fine, k;
+  wire [2:0] k;
+  wire [5:0] strobe_pos;
+  localparam [5:0] PRESET_POSITION = {STROBE_SEL, STROBE_FINE};
   wire [3:0] state;
   wire locked, carry, borrow;
   wire [31:0] reg_rdata;
@@ -45,7 +46,7 @@ module betdll_cosim #(
     .q({q8, q7, q6, q5, q4, q3, q2, q1}),
     .preset_valid(1'b1), .preset_band(PRESET_BAND), .preset_code(PRESET_CODE),
     .clk_reg(clk_reg), .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-    .code(code), .band(band), .strobe_sel(strobe_sel), .strobe_fine(strobe_fine),
+    .code(code), .band(band), .strobe_pos(strobe_pos),
     .locked(locked), .k(k), .carry(carry), .borrow(borrow), .state(state)
   );
 
@@ -59,8 +60,7 @@ module betdll_cosim #(
   // the strobe select starts where the run wants it, so the interpolator does not walk there first
   assign {code7, code6, code5, code4, code3, code2, code1, code0} = started ? code : PRESET_CODE;
   assign {band1, band0} = started ? band : PRESET_BAND;
-  assign {sel2, sel1, sel0} = started ? strobe_sel : STROBE_SEL;
-  assign {fine2, fine1, fine0} = started ? strobe_fine : STROBE_FINE;
+  assign {pos5, pos4, pos3, pos2, pos1, pos0} = started ? strobe_pos : PRESET_POSITION ^ (PRESET_POSITION >> 1);
 
   // update log: time code band k locked lol carry borrow q8 state
   integer log_file;

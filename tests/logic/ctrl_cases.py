@@ -9,6 +9,15 @@ from cocotb.utils import get_sim_time
 
 from betdll import model
 
+
+def gray_to_binary(gray):
+    binary = 0
+    while gray:
+        binary ^= gray
+        gray >>= 1
+    return binary
+
+
 CTRL, FORCE, STATUS, CODE, BALANCE, CARRIES, BORROWS, LIMITS, TAPS = range(9)
 CTRL_RESET = 0x00020521
 ENABLE, RESTART, GEAR_HOLD, FORCE_BIT = 1 << 0, 1 << 1, 1 << 2, 1 << 12
@@ -56,7 +65,7 @@ class Bench:
                 "band": band, "code": code, "k": int(dut.k.value),
                 "locked": int(dut.locked.value), "state": int(dut.state.value),
                 "carry": int(dut.carry.value), "borrow": int(dut.borrow.value),
-                "sel": int(dut.strobe_sel.value), "fine": int(dut.strobe_fine.value),
+                "gray": int(dut.strobe_pos.value), "position": gray_to_binary(int(dut.strobe_pos.value)),
                 "up": int(dut.kcounter.up_count.value), "down": int(dut.kcounter.down_count.value),
                 "error": self.loop.delay - self.loop.period,
             })
@@ -408,14 +417,14 @@ async def review_strobe_fields_in_lock(dut):
     for sel, fine in ((3, 0), (7, 5), (0, 7), (2, 0)):
         start = len(bench.updates)
         await bench.write(CTRL, (bench.ctrl & ~(0x7 << 16) & ~(0x7 << 20)) | (sel << 16) | (fine << 20))
-        await bench.wait_updates(24)
+        await bench.wait_updates(72)
         rows = bench.updates[start - 1:]
         for before, after in zip(rows, rows[1:]):
-            moves = abs(after["sel"] - before["sel"]) + abs(after["fine"] - before["fine"])
-            if moves > 1:
-                problems.append(f"({before['sel']}, {before['fine']}) to ({after['sel']}, {after['fine']}) in one update")
-        if (rows[-1]["sel"], rows[-1]["fine"]) != (sel, fine):
-            problems.append(f"target ({sel}, {fine}) not reached, at ({rows[-1]['sel']}, {rows[-1]['fine']})")
+            flipped = bin(after["gray"] ^ before["gray"]).count("1")
+            if abs(after["position"] - before["position"]) > 1 or flipped > 1:
+                problems.append(f"position {before['position']} to {after['position']} ({flipped} Gray bits) in one update")
+        if rows[-1]["position"] != 8 * sel + fine:
+            problems.append(f"target ({sel}, {fine}) not reached, at {divmod(rows[-1]['position'], 8)}")
         if not all(row["locked"] for row in rows):
             problems.append(f"lock dropped while moving to ({sel}, {fine})")
-    report(dut, not problems, "; ".join(problems[:4]) or "four strobe writes in lock, one step an update")
+    report(dut, not problems, "; ".join(problems[:4]) or "four strobe writes in lock, one position step and one Gray bit an update")

@@ -15,7 +15,8 @@ module tb_ctrl;
   logic [31:0] reg_rdata;
   logic [7:0]  code;
   logic [1:0]  band;
-  logic [2:0]  strobe_sel, strobe_fine, k;
+  logic [2:0]  k;
+  logic [5:0]  strobe_pos;
   logic        locked, carry, borrow;
   logic [3:0]  state;
   logic        lol = 1'b0;
@@ -34,7 +35,7 @@ module tb_ctrl;
     .preset_valid(preset_valid), .preset_band(preset_band), .preset_code(preset_code),
     .clk_reg(clk_reg), .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata),
-    .code(code), .band(band), .strobe_sel(strobe_sel), .strobe_fine(strobe_fine),
+    .code(code), .band(band), .strobe_pos(strobe_pos),
     .locked(locked), .k(k), .carry(carry), .borrow(borrow), .state(state)
   );
 
@@ -144,7 +145,7 @@ module tb_ctrl;
     // reset state and hold with enable low
     #1;
     check(code == 8'd255 && band == 2'd0 && k == 3'd2 && !locked && state == 4'd0
-          && !carry && !borrow && strobe_sel == 3'd0 && strobe_fine == 3'd0,
+          && !carry && !borrow && strobe_pos == 6'd0,
           "reset leaves band 0 and code 255");
     fork
       write_reg(4'd0, ctrl_word(1'b0, 3'd2, 3'd5) & ~32'd1);

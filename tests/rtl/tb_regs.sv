@@ -21,7 +21,8 @@ module tb_regs;
   logic [31:0] reg_rdata;
   logic [7:0]  code;
   logic [1:0]  band;
-  logic [2:0]  strobe_sel, strobe_fine, k;
+  logic [2:0]  k;
+  logic [5:0]  strobe_pos;
   logic        locked, carry, borrow;
   logic [3:0]  state;
 
@@ -30,7 +31,7 @@ module tb_regs;
   logic   ok, toggle;
   logic [31:0] value;
   logic [9:0]  word_a, word_b, word_now, word_last;
-  logic [2:0]  sel_last, fine_last;
+  logic [5:0]  position_last, position_peak;
   logic [7:0]  code_before;
   logic [4:0]  up_before, down_before;
   logic [3:0]  address;
@@ -45,7 +46,7 @@ module tb_regs;
     .preset_valid(preset_valid), .preset_band(preset_band), .preset_code(preset_code),
     .clk_reg(clk_reg), .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata),
-    .code(code), .band(band), .strobe_sel(strobe_sel), .strobe_fine(strobe_fine),
+    .code(code), .band(band), .strobe_pos(strobe_pos),
     .locked(locked), .k(k), .carry(carry), .borrow(borrow), .state(state)
   );
 
@@ -59,6 +60,38 @@ module tb_regs;
   end
 
   initial forever #5 clk_reg = ~clk_reg;
+
+  function automatic logic [5:0] gray_to_binary(input logic [5:0] gray);
+    logic [5:0] binary;
+    binary[5] = gray[5];
+    for (int bit_index = 4; bit_index >= 0; bit_index--)
+      binary[bit_index] = binary[bit_index + 1] ^ gray[bit_index];
+    return binary;
+  endfunction
+
+  // one update at a time: one Gray bit at most, a step of one towards the target
+  task automatic strobe_walk(input integer count, input logic [5:0] target, output integer steps, output logic good);
+    logic [5:0] gray_last, binary, changed;
+    position_last = gray_to_binary(strobe_pos);
+    gray_last = strobe_pos;
+    position_peak = position_last;
+    steps = 0;
+    good = 1'b1;
+    for (int update = 0; update < count; update++) begin
+      updates(1);
+      binary = gray_to_binary(strobe_pos);
+      if (strobe_pos != gray_last) begin
+        steps = steps + 1;
+        changed = strobe_pos ^ gray_last;
+        good = good && (changed & (changed - 6'd1)) == 6'd0;
+        good = good && (target > position_last ? binary == position_last + 6'd1 : binary == position_last - 6'd1);
+      end
+      if (binary > position_peak)
+        position_peak = binary;
+      gray_last = strobe_pos;
+      position_last = binary;
+    end
+  endtask
 
   initial begin
     #10000000;
@@ -187,49 +220,32 @@ module tb_regs;
     read_reg(4'd5, value);
     check(value == 32'd0, "CARRIES ignores writes");
 
-    // strobe settings step towards the shadow
+    // strobe position steps towards the shadow, one Gray bit an update
     restart();
-    ok = 1'b1;
-    sel_last = strobe_sel;
-    fine_last = strobe_fine;
-    for (n = 0; n < 8; n = n + 1) begin
-      updates(1);
-      ok = ok && (strobe_sel == sel_last || strobe_sel == sel_last + 3'd1);
-      sel_last = strobe_sel;
-    end
-    check(ok && strobe_sel == 3'd2 && strobe_fine == 3'd0, "after reset strobe_sel steps from 0 to 2");
+    strobe_walk(24, 16, moves, ok);
+    check(ok && moves == 16 && position_last == 6'd16, "after reset the strobe position steps from 0 to (2, 0)");
     fork
       write_reg(4'd0, (CTRL_RESET & ~32'h0077_0000) | 32'h0056_0000);
     join_none
-    ok = 1'b1;
-    moves = 0;
-    for (n = 0; n < 40; n = n + 1) begin
-      updates(1);
-      if (strobe_sel != sel_last || strobe_fine != fine_last)
-        moves = moves + 1;
-      ok = ok && ((strobe_fine == fine_last && (strobe_sel == sel_last + 3'd1 || strobe_sel == sel_last))
-               || (strobe_sel == sel_last && strobe_fine == fine_last + 3'd1));
-      sel_last = strobe_sel;
-      fine_last = strobe_fine;
-    end
-    check(ok && moves == 9 && strobe_sel == 3'd6 && strobe_fine == 3'd5,
-          "sel 2 to 6 and fine 0 to 5 move one step per update, in 9 updates");
+    strobe_walk(48, 53, moves, ok);
+    check(ok && moves == 37 && position_last == 6'd53,
+          "(2, 0) to (6, 5) moves one step per update, in 37 updates");
     fork
       write_reg(4'd0, (CTRL_RESET & ~32'h0077_0000) | 32'h0001_0000);
     join_none
-    ok = 1'b1;
-    moves = 0;
-    for (n = 0; n < 40; n = n + 1) begin
-      updates(1);
-      if (strobe_sel != sel_last || strobe_fine != fine_last)
-        moves = moves + 1;
-      ok = ok && ((strobe_fine == fine_last && (strobe_sel == sel_last - 3'd1 || strobe_sel == sel_last))
-               || (strobe_sel == sel_last && strobe_fine == fine_last - 3'd1));
-      sel_last = strobe_sel;
-      fine_last = strobe_fine;
-    end
-    check(ok && moves == 10 && strobe_sel == 3'd1 && strobe_fine == 3'd0,
-          "sel 6 to 1 and fine 5 to 0 move one step per update, in 10 updates");
+    strobe_walk(56, 8, moves, ok);
+    check(ok && moves == 45 && position_last == 6'd8,
+          "(6, 5) to (1, 0) moves one step per update, in 45 updates");
+    fork
+      write_reg(4'd0, (CTRL_RESET & ~32'h0077_0000) | 32'h0072_0000);
+    join_none
+    strobe_walk(24, 23, moves, ok);
+    fork
+      write_reg(4'd0, (CTRL_RESET & ~32'h0077_0000) | 32'h0003_0000);
+    join_none
+    strobe_walk(8, 24, moves, ok);
+    check(ok && moves == 1 && position_last == 6'd24 && position_peak == 6'd24,
+          "(2, 7) to (3, 0) is one step and never passes (3, 7)");
 
     // k_acq and k_lock through the shadow
     restart();

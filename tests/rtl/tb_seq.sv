@@ -25,7 +25,8 @@ module tb_seq;
   logic [31:0] reg_rdata;
   logic [7:0]  code;
   logic [1:0]  band;
-  logic [2:0]  strobe_sel, strobe_fine, k;
+  logic [2:0]  k;
+  logic [5:0]  strobe_pos;
   logic        locked, carry, borrow;
   logic [3:0]  state;
 
@@ -44,7 +45,7 @@ module tb_seq;
     .preset_valid(preset_valid), .preset_band(preset_band), .preset_code(preset_code),
     .clk_reg(clk_reg), .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata),
-    .code(code), .band(band), .strobe_sel(strobe_sel), .strobe_fine(strobe_fine),
+    .code(code), .band(band), .strobe_pos(strobe_pos),
     .locked(locked), .k(k), .carry(carry), .borrow(borrow), .state(state)
   );
 
