@@ -71,20 +71,23 @@ def sampler_pins(node):
 
 
 def loads():
-    """Tap buffers, sampler pins and both interpolators, wired as in the top."""
+    """Tap buffers, sampler pins and both interpolators on their own buffers, wired as in the top."""
     lines = []
     for index in range(TAPS):
         lines.append(f"xtb{index} vdd 0 tap{index} tapb{index} tapbuf")
         lines.append(f"xti{index} vdd 0 tap{index} tapi{index} tapbuf")
+        lines.append(f"xtk{index} vdd 0 tap{index} tapk{index} tapbuf")
     lines.append("xtbc vdd 0 clk_rep clks tapbuf")
     lines.append("xtic vdd 0 clk_rep clki tapbuf")
+    lines.append("xtkc vdd 0 clk_rep clkk tapbuf")
     lines += [sampler_pins(f"tapb{index}") for index in range(1, TAPS)]
     lines.append(sampler_pins("clks"))
 
     taps = " ".join(f"tapi{index}" for index in range(1, TAPS))
+    clock_taps = " ".join(f"tapk{index}" for index in range(1, TAPS))
     select = " ".join("vdd" if (STROBE_SELECT >> bit) & 1 else "0" for bit in (2, 1, 0))
     lines.append(f"xint_strobe vdd 0 {taps} {select} 0 0 0 pi_strobe interp")
-    lines.append(f"xint_clk vdd 0 {taps} 0 0 0 0 0 0 pi_clk interp")
+    lines.append(f"xint_clk vdd 0 {clock_taps} 0 0 0 0 0 0 pi_clk interp")
     return "\n".join(lines)
 
 

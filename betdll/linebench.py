@@ -80,11 +80,12 @@ def pwl(levels, times, vdd, edge=50e-12):
 
 
 def tap_loads():
-    """Every tap and clk_rep drives two tap buffers, as in the top."""
+    """Every tap and clk_rep drives three tap buffers (sampler, strobe, clkout), as in the top."""
     lines = []
     for node in [f"tap{index}" for index in range(TAPS)] + ["clk_rep"]:
         lines.append(f"xsb_{node} vdd 0 {node} {node}_s tapbuf")
         lines.append(f"xib_{node} vdd 0 {node} {node}_i tapbuf")
+        lines.append(f"xkb_{node} vdd 0 {node} {node}_k tapbuf")
     return "\n".join(lines)
 
 

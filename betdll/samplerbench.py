@@ -148,6 +148,7 @@ def tap_load(node, suffix):
         f"xln{suffix} {node}_dummy {node} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
         f"xlc{suffix} {node} 0 cap_cmim w=1.95u l=1.95u",
         f"xlw{suffix} {node} 0 cparasitic c=10f",
+        f"xlk{suffix} vdd 0 {node} {node}_clkout tapbuf",
     ])
 
 
@@ -322,7 +323,7 @@ def main():
     print(f"offset_signed_ps = {figures['offset'] * 1e12:.2f}")
     print(f"after_one_ps = {figures['after_one'] * 1e12:.2f}")
     print(f"after_zero_ps = {figures['after_zero'] * 1e12:.2f}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + sum(os.times()[:2]):.1f}")
     return 0
 
 

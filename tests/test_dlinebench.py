@@ -26,13 +26,13 @@ def instances(text, cell):
 def test_deck_holds_one_line_and_the_top_loads():
     text = deck()
     assert len(instances(text, "dline")) == 1
-    assert len(instances(text, "tapbuf")) == 20
+    assert len(instances(text, "tapbuf")) == 30
     assert len(instances(text, "interp")) == 2
     assert len(instances(text, "gate")) == 2
     assert len(instances(text, "dac")) == 0
     for node in [f"tap{index}" for index in range(9)] + ["clk_rep"]:
         buffers = [line for line in instances(text, "tapbuf") if line.split()[3] == node]
-        assert len(buffers) == 2
+        assert len(buffers) == 3
     pins = {line.split()[2] for line in text.splitlines() if line.startswith("xpin_") and "_p1 " in line}
     assert pins == {f"tapb{index}" for index in range(1, 9)} | {"clks"}
 
@@ -41,7 +41,7 @@ def test_deck_interpolators_take_the_interpolator_side_taps():
     strobe, clock = instances(deck(), "interp")
     assert strobe.split()[3:11] == [f"tapi{index}" for index in range(1, 9)]
     assert strobe.split()[11:17] == ["0", "vdd", "0", "0", "0", "0"]
-    assert clock.split()[3:17] == [f"tapi{index}" for index in range(1, 9)] + ["0"] * 6
+    assert clock.split()[3:17] == [f"tapk{index}" for index in range(1, 9)] + ["0"] * 6
 
 
 def test_deck_has_no_ideal_capacitor_and_one_bias_sink():
