@@ -3,7 +3,7 @@ CORNER ?= tt
 CORNERS = tt slow fast
 SIGNOFF_SIM = signoff sim signoff/betdll.toml
 
-.PHONY: all layout extract tables line taps dac sampler interp model logic reset loop loop-full tuning test check signoff rtl clean
+.PHONY: all layout extract tables params line taps dac sampler interp model logic reset loop loop-full tuning test check signoff rtl clean
 
 all: check
 
@@ -19,6 +19,11 @@ doc/layout.png: layout
 
 tables:
 	for corner in $(CORNERS); do $(PYTHON) -m betdll.tables --corner $$corner || exit 1; done
+
+# the corners run side by side, each with one ngspice at a time
+params: extract
+	pids=""; for corner in $(CORNERS); do $(PYTHON) -m betdll.params --corner $$corner & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 line taps dac sampler interp model: layout
 	$(SIGNOFF_SIM) $@ --corner $(CORNER)

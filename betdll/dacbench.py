@@ -518,6 +518,7 @@ def main():
           f"dline.sp md5 {line_digest}")
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {sum(os.times()[:4]):.1f}")
     return 0
 
 

@@ -4,73 +4,31 @@ import os
 import resource
 import sys
 import xml.etree.ElementTree as ElementTree
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
+from betdll import params
+from betdll.corners import ROOT
+from betdll.params import plain
 
-from betdll import spice
-from betdll.corners import ROOT, corners, header
-
-CELLS = ["gate", "dline", "stage", "tapbuf", "dac", "sampler"]
-CORNERS = ("tt", "slow", "fast")
-LINE_PERIOD = 1 / 400e6
+CORNERS = params.CORNERS
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 CASES = ROOT / "tests" / "logic"
 CASE_MODULE = "ctrl_cases"
 SPEC_CASES = 12
-WORKERS = 3
-# the cases judge the controller, so one coarse run of the sampler bench is enough for each corner's offset
-DETECTOR_RESOLUTION = 50e-12
 
 
 class LogicBenchError(RuntimeError):
     pass
 
 
-def corner_files(run_dir, corner):
-    """Header and netlist of one corner, written here because the bench runs outside signoff's corners."""
-    run_dir = spice.prepare(run_dir)
-    head = run_dir / "header.spice"
-    head.write_text(header(corner))
-    netlist = run_dir / "cells.spice"
-    netlist.write_text("\n".join(spice.cell_text(name) for name in CELLS))
-    return head, netlist
-
-
-def measure(run_dir, corners_to_measure=CORNERS, workers=WORKERS):
-    """Line table and detector of every corner, one band or one detector a task."""
-    from betdll import linebench, samplerbench
-
-    files = {corner: corner_files(run_dir / corner, corner) for corner in corners_to_measure}
-
-    def task(job):
-        corner, part = job
-        vdd = corners()[corner]["vdd"]
-        head, netlist = files[corner]
-        if part == "detector":
-            return samplerbench.detector(run_dir / corner / "sampler", head, netlist, vdd, DETECTOR_RESOLUTION)
-        return linebench.characterise(run_dir / corner / f"line_b{part}", head, netlist, vdd, LINE_PERIOD, part)
-
-    jobs = [(corner, part) for corner in corners_to_measure for part in ("detector", *linebench.BANDS)]
-    with ThreadPoolExecutor(workers) as pool:
-        results = dict(zip(jobs, pool.map(task, jobs)))
-
-    # the line settles at once here, and its measured settling is left to the model bench
-    return {corner: {"line": {band: results[(corner, band)] for band in linebench.BANDS},
-                     "settle_updates": 0, "detector": results[(corner, "detector")]}
-            for corner in corners_to_measure}
-
-
-def plain(value):
-    """numpy values as JSON ones."""
-    if isinstance(value, dict):
-        return {str(key): plain(item) for key, item in value.items()}
-    if isinstance(value, (list, tuple, np.ndarray)):
-        return [plain(item) for item in value]
-    if isinstance(value, np.generic):
-        return value.item()
-    return value
+def models(folder=None):
+    """Line table, settling and detector of every corner from the committed parameter files."""
+    digest = params.source_hash()
+    found = {}
+    for corner in CORNERS:
+        data = params.load(corner, folder, digest)
+        found[corner] = {"line": data["line"], "settle_updates": data["settle_updates"], "detector": data["detector"]}
+    return found
 
 
 def case_results(path):
@@ -149,7 +107,7 @@ def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / "logic").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     try:
-        found = measure(run_dir)
+        found = models()
         models_path = run_dir / "models.json"
         models_path.write_text(json.dumps(plain(found), indent=1))
         results = case_results(run_cases(run_dir, models_path))
@@ -158,12 +116,14 @@ def main():
         print(f"logic bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
-    print("# cocotb on Icarus, the controller RTL closed around the model of each corner measured in this run")
+    print(f"# cocotb on Icarus, the controller RTL closed around the model of each corner from its file in "
+          f"{params.shown(params.FOLDER)}")
     for name, passed, message in results:
         print(f"# {'pass' if passed else 'FAIL' if name.startswith('spec_') else 'miss'} {name}"
               + (f": {message.splitlines()[0]}" if message and not passed else ""))
     for corner, entry in found.items():
         print(f"detector_offset_{corner}_ps = {entry['detector']['offset'] * 1e12:.6g}")
+        print(f"settle_updates_{corner} = {entry['settle_updates']:g}")
     for name, value in figures.items():
         print(f"{name} = {value}")
     if misses:

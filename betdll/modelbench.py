@@ -1,13 +1,12 @@
-"""Model bench: block measurements at the corner, then the z-domain model's lock and wander figures."""
+"""Model bench: the corner's blocks against their committed parameters, then the z-domain model's lock and wander figures."""
 import os
 import resource
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from betdll import measure, model, spice
+from betdll import measure, model, params, spice
 from betdll.corners import ROOT, corners
 
 CELLS = ["refrx", "gate", "div4", "dline", "stage", "tapbuf", "dac", "sampler"]
@@ -25,7 +24,6 @@ SWEEP = tuple(range(300, 531, 10)) + (533,)
 WANDER_FREQUENCIES = (300e6, 400e6, 533e6)
 WANDER_CYCLES = 100_000
 SEED = 1
-BLOCK_WORKERS = 4
 
 
 class DividerError(ValueError):
@@ -140,26 +138,107 @@ def cpu_seconds():
 
 
 def measure_blocks(run_dir, head, netlist, vdd):
-    """Line table, settling, detector and divider of the corner; the runs are independent and share BLOCK_WORKERS."""
+    """Line table, settling, detector and divider of the corner, one ngspice run after another."""
     from betdll import linebench, samplerbench
 
-    with ProcessPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
-        detector = pool.submit(samplerbench.detector, run_dir / "sampler", head, netlist, vdd,
-                               samplerbench.MODEL_RESOLUTION)
-        bands = {band: pool.submit(linebench.characterise, run_dir / "line", head, netlist, vdd, LINE_PERIOD, band)
-                 for band in linebench.BANDS}
-        settle = pool.submit(linebench.settle_updates, run_dir / "settle", head, netlist, vdd)
-        timing = pool.submit(divider, run_dir / "divider", head, netlist, vdd)
-        line_table = {band: future.result() for band, future in bands.items()}
-        return line_table, settle.result(), detector.result(), timing.result()
+    detector = samplerbench.detector(run_dir / "sampler", head, netlist, vdd, samplerbench.MODEL_RESOLUTION)
+    line_table = {band: linebench.characterise(run_dir / "line", head, netlist, vdd, LINE_PERIOD, band)
+                  for band in linebench.BANDS}
+    settle = linebench.settle_updates(run_dir / "settle", head, netlist, vdd)
+    timing = divider(run_dir / "divider", head, netlist, vdd)
+    return line_table, settle, detector, timing
 
 
-def corner_params(run_dir, head, netlist, vdd):
+def corner_params(blocks):
     """Model parameters of one corner from its block simulations, and the measured figures."""
-    line_table, settle, detector, timing = measure_blocks(run_dir, head, netlist, vdd)
-    params = model.params_for_corner(line_table, detector, timing["div_ratio"], settle,
-                                     duty_error=timing["duty_error"], latency=timing["latency"])
-    return params, parameter_figures(params, line_table, settle, detector, timing)
+    line_table, settle, detector, timing = blocks
+    found = model.params_for_corner(line_table, detector, timing["div_ratio"], settle,
+                                    duty_error=timing["duty_error"], latency=timing["latency"])
+    return found, parameter_figures(found, line_table, settle, detector, timing)
+
+
+# drift from the committed parameter file
+
+def drift_codes(line_table, reference):
+    """Largest |D - D_file| over the measured bands and codes, in code steps of the file's own table.
+
+    The step at a code is the slope of the file's interpolated delay there, so a drift reads the
+    same in the steep low codes as in the flat high ones.
+    """
+    line = model.Line(reference)
+    worst = None
+    for band, row in line_table.items():
+        if band not in range(model.BANDS):
+            raise model.ModelError(f"band {band} is not one of 0 to {model.BANDS - 1}")
+        codes = np.asarray(row["codes"])
+        delay = np.asarray(row["delay"], dtype=float)
+        if codes.ndim != 1 or codes.shape != delay.shape or codes.size == 0:
+            raise model.ModelError(f"band {band}: codes {codes.shape} and delays {delay.shape} do not pair")
+        file_delay = line.bands[band].delay
+        slope = np.abs(np.gradient(file_delay))
+        for code, value in zip(codes, delay):
+            if code != int(code) or not 0 <= code <= model.CODE_MAX:
+                raise model.ModelError(f"band {band}: code {code} is not a DAC code")
+            if not np.isfinite(value) or slope[int(code)] <= 0:
+                raise model.ModelError(f"band {band} code {code}: delay {value} or a flat file table")
+            drift = abs(value - file_delay[int(code)]) / slope[int(code)]
+            worst = drift if worst is None else max(worst, drift)
+    if worst is None:
+        raise model.ModelError("no measured band to compare")
+    return float(worst)
+
+
+def timing_parameters(line_table, detector, timing):
+    """Every timing parameter of the model by name: detector, duty error, and each band's skew and tap errors."""
+    try:
+        values = {
+            "detector offset": model._number("offset", detector["offset"]),
+            "detector hysteresis": model._number("hysteresis", detector["hysteresis"]),
+            "receiver duty error": model._number("duty_error", timing["duty_error"]),
+        }
+        for band in range(model.BANDS):
+            row = line_table[band]
+            values[f"band {band} clock skew"] = model._number("clock_skew", row["clock_skew"])
+            errors = model.Band(band, row).tap_errors
+            for code in np.asarray(row["codes"], dtype=int):
+                for tap in range(model.TAPS - 1):
+                    values[f"band {band} code {code} tap{tap + 1} error"] = errors[code, tap]
+    except KeyError as error:
+        raise model.ModelError(f"timing parameters: no {error}") from None
+    return values
+
+
+def drift_ps(blocks, reference):
+    """Largest difference of a timing parameter from the file, and its name."""
+    line_table, _, detector, timing = blocks
+    measured = timing_parameters(line_table, detector, timing)
+    committed = timing_parameters(reference["line"], reference["detector"], reference["divider"])
+    worst, name = None, None
+    for key, value in measured.items():
+        if key not in committed:
+            raise model.ModelError(f"{key} is not in the parameter file")
+        difference = abs(value - committed[key])
+        if worst is None or difference > worst:
+            worst, name = difference, key
+    return worst, name
+
+
+def drift_figures(blocks, reference):
+    """params_drift_codes and params_drift_ps against the corner's file, and notes on whole-number parameters."""
+    line_table, settle, detector, timing = blocks
+    reference = dict(reference, line=params.line_table(reference))
+    worst, name = drift_ps(blocks, reference)
+    figures = {"params_drift_codes": drift_codes(line_table, reference["line"]), "params_drift_ps": worst * 1e12}
+    notes = [f"largest timing drift from the parameter file: {name}" if worst > 0
+             else "no timing parameter differs from the parameter file"]
+    counts = {"settle_updates": (settle, reference["settle_updates"]),
+              "div_ratio": (timing["div_ratio"], reference["divider"]["div_ratio"]),
+              "latency": (timing["latency"], reference["divider"]["latency"]),
+              "detector sign": (detector["sign"], reference["detector"]["sign"])}
+    for key, (value, committed) in counts.items():
+        if value != committed:
+            notes.append(f"{key} {value:g} against {committed:g} in the parameter file")
+    return figures, notes
 
 
 def model_figures(params):
@@ -226,20 +305,28 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", corners()[corner]["vdd"]))
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / corner).resolve()
     try:
+        # a stale file is compared all the same: the drift rows then show what changed, and a
+        # patched copy still runs to the rows that it must fail
+        reference = params.load(corner, fresh=False)
         spice.prepare(run_dir)
         head, netlist = spice.corner_files(run_dir, corner, CELLS)
-        params, figures = corner_params(run_dir, head, netlist, vdd)
-        results, notes = model_figures(params)
+        blocks = measure_blocks(run_dir, head, netlist, vdd)
+        drift, drift_notes = drift_figures(blocks, reference)
+        found, figures = corner_params(blocks)
+        results, notes = model_figures(found)
     except Exception as error:
         print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
     print(f"# model at {corner}: parameters from this run's block simulations; sampler noise "
-          f"{params.sampler_noise * 1e12:g} ps rms and reference jitter {params.reference_jitter * 1e12:g} ps rms "
+          f"{found.sampler_noise * 1e12:g} ps rms and reference jitter {found.reference_jitter * 1e12:g} ps rms "
           f"are estimates")
-    for note in notes:
+    print(f"# drift against {params.shown(params.path_for(corner))}")
+    if params.is_stale(reference):
+        print("# the parameter file was made from other sources than this tree's: run make params")
+    for note in drift_notes + notes:
         print(f"# {note}")
-    for name, value in {**figures, **results}.items():
+    for name, value in {**figures, **results, **drift}.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0

@@ -1,4 +1,5 @@
 """Review cases of the controller testbench, printed as figures: python3 -m betdll.rtlcases."""
+import os
 import subprocess
 import sys
 import tempfile
@@ -41,6 +42,7 @@ def main():
         return 1
     print(f"kdrop_checks = {checks}")
     print(f"kdrop_failures = {failures}")
+    print(f"cpu_s = {sum(os.times()[:4]):.1f}")
     return 0
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from betdll import logicbench, model, spice
+from betdll import logicbench, model, params
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -57,21 +57,6 @@ def test_plain_turns_numpy_into_json():
     assert json.loads(json.dumps(value)) == {"0": {"codes": [0, 1, 2], "skew": 1e-12}, "sign": -1}
 
 
-def test_corner_files_hold_the_corner_and_the_cells(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    init = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    init.mkdir(parents=True)
-    (init / ".spiceinit").write_text("* kit init\n")
-
-    # schematics stand in for the extracted line, which a clean clone has not built yet
-    monkeypatch.setattr(spice, "DRAWN", ())
-    head, netlist = logicbench.corner_files(tmp_path / "fast", "fast")
-    assert "mos_ff" in head.read_text() and ".temp -40" in head.read_text()
-    text = netlist.read_text()
-    for cell in logicbench.CELLS:
-        assert f".subckt {cell} " in text
-
-
 def stand_in_models(path):
     data = json.loads((CASES / "model-line.json").read_text())
     models = {}
@@ -121,56 +106,75 @@ def test_python_controller_follows_the_rtl(tmp_path):
     assert controller.state == model.LOCK
 
 
-def test_measure_assembles_every_corner_from_its_own_runs(tmp_path, monkeypatch):
-    from betdll import linebench, samplerbench
+def stand_in_files(folder, settle=(10.0, 14.0, 8.0)):
+    """Parameter files of the three corners from the stand-in line, with the tree's hash."""
+    data = json.loads((CASES / "model-line.json").read_text())
+    digest = params.source_hash()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for (corner, scale), updates in zip(data["corner_scale"].items(), settle):
+        line = {}
+        for band, delays in data["delay_ps"].items():
+            delay = np.array(delays) * PS * scale
+            line[int(band)] = {"codes": data["codes"], "delay": delay, "taps": np.outer(delay, np.arange(1, 9)) / 8,
+                               "clock_skew": 0.0}
+        detector = dict(data["detector"], offset=data["detector"]["offset"] * scale)
+        blocks = (line, updates, detector, {"div_ratio": 4, "duty_error": 0.0, "latency": 2})
+        (folder / f"{corner}.json").write_text(json.dumps(params.record(corner, blocks, digest)))
+    return folder
 
-    def characterise(run_dir, head, netlist, vdd, period, band):
-        return {"corner": Path(head).parent.name, "band": band, "vdd": vdd}
 
-    def detector(run_dir, head, netlist, vdd, resolution):
-        return {"corner": Path(head).parent.name, "sign": 1}
-
-    monkeypatch.setattr(logicbench, "corner_files", lambda run_dir, corner: (run_dir / "header.spice", "cells"))
-    monkeypatch.setattr(linebench, "characterise", characterise)
-    monkeypatch.setattr(samplerbench, "detector", detector)
-    found = logicbench.measure(tmp_path)
+def test_models_come_from_the_parameter_files(tmp_path):
+    found = logicbench.models(stand_in_files(tmp_path))
     assert sorted(found) == ["fast", "slow", "tt"]
-    assert found["slow"]["line"][2] == {"corner": "slow", "band": 2, "vdd": 1.14}
-    assert found["fast"]["detector"]["corner"] == "fast"
+    assert [found[corner]["settle_updates"] for corner in ("tt", "slow", "fast")] == [10.0, 14.0, 8.0]
+    assert found["slow"]["detector"]["offset"] == pytest.approx(3.6 * PS)
+    assert found["fast"]["line"]["3"]["delay"][0] == pytest.approx(5000 * PS * 0.78)
 
 
-def test_measure_raises_when_a_run_fails(tmp_path, monkeypatch):
-    from betdll import linebench, samplerbench, spice
+def test_models_carry_the_settling_into_the_model(tmp_path):
+    found = logicbench.models(stand_in_files(tmp_path))
+    bands = {int(band): table for band, table in found["slow"]["line"].items()}
+    settled = model.params_for_corner(bands, found["slow"]["detector"], 4, found["slow"]["settle_updates"])
+    assert settled.settle_tau > 0
 
-    def broken(*args):
-        raise spice.SimulationError("detector0: ngspice exit 1")
 
-    monkeypatch.setattr(logicbench, "corner_files", lambda run_dir, corner: (run_dir / "header.spice", "cells"))
-    monkeypatch.setattr(linebench, "characterise", lambda *args: {})
-    monkeypatch.setattr(samplerbench, "detector", broken)
-    with pytest.raises(spice.SimulationError):
-        logicbench.measure(tmp_path)
+@pytest.mark.parametrize("damage", ["missing", "garbled", "stale"])
+def test_bench_fails_on_a_missing_garbled_or_stale_file(tmp_path, monkeypatch, capsys, damage):
+    folder = stand_in_files(tmp_path / "params_folder")
+    path = folder / "slow.json"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text(path.read_text()[:200])
+    else:
+        data = json.loads(path.read_text())
+        data["source_hash"] = "f" * 64
+        path.write_text(json.dumps(data))
+    monkeypatch.setattr(params, "FOLDER", folder)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(logicbench, "run_cases", lambda run_dir, path: CASES / "model-logic-results.xml")
+    assert logicbench.main() == 1
+    captured = capsys.readouterr()
+    assert damage in captured.err and "slow.json" in captured.err
+    assert "spec_case_failures" not in captured.out
 
 
 def test_bench_prints_the_case_counts(tmp_path, monkeypatch, capsys):
-    models = json.loads(stand_in_models(tmp_path / "stand_in.json").read_text())
-    for entry in models.values():
-        for table in entry["line"].values():
-            for key in ("delay", "taps"):
-                table[key] = np.array(table[key])
+    monkeypatch.setattr(params, "FOLDER", stand_in_files(tmp_path / "params_folder"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(logicbench, "measure", lambda run_dir: models)
     monkeypatch.setattr(logicbench, "run_cases", lambda run_dir, path: CASES / "model-logic-results.xml")
     assert logicbench.main() == 0
     out = capsys.readouterr().out
     assert "spec_case_failures = 11" in out and "review_misses = 2" in out
     assert "# review misses: review_kdrop_cancel, review_drift_after_lock" in out
+    assert "settle_updates_slow = 14" in out and "cpu_s = " in out
     assert json.loads((tmp_path / "models.json").read_text())["fast"]["line"]["3"]["delay"][0] == pytest.approx(
         5000 * PS * 0.78)
 
 
 def test_bench_exits_non_zero_when_the_cases_cannot_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(logicbench, "measure", lambda run_dir: {})
+    monkeypatch.setattr(params, "FOLDER", stand_in_files(tmp_path / "params_folder"))
     monkeypatch.setattr(logicbench, "run_cases", lambda run_dir, path: tmp_path / "absent.xml")
     assert logicbench.main() == 1

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from betdll import model, modelbench, spice
+from betdll import model, modelbench, params, spice
 
 CASES = Path(__file__).parent / "cases"
 T = 2.5e-9
@@ -176,6 +176,7 @@ def test_bench_exits_non_zero_when_a_block_fails(monkeypatch, tmp_path, capsys):
     def broken(*args):
         raise spice.SimulationError("line_b0: ngspice exit 1")
 
+    monkeypatch.setattr(params, "FOLDER", parameter_file(tmp_path / "params", blocks()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setattr(spice, "corner_files", lambda *args: ("head", "cells"))
@@ -185,8 +186,11 @@ def test_bench_exits_non_zero_when_a_block_fails(monkeypatch, tmp_path, capsys):
 
 
 def test_bench_prints_parameters_and_figures(monkeypatch, tmp_path, capsys):
-    measured = (stand_in(), 10.0, {"offset": 3 * PS, "hysteresis": 1 * PS, "sign": 1},
-                {"div_ratio": 4, "duty_error": 5 * PS, "latency": 2})
+    measured = blocks()
+    committed = blocks(offset=3.4 * PS)
+    committed[0][2]["delay"][1] += 3 * PS
+    committed[0][2]["taps"][1] = committed[0][2]["delay"][1] * np.arange(1, 9) / 8
+    monkeypatch.setattr(params, "FOLDER", parameter_file(tmp_path / "params", committed))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setattr(spice, "corner_files", lambda *args: ("head", "cells"))
@@ -200,3 +204,163 @@ def test_bench_prints_parameters_and_figures(monkeypatch, tmp_path, capsys):
     assert float(lines["lock_failures"]) == 0
     assert 0 < float(lines["lock_time_us"]) < 25
     assert 0 < float(lines["wander_ps"]) < 8
+    assert float(lines["params_drift_ps"]) == pytest.approx(0.4, abs=1e-4)
+    # band 2 falls by about 10 ps a code near code 16
+    assert 0.25 < float(lines["params_drift_codes"]) < 0.35
+    assert float(lines["cpu_s"]) > 0
+
+
+def test_bench_compares_with_a_stale_file_and_says_so(monkeypatch, tmp_path, capsys):
+    folder = parameter_file(tmp_path / "params", blocks(offset=-3 * PS))
+    path = folder / "tt.json"
+    path.write_text(path.read_text().replace(params.source_hash(), "0" * 64))
+    monkeypatch.setattr(params, "FOLDER", folder)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(spice, "corner_files", lambda *args: ("head", "cells"))
+    monkeypatch.setattr(modelbench, "measure_blocks", lambda *args: blocks())
+    monkeypatch.setattr(modelbench, "SWEEP", (300,))
+    monkeypatch.setattr(modelbench, "WANDER_CYCLES", 4000)
+    assert modelbench.main() == 0
+    out = capsys.readouterr().out
+    lines = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert "other sources" in out
+    assert float(lines["params_drift_ps"]) == pytest.approx(6.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_bench_fails_without_a_parameter_file(monkeypatch, tmp_path, capsys, damage):
+    folder = parameter_file(tmp_path / "params", blocks())
+    path = folder / "tt.json"
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_text("{\"corner\": \"tt\", \"line\": ")
+    ran = []
+    monkeypatch.setattr(params, "FOLDER", folder)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(spice, "corner_files", lambda *args: ("head", "cells"))
+    monkeypatch.setattr(modelbench, "measure_blocks", lambda *args: ran.append(1) or blocks())
+    assert modelbench.main() == 1
+    captured = capsys.readouterr()
+    assert damage in captured.err and "= " not in captured.out
+    assert not ran
+
+
+# drift from the parameter file
+
+def blocks(offset=3 * PS, hysteresis=1 * PS, duty_error=5 * PS, settle=10.0):
+    return (stand_in(), settle, {"offset": offset, "hysteresis": hysteresis, "sign": 1},
+            {"div_ratio": 4, "duty_error": duty_error, "latency": 2})
+
+
+def parameter_file(folder, found, corner="tt"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{corner}.json").write_text(json.dumps(params.record(corner, found, params.source_hash())))
+    return folder
+
+
+def linear_line(slope=4 * PS, codes=(0, 64, 128, 192, 255)):
+    codes = np.array(codes)
+    bands = {}
+    for band in range(model.BANDS):
+        delay = (3000 + 800 * band) * PS - slope * codes
+        bands[band] = {"codes": codes, "delay": delay, "taps": np.outer(delay, np.arange(1, 9)) / 8,
+                       "clock_skew": 0.0}
+    return bands
+
+
+def shifted(bands, band, code, shift):
+    moved = {key: dict(row, delay=row["delay"].copy()) for key, row in bands.items()}
+    index = list(moved[band]["codes"]).index(code)
+    moved[band]["delay"][index] += shift
+    return moved
+
+
+def test_drift_in_code_steps_is_the_delay_over_the_local_step():
+    reference = linear_line()
+    assert modelbench.drift_codes(reference, reference) == pytest.approx(0.0, abs=1e-9)
+    assert modelbench.drift_codes(shifted(reference, 1, 128, 2 * PS), reference) == pytest.approx(0.5, rel=1e-6)
+    assert modelbench.drift_codes(shifted(reference, 2, 64, -2 * PS), reference) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_drift_uses_the_slope_at_the_code():
+    # steep below code 128, four times flatter above it
+    reference = linear_line()
+    for row in reference.values():
+        codes = row["codes"]
+        row["delay"] = row["delay"] + 3 * PS * np.clip(codes - 128, 0, None)
+        row["taps"] = np.outer(row["delay"], np.arange(1, 9)) / 8
+    assert modelbench.drift_codes(shifted(reference, 0, 255, 1 * PS), reference) == pytest.approx(1.0, rel=1e-6)
+    assert modelbench.drift_codes(shifted(reference, 0, 0, 1 * PS), reference) == pytest.approx(0.25, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_in_code_steps_is_the_worst_band(order):
+    reference = linear_line()
+    shifts = [(1, 2 * PS), (2, -6 * PS)][::order]
+    measured = reference
+    for band, shift in shifts:
+        measured = shifted(measured, band, 192, shift)
+    assert modelbench.drift_codes(measured, reference) == pytest.approx(1.5, rel=1e-6)
+
+
+def test_drift_in_code_steps_rejects_garbled_tables():
+    reference = linear_line()
+    wrong_code = {0: dict(reference[0], codes=np.array([0, 64, 128, 192, 300]))}
+    with pytest.raises(model.ModelError):
+        modelbench.drift_codes(wrong_code, reference)
+    with pytest.raises(model.ModelError):
+        modelbench.drift_codes(reference, {band: reference[band] for band in (0, 1, 2)})
+    with pytest.raises(model.ModelError):
+        modelbench.drift_codes({}, reference)
+
+
+def reference_of(found):
+    line, settle, detector, timing = found
+    return {"line": line, "settle_updates": settle, "detector": detector, "divider": timing}
+
+
+def test_timing_drift_is_the_largest_parameter_difference():
+    assert modelbench.drift_ps(blocks(), reference_of(blocks())) == (0.0, "detector offset")
+    worst, name = modelbench.drift_ps(blocks(offset=3.7 * PS), reference_of(blocks()))
+    assert worst == pytest.approx(0.7 * PS) and name == "detector offset"
+    worst, name = modelbench.drift_ps(blocks(), reference_of(blocks(duty_error=6.2 * PS)))
+    assert worst == pytest.approx(1.2 * PS) and name == "receiver duty error"
+
+
+def test_timing_drift_catches_a_single_tap():
+    measured = blocks()
+    measured[0][2]["taps"][1, 2] += 1.5 * PS
+    worst, name = modelbench.drift_ps(measured, reference_of(blocks()))
+    assert worst == pytest.approx(1.5 * PS) and name == "band 2 code 16 tap3 error"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_timing_drift_picks_the_worst_in_either_order(order):
+    hysteresis, skew = [(0.4 * PS, 0.9 * PS), (0.9 * PS, 0.4 * PS)][::order][0]
+    measured = blocks(hysteresis=1 * PS + hysteresis)
+    measured[0][3]["clock_skew"] = -skew
+    worst, name = modelbench.drift_ps(measured, reference_of(blocks()))
+    assert worst == pytest.approx(0.9 * PS)
+    assert name == ("band 3 clock skew" if skew > hysteresis else "detector hysteresis")
+
+
+def test_timing_drift_rejects_a_garbled_reference():
+    reference = reference_of(blocks())
+    del reference["detector"]["offset"]
+    with pytest.raises(model.ModelError):
+        modelbench.drift_ps(blocks(), reference)
+    reference = reference_of(blocks())
+    reference["divider"]["duty_error"] = "late"
+    with pytest.raises(model.ModelError):
+        modelbench.drift_ps(blocks(), reference)
+
+
+def test_drift_figures_read_the_file_and_note_whole_number_changes():
+    committed = json.loads(json.dumps(params.record("tt", blocks(settle=12.0), "0" * 64)))
+    figures, notes = modelbench.drift_figures(blocks(offset=2.5 * PS), committed)
+    assert figures["params_drift_ps"] == pytest.approx(0.5)
+    assert figures["params_drift_codes"] == pytest.approx(0.0, abs=1e-9)
+    assert "settle_updates 10 against 12 in the parameter file" in notes
