@@ -24,25 +24,30 @@ def write_table(path, band, delays):
 
 
 def deck(vdd, period, cycles):
+    from betdll.loopbench import COSIM_DELAY_STEPS, check_cosim_delay
+
     high = period / 2 - 80e-12
-    return f"""behavioural loop
+    step = period / 1000
+    text = f"""behavioural loop
 vref_src ref_src 0 pulse(0 {vdd} 1n 80p 80p {high:.6g} {period:.6g})
 rref ref_src ref_in 100
 cref ref_in 0 5f
 a_sense [ref_in] [ref_d] sense
 .model sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 a_model [ref_d] [locked_d] model
-.model model d_cosim simulation="ivlng" sim_args=["behavioural.vvp"] delay=1p
+.model model d_cosim simulation="ivlng" sim_args=["behavioural.vvp"] delay={COSIM_DELAY_STEPS * step:.4g}
 a_out [locked_d] [locked] out
 .model out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 rlocked locked 0 100k
 .option method=trap
 .control
 set num_threads=1
-tran {period / 1000:.4g} {cycles * period:.6g} 0 {period / 1000:.4g}
+tran {step:.4g} {cycles * period:.6g} 0 {step:.4g}
 .endc
 .end
 """
+    check_cosim_delay(text)
+    return text
 
 
 def parameters(band, code, blocks):

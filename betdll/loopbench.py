@@ -1,6 +1,7 @@
 """Closed transistor loop at one corner: block benches, preset, settling run, transistor run, figures."""
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -11,7 +12,7 @@ import numpy as np
 from betdll import measure, spice
 from betdll.corners import ROOT, corners
 
-CELLS = ["refrx", "gate", "div4", "dline", "stage", "tapbuf", "dac", "sampler", "interp", "outbuf"]
+CELLS = ["refrx", "gate", "div4", "dline", "stage", "tapbuf", "dac", "sampler", "interp", "outbuf", "selret"]
 HIERARCHY = ["circuits/betdll.sp"]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 COSIM = ROOT / "benches" / "loop" / "cosim.sv"
@@ -31,11 +32,11 @@ PRESET_TOLERANCE = 10e-12
 STEPS_PER_CYCLE = 200
 PRESET_STEPS_PER_CYCLE = 100
 K_LOCK = 5
+COSIM_DELAY_STEPS = 2
 
 CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]
 BAND_PINS = ["band1", "band0"]
-SEL_PINS = ["sel2", "sel1", "sel0"]
-FINE_PINS = ["fine2", "fine1", "fine0"]
+POS_PINS = [f"pos{bit}" for bit in range(5, -1, -1)]
 Q_PINS = [f"q{bit}" for bit in range(8, 0, -1)]
 PROBES = ["v(xdut.tap0)", "v(xdut.tap8)", "v(strobe_far)", "v(clkout_far)", "v(vdd)", "i(vsup)",
           "v(clk_upd)", "v(xdut.ref)", "v(xdut.en4)", "v(xdut.clks)"]
@@ -64,7 +65,7 @@ rref ref_src ref_in 100
 vrst rst_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 {t_reset:.6g} 0 {t_reset + 100e-12:.6g} {vdd})
 rrst rst_src rst_n 100
 xdut vdd 0 ref_in rst_n {' '.join(CODE_PINS)} {' '.join(BAND_PINS)}
-+ {' '.join(SEL_PINS)} {' '.join(FINE_PINS)} {' '.join(Q_PINS)} clk_upd strobe clkout betdll
++ {' '.join(POS_PINS)} {' '.join(Q_PINS)} clk_upd strobe clkout betdll
 cs_near strobe 0 0.1p
 rs_tree strobe strobe_far 100
 cs_far strobe_far 0 0.3p
@@ -74,9 +75,14 @@ cc_far clkout_far 0 0.3p
 """
 
 
+def gray(value):
+    return value ^ (value >> 1)
+
+
 def static_inputs(vdd, band, code, sel, fine):
+    """Code, band and the strobe position 8 sel + fine (Gray-coded at the pins) from sources through 100 ohm."""
     lines = []
-    for pins, value in ((CODE_PINS, code), (BAND_PINS, band), (SEL_PINS, sel), (FINE_PINS, fine)):
+    for pins, value in ((CODE_PINS, code), (BAND_PINS, band), (POS_PINS, gray(8 * sel + fine))):
         for pin, level in zip(pins, bits(value, len(pins))):
             lines.append(f"v_{pin} {pin}_src 0 {vdd * level}")
             lines.append(f"r_{pin} {pin}_src {pin} 100")
@@ -85,12 +91,38 @@ def static_inputs(vdd, band, code, sel, fine):
 
 # blocks at the corner
 
-def measure_blocks(run_dir, head, netlist, vdd):
-    """The model bench's block measurements at the corner: line table, settling, detector and divider."""
-    from betdll import modelbench
+def measure_blocks(run_dir, head, netlist, vdd, period):
+    """Detector, divider and the line's table from band 0 up to the band that holds the preset.
 
-    table, settle, detector, timing = modelbench.measure_blocks(run_dir, head, netlist, vdd)
-    return {"table": table, "settle": settle, "detector": detector, "timing": timing}
+    The runs go one after another. The bands above the preset's and the line's settling after a
+    band switch bear on no figure of a run that starts at the preset, so they are left out here;
+    the settling is measured only for the model comparison (settle_updates).
+    """
+    from betdll import linebench, modelbench, samplerbench
+
+    detector = samplerbench.detector(run_dir / "sampler", head, netlist, vdd, samplerbench.MODEL_RESOLUTION)
+    timing = modelbench.divider(run_dir / "divider", head, netlist, vdd)
+    table = {}
+    for band in linebench.BANDS:
+        table[band] = linebench.characterise(run_dir / "line", head, netlist, vdd, modelbench.LINE_PERIOD, band)
+        try:
+            preset_point(table, period)
+            break
+        except spice.LineOutOfRange:
+            continue
+    return {"table": table, "detector": detector, "timing": timing}
+
+
+def model_blocks(blocks, run_dir, head, netlist, vdd):
+    """The rest of the model's measurements: the bands above the preset's, and the settling."""
+    from betdll import linebench, modelbench
+
+    table = dict(blocks["table"])
+    for band in linebench.BANDS:
+        if band not in table:
+            table[band] = linebench.characterise(run_dir / "line", head, netlist, vdd, modelbench.LINE_PERIOD, band)
+    settle = linebench.settle_updates(run_dir / "settle", head, netlist, vdd)
+    return dict(blocks, table=table), settle
 
 
 def dac_settle(corner, run_dir, band):
@@ -151,7 +183,7 @@ def preset_deck(head, netlist, vdd, period, band, code, sel=2, fine=0, cycles=PR
 {includes(head, netlist)}
 {common(vdd, period, 2e-9)}
 {static_inputs(vdd, band, code, sel, fine)}
-.option method=trap
+.option method=trap klu
 .save {' '.join(probes)}
 .control
 set num_threads=1
@@ -198,24 +230,56 @@ def compile_rtl(run_dir, band, code, sel=2, fine=0):
     return vvp
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number such as 25p, 1.25e-11 or 3meg."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-zA-Z]*", text.strip().lower())
+    if not match:
+        raise spice.SimulationError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+
+
+def check_cosim_delay(deck):
+    """d_cosim's output delay must exceed the deck's largest time step.
+
+    With a shorter delay ngspice retakes the step just after each output change, and when its
+    truncation check shortens the retake the step ends before the co-simulator's time.
+    """
+    delays = re.findall(r"^\.model\s+\S+\s+d_cosim\b.*?\bdelay=(\S+)", deck, re.MULTILINE | re.IGNORECASE)
+    steps = re.findall(r"^\s*tran\s+\S+\s+\S+\s+\S+\s+(\S+)", deck, re.MULTILINE | re.IGNORECASE)
+    if not delays:
+        raise spice.SimulationError("deck has no d_cosim model with a delay")
+    if not steps:
+        raise spice.SimulationError("deck has no tran with a maximum step")
+    largest = max(spice_number(step) for step in steps)
+    shortest = min(spice_number(delay) for delay in delays)
+    if not shortest > largest:
+        raise spice.SimulationError(f"d_cosim delay {shortest:.3g} s does not exceed the largest step {largest:.3g} s")
+    return shortest, largest
+
+
 def loop_deck(head, netlist, vdd, period, cycles, initial=""):
     stop = cycles * period
     step = period / STEPS_PER_CYCLE
+    delay = COSIM_DELAY_STEPS * step
     inputs = ["clk_upd", "rst_n"] + Q_PINS
-    outputs = CODE_PINS + BAND_PINS + SEL_PINS + FINE_PINS
+    outputs = CODE_PINS + BAND_PINS + POS_PINS
     digital_in = " ".join(f"{pin}_d" for pin in inputs)
     digital_out = " ".join(f"{pin}_d" for pin in outputs)
-    return f"""closed loop with the controller in d_cosim
+    deck = f"""closed loop with the controller in d_cosim
 {includes(head, netlist)}
 {common(vdd, period, 4e-9)}
 a_sense [{' '.join(inputs)}] [{digital_in}] sense
 .model sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 a_ctrl [{digital_in}] [{digital_out}] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=1p
+.model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay={delay:.4g}
 a_drive [{digital_out}] [{' '.join(outputs)}] drive
 .model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p
 {initial}
-.option method=trap
+* klu halves the cost of this deck, whose sparse factorisation dominates with the default solver
+.option method=trap xtrtol=7 klu
 .save {' '.join(PROBES)}
 .control
 set num_threads=1
@@ -224,6 +288,8 @@ wrdata wave.txt {' '.join(PROBES)}
 .endc
 .end
 """
+    check_cosim_delay(deck)
+    return deck
 
 
 def read_updates(path):
@@ -341,6 +407,8 @@ def transistor_figures(run_dir, vdd, period, hold, resolution, window=WINDOW):
     updates = read_updates(run_dir / "updates.txt")
     rise = {name: measure.crossings(t, values[:, index], vdd / 2, "rise")
             for index, name in enumerate(["tap0", "tap8", "strobe", "clkout"])}
+    fall = {name: measure.crossings(t, values[:, index], vdd / 2, "fall")
+            for index, name in ((2, "strobe"), (3, "clkout"))}
     rise["clk_upd"] = measure.crossings(t, values[:, 6], vdd / 2, "rise")
     rise["ref"] = measure.crossings(t, values[:, 7], vdd / 2, "rise")
     en4_rises = measure.crossings(t, values[:, 8], vdd / 2, "rise")
@@ -359,6 +427,8 @@ def transistor_figures(run_dir, vdd, period, hold, resolution, window=WINDOW):
         "static_phase_error_ps": measure.static_phase_error(errors, window) * 1e12,
         "strobe_dj_ps": measure.tie_pkpk(rise["strobe"], period, window) * 1e12,
         "quarter_error_ps": abs(measure.quarter_error(rise["strobe"], rise["clkout"], period, window)) * 1e12,
+        "strobe_fall_quarter_error_ps": measure.quarter_error(fall["strobe"], fall["clkout"], period, window) * 1e12,
+        "strobe_duty_pct": measure.duty_pct(rise["strobe"], fall["strobe"], period, window),
         "analog_power_mw": measure.average_power(t, values[:, 4], -values[:, 5], window_start, stop) * 1e3,
         "update_interval_errors": bad_intervals,
         "en4_window_errors": bad_windows,
@@ -406,7 +476,8 @@ def transistor_run(run_dir, head, netlist, vdd, period, band, code, cycles, hold
     out["transistor_preset_code"] = code
     out["preset_error_ps"] = (preset_delay - period) * 1e12
     out["cycles"] = cycles
-    out["cpu_s"] = cpu
+    out["transistor_cpu_s"] = cpu
+    out["transistor_cpu_s_per_cycle"] = cpu / cycles
     return out, trace
 
 
@@ -421,12 +492,12 @@ def transistor_verdict(out):
                and out["wrong_corrections"] == 0)
 
 
-def model_settling(blocks, period, band, code, cycles):
+def model_settling(blocks, settle, period, band, code, cycles):
     """Cycles the model takes to settle (R5's measure) from the transistor run's own start."""
     from betdll import model
 
     timing = blocks["timing"]
-    params = model.params_for_corner(blocks["table"], blocks["detector"], timing["div_ratio"], blocks["settle"],
+    params = model.params_for_corner(blocks["table"], blocks["detector"], timing["div_ratio"], settle,
                                      duty_error=timing["duty_error"], latency=timing["latency"])
     _, errors = model.phase_step_run(params, period, band, code, cycles)
     return measure.settle_cycles(errors, 10e-12, WINDOW)
@@ -440,7 +511,7 @@ def run(corner, run_dir, whole=False):
     period = 1 / FREQUENCY
     run_dir = spice.prepare(run_dir)
     head, netlist = spice.corner_files(run_dir, corner, CELLS)
-    blocks = measure_blocks(run_dir / "blocks", head, netlist, vdd)
+    blocks = measure_blocks(run_dir / "blocks", head, netlist, vdd, period)
     band, code, delays = preset_point(blocks["table"], period)
     resolution = detector_resolution(blocks["detector"])
     out = {"preset_band": band, "preset_code": code, "judged_beyond_ps": resolution * 1e12}
@@ -476,7 +547,8 @@ def run(corner, run_dir, whole=False):
         return out, trace
     try:
         transistor_settle = measure.settle_cycles(errors, 10e-12, WINDOW)
-        model_settle = model_settling(blocks, period, band, figures["transistor_preset_code"], len(errors))
+        whole, settle = model_blocks(blocks, run_dir / "blocks", head, netlist, vdd)
+        model_settle = model_settling(whole, settle, period, band, figures["transistor_preset_code"], len(errors))
         out["transistor_settle_cycles"] = transistor_settle
         out["model_settle_cycles"] = model_settle
         out["model_settle_error_pct"] = measure.settle_error_pct(model_settle, max(transistor_settle, 1))
@@ -503,6 +575,9 @@ def report(corner, out, whole):
           f"are over the last N cycles of a run that was not")
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
 
 
 def main():

@@ -158,6 +158,21 @@ def quarter_error(strobe_rises, clkout_rises, period, window=256):
     return _last("paired clkout rises", offsets, window).mean()
 
 
+def duty_pct(rises, falls, period, window=256):
+    """Mean high time over the period, in percent, of the last window rises that have a fall after them."""
+    window = _window(window)
+    rises = _times("rises", rises)
+    falls = _times("falls", falls)
+    period = _positive("period", period)
+
+    partner = np.searchsorted(falls, rises, side="right")
+    paired = partner < falls.size
+    high = falls[partner[paired]] - rises[paired]
+    if np.any(high >= period):
+        raise MeasureError("duty: a pulse is longer than the period, edges are missing")
+    return 100 * _last("paired rises", high, window).mean() / period
+
+
 def average_power(time, volts, amps, start, stop):
     """Mean of volts * amps over [start, stop], with amps flowing from the supply into the circuit.
 

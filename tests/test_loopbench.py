@@ -364,3 +364,103 @@ def test_row_names_moved_for_a_short_window_even_in_lock():
     renamed = loopbench.row_names(run_figures(1), 64)
     assert "strobe_dj_ps" not in renamed
     assert renamed["run_strobe_dj_ps_last64"] == 2.0
+
+
+# co-simulation delay against the time step
+
+def test_loop_deck_delay_exceeds_its_step():
+    deck = loopbench.loop_deck("head.spice", "cells.spice", 1.2, T, 10)
+    delay, step = loopbench.check_cosim_delay(deck)
+    assert step == pytest.approx(T / loopbench.STEPS_PER_CYCLE)
+    assert delay == pytest.approx(2 * step)
+    assert ".option method=trap xtrtol=7 klu" in deck
+
+
+def test_behavioural_deck_delay_exceeds_its_step():
+    delay, step = loopbench.check_cosim_delay(behavioural.deck(1.2, T, 10))
+    assert delay > step
+
+
+@pytest.mark.parametrize("delay", ["1p", "12.5p", "1.25e-11"])
+def test_cosim_delay_check_fails_a_delay_within_the_step(delay):
+    deck = f'.model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay={delay}\ntran 12.5p 1u 0 12.5p\n'
+    with pytest.raises(spice.SimulationError):
+        loopbench.check_cosim_delay(deck)
+
+
+@pytest.mark.parametrize("deck", [
+    "tran 12.5p 1u 0 12.5p\n",
+    '.model ctrl d_cosim simulation="ivlng" delay=25p\n',
+    '.model ctrl d_cosim simulation="ivlng" delay=25x5\ntran 12.5p 1u 0 12.5p\n',
+])
+def test_cosim_delay_check_fails_a_missing_or_garbled_deck(deck):
+    with pytest.raises(spice.SimulationError):
+        loopbench.check_cosim_delay(deck)
+
+
+def test_spice_number_reads_suffixes():
+    assert loopbench.spice_number("25p") == pytest.approx(25e-12)
+    assert loopbench.spice_number("1.25e-11") == pytest.approx(12.5e-12)
+    assert loopbench.spice_number("3meg") == pytest.approx(3e6)
+    assert loopbench.spice_number("2m") == pytest.approx(2e-3)
+
+
+# block measurements of the loop bench
+
+BANDS = {0: band_entry(1.6e-9, 2.4e-9), 1: band_entry(2.2e-9, 3.3e-9), 2: band_entry(2.9e-9, 4.4e-9),
+         3: band_entry(3.6e-9, 5.4e-9)}
+
+
+def fake_blocks(monkeypatch, bands):
+    from betdll import linebench, modelbench, samplerbench
+
+    measured = []
+
+    def characterise(run_dir, head, netlist, vdd, period, band):
+        measured.append(band)
+        return bands[band]
+
+    monkeypatch.setattr(linebench, "characterise", characterise)
+    monkeypatch.setattr(samplerbench, "detector", lambda *args: {"offset": 1 * PS, "hysteresis": 0.0, "sign": 1})
+    monkeypatch.setattr(modelbench, "divider", lambda *args: {"div_ratio": 4, "duty_error": 0.0, "latency": 2})
+    return measured
+
+
+def test_measure_blocks_stops_at_the_band_that_holds_the_preset(monkeypatch, tmp_path):
+    measured = fake_blocks(monkeypatch, BANDS)
+    blocks = loopbench.measure_blocks(tmp_path, "head", "cells", 1.2, T)
+    assert measured == [0, 1]
+    assert loopbench.preset_point(blocks["table"], T)[0] == 1
+
+
+def test_measure_blocks_reads_every_band_when_none_holds_the_preset(monkeypatch, tmp_path):
+    short = {band: band_entry(1.0e-9, 1.5e-9) for band in range(4)}
+    measured = fake_blocks(monkeypatch, short)
+    blocks = loopbench.measure_blocks(tmp_path, "head", "cells", 1.2, T)
+    assert measured == [0, 1, 2, 3]
+    with pytest.raises(spice.LineOutOfRange):
+        loopbench.preset_point(blocks["table"], T)
+
+
+def test_model_blocks_fill_the_bands_left_out(monkeypatch, tmp_path):
+    from betdll import linebench
+
+    measured = fake_blocks(monkeypatch, BANDS)
+    monkeypatch.setattr(linebench, "settle_updates", lambda *args: 9)
+    blocks = loopbench.measure_blocks(tmp_path, "head", "cells", 1.2, T)
+    whole, settle = loopbench.model_blocks(blocks, tmp_path, "head", "cells", 1.2)
+    assert sorted(whole["table"]) == [0, 1, 2, 3]
+    assert sorted(blocks["table"]) == [0, 1]
+    assert measured == [0, 1, 2, 3]
+    assert settle == 9
+
+
+# the Verilog around the controller
+
+@pytest.mark.parametrize("source, top", [(loopbench.COSIM, "betdll_cosim"), (behavioural.MODEL, "betdll_behavioural")])
+def test_loop_verilog_compiles_against_the_controller(tmp_path, source, top):
+    import subprocess
+
+    command = ["iverilog", "-g2012", "-o", str(tmp_path / "top.vvp"), "-s", top, str(source), *map(str, loopbench.RTL)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -210,6 +210,37 @@ def test_quarter_error_garbled(strobe, clkout, period, window):
         measure.quarter_error(strobe, clkout, period, window)
 
 
+# duty
+
+def test_duty_of_a_pulse_train():
+    rises = clock(300)
+    assert measure.duty_pct(rises, rises + 0.4 * T, T) == pytest.approx(40.0)
+
+
+def test_duty_does_not_swap_high_and_low():
+    rises = clock(300)
+    # falls 0.3 T after each rise: the high time is 0.3 T, not the 0.7 T from a fall to the next rise
+    assert measure.duty_pct(rises, rises + 0.3 * T, T) == pytest.approx(30.0)
+    assert measure.duty_pct(rises + 0.3 * T, rises + T, T) == pytest.approx(70.0)
+
+
+def test_duty_halves_with_a_doubled_period():
+    rises = clock(300, period=2 * T)
+    assert measure.duty_pct(rises, rises + 0.5 * T, 2 * T) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("rises, falls, period", [
+    ([], clock(300), T),
+    (clock(300), [], T),
+    (clock(300), clock(300)[::-1], T),
+    (clock(300)[::2], clock(300)[1::2] + 0.4 * T, T),
+    (clock(300), clock(300) + 0.4 * T, 0.0),
+])
+def test_duty_garbled(rises, falls, period):
+    with pytest.raises(ValueError):
+        measure.duty_pct(rises, falls, period)
+
+
 # average power
 
 def power_record():
