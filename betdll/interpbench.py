@@ -1,38 +1,74 @@
-"""Interpolator linearity on the line's buffered taps: python3 -m betdll.interpbench [--corner slow]."""
+"""Strobe and clkout interpolators on the assembled top: python3 -m betdll.interpbench [--corner slow]."""
 import argparse
+import hashlib
+import math
 import os
-import resource
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from betdll import measure, spice
+from betdll import linebench, measure, spice
 from betdll.corners import ROOT, corners
 
-CELLS = ["gate", "dline", "tapbuf", "dac", "interp", "outbuf"]
-HIERARCHY = []
-PERIOD = 2.5e-9
-START = 0.2e-9
+CELLS = ["refrx", "gate", "div4", "dline", "stage", "tapbuf", "dac", "sampler", "interp", "outbuf", "selret"]
+TOP = ROOT / "circuits" / "betdll.sp"
+INTERP = ROOT / "circuits" / "interp.sp"
+STROBE_INTERP = "xint_strobe"
+
+FREQUENCY = 400e6
+MARGIN_FREQUENCIES = (300e6, 533e6)
+WALK_CORNERS = ("tt",)
+
+START = 1e-9
+RESET = 2.5e-9
 EDGE = 80e-12
-TAPS = 9
-BAND = 1
-CURRENT_RANGE = (20e-6, 600e-6)
-FIRST_CURRENTS = (60e-6, 150e-6)
-DELAY_TOLERANCE = 0.004
-MAX_CALIBRATIONS = 6
-CALIBRATION_CYCLES = 36
-SETTLE_EDGES = 28
-WARMUP_CYCLES = 30
-CODE_CYCLES = 2
-SEL = 2
-LOW_MARGIN = 0.1
-SWITCH_GUARD = 150e-12
+PIN_EDGE = 50e-12
 STEPS_PER_CYCLE = 200
-CODES = [(SEL, fine) for fine in range(8)] + [(SEL + 1, 0)]
-SEL_PINS = ["sel2", "sel1", "sel0"]
-FINE_PINS = ["fine2", "fine1", "fine0"]
-LINE_PROBES = ["tap0", "tap8"] + [f"tap{index}_i" for index in range(1, TAPS)]
+MARGIN_STEPS_PER_CYCLE = 100
+SEARCH_STEPS_PER_CYCLE = 50
+
+POSITIONS = 64
+UPDATE_PERIODS = 4
+# pin changes come 4T + 5T/64 apart, so over 64 steps they fall at 64 different phases of the taps
+PHASE_STEPS = 5
+SETTLE_TIME = 35e-9
+# the line still creeps by a few ps 35 ns after the operating point at the low codes, which the clkout
+# row would read as movement, so the 400 MHz runs wait longer
+STROBE_SETTLE_TIME = 60e-9
+CHANGE_PHASE = 0.35
+
+# band search's code, a second code for the slope, and the x = 1 / (code + offset) of the line's secant
+SEARCH_CODE = 16
+SLOPE_CODE = 128
+CODE_OFFSET = linebench.CODE_OFFSET
+# the bias settles fast to a higher current and slowly to a lower one, and a band switch upwards
+# settles in about ten cycles where one downwards leaves a long tail, so the run goes this way
+SEARCH_SEGMENTS = ((0, SLOPE_CODE, 12), (0, SEARCH_CODE, 26), (1, SEARCH_CODE, 12), (2, SEARCH_CODE, 18),
+                   (3, SEARCH_CODE, 12))
+SEARCH_WINDOW = 4
+INL_TOLERANCE_CODES = 1
+MARGIN_TOLERANCE_CODES = 2
+CHECK_CYCLES = 26
+CHECK_WINDOW = 8
+MAX_RUNS = 3
+
+INL_START = 16
+INL_POINTS = 9
+INL_PATH = [INL_START + step for step in range(1, INL_POINTS)]
+CLOCK_PATH = [24, 32, 40, 48, 56, 0, 8, 16]
+WALK_START = 0
+WALK_PATH = [(WALK_START + step) % POSITIONS for step in range(1, POSITIONS + 1)]
+MARGIN_START = 28
+MARGIN_PATH = [27, 28, 29, 30, 31, 32, 31]
+QUARTER_POSITION = 16
+
+CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]
+BAND_PINS = ["band1", "band0"]
+POS_PINS = [f"pos{bit}" for bit in range(5, -1, -1)]
+SELECT_PORTS = ["sel2", "sel1", "sel0", "fine2", "fine1", "fine0"]
+TAP_PORTS = [f"tap{index}" for index in range(1, 9)]
 
 
 class InterpBenchError(RuntimeError):
@@ -43,210 +79,382 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def includes(head, netlist):
-    lines = [f".include {head}", f".include {netlist}"]
-    lines += [f".include {ROOT / path}" for path in HIERARCHY]
-    return "\n".join(lines)
+def gray(position):
+    return position ^ (position >> 1)
 
 
-def tap_loads():
-    """Each tap drives a sampler buffer and one buffer for each interpolator."""
+def select_of(position):
+    """(sel, fine) of a strobe position 8 sel + fine."""
+    if not 0 <= position < POSITIONS:
+        raise InterpBenchError(f"position {position} is outside 0 to {POSITIONS - 1}")
+    return position // 8, position % 8
+
+
+def tap_pair(sel):
+    """The interpolator's inputs (tap1 to tap8) that carry the early and late tap of a select; tap0 is tap8."""
+    if not 0 <= sel < 8:
+        raise InterpBenchError(f"sel {sel} is outside 0 to 7")
+    return (8 if sel == 0 else sel, sel + 1)
+
+
+def position_step(old, new):
+    """Signed step between two positions on the circle of 64, which must be neighbours or equal."""
+    step = (new - old + POSITIONS // 2) % POSITIONS - POSITIONS // 2
+    if abs(step) > 1:
+        raise InterpBenchError(f"positions {old} and {new} are not neighbours")
+    return step
+
+
+# the top's netlist
+
+def statements(text):
+    """Netlist lines with continuations joined and comments dropped, in lower case."""
     lines = []
-    for node in [f"tap{index}" for index in range(TAPS)] + ["clk_rep"]:
-        lines.append(f"xsb_{node} vdd 0 {node} {node}_s tapbuf")
-        lines.append(f"xib_{node} vdd 0 {node} {node}_i tapbuf")
-        lines.append(f"xcb_{node} vdd 0 {node} {node}_c tapbuf")
-    return "\n".join(lines)
+    for raw in text.lower().splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise InterpBenchError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
 
 
-def line(head, netlist, vdd, current, cycles, extra="", probes=LINE_PROBES, sources="", data="line.txt"):
-    stop = START + cycles * PERIOD
-    high = PERIOD / 2 - EDGE
-    step = PERIOD / STEPS_PER_CYCLE
-    band = bits(BAND, 2)
-    return f"""interpolator on the line's taps
-{includes(head, netlist)}
+def subckt(text, name):
+    """Ports and body statements of a subcircuit."""
+    lines = statements(text)
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == name:
+            body = []
+            for inner in lines[index + 1:]:
+                if inner.split()[0] == ".ends":
+                    return fields[2:], body
+                body.append(inner)
+            raise InterpBenchError(f"subckt {name} has no .ends")
+    raise InterpBenchError(f"no subckt {name}")
+
+
+def read_top(top_text, interp_text):
+    """Ports of the top and the nets of its strobe interpolator: tap inputs, select pins, select complements."""
+    ports, body = subckt(top_text, "betdll")
+    needed = ["vdd", "vss", "ref_in", "rst_n", "strobe", "clkout"] + CODE_PINS + BAND_PINS + POS_PINS
+    missing = [pin for pin in needed if pin not in ports]
+    if missing:
+        raise InterpBenchError(f"betdll has no port {', '.join(missing)}")
+    if len(set(ports)) != len(ports):
+        raise InterpBenchError("betdll lists a port twice")
+
+    interp_ports, interp_body = subckt(interp_text, "interp")
+    instances = [line.split() for line in body if line.split()[0] == STROBE_INTERP]
+    if len(instances) != 1:
+        raise InterpBenchError(f"betdll holds {len(instances)} instances named {STROBE_INTERP}")
+    nets = instances[0][1:-1]
+    if instances[0][-1] != "interp" or len(nets) != len(interp_ports):
+        raise InterpBenchError(f"{STROBE_INTERP} does not match the ports of interp")
+    pins = dict(zip(interp_ports, nets))
+    for port in TAP_PORTS + SELECT_PORTS:
+        if port not in pins:
+            raise InterpBenchError(f"interp has no port {port}")
+
+    nodes = {field for line in interp_body for field in line.split()[1:]}
+    complements = [f"{port}_b" for port in SELECT_PORTS if f"{port}_b" in nodes]
+    if not complements:
+        raise InterpBenchError("interp holds no select complement")
+    return {
+        "ports": ports,
+        "taps": [pins[port] for port in TAP_PORTS],
+        "selects": [pins[port] for port in SELECT_PORTS],
+        "complements": complements,
+    }
+
+
+def select_probes(top):
+    inside = [f"v(xdut.{net})" for net in top["selects"]]
+    return inside + [f"v(xdut.{STROBE_INTERP}.{node})" for node in top["complements"]]
+
+
+def tap_probes(top):
+    return [f"v(xdut.{net})" for net in top["taps"]]
+
+
+# deck
+
+def pwl(levels, times, vdd):
+    """Source value of a logic pin that takes levels[i] from times[i] on (times[0] is 0)."""
+    if len(set(levels)) == 1:
+        return f"{levels[0] * vdd:.6g}"
+    points = [(0.0, levels[0] * vdd)]
+    for previous, level, start in zip(levels, levels[1:], times[1:]):
+        if level != previous:
+            points += [(start, previous * vdd), (start + PIN_EDGE, level * vdd)]
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def bus_sources(pins, values, times, vdd):
+    lines = []
+    for index, pin in enumerate(pins):
+        levels = [bits(value, len(pins))[index] for value in values]
+        lines.append(f"v_{pin} {pin}_src 0 {pwl(levels, times, vdd)}")
+        lines.append(f"r_{pin} {pin}_src {pin} 100")
+    return lines
+
+
+KLU_OPTION = ".option method=trap klu"
+PLAIN_OPTION = ".option method=trap"
+
+
+def deck(title, head, netlist, top, vdd, period, inputs, probes, stop, steps_per_cycle, data):
+    """The top with its supply, reference, reset, driven pins and output trees."""
+    high = period / 2 - EDGE
+    step = period / steps_per_cycle
+    ports = " ".join("0" if port == "vss" else port for port in top["ports"])
+    saved = " ".join(probes)
+    return f"""{title}
+.include {head}
+.include {netlist}
+.include {TOP}
 
 vsup sup 0 {vdd}
 rsup sup sup_l 1
 lsup sup_l vdd 0.2n
+vref_src ref_src 0 pulse(0 {vdd} {START:.6g} {EDGE:.6g} {EDGE:.6g} {high:.6g} {period:.6g})
+rref ref_src ref_in 100
+vrst rst_src 0 pwl(0 0 {RESET:.6g} 0 {RESET + PIN_EDGE:.6g} {vdd})
+rrst rst_src rst_n 100
+{chr(10).join(inputs)}
 
-vref_src ref_src 0 pulse(0 {vdd} {START:.6g} {EDGE:.6g} {EDGE:.6g} {high:.6g} {PERIOD:.6g})
-rref ref_src ref 100
-vband1 band1_src 0 {band[0] * vdd}
-rband1 band1_src band1 100
-vband0 band0_src 0 {band[1] * vdd}
-rband0 band0_src band0 100
-{sources}
-
-* bias sink in place of the dac
-iline ibias 0 {current:.6g}
-
-* decoupling of the top
-xdecap1 0 vdd 0 0 sg13_lv_nmos w=1000u l=1u ng=100 as=193p ad=190p ps=1059u pd=1038u
-xdecap2 0 vdd 0 0 sg13_lv_nmos w=1000u l=1u ng=100 as=193p ad=190p ps=1059u pd=1038u
-
-xgate_line vdd 0 ref vdd line_in gate
-xgate_clk vdd 0 ref vdd clk_in gate
-xline vdd 0 line_in clk_in {' '.join(f'tap{index}' for index in range(TAPS))} clk_rep ibias band0 band1 dline
-{tap_loads()}
-{extra}
-
-.option method=trap
-.control
-set num_threads=1
-tran {step:.4g} {stop:.6g} 0 {step:.4g}
-wrdata {data} {' '.join(f'v({node})' for node in probes)}
-.endc
-.end
-"""
-
-
-def line_delay(time, tap0, tap8, vdd, skip=SETTLE_EDGES, spread=0.004):
-    """Mean tap0 to tap8 delay of the edges launched after the first few."""
-    first = measure.crossings(time, tap0, vdd / 2, "rise")
-    last = measure.crossings(time, tap8, vdd / 2, "rise")
-    count = min(first.size, last.size)
-    if count <= skip + 1:
-        raise InterpBenchError(f"{count} edges through the line, need more than {skip + 1}")
-    delays = last[skip:count] - first[skip:count]
-    if np.ptp(delays) > spread * np.mean(delays):
-        raise InterpBenchError(f"line delay not settled: {np.ptp(delays) * 1e12:.1f} ps spread")
-    return float(np.mean(delays))
-
-
-def next_current(points, target):
-    """Current for the target delay from a fit of D = a + b / I to the two nearest points."""
-    points = sorted(points, key=lambda point: abs(point[1] - target))[:2]
-    if len(points) < 2:
-        raise InterpBenchError("two calibration points are needed")
-    (i1, d1), (i2, d2) = points
-    if i1 == i2 or d1 == d2:
-        raise InterpBenchError("calibration points do not separate")
-    slope = (d1 - d2) / (1 / i1 - 1 / i2)
-    if slope <= 0:
-        raise InterpBenchError("line delay does not fall with current")
-    intercept = d1 - slope / i1
-    if target <= intercept:
-        return CURRENT_RANGE[1]
-    return float(np.clip(slope / (target - intercept), *CURRENT_RANGE))
-
-
-def calibrate(run_dir, head, netlist, vdd):
-    """Bias current at which the line delay equals the period, and the tap waveforms there."""
-    points = []
-    currents = list(FIRST_CURRENTS)
-    for count in range(MAX_CALIBRATIONS):
-        current = currents.pop(0) if currents else next_current(points, PERIOD)
-        name = f"calibrate{count}"
-        spice.run(line(head, netlist, vdd, current, CALIBRATION_CYCLES), run_dir, name)
-        time, values = spice.read_wrdata(Path(run_dir) / "line.txt")
-
-        # away from T the bias settles more slowly, and only a rough delay is needed there
-        delay = line_delay(time, values[:, 0], values[:, 1], vdd, spread=0.02)
-        points.append((current, delay))
-        if abs(delay - PERIOD) <= DELAY_TOLERANCE * PERIOD:
-            return current, delay, time, values
-        if current in CURRENT_RANGE and not currents:
-            edge = "highest" if current == CURRENT_RANGE[1] else "lowest"
-            raise InterpBenchError(f"band {BAND} does not reach D = T at the {edge} bias current")
-    raise InterpBenchError(f"line delay not within {DELAY_TOLERANCE:.1%} of T after {MAX_CALIBRATIONS} runs")
-
-
-def low_window(time, waves, vdd, start, stop):
-    """Phase in the period, from the reference edge, at the middle of the longest stretch where every wave is low."""
-    inside = (time >= start) & (time < stop)
-    if not np.any(inside):
-        raise InterpBenchError("no samples in the window for the select switch")
-    low = np.all(waves[inside] < LOW_MARGIN * vdd, axis=1)
-    phase = np.mod(time[inside] - START, PERIOD)
-    order = np.argsort(phase)
-    bins = np.zeros(STEPS_PER_CYCLE // 2, dtype=bool)
-    index = (phase[order] / PERIOD * bins.size).astype(int)
-    high = np.zeros(bins.size, dtype=bool)
-    np.logical_or.at(high, index, ~low[order])
-    covered = np.zeros(bins.size, dtype=bool)
-    covered[index] = True
-    free = covered & ~high
-    if not np.any(free):
-        raise InterpBenchError("the selected taps are never low together")
-
-    # longest run of free bins, the period wrapping round
-    doubled = np.concatenate([free, free])
-    best, best_end, run = 0, 0, 0
-    for position, value in enumerate(doubled):
-        run = run + 1 if value else 0
-        if run > best:
-            best, best_end = run, position
-    best = min(best, bins.size)
-    width = best / bins.size * PERIOD
-    if width < 2 * SWITCH_GUARD + EDGE:
-        raise InterpBenchError(f"the selected taps are low together for {width * 1e12:.0f} ps only")
-    middle = (best_end - best / 2 + 0.5) / bins.size * PERIOD
-    return float(np.mod(middle, PERIOD))
-
-
-def code_sources(vdd, codes, switch_times):
-    lines = []
-    for pins, field in ((SEL_PINS, 0), (FINE_PINS, 1)):
-        for index, pin in enumerate(pins):
-            levels = [bits(code[field], 3)[index] for code in codes]
-            points = [(0.0, levels[0] * vdd)]
-            for previous, level, time in zip(levels, levels[1:], switch_times):
-                if level != previous:
-                    points += [(time - EDGE / 2, previous * vdd), (time + EDGE / 2, level * vdd)]
-            text = " ".join(f"{time * 1e12:.3f}p {value:.6g}" for time, value in points)
-            lines.append(f"v_{pin} {pin}_src 0 pwl({text})")
-            lines.append(f"r_{pin} {pin}_src {pin} 100")
-    return "\n".join(lines)
-
-
-def interpolators():
-    """Strobe and clkout interpolators, each on its own tap buffers.
-
-    The trees hang a different set of internal nodes on each tap as sel changes, so a shared
-    buffer would move the clkout edge with the strobe select.
-    """
-    strobe = " ".join(f"tap{index}_i" for index in range(1, TAPS))
-    clock = " ".join(f"tap{index}_c" for index in range(1, TAPS))
-    return f"""xint_strobe vdd 0 {strobe} {' '.join(SEL_PINS)} {' '.join(FINE_PINS)} pi_strobe interp
-xint_clk vdd 0 {clock} 0 0 0 0 0 0 pi_clk interp
-xob_strobe vdd 0 pi_strobe strobe outbuf
-xob_clk vdd 0 pi_clk clkout outbuf
+xdut {ports} betdll
 cs_near strobe 0 0.1p
 rs_tree strobe strobe_far 100
 cs_far strobe_far 0 0.3p
 cc_near clkout 0 0.1p
 rc_tree clkout clkout_far 100
-cc_far clkout_far 0 0.3p"""
+cc_far clkout_far 0 0.3p
+
+{KLU_OPTION}
+.save {saved}
+.control
+set num_threads=1
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+wrdata {data} {saved}
+.endc
+.end
+"""
 
 
-def switch_schedule(time, values, vdd, codes=CODES):
-    """Times at which each code after the first is applied, with both tap pairs low."""
-    tap_wave = {index: values[:, 1 + index] for index in range(1, TAPS)}
-    start = time[-1] - 4 * PERIOD
-    times = []
-    cycle = WARMUP_CYCLES + CODE_CYCLES
-    for previous, code in zip(codes, codes[1:]):
-        involved = sorted({tap for sel in (previous[0], code[0]) for tap in (sel, sel + 1)})
-        columns = np.column_stack([tap_wave[8 if tap in (0, 8) else tap] for tap in involved])
-        phase = low_window(time, columns, vdd, start, time[-1])
-        times.append(START + (cycle - 1) * PERIOD + phase)
-        cycle += CODE_CYCLES
-    return times, START + cycle * PERIOD
+STEPPING_COMPLETED = re.compile(r"^Note: (?:Dynamic gmin|True gmin|Source) stepping completed$", re.MULTILINE)
+SINGULAR = re.compile(r"^Warning: singular matrix:.*$", re.MULTILINE)
 
 
-def tap_spacing(time, values, vdd, sel=SEL):
-    """Mean delay from the buffered tap sel to the next one, from the calibration run."""
-    early = measure.crossings(time, values[:, 1 + sel], vdd / 2, "rise")
-    late = measure.crossings(time, values[:, 2 + sel], vdd / 2, "rise")
-    pairs = [later[0] - edge for edge in early[2:] for later in [late[late > edge]] if later.size]
-    if not pairs:
-        raise InterpBenchError(f"no edge of tap{sel + 1} after tap{sel}")
-    return float(np.mean(pairs))
+def stepping_warnings_only(log):
+    """True when the log's only failure text is singular-pivot warnings ahead of a completed operating-point stepping."""
+    completed = list(STEPPING_COMPLETED.finditer(log))
+    if not completed or SINGULAR.search(log) is None:
+        return False
+    end = completed[-1].end()
+    return spice.FAILURES.search(SINGULAR.sub("", log[:end]) + log[end:]) is None
 
 
-def paired_skews(strobe, clock, boundaries):
+def klu_run(text, run_dir, name):
+    """Run a deck as spice.run does, passing KLU's warnings while it steps towards the operating point.
+
+    KLU has no absolute pivot tolerance and reports singular pivots in the first Newton attempt and
+    on the way through gmin or source stepping, where the default solver stays quiet. A stepping that
+    completes ends in a converged point, so those lines alone do not fail the run; a singular matrix
+    after it, in the transient, still does.
+    """
+    try:
+        spice.run(text, run_dir, name, timeout=4 * 3600)
+    except spice.SimulationError as error:
+        log_path = Path(run_dir) / f"{name}.log"
+        if "ngspice exit" in str(error) or not log_path.exists() or not stepping_warnings_only(log_path.read_text()):
+            raise
+
+
+SOLVER = {"klu": True}
+
+
+def run_deck(text, run_dir, name):
+    """A deck with KLU, and once more with the default solver if KLU stops the transient.
+
+    KLU halves the top's CPU time, but on some decks of the top it ends the transient with
+    'Timestep too small' (at 11.9 ns in the tt search) where the default solver runs through.
+    After one such stop the rest of the bench keeps to the default solver, so that no long run
+    fails late.
+    """
+    plain = text.replace(KLU_OPTION, PLAIN_OPTION)
+    if not SOLVER["klu"]:
+        spice.run(plain, run_dir, name, timeout=4 * 3600)
+        return
+    try:
+        klu_run(text, run_dir, name)
+    except spice.SimulationError:
+        log_path = Path(run_dir) / f"{name}.log"
+        if not log_path.exists() or "Timestep too small" not in log_path.read_text():
+            raise
+        print(f"# {name}: KLU stopped the transient, this and every later run with the default solver")
+        SOLVER["klu"] = False
+        spice.run(plain, run_dir, name, timeout=4 * 3600)
+
+
+def simulate(text, run_dir, name, probes):
+    run_deck(text, run_dir, name)
+    time, values = spice.read_wrdata(Path(run_dir) / f"{name}.txt")
+    if values.shape[1] != len(probes):
+        raise InterpBenchError(f"{name}: {values.shape[1]} columns in the data, expected {len(probes)}")
+    return time, {probe: values[:, index] for index, probe in enumerate(probes)}
+
+
+def edges(time, wave, vdd, edge):
+    return measure.crossings(time, wave, vdd / 2, edge)
+
+
+# lock point
+
+def search_schedule(period, segments=SEARCH_SEGMENTS):
+    """Change times and the end of each segment of the search run."""
+    starts, ends = [], []
+    cycle = 0
+    for _, _, cycles in segments:
+        starts.append(START + cycle * period + CHANGE_PHASE * period)
+        cycle += cycles
+        ends.append(START + cycle * period)
+    starts[0] = 0.0
+    return starts, ends
+
+
+def segment_delays(tap0, delays, ends, period, window=SEARCH_WINDOW):
+    """Mean line delay over a window of each segment's last cycles, and its change from the window before.
+
+    The window closes two periods before the segment's end, so that no edge in it is still in the line
+    when the next band or code arrives.
+    """
+    tap0 = measure._times("tap0", tap0)
+    delays = measure._series("delays", delays)
+    measure._same_length(("tap0", tap0), ("delays", delays))
+    means, drifts = [], []
+    for end in ends:
+        close = end - 2 * period
+        last = linebench.window_mean(tap0, delays[:, None], close - window * period, close, window - 1)[0]
+        before = linebench.window_mean(tap0, delays[:, None], close - 2 * window * period, close - window * period,
+                                       window - 1)[0]
+        means.append(last)
+        drifts.append(last - before)
+    return np.array(means), np.array(drifts)
+
+
+def search(run_dir, head, netlist, top, vdd, period=1 / FREQUENCY):
+    """Line delay at code 16 in every band and at the slope code in band 0, from one run of the top."""
+    starts, ends = search_schedule(period)
+    bands = [band for band, _, _ in SEARCH_SEGMENTS]
+    codes = [code for _, code, _ in SEARCH_SEGMENTS]
+    inputs = bus_sources(CODE_PINS, codes, starts, vdd) + bus_sources(BAND_PINS, bands, starts, vdd)
+    inputs += bus_sources(POS_PINS, [gray(INL_START)], [0.0], vdd)
+    probes = [f"v(xdut.tap{index})" for index in range(9)]
+    text = deck("line of the top at code 16 in each band and at the slope code", head, netlist, top, vdd,
+                period, inputs, probes, ends[-1] + period / 2, SEARCH_STEPS_PER_CYCLE, "search.txt")
+    time, waves = simulate(text, run_dir, "search", probes)
+    # the first edges come from the operating point and the reset, not from the line's own pulses
+    rises = [times[times > START + 2 * period] for times in (edges(time, waves[probe], vdd, "rise") for probe in probes)]
+    tap0, taps = linebench.edge_chains(rises, period / 2)
+    means, drifts = segment_delays(tap0, taps[:, -1], ends, period)
+    delay16 = {band: means[index] for index, band in enumerate(bands) if codes[index] == SEARCH_CODE}
+    slope_index = codes.index(SLOPE_CODE)
+    if bands[slope_index] != 0:
+        raise InterpBenchError("the slope code must be run in band 0")
+    return {
+        "delay16": delay16,
+        "slope_delay": means[slope_index],
+        "drift": float(np.max(np.abs(drifts))),
+    }
+
+
+def lock_band(delay16, period):
+    """Band search's choice: the first band whose delay at code 16 exceeds T."""
+    for band in sorted(delay16):
+        if not np.isfinite(delay16[band]) or delay16[band] <= 0:
+            raise InterpBenchError(f"band {band}: no delay at code {SEARCH_CODE}")
+        if delay16[band] > period:
+            return band
+    raise spice.LineOutOfRange(f"no band is longer than T = {period * 1e9:.3f} ns at code {SEARCH_CODE}")
+
+
+def code_x(code):
+    return 1 / (code + CODE_OFFSET)
+
+
+def line_model(found):
+    """Fixed part F and the band's gain K of D = F + K x, x = 1 / (code + offset), from the search.
+
+    Band 0's two codes give F and its K; each other band's K comes from its delay at code 16 with the
+    same F, since the band capacitors load only the starved part of a stage.
+    """
+    delay16, slope_delay = found["delay16"], found["slope_delay"]
+    if 0 not in delay16 or not delay16[0] > slope_delay > 0:
+        raise InterpBenchError(f"band 0 does not fall from code {SEARCH_CODE} to {SLOPE_CODE}")
+    gain0 = (delay16[0] - slope_delay) / (code_x(SEARCH_CODE) - code_x(SLOPE_CODE))
+    fixed = delay16[0] - gain0 * code_x(SEARCH_CODE)
+    gains = {band: (delay - fixed) / code_x(SEARCH_CODE) for band, delay in delay16.items()}
+    return fixed, gains
+
+
+def lock_point(found, period):
+    """Band, code and the delay of one code step there for D = T."""
+    band = lock_band(found["delay16"], period)
+    fixed, gains = line_model(found)
+    if not period > fixed:
+        raise spice.LineOutOfRange(f"the line's fixed part {fixed * 1e9:.3f} ns is not below T")
+    exact = gains[band] / (period - fixed) - CODE_OFFSET
+    code = int(round(exact))
+    if not SEARCH_CODE < code <= 255:
+        raise spice.LineOutOfRange(f"band {band} reaches T = {period * 1e9:.3f} ns only at code {exact:.1f}")
+    return band, code, gains[band] / (code + CODE_OFFSET) ** 2
+
+
+def line_delay(time, tap0, tap8, vdd, period, begin):
+    """Mean tap8 - tap0 of the edges launched after begin."""
+    launched = edges(time, tap0, vdd, "rise")
+    errors = measure.phase_errors(launched, edges(time, tap8, vdd, "rise"), period)
+    launched = launched[:errors.size]
+    kept = errors[launched >= begin]
+    if kept.size < 4:
+        raise InterpBenchError(f"{kept.size} line edges after {begin * 1e9:.1f} ns, need 4")
+    return period + float(np.mean(kept))
+
+
+# strobe runs
+
+def change_times(period, count, settle=SETTLE_TIME):
+    """Pin changes after the settling time, 4T + 5T/64 apart, and the end of the last hold."""
+    hold = UPDATE_PERIODS * period + PHASE_STEPS * period / POSITIONS
+    first = START + math.ceil(settle / period) * period + CHANGE_PHASE * period
+    times = first + hold * np.arange(count)
+    return times, float(times[-1] + hold)
+
+
+def strobe_run(run_dir, name, head, netlist, top, vdd, period, band, code, start, path, probes, steps_per_cycle,
+               settle=SETTLE_TIME):
+    """The top at one band and code with the strobe position stepped along path from start."""
+    changes, stop = change_times(period, len(path), settle)
+    inputs = bus_sources(CODE_PINS, [code], [0.0], vdd) + bus_sources(BAND_PINS, [band], [0.0], vdd)
+    inputs += bus_sources(POS_PINS, [gray(position) for position in [start] + list(path)], [0.0] + list(changes), vdd)
+    text = deck(f"strobe positions {start} then {' '.join(map(str, path))}", head, netlist, top, vdd, period,
+                inputs, probes, stop, steps_per_cycle, f"{name}.txt")
+    time, waves = simulate(text, run_dir, name, probes)
+    return time, waves, changes, stop
+
+
+def holds(changes, stop, period):
+    """(begin, end) of the hold at each position, the first from a period before the first change."""
+    bounds = [changes[0] - UPDATE_PERIODS * period] + list(changes) + [stop]
+    return list(zip(bounds, bounds[1:]))
+
+
+def paired_skews(strobe, clock, boundaries, period):
     """Strobe minus the clkout edge before it, for the last strobe edge before each boundary."""
     skews = []
     for begin, end in boundaries:
@@ -255,89 +463,552 @@ def paired_skews(strobe, clock, boundaries):
             raise InterpBenchError(f"no strobe edge between {begin:.4g} and {end:.4g} s")
         edge = inside[-1]
         before = clock[clock < edge]
-        if before.size == 0 or edge - before[-1] >= PERIOD:
+        if before.size == 0 or edge - before[-1] >= period:
             raise InterpBenchError(f"no clkout edge within a period before the strobe edge at {edge:.4g} s")
         skews.append(edge - before[-1])
     return np.array(skews)
 
 
-def linearity(skews, codes=CODES):
-    """INL over the nine points and the fine range against the step to the next tap."""
+def linearity(skews, points=INL_POINTS):
+    """INL against the line through the end points, the fine range against the step to the next tap."""
     skews = np.asarray(skews, dtype=float)
-    if skews.shape != (len(codes),) or not np.all(np.isfinite(skews)):
-        raise InterpBenchError(f"expected {len(codes)} finite skews, got {skews!r}")
-    position = np.arange(len(codes), dtype=float)
-    slope, intercept = np.polyfit(position, skews, 1)
-    inl = float(np.max(np.abs(skews - slope * position - intercept)))
-    fine_slope = np.polyfit(position[:8], skews[:8], 1)[0]
-    spacing = skews[8] - skews[0]
+    if skews.shape != (points,) or not np.all(np.isfinite(skews)):
+        raise InterpBenchError(f"expected {points} finite skews, got {skews!r}")
+    position = np.arange(points, dtype=float)
+    slope = (skews[-1] - skews[0]) / (points - 1)
+    inl = float(np.max(np.abs(skews - skews[0] - slope * position)))
+    fit_slope, fit_intercept = np.polyfit(position, skews, 1)
+    inl_fit = float(np.max(np.abs(skews - fit_slope * position - fit_intercept)))
+    fine_slope = np.polyfit(position[:-1], skews[:-1], 1)[0]
+    spacing = skews[-1] - skews[0]
     steps = np.diff(skews)
     return {
         "inl": inl,
-        "fine_range": 8 * fine_slope,
+        "inl_fit": inl_fit,
+        "fine_range": (points - 1) * fine_slope,
         "spacing": spacing,
-        "fine_range_error": abs(8 * fine_slope - spacing),
+        "fine_range_error": abs((points - 1) * fine_slope - spacing),
         "dnl": float(np.max(np.abs(steps - slope))),
         "monotonic": bool(np.all(steps > 0)),
     }
 
 
-def measure_interp(run_dir, head, netlist, vdd):
-    run_dir = spice.prepare(run_dir)
-    current, calibrated, time_line, values_line = calibrate(run_dir, head, netlist, vdd)
-    switch_times, stop = switch_schedule(time_line, values_line, vdd)
-    cycles = int(round((stop - START) / PERIOD)) + 1
-    probes = ["tap0", "tap8", "strobe_far", "clkout_far"]
-    deck = line(head, netlist, vdd, current, cycles, interpolators(), probes,
-                code_sources(vdd, CODES, switch_times), "interp.txt")
-    spice.run(deck, run_dir, "interp")
-    spacing = tap_spacing(time_line, values_line, vdd)
-    time, values = spice.read_wrdata(Path(run_dir) / "interp.txt")
-    delay = line_delay(time, values[:, 0], values[:, 1], vdd)
+def clock_offsets(clock, reference, windows, period):
+    """Mean of each clkout edge minus the reference edge before it, over the edges in each window."""
+    clock = measure._times("clock", clock)
+    reference = measure._times("reference", reference)
+    means = []
+    for begin, end in windows:
+        inside = clock[(clock >= begin) & (clock < end)]
+        if inside.size == 0:
+            raise InterpBenchError(f"no clkout edge between {begin:.4g} and {end:.4g} s")
+        index = np.searchsorted(reference, inside) - 1
+        if np.any(index < 0):
+            raise InterpBenchError(f"no reference edge before the clkout edge at {inside[0]:.4g} s")
+        offsets = inside - reference[index]
+        if np.any(offsets >= period) or np.ptp(offsets) > period / 2:
+            raise InterpBenchError(f"clkout edges between {begin:.4g} and {end:.4g} s do not pair with the reference")
+        means.append(float(np.mean(offsets)))
+    return np.array(means)
 
-    ends = switch_times + [START + cycles * PERIOD]
-    begins = [START] + switch_times
-    boundaries = [(begin + PERIOD, end) for begin, end in zip(begins, ends)]
-    figures = {"current": current, "delay": delay, "line_spacing": spacing}
+
+def clkout_shift(offsets):
+    """Largest difference of clkout's mean position between selects."""
+    offsets = measure._series("offsets", offsets, 2)
+    return float(np.ptp(offsets))
+
+
+def select_windows(changes, stop, period, start, path, selects=range(8), settle=1):
+    """Window of the clkout edges at each strobe select with fine 0, from a period after its change.
+
+    A select held more than once is taken at its last hold, where the line has settled longest.
+    """
+    positions = [start] + list(path)
+    spans = holds(changes, stop, period)
+    windows = {}
+    for position, (begin, end) in zip(positions, spans):
+        sel, fine = select_of(position)
+        if fine == 0 and sel in selects:
+            windows[sel] = (begin + settle * period, end)
+    missing = [sel for sel in selects if sel not in windows]
+    if missing:
+        raise InterpBenchError(f"the strobe never holds select {missing} at fine 0")
+    return [windows[sel] for sel in selects]
+
+
+def high_times(rises, falls, begin, end):
+    """High time of every pulse that rises in [begin, end)."""
+    rises = measure._times("rises", rises)
+    falls = measure._times("falls", falls)
+    inside = rises[(rises >= begin) & (rises < end)]
+    if inside.size == 0:
+        raise InterpBenchError(f"no rising edge between {begin:.4g} and {end:.4g} s")
+    partner = np.searchsorted(falls, inside, side="right")
+    if np.any(partner >= falls.size):
+        raise InterpBenchError("a pulse has no falling edge")
+    following = np.searchsorted(rises, inside, side="right")
+    closing = falls[partner]
+    if np.any((following < rises.size) & (closing > rises[np.minimum(following, rises.size - 1)])):
+        raise InterpBenchError("a pulse has no falling edge before the next rising edge")
+    return closing - inside
+
+
+def quarter_error(strobe, clock, begin, end, position, period):
+    """Mean of each strobe edge in [begin, end) minus the clkout edge before it and position T/64."""
+    strobe = measure._times("strobe", strobe)
+    clock = measure._times("clock", clock)
+    inside = strobe[(strobe >= begin) & (strobe < end)]
+    if inside.size == 0:
+        raise InterpBenchError(f"no strobe edge between {begin:.4g} and {end:.4g} s")
+    index = np.searchsorted(clock, inside) - 1
+    if np.any(index < 0) or np.any(inside - clock[np.maximum(index, 0)] >= period):
+        raise InterpBenchError("a strobe edge has no clkout edge within a period before it")
+    return float(np.mean(inside - clock[index] - position * period / POSITIONS))
+
+
+# retiming
+
+def tap_state_edges(rises, falls, time):
+    """Last rise and last fall at or before time; either may be None."""
+    rise = rises[rises <= time]
+    fall = falls[falls <= time]
+    return (rise[-1] if rise.size else None), (fall[-1] if fall.size else None)
+
+
+def low_begin(rises, falls, time):
+    """Start of the low phase around time, or the end of the high phase if the tap is high then."""
+    rise, fall = tap_state_edges(rises, falls, time)
+    if rise is None and fall is None:
+        raise InterpBenchError(f"a tap has no edge before {time:.4g} s")
+    if fall is not None and (rise is None or fall > rise):
+        return fall
+    later = falls[falls > time]
+    if later.size == 0:
+        raise InterpBenchError(f"a tap that is high at {time:.4g} s never falls")
+    return later[0]
+
+
+def low_end(rises, falls, time):
+    """End of the low phase around time, or the start of the high phase if the tap is high then."""
+    rise, fall = tap_state_edges(rises, falls, time)
+    if rise is None and fall is None:
+        raise InterpBenchError(f"a tap has no edge before {time:.4g} s")
+    if fall is not None and (rise is None or fall > rise):
+        later = rises[rises > time]
+        if later.size == 0:
+            raise InterpBenchError(f"a tap that is low at {time:.4g} s never rises")
+        return later[0]
+    return rise
+
+
+def move_margins(crossings, old, new, rises, falls):
+    """Setup and hold of one select change against the taps at the strobe interpolator's inputs.
+
+    Hold is the first select-net crossing after the last fall of the old and new pairs' taps, setup
+    the first rise of the new pair's taps after the last crossing. A crossing while a tap is high
+    gives a negative margin.
+    """
+    crossings = measure._series("crossings", crossings)
+    old_pair, new_pair = tap_pair(select_of(old)[0]), tap_pair(select_of(new)[0])
+    for tap in set(old_pair) | set(new_pair):
+        if tap not in rises or tap not in falls:
+            raise InterpBenchError(f"no edges of tap input {tap}")
+    first, last = crossings.min(), crossings.max()
+    fallen = max(low_begin(rises[tap], falls[tap], first) for tap in set(old_pair) | set(new_pair))
+    risen = min(low_end(rises[tap], falls[tap], last) for tap in new_pair)
+    return risen - last, first - fallen
+
+
+def select_margins(select_crossings, spans, moves, rises, falls):
+    """Setup and hold of each move, with the crossings of every select net inside the move's span."""
+    if len(spans) != len(moves):
+        raise InterpBenchError(f"{len(spans)} spans for {len(moves)} moves")
+    merged = np.sort(np.concatenate([np.asarray(times, dtype=float) for times in select_crossings]))
+    setups, hold_margins = [], []
+    for (begin, end), (old, new) in zip(spans, moves):
+        inside = merged[(merged >= begin) & (merged < end)]
+        if inside.size == 0:
+            raise InterpBenchError(f"no select net moved between {begin:.4g} and {end:.4g} s ({old} to {new})")
+        setup, hold = move_margins(inside, old, new, rises, falls)
+        setups.append(setup)
+        hold_margins.append(hold)
+    return np.array(setups), np.array(hold_margins)
+
+
+def net_crossings(time, wave, vdd):
+    """Every crossing of vdd/2 in either direction; a net that never crosses gives none."""
+    times = []
     for edge in ("rise", "fall"):
-        strobe = measure.crossings(time, values[:, 2], vdd / 2, edge)
-        clock = measure.crossings(time, values[:, 3], vdd / 2, edge)
-        skews = paired_skews(strobe, clock, boundaries)
-        figures[edge] = dict(linearity(skews), skews=skews)
-    return figures
+        try:
+            times.append(edges(time, wave, vdd, edge))
+        except measure.MeasureError:
+            if not np.all(np.isfinite(wave)):
+                raise
+    return np.sort(np.concatenate(times)) if times else np.array([])
 
 
-def main():
+def retiming(time, waves, top, vdd, changes, stop, start, path):
+    """Setup and hold of every move of a run, from its select nets and tap inputs."""
+    crossings = [net_crossings(time, waves[probe], vdd) for probe in select_probes(top)]
+    rises, falls = {}, {}
+    for index, probe in enumerate(tap_probes(top), start=1):
+        rises[index] = edges(time, waves[probe], vdd, "rise")
+        falls[index] = edges(time, waves[probe], vdd, "fall")
+    spans = list(zip(changes, list(changes[1:]) + [stop]))
+    moves = list(zip([start] + list(path[:-1]), path))
+    return select_margins(crossings, spans, moves, rises, falls)
+
+
+# glitches
+
+def glitch_count(strobe, changes, steps, stop, period):
+    """Strobe periods off T by more than T/64 beyond the commanded step, and the periods checked.
+
+    Each period is counted in the interval between pin changes in which its closing edge falls.
+    An interval's commanded step (+-T/64 or 0) goes to its period nearest that step, every other
+    period of the interval is held to T.
+    """
+    strobe = measure._times("strobe", strobe, 3)
+    changes = measure._times("changes", changes)
+    if len(steps) != changes.size:
+        raise InterpBenchError(f"{len(steps)} steps for {changes.size} changes")
+    periods = np.diff(strobe)
+    closing = strobe[1:]
+    bounds = list(changes) + [stop]
+    unit = period / POSITIONS
+    bad = checked = 0
+    for step, begin, end in zip(steps, bounds, bounds[1:]):
+        if step not in (-1, 0, 1):
+            raise InterpBenchError(f"step {step} is not one position")
+        errors = periods[(closing >= begin) & (closing < end)] - period
+        if errors.size == 0:
+            raise InterpBenchError(f"no strobe period ends between {begin:.4g} and {end:.4g} s")
+        commanded = np.zeros(errors.size)
+        if step:
+            commanded[np.argmin(np.abs(errors - step * unit))] = step * unit
+        bad += int(np.sum(np.abs(errors - commanded) > unit))
+        checked += errors.size
+    return bad, checked
+
+
+def walk_shift(strobe, clock, before, after, period):
+    """Movement of the strobe against clkout from its last edge before `before` to its last before `after`.
+
+    Each end is taken as the strobe edge minus the clkout edge before it, and every period that the
+    strobe lost against clkout adds T, so 64 steps up give one period.
+    """
+    strobe = measure._times("strobe", strobe, 2)
+    clock = measure._times("clock", clock, 2)
+    first = np.searchsorted(strobe, before) - 1
+    last = np.searchsorted(strobe, after) - 1
+    if first < 0 or last <= first:
+        raise InterpBenchError("no strobe edges around the walk")
+    first_clock = np.searchsorted(clock, strobe[first]) - 1
+    last_clock = np.searchsorted(clock, strobe[last]) - 1
+    if first_clock < 0:
+        raise InterpBenchError("no clkout edge before the walk")
+    skews = strobe[[first, last]] - clock[[first_clock, last_clock]]
+    if np.any(skews >= period):
+        raise InterpBenchError("a strobe edge has no clkout edge within a period before it")
+    lost = (last_clock - first_clock) - (last - first)
+    return float(skews[1] - skews[0] + lost * period)
+
+
+# measurement
+
+def checked_delay(delay, period, code_step, codes, name):
+    """The run's line delay, which must lie within the given number of code steps of T."""
+    if abs(delay - period) > codes * code_step:
+        raise InterpBenchError(f"{name}: D - T = {(delay - period) * 1e12:.1f} ps, over {codes} code steps "
+                               f"of {code_step * 1e12:.1f} ps")
+    return delay
+
+
+def corrected(code, delay, period, code_step):
+    """Code moved by the delay error over one code step; a long line needs a higher code."""
+    return int(np.clip(code + round((delay - period) / code_step), 0, 255))
+
+
+def secant_code(points, period):
+    """Code for D = T on the line through the two measured (code, D) points nearest T, and one code step there.
+
+    The line is taken as straight in x = 1 / (code + offset) between the points, as in the search.
+    """
+    if len({code for code, _ in points}) < 2:
+        raise InterpBenchError("two codes are needed for a secant")
+    nearest = sorted({code: delay for code, delay in points}.items(), key=lambda point: abs(point[1] - period))[:2]
+    (code1, delay1), (code2, delay2) = nearest
+    x1, x2 = 1 / (code1 + CODE_OFFSET), 1 / (code2 + CODE_OFFSET)
+    slope = (delay1 - delay2) / (x1 - x2)
+    if not slope > 0:
+        raise InterpBenchError(f"line delay does not fall from code {min(code1, code2)} to {max(code1, code2)}")
+    exact = 1 / (x1 + (period - delay1) / slope) - CODE_OFFSET
+    code = int(np.clip(round(exact), 0, 255))
+    return code, slope / (code + CODE_OFFSET) ** 2
+
+
+def delay_run(run_dir, name, head, netlist, top, vdd, period, band, code, position):
+    """Line delay of the top at one band and code, over the last cycles of a short run from the operating point."""
+    inputs = bus_sources(CODE_PINS, [code], [0.0], vdd) + bus_sources(BAND_PINS, [band], [0.0], vdd)
+    inputs += bus_sources(POS_PINS, [gray(position)], [0.0], vdd)
+    probes = ["v(xdut.tap0)", "v(xdut.tap8)"]
+    stop = START + CHECK_CYCLES * period
+    text = deck(f"line of the top at band {band} and code {code}", head, netlist, top, vdd, period, inputs, probes,
+                stop, STEPS_PER_CYCLE, f"{name}.txt")
+    time, waves = simulate(text, run_dir, name, probes)
+    return line_delay(time, waves[probes[0]], waves[probes[1]], vdd, period, stop - CHECK_WINDOW * period)
+
+
+def at_lock(run, found, period, tolerance, name, check=None, attempts=MAX_RUNS):
+    """A run at the lock code, moved while its D misses T: by the search's code step after one run,
+    along the secant of the runs' own delays after two.
+
+    The search's delays are not mixed into the secant, since its coarser step reads the line a few ps
+    long. With check, short runs of the line find the code and the run itself goes once, at the
+    code they end on.
+    """
+    band, code, code_step = lock_point(found, period)
+    points = []
+    trial = check or run
+    outcomes = {}
+    for attempt in range(attempts):
+        outcome = trial(band, code)
+        outcomes[code] = outcome
+        delay = outcome if check else outcome["delay"]
+        points.append((code, delay))
+        if abs(delay - period) <= tolerance * code_step or attempt == attempts - 1:
+            break
+        if len(points) == 1:
+            moved = corrected(code, delay, period, code_step)
+        else:
+            moved, code_step = secant_code(points, period)
+        if moved == code:
+            break
+        print(f"# {name}: D - T = {(delay - period) * 1e12:.1f} ps at code {code}, next at code {moved}")
+        code = moved
+    result = run(band, code) if check else outcomes[code]
+    checked_delay(result["delay"], period, code_step, tolerance, name)
+    result.update(band=band, code=code, code_step=code_step)
+    return result
+
+
+def strobe_figures(time, waves, vdd, period, changes, stop, start, path, top):
+    strobe_rise = edges(time, waves["v(strobe_far)"], vdd, "rise")
+    strobe_fall = edges(time, waves["v(strobe_far)"], vdd, "fall")
+    clock_rise = edges(time, waves["v(clkout_far)"], vdd, "rise")
+    clock_fall = edges(time, waves["v(clkout_far)"], vdd, "fall")
+    tap0 = edges(time, waves["v(xdut.tap0)"], vdd, "rise")
+    positions = [start] + list(path)
+    spans = holds(changes, stop, period)
+
+    sequence = list(range(INL_START, INL_START + INL_POINTS))
+    firsts = [index for index in range(len(positions)) if positions[index:index + INL_POINTS] == sequence]
+    if not firsts:
+        raise InterpBenchError("the run does not step through the INL positions one by one")
+    inl_spans = spans[firsts[-1]:firsts[-1] + INL_POINTS]
+    out = {}
+    for edge, strobe, clock in (("rise", strobe_rise, clock_rise), ("fall", strobe_fall, clock_fall)):
+        skews = paired_skews(strobe, clock, inl_spans, period)
+        out[edge] = dict(linearity(skews), skews=skews)
+
+    windows = select_windows(changes, stop, period, start, path)
+    offsets = clock_offsets(clock_rise, tap0, windows, period)
+    out["clkout_offsets"] = offsets
+    out["clkout_shift"] = clkout_shift(offsets)
+    tap8 = edges(time, waves["v(xdut.tap8)"], vdd, "rise")
+    out["clkout_shift_tap8"] = clkout_shift(clock_offsets(clock_rise, tap8, windows, period))
+
+    begin, end = spans[len(positions) - 1 - positions[::-1].index(QUARTER_POSITION)]
+    begin += period
+    out["duty"] = 100 * float(np.mean(high_times(strobe_rise, strobe_fall, begin, end))) / period
+
+    # falls count from the first pulse that rises inside the hold, not the one still open at its start
+    risen = strobe_rise[strobe_rise >= begin]
+    if risen.size == 0:
+        raise InterpBenchError(f"no strobe edge after {begin:.4g} s")
+    out["fall_quarter"] = quarter_error(strobe_fall, clock_fall, risen[0], end, QUARTER_POSITION, period)
+    out["rise_quarter"] = quarter_error(strobe_rise, clock_rise, begin, end, QUARTER_POSITION, period)
+    out["delay"] = line_delay(time, waves["v(xdut.tap0)"], waves["v(xdut.tap8)"], vdd, period, changes[0] - 8 * period)
+    return out
+
+
+def inl_run(run_dir, head, netlist, top, vdd, found, walk):
+    """400 MHz at the lock code: INL, clkout over the selects, duty; with walk, all 64 steps and glitches."""
+    period = 1 / FREQUENCY
+    start, path = (WALK_START, WALK_PATH) if walk else (INL_START, CLOCK_PATH + INL_PATH)
+    probes = ["v(xdut.tap0)", "v(xdut.tap8)", "v(strobe_far)", "v(clkout_far)"]
+    if walk:
+        probes += tap_probes(top) + select_probes(top)
+    name = "walk" if walk else "inl"
+
+    def run(band, code):
+        time, waves, changes, stop = strobe_run(run_dir, name, head, netlist, top, vdd, period, band, code, start,
+                                                path, probes, STEPS_PER_CYCLE, STROBE_SETTLE_TIME)
+        out = strobe_figures(time, waves, vdd, period, changes, stop, start, path, top)
+        if walk:
+            strobe = edges(time, waves["v(strobe_far)"], vdd, "rise")
+            clock = edges(time, waves["v(clkout_far)"], vdd, "rise")
+            moves = list(zip([start] + path[:-1], path))
+            steps = [position_step(old, new) for old, new in moves]
+            out["glitches"], out["glitch_cycles"] = glitch_count(strobe, changes, steps, stop, period)
+            out["walk_shift"] = walk_shift(strobe, clock, changes[0], stop, period)
+            out["setup"], out["hold"] = retiming(time, waves, top, vdd, changes, stop, start, path)
+        return out
+
+    def check(band, code):
+        return delay_run(run_dir, "check", head, netlist, top, vdd, period, band, code, start)
+
+    return at_lock(run, found, period, INL_TOLERANCE_CODES, name, check)
+
+
+def margin_run(run_dir, head, netlist, top, vdd, found, frequency):
+    """Setup and hold of the retiming over the margin path at one frequency."""
+    period = 1 / frequency
+    probes = ["v(xdut.tap0)", "v(xdut.tap8)", "v(strobe_far)"] + tap_probes(top) + select_probes(top)
+    name = f"margin{frequency / 1e6:.0f}"
+
+    def run(band, code):
+        time, waves, changes, stop = strobe_run(run_dir, name, head, netlist, top, vdd, period, band, code,
+                                                MARGIN_START, MARGIN_PATH, probes, MARGIN_STEPS_PER_CYCLE)
+        setup, hold = retiming(time, waves, top, vdd, changes, stop, MARGIN_START, MARGIN_PATH)
+        strobe = edges(time, waves["v(strobe_far)"], vdd, "rise")
+        moves = list(zip([MARGIN_START] + MARGIN_PATH[:-1], MARGIN_PATH))
+        glitches, cycles = glitch_count(strobe, changes, [position_step(*move) for move in moves], stop, period)
+        delay = line_delay(time, waves["v(xdut.tap0)"], waves["v(xdut.tap8)"], vdd, period, changes[0] - 8 * period)
+        return {"setup": setup, "hold": hold, "glitches": glitches, "glitch_cycles": cycles, "delay": delay}
+
+    return at_lock(run, found, period, MARGIN_TOLERANCE_CODES, name)
+
+
+BENCH_ERRORS = (spice.SimulationError, spice.LineOutOfRange, InterpBenchError, measure.MeasureError,
+                linebench.LineBenchError, OSError)
+
+
+def worst_margin(margins):
+    """Least setup or hold over the moves of every frequency."""
+    values = [value for result in margins.values() for part in ("setup", "hold")
+              for value in measure._series(part, result[part])]
+    if not values:
+        raise InterpBenchError("no margin was measured")
+    return min(values)
+
+
+def print_lock(label, result, period):
+    print(f"band_{label} = {result['band']}")
+    print(f"code_{label} = {result['code']}")
+    print(f"delay_error_{label}_ps = {(result['delay'] - period) * 1e12:.1f}")
+    print(f"code_step_{label}_ps = {result['code_step'] * 1e12:.2f}")
+
+
+def print_search(found):
+    print("# search run at 400 MHz: delay at code 16 in each band, at the slope code in band 0, and the largest "
+          "change between the last two four-cycle windows of a segment")
+    for band, delay in sorted(found["delay16"].items()):
+        print(f"d_b{band}_c{SEARCH_CODE}_ns = {delay * 1e9:.4f}")
+    print(f"d_b0_c{SLOPE_CODE}_ns = {found['slope_delay'] * 1e9:.4f}")
+    print(f"search_drift_ps = {found['drift'] * 1e12:.1f}")
+
+
+def print_margins(margins):
+    ps = 1e12
+    print(f"# {', '.join(f'margin{frequency / 1e6:.0f}' for frequency in margins)} runs (T/{MARGIN_STEPS_PER_CYCLE}): "
+          f"strobe positions {MARGIN_START} then {' '.join(map(str, MARGIN_PATH))}, one step an update")
+    # the row needs every frequency; a run that failed leaves only its parts
+    if len(margins) == len(MARGIN_FREQUENCIES):
+        print(f"select_margin_ps = {worst_margin(margins) * ps:.1f}")
+    for frequency, result in margins.items():
+        mhz = f"{frequency / 1e6:.0f}"
+        print(f"select_setup_{mhz}_ps = {np.min(result['setup']) * ps:.1f}")
+        print(f"select_hold_{mhz}_ps = {np.min(result['hold']) * ps:.1f}")
+        print(f"margin_glitches_{mhz} = {result['glitches']}")
+        print_lock(mhz, result, 1 / frequency)
+
+
+def print_strobe(strobe, walk):
+    ps = 1e12
+    if walk:
+        print(f"# walk run at 400 MHz (T/{STEPS_PER_CYCLE}): strobe positions {WALK_START} to 63 and back to "
+              f"{WALK_START}, one step each 4T + {PHASE_STEPS}T/64")
+    else:
+        print(f"# inl run at 400 MHz (T/{STEPS_PER_CYCLE}): strobe positions {INL_START}, then every select at "
+              f"fine 0 ({' '.join(map(str, CLOCK_PATH))}) in steps of one tap, then {INL_START + 1} to "
+              f"{INL_START + INL_POINTS - 1} one step each, changes 4T + {PHASE_STEPS}T/64 apart")
+    rise, fall = strobe["rise"], strobe["fall"]
+    print(f"inl_ps = {rise['inl'] * ps:.2f}")
+    print(f"fall_inl_ps = {fall['inl'] * ps:.2f}")
+    print(f"fine_range_error_ps = {rise['fine_range_error'] * ps:.2f}")
+    print(f"clkout_shift_ps = {strobe['clkout_shift'] * ps:.2f}")
+    print("# clkout_shift_tap8_ps takes clkout against tap8, the tap it is made from, so the line's own drift drops out")
+    print(f"clkout_shift_tap8_ps = {strobe['clkout_shift_tap8'] * ps:.2f}")
+    if walk:
+        print(f"select_glitches = {strobe['glitches']}")
+        print(f"select_glitch_cycles = {strobe['glitch_cycles']}")
+        print(f"walk_period_error_ps = {(strobe['walk_shift'] - 1 / FREQUENCY) * ps:.2f}")
+        print(f"select_setup_walk_ps = {np.min(strobe['setup']) * ps:.1f}")
+        print(f"select_hold_walk_ps = {np.min(strobe['hold']) * ps:.1f}")
+    print(f"strobe_duty_pct = {strobe['duty']:.2f}")
+    print(f"strobe_fall_quarter_error_ps = {strobe['fall_quarter'] * ps:.1f}")
+    print(f"strobe_rise_quarter_error_ps = {strobe['rise_quarter'] * ps:.1f}")
+    print("# inl_fit_ps is against the best-fit line, the definition of earlier releases")
+    print(f"inl_fit_ps = {rise['inl_fit'] * ps:.2f}")
+    print(f"fall_inl_fit_ps = {fall['inl_fit'] * ps:.2f}")
+    print(f"fine_range_ps = {rise['fine_range'] * ps:.2f}")
+    print(f"tap_spacing_ps = {rise['spacing'] * ps:.2f}")
+    print(f"dnl_ps = {rise['dnl'] * ps:.2f}")
+    print(f"monotonic = {int(rise['monotonic'] and fall['monotonic'])}")
+    for sel, offset in enumerate(strobe["clkout_offsets"]):
+        print(f"clkout_offset_sel{sel}_ps = {offset * ps:.2f}")
+    for edge in ("rise", "fall"):
+        for index, value in enumerate(strobe[edge]["skews"]):
+            print(f"{edge}_skew{index}_ps = {value * ps:.1f}")
+    print_lock("400", strobe, 1 / FREQUENCY)
+
+
+def measure_interp(run_dir, head, netlist, vdd, walk, margin_frequencies=MARGIN_FREQUENCIES):
+    """Search, margin runs and the 400 MHz run, each printed as it ends; the failures, if any, as text."""
+    run_dir = spice.prepare(run_dir)
+    top = read_top(TOP.read_text(), INTERP.read_text())
+    sources = [TOP, INTERP, ROOT / "circuits" / "selret.sp"]
+    print("# circuits: " + ", ".join(f"{path.name} {hashlib.sha1(path.read_bytes()).hexdigest()[:10]}" for path in sources))
+    found = search(run_dir, head, netlist, top, vdd)
+    print_search(found)
+    failures = []
+    margins = {}
+    for frequency in margin_frequencies:
+        try:
+            margins[frequency] = margin_run(run_dir, head, netlist, top, vdd, found, frequency)
+        except BENCH_ERRORS as error:
+            failures.append(f"margin run at {frequency / 1e6:.0f} MHz: {error}")
+    if margins:
+        print_margins(margins)
+    try:
+        print_strobe(inl_run(run_dir, head, netlist, top, vdd, found, walk), walk)
+    except BENCH_ERRORS as error:
+        failures.append(f"{'walk' if walk else 'inl'} run: {error}")
+    return failures
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "slow"))
     parser.add_argument("--dir")
-    args = parser.parse_args()
-    run_dir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sampler" / f"interp_{args.corner}")
+    parser.add_argument("--walk", action=argparse.BooleanOptionalAction, default=None,
+                        help="step the strobe through all 64 positions (default at tt only)")
+    parser.add_argument("--no-margins", action="store_true", help="leave out the margin runs and their row")
+    args = parser.parse_args(argv)
+    run_dir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "interp" / args.corner)
     vdd = float(os.environ.get("SIGNOFF_VDD", corners()[args.corner]["vdd"]))
+    walk = args.corner in WALK_CORNERS if args.walk is None else args.walk
     try:
         spice.prepare(run_dir)
         head, netlist = spice.corner_files(run_dir, args.corner, CELLS)
-        figures = measure_interp(run_dir, head, netlist, vdd)
-    except (spice.SimulationError, InterpBenchError, measure.MeasureError) as error:
-        print(error, file=sys.stderr)
-        return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    rise, fall = figures["rise"], figures["fall"]
-    print(f"inl_ps = {rise['inl'] * 1e12:.2f}")
-    print(f"inl_fall_ps = {fall['inl'] * 1e12:.2f}")
-    print(f"fine_range_error_ps = {rise['fine_range_error'] * 1e12:.2f}")
-    print(f"fine_range_ps = {rise['fine_range'] * 1e12:.2f}")
-    print(f"tap_spacing_ps = {rise['spacing'] * 1e12:.2f}")
-    print(f"line_spacing_ps = {figures['line_spacing'] * 1e12:.2f}")
-    print(f"dnl_ps = {rise['dnl'] * 1e12:.2f}")
-    print(f"monotonic = {int(rise['monotonic'])}")
-    print(f"line_delay_ps = {figures['delay'] * 1e12:.1f}")
-    print(f"bias_ua = {figures['current'] * 1e6:.1f}")
-    for edge, figures_of in (("rise", rise), ("fall", fall)):
-        for index, value in enumerate(figures_of["skews"]):
-            print(f"{edge}_skew{index}_ps = {value * 1e12:.1f}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    return 0
+        failures = measure_interp(run_dir, head, netlist, vdd, walk, () if args.no_margins else MARGIN_FREQUENCIES)
+    except BENCH_ERRORS as error:
+        failures = [str(error)]
+    print(f"cpu_s = {linebench.cpu_seconds():.1f}")
+    for failure in failures:
+        print(f"interpolator bench failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -1,106 +1,144 @@
 .subckt betdll vdd vss ref_in rst_n code7 code6 code5 code4 code3 code2 code1 code0 band1 band0
-+ sel2 sel1 sel0 fine2 fine1 fine0 q8 q7 q6 q5 q4 q3 q2 q1 clk_upd strobe clkout
++ pos5 pos4 pos3 pos2 pos1 pos0 q8 q7 q6 q5 q4 q3 q2 q1 clk_upd strobe clkout
 
 * receiver, clock gates, divider
-xrx vdd vss ref_in ref refrx
-xgate_line vdd vss ref vdd line_in gate
-xgate_clk vdd vss ref en4 clk_in gate
-xdiv vdd vss ref rst_n en4 clk_upd div4
+xrx vdd vss ref_in ref refrx ; squares the reference for every block
+xgate_line vdd vss ref vdd line_in gate ; always on, matches the clock gate's delay into the line
+xgate_clk vdd vss ref en4 clk_in gate ; passes one edge in four to the replica stage
+xdiv vdd vss ref rst_n en4 clk_upd div4 ; update clock and the gate enable
 
 * line and bias
-xline vdd vss line_in clk_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 clk_rep ibias band0 band1 dline
-xdac vdd vss code7 code6 code5 code4 code3 code2 code1 code0 clk_upd ibias dac
+xline vdd vss line_in clk_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 clk_rep ibias band0 band1 dline ; eight stages and the replica
+xdac vdd vss code7 code6 code5 code4 code3 code2 code1 code0 clk_upd ibias dac ; line bias from the code
 
 * tap and clock buffers
-* every tap and clk_rep drives two buffers, one towards the samplers and one towards the
-* interpolators, so no stage's load depends on the strobe select
-xtb0 vdd vss tap0 tapb0 tapbuf
-xtb1 vdd vss tap1 tapb1 tapbuf
-xtb2 vdd vss tap2 tapb2 tapbuf
-xtb3 vdd vss tap3 tapb3 tapbuf
-xtb4 vdd vss tap4 tapb4 tapbuf
-xtb5 vdd vss tap5 tapb5 tapbuf
-xtb6 vdd vss tap6 tapb6 tapbuf
-xtb7 vdd vss tap7 tapb7 tapbuf
-xtb8 vdd vss tap8 tapb8 tapbuf
-xtbc vdd vss clk_rep clks tapbuf
-xti0 vdd vss tap0 tapi0 tapbuf
-xti1 vdd vss tap1 tapi1 tapbuf
-xti2 vdd vss tap2 tapi2 tapbuf
-xti3 vdd vss tap3 tapi3 tapbuf
-xti4 vdd vss tap4 tapi4 tapbuf
-xti5 vdd vss tap5 tapi5 tapbuf
-xti6 vdd vss tap6 tapi6 tapbuf
-xti7 vdd vss tap7 tapi7 tapbuf
-xti8 vdd vss tap8 tapi8 tapbuf
-xtic vdd vss clk_rep clki tapbuf
+* every tap and clk_rep drives three equal buffers (samplers, strobe, clkout), so no stage's
+* load depends on the strobe select and clkout does not move with it
+xtb0 vdd vss tap0 tapb0 tapbuf ; load only, tap0 carries what the other taps carry
+xtb1 vdd vss tap1 tapb1 tapbuf ; sampler data input
+xtb2 vdd vss tap2 tapb2 tapbuf ; sampler data input
+xtb3 vdd vss tap3 tapb3 tapbuf ; sampler data input
+xtb4 vdd vss tap4 tapb4 tapbuf ; sampler data input
+xtb5 vdd vss tap5 tapb5 tapbuf ; sampler data input
+xtb6 vdd vss tap6 tapb6 tapbuf ; sampler data input
+xtb7 vdd vss tap7 tapb7 tapbuf ; sampler data input
+xtb8 vdd vss tap8 tapb8 tapbuf ; sampler data input
+xtbc vdd vss clk_rep clks tapbuf ; sampler clock
+xti0 vdd vss tap0 tapi0 tapbuf ; load only
+xti1 vdd vss tap1 tapi1 tapbuf ; strobe interpolator and retiming
+xti2 vdd vss tap2 tapi2 tapbuf ; strobe interpolator and retiming
+xti3 vdd vss tap3 tapi3 tapbuf ; strobe interpolator and retiming
+xti4 vdd vss tap4 tapi4 tapbuf ; strobe interpolator and retiming
+xti5 vdd vss tap5 tapi5 tapbuf ; strobe interpolator and retiming
+xti6 vdd vss tap6 tapi6 tapbuf ; strobe interpolator and retiming
+xti7 vdd vss tap7 tapi7 tapbuf ; strobe interpolator and retiming
+xti8 vdd vss tap8 tapi8 tapbuf ; strobe interpolator and retiming
+xtic vdd vss clk_rep clki tapbuf ; load only
+xtk0 vdd vss tap0 tapk0 tapbuf ; load only
+xtk1 vdd vss tap1 tapk1 tapbuf ; clkout interpolator
+xtk2 vdd vss tap2 tapk2 tapbuf ; clkout interpolator
+xtk3 vdd vss tap3 tapk3 tapbuf ; clkout interpolator
+xtk4 vdd vss tap4 tapk4 tapbuf ; clkout interpolator
+xtk5 vdd vss tap5 tapk5 tapbuf ; clkout interpolator
+xtk6 vdd vss tap6 tapk6 tapbuf ; clkout interpolator
+xtk7 vdd vss tap7 tapk7 tapbuf ; clkout interpolator
+xtk8 vdd vss tap8 tapk8 tapbuf ; clkout interpolator
+xtkc vdd vss clk_rep clkk tapbuf ; load only
 
-* each tap buffer carries seven samplers' clock inputs, so tap and clock buffers have one delay
+* each sampler tap buffer carries seven more clock pins, so tap and clock buffers see one load
 * the first inverter of each pin is real and the gates it drives are lumped, as in the sampler bench
 xdp1a tapb1_d tapb1 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; seven clock-pin inverters of the sampler
-xdn1a tapb1_d tapb1 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
+xdn1a tapb1_d tapb1 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; their nmos
 xdp1b vdd tapb1_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; the gates that those inverters drive, lumped
-xdn1b vss tapb1_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
+xdn1b vss tapb1_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; their nmos
 xdw1 tapb1_d vss cparasitic c=35f ; their wiring
-xdp2a tapb2_d tapb2 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u
-xdn2a tapb2_d tapb2 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
-xdp2b vdd tapb2_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u
-xdn2b vss tapb2_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
-xdw2 tapb2_d vss cparasitic c=35f
-xdp3a tapb3_d tapb3 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u
-xdn3a tapb3_d tapb3 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
-xdp3b vdd tapb3_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u
-xdn3b vss tapb3_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
-xdw3 tapb3_d vss cparasitic c=35f
-xdp4a tapb4_d tapb4 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u
-xdn4a tapb4_d tapb4 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
-xdp4b vdd tapb4_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u
-xdn4b vss tapb4_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
-xdw4 tapb4_d vss cparasitic c=35f
-xdp5a tapb5_d tapb5 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u
-xdn5a tapb5_d tapb5 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
-xdp5b vdd tapb5_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u
-xdn5b vss tapb5_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
-xdw5 tapb5_d vss cparasitic c=35f
-xdp6a tapb6_d tapb6 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u
-xdn6a tapb6_d tapb6 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
-xdp6b vdd tapb6_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u
-xdn6b vss tapb6_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
-xdw6 tapb6_d vss cparasitic c=35f
-xdp7a tapb7_d tapb7 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u
-xdn7a tapb7_d tapb7 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
-xdp7b vdd tapb7_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u
-xdn7b vss tapb7_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
-xdw7 tapb7_d vss cparasitic c=35f
-xdp8a tapb8_d tapb8 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u
-xdn8a tapb8_d tapb8 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u
-xdp8b vdd tapb8_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u
-xdn8b vss tapb8_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u
-xdw8 tapb8_d vss cparasitic c=35f
+xdp2a tapb2_d tapb2 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; as xdp1a
+xdn2a tapb2_d tapb2 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; as xdn1a
+xdp2b vdd tapb2_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; as xdp1b
+xdn2b vss tapb2_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; as xdn1b
+xdw2 tapb2_d vss cparasitic c=35f ; as xdw1
+xdp3a tapb3_d tapb3 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; as xdp1a
+xdn3a tapb3_d tapb3 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; as xdn1a
+xdp3b vdd tapb3_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; as xdp1b
+xdn3b vss tapb3_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; as xdn1b
+xdw3 tapb3_d vss cparasitic c=35f ; as xdw1
+xdp4a tapb4_d tapb4 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; as xdp1a
+xdn4a tapb4_d tapb4 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; as xdn1a
+xdp4b vdd tapb4_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; as xdp1b
+xdn4b vss tapb4_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; as xdn1b
+xdw4 tapb4_d vss cparasitic c=35f ; as xdw1
+xdp5a tapb5_d tapb5 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; as xdp1a
+xdn5a tapb5_d tapb5 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; as xdn1a
+xdp5b vdd tapb5_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; as xdp1b
+xdn5b vss tapb5_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; as xdn1b
+xdw5 tapb5_d vss cparasitic c=35f ; as xdw1
+xdp6a tapb6_d tapb6 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; as xdp1a
+xdn6a tapb6_d tapb6 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; as xdn1a
+xdp6b vdd tapb6_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; as xdp1b
+xdn6b vss tapb6_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; as xdn1b
+xdw6 tapb6_d vss cparasitic c=35f ; as xdw1
+xdp7a tapb7_d tapb7 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; as xdp1a
+xdn7a tapb7_d tapb7 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; as xdn1a
+xdp7b vdd tapb7_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; as xdp1b
+xdn7b vss tapb7_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; as xdn1b
+xdw7 tapb7_d vss cparasitic c=35f ; as xdw1
+xdp8a tapb8_d tapb8 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; as xdp1a
+xdn8a tapb8_d tapb8 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; as xdn1a
+xdp8b vdd tapb8_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; as xdp1b
+xdn8b vss tapb8_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; as xdn1b
+xdw8 tapb8_d vss cparasitic c=35f ; as xdw1
+
+* the retiming's tap stacks, repeated on the clkout buffers and held off
+* with this load tapk and tapi match wherever the strobe's pair sits, clkout at position 0 included
+xdk1_t vdd tapk1 tapk1_a vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as selret's xpick_t, the gate load on the tap
+xdk1_u tapk1_a vss tapk1_b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xpick_u, off
+xdk1_v tapk1_b vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xpick_v, off
+xdk2_t vdd tapk2 tapk2_a vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_t
+xdk2_u tapk2_a vss tapk2_b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_u
+xdk2_v tapk2_b vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_v
+xdk3_t vdd tapk3 tapk3_a vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_t
+xdk3_u tapk3_a vss tapk3_b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_u
+xdk3_v tapk3_b vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_v
+xdk4_t vdd tapk4 tapk4_a vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_t
+xdk4_u tapk4_a vss tapk4_b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_u
+xdk4_v tapk4_b vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_v
+xdk5_t vdd tapk5 tapk5_a vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_t
+xdk5_u tapk5_a vss tapk5_b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_u
+xdk5_v tapk5_b vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_v
+xdk6_t vdd tapk6 tapk6_a vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_t
+xdk6_u tapk6_a vss tapk6_b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_u
+xdk6_v tapk6_b vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_v
+xdk7_t vdd tapk7 tapk7_a vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_t
+xdk7_u tapk7_a vss tapk7_b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_u
+xdk7_v tapk7_b vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_v
+xdk8_t vdd tapk8 tapk8_a vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_t
+xdk8_u tapk8_a vss tapk8_b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_u
+xdk8_v tapk8_b vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xdk1_v
 
 * samplers
-xs1 vdd vss tapb1 vref clks q1 qb1 sampler
-xs2 vdd vss tapb2 vref clks q2 qb2 sampler
-xs3 vdd vss tapb3 vref clks q3 qb3 sampler
-xs4 vdd vss tapb4 vref clks q4 qb4 sampler
-xs5 vdd vss tapb5 vref clks q5 qb5 sampler
-xs6 vdd vss tapb6 vref clks q6 qb6 sampler
-xs7 vdd vss tapb7 vref clks q7 qb7 sampler
-xs8 vdd vss tapb8 vref clks q8 qb8 sampler
+xs1 vdd vss tapb1 vref clks q1 qb1 sampler ; tap against the replica clock
+xs2 vdd vss tapb2 vref clks q2 qb2 sampler ; as xs1
+xs3 vdd vss tapb3 vref clks q3 qb3 sampler ; as xs1
+xs4 vdd vss tapb4 vref clks q4 qb4 sampler ; as xs1
+xs5 vdd vss tapb5 vref clks q5 qb5 sampler ; as xs1
+xs6 vdd vss tapb6 vref clks q6 qb6 sampler ; as xs1
+xs7 vdd vss tapb7 vref clks q7 qb7 sampler ; as xs1
+xs8 vdd vss tapb8 vref clks q8 qb8 sampler ; as xs1
 
 * sampler reference, vdd/2
 xrref_top vdd vref vss rppd w=0.5u l=20u ; equal halves set vdd/2, about 25 uA
 xrref_bot vref vss vss rppd w=0.5u l=20u ; matches xrref_top
 xcref1 vref vss cap_cmim w=25u l=25u ; with xcref2 about 1.9 pF, holds the kick of eight latches near 10 mV
-xcref2 vref vss cap_cmim w=25u l=25u
+xcref2 vref vss cap_cmim w=25u l=25u ; as xcref1
 
 * strobe and clock outputs
-xint_strobe vdd vss tapi1 tapi2 tapi3 tapi4 tapi5 tapi6 tapi7 tapi8 sel2 sel1 sel0 fine2 fine1 fine0 pi_strobe interp
-xint_clk vdd vss tapi1 tapi2 tapi3 tapi4 tapi5 tapi6 tapi7 tapi8 vss vss vss vss vss vss pi_clk interp
-xob_strobe vdd vss pi_strobe strobe outbuf
-xob_clk vdd vss pi_clk clkout outbuf
+xsel vdd vss rst_n tapi1 tapi2 tapi3 tapi4 tapi5 tapi6 tapi7 tapi8 pos5 pos4 pos3 pos2 pos1 pos0 sel2 sel1 sel0 fine2 fine1 fine0 selret ; moves the select only while the taps involved are low
+xint_strobe vdd vss tapi1 tapi2 tapi3 tapi4 tapi5 tapi6 tapi7 tapi8 sel2 sel1 sel0 fine2 fine1 fine0 pi_strobe interp ; strobe at 8 sel + fine
+xint_clk vdd vss tapk1 tapk2 tapk3 tapk4 tapk5 tapk6 tapk7 tapk8 vss vss vss vss vss vss pi_clk interp ; clkout at position 0, the strobe's fixed-delay reference
+xob_strobe vdd vss pi_strobe strobe outbuf ; drives the strobe tree
+xob_clk vdd vss pi_clk clkout outbuf ; identical, so clkout carries the same fixed delay
 
 * decoupling, about 20 pF of thin-oxide gate
 xdecap1 vss vdd vss vss sg13_lv_nmos w=1000u l=1u ng=100 as=193p ad=190p ps=1059u pd=1038u ; 10 um fingers stay inside the model's width range
-xdecap2 vss vdd vss vss sg13_lv_nmos w=1000u l=1u ng=100 as=193p ad=190p ps=1059u pd=1038u
+xdecap2 vss vdd vss vss sg13_lv_nmos w=1000u l=1u ng=100 as=193p ad=190p ps=1059u pd=1038u ; as xdecap1
 .ends betdll

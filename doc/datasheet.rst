@@ -23,13 +23,13 @@ Pins
      - reference clock, CMOS levels, 300 to 533 MHz
    * - rst_n
      - in
-     - asynchronous reset of the divider and controller, active low
+     - asynchronous reset of the divider, the strobe retiming and the controller, active low
    * - code[7:0], band[1:0]
      - in
      - bias DAC code and band, from the controller
-   * - sel[2:0], fine[2:0]
+   * - pos[5:0]
      - in
-     - strobe tap pair and fine step, from the controller
+     - strobe position 8·sel + fine in Gray code, from the controller, retimed onto the taps inside the top
    * - q[8:1]
      - out
      - sampler decisions, 1 when the tap had risen at the sampling edge

@@ -175,3 +175,136 @@ Review of the plan for the controller, model and corners
      - major
      - Band 3's step is set on its own by a separate capacitor step, and the layout first draws and extracts one stage to measure each band's slowdown before the whole line is drawn.
      - The first drawn stage slowed band 0 by about 1.5 and band 3 by 1.2 against the bare schematic, which moved band 0's capture under 533 MHz at tt. The DAC's fixed part was raised to 141 fingers rather than the band steps changed, and the line bench on the extracted line meets every range row at the three corners, with D(3, 0) at fast 3.66 ns (datasheet, Line).
+
+Review of the drawn line and the corners
+----------------------------------------
+
+The release with the drawn line was read at review as a designer would read it: every netlist, the controller RTL, the model, the benches with the waveforms of a clean-clone run, the sign-off configurations and the pending list. The extracted line's characterisation, the model on cases it was not fitted to and the RTL on replayed update words were rerun, a short transistor trial tried the line's bias network, and the loop's transient settings were compared on 40 cycles of the tt loop deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - No transistor run had held lock at any corner. At tt the loop reached k = 5 at code 14 in band 0, and the false-lock check then read a harmonic at D = T, because about 40 ps of high time is lost a stage at the low end of band 0 and tap5's pulse no longer covers the sampling edge.
+     - blocking
+     - Hold the line's duty so that the lock word keeps its margin at the worst band, code and corner, and run the transistor loop from D = T + 50 ps through k = 2, the shift and 256 cycles in lock at every corner, logging every q bit.
+     - Not covered yet: the duty repair and the word-margin bench belong to the line's repair, the 256-cycle runs to the loop's. Rows lock_typical and lock_every_corner stay pending.
+   * - E2
+     - A clean-clone CI took 108 of its 120 minutes, because benches started several ngspice processes inside a run that signoff gives one core, the loop benches spent about an hour in block measurements, the logic bench measured all three corners, and the swapped-inputs fault reran the model bench at every corner.
+     - blocking
+     - One ngspice process at a time in each bench run, short block measurements, a committed parameter file for the logic bench with project rows that hold the model bench's own measurement to it, and each bench's CPU seconds printed.
+     - Partly covered: every bench now runs one ngspice at a time, the logic bench reads the committed files of tests/cases/model-params (unit test on their hash), the loop bench measures only the bands up to its preset, and the model bench's drift rows params_drift_codes and params_drift_ps. The README's table gives the CPU of each bench and the wall time of the clean-clone run. The loop deck's cost with eight runs at once was not measured.
+   * - E3
+     - The transistor loop cost 7.7 s of CPU a cycle at T/200 on a loaded machine, while ngspice's truncation factor was lowered to 1 for the XSPICE devices.
+     - major
+     - xtrtol = 7 at T/200 in every loop run, and no coarser step for any figure.
+     - The loop deck sets ``.option xtrtol=7`` at T/200 (unit test on the deck).
+   * - E4
+     - The tt loop run printed three Icarus time-reversal messages, each on an update whose code changed, because d_cosim's output delay of 1 ps was shorter than the retaken time step.
+     - major
+     - d_cosim's output delay larger than the largest time step (two maximum steps).
+     - The loop and settling decks set the delay to two maximum steps, and both decks are checked when written; a unit test fails a deck whose delay lies within its step.
+   * - E5
+     - At slow 5 of 47 judged votes and 1 of 7 corrections had the wrong sign, and 1 of 7 corrections at fast, because each vote was judged on tap8 - tap0 - T while the sampler compares the buffered tap8 with the buffered clk_rep.
+     - major
+     - Judge each vote on the crossing times at the sampler's own inputs, and find the cause of any vote still wrong.
+     - Not covered yet (the loop's repair).
+   * - E6
+     - Lock was declared on q8's carries and borrows alone, so a release at D = 2T reported lock for 16 updates before the false-lock check acted, and a loop held at a false point restarted band search without end.
+     - blocking
+     - Declare lock only after a clean false-lock block, and go to band_err after three harmonic or rail restarts without a held lock.
+     - Not covered yet (the controller's repair, with its logic bench cases).
+   * - E7
+     - FORCE and CTRL.force written on consecutive register clocks crossed together and the first forced update loaded the stale shadow; LIMITS.lor accepted 1 to 3; the strobe stepped sel before fine, so (2, 7) to (3, 0) passed (3, 7).
+     - major
+     - force inside the shadow word, lor below 8 clamped, and the strobe position 8·sel + fine moved by one step an update.
+     - The strobe position now moves one step of T/64 an update in Gray code (controller testbench: one Gray bit and one step an update, and (2, 7) to (3, 0) in one step that never passes (3, 7)). force and lor are not covered yet.
+   * - E8
+     - The line's bias settles a one-code step in about 18 ns against 3.75 ns, since the twelve starving pmos gates hang on the DAC's node.
+     - blocking
+     - A bias whose slowest node is light, the stages' p-side gates on their own diode fed from nbias, and the DAC's dummy branch held at ibias's voltage.
+     - Not covered yet (the line's repair). Row dac_settle stays pending.
+   * - E9
+     - clkout moved by up to 37 ps when the strobe select changed, because both interpolators shared one bank of tap buffers, and the interpolator bench measured a variant with separate buffers and an ideal bias sink.
+     - major
+     - The clkout interpolator on its own tap buffers in the top, and every bench on the product's circuits.
+     - The top gives every tap and clk_rep three buffers (sampler, strobe, clkout), and the interpolator bench instantiates the top with its real DAC. Project row clkout_shift (5 ps, every corner).
+   * - E10
+     - sel and fine drove the interpolator's tree directly, so a change while tap(sel) was high and tap(sel + 1) low gave the strobe two edges in one cycle.
+     - major
+     - Retime the select word onto the taps where the old and new pairs are both low, with a transistor check.
+     - circuits/selret.sp retimes the Gray-coded position from the controller onto a clock from the strobe's own tap buffers. Project rows select_margin (20 ps, every corner, at 300 and 533 MHz) and select_glitches (0 at tt, all 64 positions in lock).
+   * - E11
+     - Falling edges are not locked: the high time shrinks by 19 ps a stage in band 3 and about 40 ps a stage at the low end of band 0 at tt, and the strobe's falling edge sits about 109 ps from its quarter position.
+     - major
+     - The loop and interpolator benches print the strobe's duty and falling-edge quarter error, the model takes each tap's duty from the line bench, and the false-lock word keeps its margin at the worst duty.
+     - The interpolator and loop benches print strobe_duty_pct and strobe_fall_quarter_error_ps. The duty repair, the model's duty and the word margin are not covered yet.
+   * - E12
+     - Under 24 mV peak to peak of 50 MHz ripple the strobe moves 61 ps peak to peak against an ideal clock, mostly in the interpolator, the output buffer and the tap buffers.
+     - major
+     - Starve the interpolator's units from the line's bias, and measure the rest in the ripple bench.
+     - Not covered yet (ripple bench, stretch row).
+   * - E13
+     - The model's line table was read three updates after each code change with 26 to 83 ps of drift left, and the logic bench ran with settle_updates = 0.
+     - major
+     - Read the table settled, fit the model's lag to the DAC bench's step response, and use each corner's settle_updates in the logic bench.
+     - The logic bench now takes each corner's settle_updates from the committed parameter file. The settled table and the fitted lag are not covered yet.
+   * - E14
+     - The static error under mismatch was never simulated, though the replica stages and the sampler are estimated at about 16 ps (3 sigma) on top of 2 to 4 ps of systematic offset.
+     - minor
+     - A detector bench with 10 mismatch samples printing the detector's zero, a project row of 20 ps.
+     - Not covered yet.
+   * - E15
+     - Size comments were wrong or missing, and several told the design's history.
+     - minor
+     - One short reason beside each device, and the history in doc/failures.
+     - circuits/tapbuf.sp, interp.sp, outbuf.sp, selret.sp and betdll.sp carry a reason beside each device. stage.sp, dline.sp and dac.sp are not covered yet.
+   * - E16
+     - The datasheet's DAC table and the interpolator's fast column came from the last release's line, and the analog power had no current figure.
+     - minor
+     - Every figure rerun on this release and naming its run.
+     - The interpolator table and the power at tt are from this release's runs (datasheet). The DAC table is not covered yet.
+
+Review of the plan for the repair
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - A word margin taken from the line bench's high times and the sampler bench's offset passes at the point that failed in the loop (tt, 400 MHz, band 0, code 14), because about 90 ps is lost in the receiver, tap buffers and sampler pins.
+     - blocking
+     - Measure each word bit's margin at the sampler pins in the top driven through the receiver, and test the measure where it must give no margin.
+     - Not covered yet (the line's repair).
+   * - Q2
+     - The acceptance word's lower edge is tap4's falling edge, which at fast and 300 MHz leaves no margin once the receiver's duty error is counted.
+     - blocking
+     - Accept on (q1, q2, q5, q8) = (0, 0, 1, 0), whose lower edge lies on tap5.
+     - Not covered yet (the line's repair).
+   * - Q3
+     - A transistor run through k = 2, the shift, a clean false-lock block and 256 cycles in lock needs about 450 cycles, 45 to 75 minutes a corner, so CI within 60 minutes is not reachable as planned.
+     - major
+     - Measure the final deck's cost with eight runs at once first, hold CI within 75 minutes, run the loop benches first and in parallel, and record the time.
+     - Not covered yet (the loop's repair). The clean-clone wall time of this release is in the README.
+   * - Q4
+     - A relative parameter drift of 3% is 75 ps of delay at 400 MHz and meaningless for offsets of a few ps, and a parameter file made before the line changes goes stale.
+     - major
+     - Absolute tolerances (a quarter of a code step, 1 ps) and a hash of the netlists and bench code in the file, checked by a unit test.
+     - Project rows params_drift_codes (0.25) and params_drift_ps (1 ps) in the model bench, and tests/test_params.py on the hash.
+   * - Q5
+     - A select retiming checked at tt alone can pass while its capture fails at slow or at 533 MHz, and a split capture at the wrap from (s, 7) to (s + 1, 0) gives (s + 1, 7), which a count of double edges misses.
+     - major
+     - Print the retiming's setup and hold margin at every corner at 300 and 533 MHz, Gray-code the 64-step position, and count every strobe period that is off T by more than one fine step.
+     - Row select_margin at every corner and both frequencies, the controller's Gray-coded strobe_pos, and row select_glitches, which counts every period off by more than T/64 beyond the commanded step.

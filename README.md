@@ -11,7 +11,9 @@ ref_in ─► refrx ─┬─► gate (en=1)   ─► replica stage ─► tap0 
                  ├─► gate (en=en4) ─► replica stage ─► clk_rep            ▲ ibias, band[1:0]
                  └─► div4 ─► en4, clk_upd                                 │
    tap1…tap8, clk_rep ─► tapbuf ─► sampler ×8 (clks) ─► q[8:1] ─► betdll_ctrl (clk_upd) ─► code[7:0], band ─► dac
-   tap1…tap8 ─► tapbuf ─► interp (sel, fine) ─► outbuf ─► strobe        interp (0, 0) ─► outbuf ─► clkout
+   tap1…tap8 ─► tapbuf ─► interp (sel, fine) ─► outbuf ─► strobe                 pos[5:0] (Gray) ─┐
+                  └──────► selret (tap clock) ─► sel, fine ◄──────────────────────────────────────┘
+   tap1…tap8 ─► tapbuf ─► interp (0, 0) ─► outbuf ─► clkout
    betdll_ctrl ◄─► registers (clk_reg, 100 MHz)
 ```
 
@@ -21,11 +23,12 @@ ref_in ─► refrx ─┬─► gate (en=1)   ─► replica stage ─► tap0 
 | gate | circuits/gate.sp | NAND2 and inverter, one for the line and one for the sampler clock |
 | div4 | circuits/div4.sp | two-bit Johnson counter on falling edges, en4 and clk_upd |
 | stage | circuits/stage.sp | one starved inverter and a plain output inverter, three band capacitors on the starved node in thermometer steps, every unselected capacitor shorted across |
-| tapbuf | circuits/tapbuf.sp | two inverters; two on every tap, tap0 and clk_rep included, one towards the samplers and one towards the interpolators |
+| tapbuf | circuits/tapbuf.sp | two inverters; three on every tap, tap0 and clk_rep included: one towards the samplers, one towards the strobe interpolator and one towards the clkout interpolator |
 | dline | circuits/dline.sp, layout/dline.py | eight stages, two replica stages, two dummy stages, bias mirrors with decoupling, band-bit buffers; drawn, 288 by 53 um |
 | dac | circuits/dac.sp | constant-gm reference with start-up, 15 thermometer and 4 binary cascoded cells steered between ibias and a dummy, each with its own latch on clk_upd |
 | sampler | circuits/sampler.sp | StrongARM with two input pairs (tap against vref, clock against vref) and equal buffer chains on tap and clock, buffered latch nodes, NOR SR latch |
 | interp | circuits/interp.sp | pair select and eight current units split 8 - f to f on one integrating node, squared by an inverter |
+| selret | circuits/selret.sp | retiming of the Gray-coded strobe position onto a clock from the strobe's own tap buffers, so that sel and fine change only while the old and new taps are low |
 | outbuf | circuits/outbuf.sp | four inverters into the 0.4 pF tree |
 | top | circuits/betdll.sp | wiring, tap buffers and their sampler-pin dummies, the vdd/2 sampler reference and 20 pF of MOS decoupling |
 | controller | rtl/ | sequencer, band search, K-counter, gear and lock, false-lock check, monitor, register block (rtl/README.rst) |
@@ -39,12 +42,12 @@ In short, the extracted line reaches 300 and 533 MHz with overlapping bands at e
 
 ## Loop run time
 
-The closed transistor loop costs about 4 to 7 s of CPU per reference cycle at T/200 steps, depending on the load of the machine, so the specification's whole run of about 880 cycles takes 60 to 100 minutes a corner. The loop bench therefore uses the specification's two-run form at every corner:
+The closed transistor loop, with the strobe retiming in the top, cost 8.3 s of CPU per reference cycle at T/200 steps without KLU (tt, 192 cycles, run outside signoff beside five other simulations). With `.option klu` the same deck costs about 40% less, because the default sparse solver's factorisation dominates in this netlist (85 against 138 s for eight cycles from the operating point), so every loop deck now sets klu as well as xtrtol = 7. d_cosim's output delay is two maximum time steps (25 ps at 400 MHz), so no output change makes ngspice retake a step behind Icarus's time; the tt run above printed no time-reversal message. The specification's whole run of about 880 cycles still takes over an hour a corner, so the loop bench uses the specification's two-run form at every corner:
 
-1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv). The line's delay per code in the preset band, the clock skew between clk_rep and tap0, the sampler's decision points after a 1 and after a 0 and its sign, and the DAC's one-code settling all come from the line, sampler and DAC benches that the same script runs at that corner. The real controller RTL closes the loop in d_cosim from the code that gives D = T + 50 ps, through gear 2^2 to 2^5, and must hold 2^5 for 600 cycles with no loss of lock.
-2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there and corrected once by the table's slope), with the controller in d_cosim, and runs 192 reference cycles. Every vote and correction judged (an error beyond the sampler bench's offset plus hysteresis) must have the right sign, with at least one of each judged, the clk_upd edges must come 4T apart, and every en4 pulse must hold exactly one reference edge. The lock rule is the same as the settling run's but with a hold of 256 cycles, which a run of 192 cycles cannot meet, so loop.locked is 0 in CI. The cap keeps the sign-off run inside CI's time on this machine. The rows' figures (static phase error, strobe jitter, power, model agreement) are printed under their names only from the last 256 cycles of a transistor run in lock, and the capped run prints them over its last 64 cycles as run_NAME_last64.
+1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv). The line's delay per code in the preset band, the clock skew between clk_rep and tap0, the sampler's decision points after a 1 and after a 0 and its sign, and the DAC's one-code settling all come from the line, sampler and DAC benches that the same script runs at that corner, one simulation after another. The line is measured from band 0 up to the first band that holds T and T + 50 ps, which is the band of the preset. The real controller RTL closes the loop in d_cosim from the code that gives D = T + 50 ps, through gear 2^2 to 2^5, and must hold 2^5 for 600 cycles with no loss of lock.
+2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there and corrected once by the table's slope), with the controller in d_cosim, and runs 192 reference cycles. Every vote and correction judged (an error beyond the sampler bench's offset plus hysteresis) must have the right sign, with at least one of each judged, the clk_upd edges must come 4T apart, and every en4 pulse must hold exactly one reference edge. The lock rule is the same as the settling run's but with a hold of 256 cycles, which a run of 192 cycles cannot meet, so loop.locked is 0 in CI. The rows' figures (static phase error, strobe jitter, power, model agreement) are printed under their names only from the last 256 cycles of a transistor run in lock, and the capped run prints them over its last 64 cycles as run_NAME_last64. The comparison with the model, and the bands and settling that only the model needs, are measured only for a run in lock over 256 cycles.
 
-`make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner, and is the run that can meet the loop rows. On this release's circuits (extracted line) it ran at tt, beside the sign-off run, to its 900-cycle limit and did not lock for good. From reset it closed the loop in band 0, reached gear 2^5 with lock declared at about 0.33 us (code 14), left lock at about 0.445 us when the false-lock check flagged a harmonic and restarted band search, rejected bands 0 and 1, accepted band 2 at about 1.7 us and was still slewing at k = 2 (code 30) when the run ended. ngspice also printed three Icarus 'time reversal' errors of 0.4 ps in d_cosim (at 185, 225 and 445 ns, the same times as in the sign-off run's tt loop run), so the bench reported the run as failed. The harmonic flag came in the update of the third time reversal (445 ns), so the co-simulation link is suspect, but the cause is not found yet. It was not run at slow or fast.
+`make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner, and is the run that can meet the loop rows. On the last release's circuits it ran at tt to its 900-cycle limit and did not lock for good: the false-lock check flagged a harmonic at about 0.445 us, after lock at 0.33 us, because tap5's pulse had lost too much high time (design review E1). It was not run on this release's circuits, nor at slow or fast.
 
 ## Use
 
@@ -54,6 +57,7 @@ The closed transistor loop costs about 4 to 7 s of CPU per reference cycle at T/
 | `make extract` | the extracted line and stage in build/extracted, for runs outside signoff |
 | `make line`, `taps`, `dac`, `sampler`, `interp`, `model` | one bench through `signoff sim` at `CORNER` (default tt) |
 | `make logic`, `make reset` | the cocotb logic bench and the Icarus reset test |
+| `make params` | tests/cases/model-params/CORNER.json, the model bench's block measurement at each corner for the logic bench; rerun it after any change to the netlists or measuring code that it hashes (a unit test fails until then) |
 | `make loop` | the two-run loop bench at `CORNER`, writing doc/lock_transient.png |
 | `make loop-full` | the whole transistor loop at `CORNER` |
 | `make tuning` | doc/tuning_curves.png from the line bench on the extracted line at the three corners |
