@@ -308,7 +308,7 @@ The first loop's sampler decided 35 to 57 ps late, depending on the previous dec
 Interpolator
 ~~~~~~~~~~~~
 
-From the interpolator bench (``python3 -m betdll.interpbench``): the real line in band 1 with the bias searched for D = T at 400 MHz, every tap buffered, sel 2 with fine 0 to 7 and then sel 3, the output into outbuf and the 0.4 pF tree.
+From the interpolator bench (``python3 -m betdll.interpbench``), which instantiates the product's top with the real DAC: band and code are searched for D = T, the strobe position is driven on the pos pins in Gray code as the controller drives it, through the retiming into the strobe interpolator, and both outputs drive outbuf and the 0.4 pF tree. The figures are from runs outside signoff on the extracted line (tt: the circuits of this release, without the margin runs and the walk; slow: an earlier retiming with the same line, interpolators and top wiring). The fast run of this bench has not completed outside signoff.
 
 .. list-table::
    :header-rows: 1
@@ -316,19 +316,35 @@ From the interpolator bench (``python3 -m betdll.interpbench``): the real line i
    * - figure
      - tt
      - slow
-     - fast
-   * - rising-edge INL, nine points
-     - 4.16 ps
-     - 5.5 ps
-     - 12.92 ps
+   * - rising-edge INL, nine points, against the end-point line
+     - 8.20 ps
+     - 6.59 ps
+   * - rising-edge INL against the best-fit line
+     - 4.96 ps
+     -
    * - falling-edge INL
-     - 17.66 ps
-     - 7.69 ps
-     - 29.52 ps
+     - 29.23 ps
+     -
    * - fine range minus the tap spacing
-     - 7.51 ps
-     - 6.73 ps
-     - 21.20 ps
+     - 8.51 ps
+     -
+   * - clkout movement over the eight selects (row 5 ps)
+     - 2.77 ps
+     - 3.03 ps
+   * - strobe duty
+     - 51.25%
+     -
+   * - strobe falling edge against its quarter position
+     - 229.6 ps
+     -
+   * - select setup / hold margin at 300 MHz (row 20 ps)
+     -
+     - 91.2 / 502.9 ps
+   * - select setup / hold margin at 533 MHz (row 20 ps)
+     -
+     - -249.9 / -924.3 ps, 5 strobe periods off
+
+clkout now has its own tap buffers, so the strobe select no longer moves it by 37 ps. The retiming (circuits/selret.sp) does not yet settle a move down across a tap within the quarter period that it has at 533 MHz (failure note "selret: select path longer than a quarter period at 533 MHz"); select_margin and select_glitches stand pending. The strobe's falling edge is not locked and follows the line's duty loss (design review E11).
 
 Controller
 ~~~~~~~~~~
@@ -339,6 +355,8 @@ Loop
 ----
 
 The loop bench runs the specification's two-run form at each corner (README, Loop run time), with its transistor run capped at 192 cycles from D = T + 50 ps, so it shows the settling and the signs of votes and corrections but not 256 cycles in lock. The loop rows therefore stand pending, and the capped run's own figures are named run_NAME_last64. ``make loop`` plots the code, gear and phase error of its transistor run (doc/lock_transient.png); the plot has not been made for this release's circuits.
+
+The two-run loop bench ran at tt outside signoff on this release's top with an earlier retiming (and without klu): the settling run locked at 330 ns and held 600 cycles; the transistor run from code 15 (D = T + 63 ps) reached gear 2^5 at 325 ns, judged 42 votes with none of the wrong sign and 7 corrections with one of the wrong sign, showed no divider error and no d_cosim time-reversal message, and over its last 64 cycles gave a static error of 9.6 ps, strobe jitter of 9.5 ps peak to peak, a rising quarter error of 11.4 ps, a falling quarter error of 219 ps, a strobe duty of 51.3% and an analog power of 3.69 mW (run_NAME_last64 figures, not the rows). Its transistor run cost 8.3 s of CPU a cycle.
 
 These are the jitter of noiseless runs, deterministic only. Random jitter and phase noise are not estimated yet.
 
