@@ -239,7 +239,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - sel and fine drove the interpolator's tree directly, so a change while tap(sel) was high and tap(sel + 1) low gave the strobe two edges in one cycle.
      - major
      - Retime the select word onto the taps where the old and new pairs are both low, with a transistor check.
-     - circuits/selret.sp retimes the Gray-coded position from the controller onto a clock from the strobe's own tap buffers. Project rows select_margin (20 ps, every corner, at 300 and 533 MHz) and select_glitches (0 at tt, all 64 positions in lock).
+     - circuits/selret.sp retimes the Gray-coded position from the controller onto a clock from the strobe's own tap buffers. Project rows select_margin (20 ps, every corner, at 300 and 533 MHz) and select_glitches (0 at tt, all 64 positions in lock). select_margin fails at 533 MHz (a move down across a tap does not settle within its quarter period) and select_glitches is not run in CI; both stand pending.
    * - E11
      - Falling edges are not locked: the high time shrinks by 19 ps a stage in band 3 and about 40 ps a stage at the low end of band 0 at tt, and the strobe's falling edge sits about 109 ps from its quarter position.
      - major
@@ -264,12 +264,12 @@ The release with the drawn line was read at review as a designer would read it: 
      - Size comments were wrong or missing, and several told the design's history.
      - minor
      - One short reason beside each device, and the history in doc/failures.
-     - circuits/tapbuf.sp, interp.sp, outbuf.sp, selret.sp and betdll.sp carry a reason beside each device. stage.sp, dline.sp and dac.sp are not covered yet.
+     - circuits/tapbuf.sp and betdll.sp carry a reason beside each device; interp.sp, outbuf.sp and selret.sp beside each device but the repeated ones and the wire estimates of a group (16, 2 and 92 lines without one). stage.sp, dline.sp and dac.sp are not covered yet.
    * - E16
      - The datasheet's DAC table and the interpolator's fast column came from the last release's line, and the analog power had no current figure.
      - minor
      - Every figure rerun on this release and naming its run.
-     - The interpolator table and the power at tt are from this release's runs (datasheet). The DAC table is not covered yet.
+     - The interpolator table (tt on this release's circuits, slow on an earlier retiming) and the power at tt (3.69 mW over the last 64 cycles of the tt loop bench's transistor run) are from this release's runs outside signoff (datasheet). The fast interpolator column and the DAC table are not covered yet.
 
 Review of the plan for the repair
 ---------------------------------
