@@ -183,7 +183,7 @@ def preset_deck(head, netlist, vdd, period, band, code, sel=2, fine=0, cycles=PR
 {includes(head, netlist)}
 {common(vdd, period, 2e-9)}
 {static_inputs(vdd, band, code, sel, fine)}
-.option method=trap klu
+.option method=trap
 .save {' '.join(probes)}
 .control
 set num_threads=1
@@ -278,8 +278,7 @@ a_ctrl [{digital_in}] [{digital_out}] ctrl
 a_drive [{digital_out}] [{' '.join(outputs)}] drive
 .model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p
 {initial}
-* klu halves the cost of this deck, whose sparse factorisation dominates with the default solver
-.option method=trap xtrtol=7 klu
+.option method=trap xtrtol=7
 .save {' '.join(PROBES)}
 .control
 set num_threads=1

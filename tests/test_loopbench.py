@@ -373,7 +373,7 @@ def test_loop_deck_delay_exceeds_its_step():
     delay, step = loopbench.check_cosim_delay(deck)
     assert step == pytest.approx(T / loopbench.STEPS_PER_CYCLE)
     assert delay == pytest.approx(2 * step)
-    assert ".option method=trap xtrtol=7 klu" in deck
+    assert ".option method=trap xtrtol=7" in deck
 
 
 def test_behavioural_deck_delay_exceeds_its_step():

@@ -40,11 +40,11 @@ The figures of the specification's rows, at each corner, are those of `signoff r
 
 In short, the extracted line reaches 300 and 533 MHz with overlapping bands at every corner (D(3, 0) from 3.66 to 4.02 ns, D(0, 255) at most 1.62 ns, least overlap 75%, line bench run outside signoff on the extracted netlist), extraction slows it by 1.5 in band 0 and 1.2 in band 3, its taps are spaced within 14.4 ps of T/8 under mismatch at tt (taps bench, extracted, ten samples), the sampler's decision point lies within 5 ps of its clock at every corner, and the interpolator's INL at slow is 6.6 ps on the product's top (interpolator bench outside signoff), where clkout moves by at most 3.0 ps over the strobe selects. On the model, fitted at each corner to the block benches, the loop locks at 300 MHz within 3.1 to 3.9 us from reset, locks from reset at every point from 300 to 533 MHz, and its strobe wanders 3.0 to 3.7 ps peak to peak. The controller's twelve specification cases and eight review cases pass in the logic bench. The line's bias settles a one-code step in about 18 ns, not within half an update, and the capped transistor loop run in CI cannot show 256 cycles in lock, so the loop rows stand pending. The strobe select's retiming does not yet settle a move down across a tap within a quarter period at 533 MHz, so select_margin and select_glitches stand pending.
 
-A clean-clone CI of the release before this one took 108 minutes on 8 cores. This release runs one ngspice at a time in every bench, gives the logic bench committed model parameters and the loop decks klu; its clean-clone run was started but had not finished when these notes were written, and its wall time and the CPU seconds of each bench (printed as cpu_s) are not yet recorded here.
+A clean-clone CI of the release before this one took 108 minutes on 8 cores. This release runs one ngspice at a time in every bench, gives the logic bench committed model parameters; its clean-clone run was started but had not finished when these notes were written, and its wall time and the CPU seconds of each bench (printed as cpu_s) are not yet recorded here.
 
 ## Loop run time
 
-The closed transistor loop, with the strobe retiming in the top, cost 8.3 s of CPU per reference cycle at T/200 steps without KLU (tt, 192 cycles, run outside signoff beside five other simulations). With `.option klu` the same deck costs about 40% less, because the default sparse solver's factorisation dominates in this netlist (85 against 138 s for eight cycles from the operating point), so every loop deck now sets klu as well as xtrtol = 7. d_cosim's output delay is two maximum time steps (25 ps at 400 MHz), so no output change makes ngspice retake a step behind Icarus's time; the tt run above printed no time-reversal message. The specification's whole run of about 880 cycles still takes over an hour a corner, so the loop bench uses the specification's two-run form at every corner:
+The closed transistor loop, with the strobe retiming in the top, cost 8.3 s of CPU per reference cycle at T/200 steps (tt, 192 cycles, run outside signoff beside five other simulations). `.option klu` would save about 40% of it, because the default sparse solver's factorisation dominates in this netlist (85 against 138 s for eight cycles from the operating point), but on the whole top KLU prints singular-matrix warnings during the operating point's gmin stepping, which the benches take as a failed run, so the loop decks keep the default solver (failure note "Loop decks on KLU"). Every loop deck sets xtrtol = 7, and d_cosim's output delay is two maximum time steps (25 ps at 400 MHz), so no output change makes ngspice retake a step behind Icarus's time; the tt run above printed no time-reversal message. The specification's whole run of about 880 cycles still takes over an hour a corner, so the loop bench uses the specification's two-run form at every corner:
 
 1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv). The line's delay per code in the preset band, the clock skew between clk_rep and tap0, the sampler's decision points after a 1 and after a 0 and its sign, and the DAC's one-code settling all come from the line, sampler and DAC benches that the same script runs at that corner, one simulation after another. The line is measured from band 0 up to the first band that holds T and T + 50 ps, which is the band of the preset. The real controller RTL closes the loop in d_cosim from the code that gives D = T + 50 ps, through gear 2^2 to 2^5, and must hold 2^5 for 600 cycles with no loss of lock.
 2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there and corrected once by the table's slope), with the controller in d_cosim, and runs 192 reference cycles. Every vote and correction judged (an error beyond the sampler bench's offset plus hysteresis) must have the right sign, with at least one of each judged, the clk_upd edges must come 4T apart, and every en4 pulse must hold exactly one reference edge. The lock rule is the same as the settling run's but with a hold of 256 cycles, which a run of 192 cycles cannot meet, so loop.locked is 0 in CI. The rows' figures (static phase error, strobe jitter, power, model agreement) are printed under their names only from the last 256 cycles of a transistor run in lock, and the capped run prints them over its last 64 cycles as run_NAME_last64. The comparison with the model, and the bands and settling that only the model needs, are measured only for a run in lock over 256 cycles.
