@@ -30,9 +30,10 @@ select nets and 76 ps more to sel2_b, 487 ps in all, while tapi3 rose 423 ps
 after tapi1. Rising hold nodes pass the slave's PMOS, which opens one
 inverter after the NMOS, and sel0 and its complement carry about 60 fF each.
 
-Not fixed. The moves that leave a full three eighths of a period (all fine
-moves below fine 7, and every move at 300 MHz) pass at every corner. A
-wider window needs either an interpolator whose trees take their select in
-Gray code, so that a move across a tap changes one tree bit and the early and
-late trees can switch in separate windows, or a launch that moves earlier
-with the clock frequency.
+Not fixed. Fine moves below fine 7 have three eighths of a period and pass
+at every corner, and at 300 MHz every move passes at every corner, with 111
+ps of setup at the least (slow, move down across a tap). A wider window
+needs either an interpolator whose trees take their select in Gray code, so
+that a move across a tap changes one tree bit and the early and late trees
+can switch in separate windows, or a launch that moves earlier with the
+clock frequency.
