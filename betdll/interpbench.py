@@ -792,6 +792,22 @@ def at_lock(run, found, period, tolerance, name, check=None, attempts=MAX_RUNS):
     return result
 
 
+def settled_window(positions, spans, position, period):
+    """Edges at a position with its select loaded: the whole first hold if the run starts there, else
+    the last period and a half of its last hold.
+
+    The retiming loads a new select two to three periods after the pins change, and the first edge
+    after that is late, so only the end of a later hold is settled.
+    """
+    held = [index for index, value in enumerate(positions) if value == position]
+    if not held:
+        raise InterpBenchError(f"the strobe never holds position {position}")
+    if held[0] == 0:
+        return spans[0]
+    begin, end = spans[held[-1]]
+    return max(begin, end - 1.5 * period), end
+
+
 def strobe_figures(time, waves, vdd, period, changes, stop, start, path, top):
     strobe_rise = edges(time, waves["v(strobe_far)"], vdd, "rise")
     strobe_fall = edges(time, waves["v(strobe_far)"], vdd, "fall")
@@ -818,8 +834,7 @@ def strobe_figures(time, waves, vdd, period, changes, stop, start, path, top):
     tap8 = edges(time, waves["v(xdut.tap8)"], vdd, "rise")
     out["clkout_shift_tap8"] = clkout_shift(clock_offsets(clock_rise, tap8, windows, period))
 
-    begin, end = spans[len(positions) - 1 - positions[::-1].index(QUARTER_POSITION)]
-    begin += period
+    begin, end = settled_window(positions, spans, QUARTER_POSITION, period)
     out["duty"] = 100 * float(np.mean(high_times(strobe_rise, strobe_fall, begin, end))) / period
 
     # falls count from the first pulse that rises inside the hold, not the one still open at its start

@@ -331,12 +331,12 @@ From the interpolator bench (``python3 -m betdll.interpbench``), which instantia
    * - clkout movement over the eight selects (row 5 ps)
      - 2.77 ps
      - 3.03 ps
-   * - strobe duty
-     - 51.25%
-     -
+   * - strobe duty (from the saved waveforms, settled hold)
+     - 51.33%
+     - 57.28%
    * - strobe falling edge against its quarter position
-     - 229.6 ps
-     -
+     - 231.1 ps
+     - 130.2 ps
    * - select setup / hold margin at 300 MHz (row 20 ps)
      -
      - 91.2 / 502.9 ps

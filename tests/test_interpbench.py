@@ -655,3 +655,11 @@ def test_delay_run_reads_the_line_at_the_end(tmp_path, monkeypatch):
     delay = interpbench.delay_run(tmp_path, "check", "h", "n", top, VDD, T, 1, 40, 0)
     assert delay == pytest.approx(T - 7 * PS, abs=1 * PS)
     assert "v_band0 band0_src 0 1.2" in seen["text"] and "v_code3 code3_src 0 1.2" in seen["text"]
+
+
+def test_settled_window_keeps_clear_of_the_select_load():
+    spans = [(0.0, 10e-9), (10e-9, 20e-9), (20e-9, 30e-9), (30e-9, 40e-9)]
+    assert interpbench.settled_window([16, 17, 16, 15], spans, 16, T) == (0.0, 10e-9)
+    assert interpbench.settled_window([15, 16, 17, 16], spans, 16, T) == pytest.approx((40e-9 - 1.5 * T, 40e-9))
+    with pytest.raises(InterpBenchError):
+        interpbench.settled_window([15, 14, 13, 12], spans, 16, T)
