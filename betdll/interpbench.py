@@ -27,7 +27,6 @@ EDGE = 80e-12
 PIN_EDGE = 50e-12
 STEPS_PER_CYCLE = 200
 MARGIN_STEPS_PER_CYCLE = 100
-SEARCH_STEPS_PER_CYCLE = 50
 
 POSITIONS = 64
 UPDATE_PERIODS = 4
@@ -43,11 +42,6 @@ CHANGE_PHASE = 0.35
 SEARCH_CODE = 16
 SLOPE_CODE = 128
 CODE_OFFSET = linebench.CODE_OFFSET
-# the bias settles fast to a higher current and slowly to a lower one, and a band switch upwards
-# settles in about ten cycles where one downwards leaves a long tail, so the run goes this way
-SEARCH_SEGMENTS = ((0, SLOPE_CODE, 12), (0, SEARCH_CODE, 26), (1, SEARCH_CODE, 12), (2, SEARCH_CODE, 18),
-                   (3, SEARCH_CODE, 12))
-SEARCH_WINDOW = 4
 INL_TOLERANCE_CODES = 1
 MARGIN_TOLERANCE_CODES = 2
 CHECK_CYCLES = 26
@@ -315,62 +309,37 @@ def edges(time, wave, vdd, edge):
 
 # lock point
 
-def search_schedule(period, segments=SEARCH_SEGMENTS):
-    """Change times and the end of each segment of the search run."""
-    starts, ends = [], []
-    cycle = 0
-    for _, _, cycles in segments:
-        starts.append(START + cycle * period + CHANGE_PHASE * period)
-        cycle += cycles
-        ends.append(START + cycle * period)
-    starts[0] = 0.0
-    return starts, ends
+def table_delay(entry, code):
+    """Delay of a band's committed table at a code, straight in x = 1 / (code + offset) between measured codes."""
+    codes = np.asarray(entry["codes"], dtype=float)
+    delays = np.asarray(entry["delay"], dtype=float)
+    if codes.ndim != 1 or codes.size < 2 or codes.shape != delays.shape:
+        raise InterpBenchError(f"line table: codes {codes.shape} and delays {delays.shape} do not pair")
+    if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise InterpBenchError("line table: a delay is missing or not positive")
+    if not codes.min() <= code <= codes.max():
+        raise InterpBenchError(f"line table: code {code} lies outside the measured {codes.min():.0f} to {codes.max():.0f}")
+    order = np.argsort(code_x(codes))
+    return float(np.interp(code_x(code), code_x(codes)[order], delays[order]))
 
 
-def segment_delays(tap0, delays, ends, period, window=SEARCH_WINDOW):
-    """Mean line delay over a window of each segment's last cycles, and its change from the window before.
+def committed_line(corner, folder=None):
+    """Delay at code 16 in every band and at the slope code in band 0, from the corner's committed line table.
 
-    The window closes two periods before the segment's end, so that no edge in it is still in the line
-    when the next band or code arrives.
+    The table is the model bench's measurement of the line with every tap loaded as in the top (make
+    params), held to a fresh measurement by the model bench's drift rows in the same CI run; a missing,
+    garbled or stale file fails the bench. The runs at the lock code then correct the code on the top itself.
     """
-    tap0 = measure._times("tap0", tap0)
-    delays = measure._series("delays", delays)
-    measure._same_length(("tap0", tap0), ("delays", delays))
-    means, drifts = [], []
-    for end in ends:
-        close = end - 2 * period
-        last = linebench.window_mean(tap0, delays[:, None], close - window * period, close, window - 1)[0]
-        before = linebench.window_mean(tap0, delays[:, None], close - 2 * window * period, close - window * period,
-                                       window - 1)[0]
-        means.append(last)
-        drifts.append(last - before)
-    return np.array(means), np.array(drifts)
+    from betdll import params
 
-
-def search(run_dir, head, netlist, top, vdd, period=1 / FREQUENCY):
-    """Line delay at code 16 in every band and at the slope code in band 0, from one run of the top."""
-    starts, ends = search_schedule(period)
-    bands = [band for band, _, _ in SEARCH_SEGMENTS]
-    codes = [code for _, code, _ in SEARCH_SEGMENTS]
-    inputs = bus_sources(CODE_PINS, codes, starts, vdd) + bus_sources(BAND_PINS, bands, starts, vdd)
-    inputs += bus_sources(POS_PINS, [gray(INL_START)], [0.0], vdd)
-    probes = [f"v(xdut.tap{index})" for index in range(9)]
-    text = deck("line of the top at code 16 in each band and at the slope code", head, netlist, top, vdd,
-                period, inputs, probes, ends[-1] + period / 2, SEARCH_STEPS_PER_CYCLE, "search.txt")
-    time, waves = simulate(text, run_dir, "search", probes)
-    # the first edges come from the operating point and the reset, not from the line's own pulses
-    rises = [times[times > START + 2 * period] for times in (edges(time, waves[probe], vdd, "rise") for probe in probes)]
-    tap0, taps = linebench.edge_chains(rises, period / 2)
-    means, drifts = segment_delays(tap0, taps[:, -1], ends, period)
-    delay16 = {band: means[index] for index, band in enumerate(bands) if codes[index] == SEARCH_CODE}
-    slope_index = codes.index(SLOPE_CODE)
-    if bands[slope_index] != 0:
-        raise InterpBenchError("the slope code must be run in band 0")
-    return {
-        "delay16": delay16,
-        "slope_delay": means[slope_index],
-        "drift": float(np.max(np.abs(drifts))),
-    }
+    try:
+        table = params.line_table(params.load(corner, folder))
+    except params.ParamsError as error:
+        raise InterpBenchError(f"model parameters: {error}") from None
+    if sorted(table) != list(linebench.BANDS):
+        raise InterpBenchError(f"line table: bands {sorted(table)}, expected {list(linebench.BANDS)}")
+    return {"delay16": {band: table_delay(entry, SEARCH_CODE) for band, entry in table.items()},
+            "slope_delay": table_delay(table[0], SLOPE_CODE)}
 
 
 def lock_band(delay16, period):
@@ -388,7 +357,7 @@ def code_x(code):
 
 
 def line_model(found):
-    """Fixed part F and the band's gain K of D = F + K x, x = 1 / (code + offset), from the search.
+    """Fixed part F and the band's gain K of D = F + K x, x = 1 / (code + offset), from the committed table.
 
     Band 0's two codes give F and its K; each other band's K comes from its delay at code 16 with the
     same F, since the band capacitors load only the starved part of a stage.
@@ -732,7 +701,7 @@ def corrected(code, delay, period, code_step):
 def secant_code(points, period):
     """Code for D = T on the line through the two measured (code, D) points nearest T, and one code step there.
 
-    The line is taken as straight in x = 1 / (code + offset) between the points, as in the search.
+    The line is taken as straight in x = 1 / (code + offset) between the points, as in line_model.
     """
     if len({code for code, _ in points}) < 2:
         raise InterpBenchError("two codes are needed for a secant")
@@ -760,11 +729,11 @@ def delay_run(run_dir, name, head, netlist, top, vdd, period, band, code, positi
 
 
 def at_lock(run, found, period, tolerance, name, check=None, attempts=MAX_RUNS):
-    """A run at the lock code, moved while its D misses T: by the search's code step after one run,
+    """A run at the lock code, moved while its D misses T: by the table's code step after one run,
     along the secant of the runs' own delays after two.
 
-    The search's delays are not mixed into the secant, since its coarser step reads the line a few ps
-    long. With check, short runs of the line find the code and the run itself goes once, at the
+    The table's delays are not mixed into the secant, since they come from the line bench's deck and
+    not from the top. With check, short runs of the line find the code and the run itself goes once, at the
     code they end on.
     """
     band, code, code_step = lock_point(found, period)
@@ -915,13 +884,12 @@ def print_lock(label, result, period):
     print(f"code_step_{label}_ps = {result['code_step'] * 1e12:.2f}")
 
 
-def print_search(found):
-    print("# search run at 400 MHz: delay at code 16 in each band, at the slope code in band 0, and the largest "
-          "change between the last two four-cycle windows of a segment")
+def print_line(found, corner):
+    print(f"# line from the committed model parameters of {corner} (the model bench's table, 400 MHz): delay at "
+          f"code {SEARCH_CODE} in each band and at code {SLOPE_CODE} in band 0, which set the first code of each run")
     for band, delay in sorted(found["delay16"].items()):
-        print(f"d_b{band}_c{SEARCH_CODE}_ns = {delay * 1e9:.4f}")
-    print(f"d_b0_c{SLOPE_CODE}_ns = {found['slope_delay'] * 1e9:.4f}")
-    print(f"search_drift_ps = {found['drift'] * 1e12:.1f}")
+        print(f"table_d_b{band}_c{SEARCH_CODE}_ns = {delay * 1e9:.4f}")
+    print(f"table_d_b0_c{SLOPE_CODE}_ns = {found['slope_delay'] * 1e9:.4f}")
 
 
 def print_margins(margins):
@@ -979,14 +947,14 @@ def print_strobe(strobe, walk):
     print_lock("400", strobe, 1 / FREQUENCY)
 
 
-def measure_interp(run_dir, head, netlist, vdd, walk, margin_frequencies=MARGIN_FREQUENCIES):
-    """Search, margin runs and the 400 MHz run, each printed as it ends; the failures, if any, as text."""
+def measure_interp(corner, run_dir, head, netlist, vdd, walk, margin_frequencies=MARGIN_FREQUENCIES):
+    """Margin runs and the 400 MHz run from the committed line table, each printed as it ends; the failures, if any, as text."""
     run_dir = spice.prepare(run_dir)
     top = read_top(TOP.read_text(), INTERP.read_text())
     sources = [TOP, INTERP, ROOT / "circuits" / "selret.sp"]
     print("# circuits: " + ", ".join(f"{path.name} {hashlib.sha1(path.read_bytes()).hexdigest()[:10]}" for path in sources))
-    found = search(run_dir, head, netlist, top, vdd)
-    print_search(found)
+    found = committed_line(corner)
+    print_line(found, corner)
     failures = []
     margins = {}
     for frequency in margin_frequencies:
@@ -1017,7 +985,7 @@ def main(argv=None):
     try:
         spice.prepare(run_dir)
         head, netlist = spice.corner_files(run_dir, args.corner, CELLS)
-        failures = measure_interp(run_dir, head, netlist, vdd, walk, () if args.no_margins else MARGIN_FREQUENCIES)
+        failures = measure_interp(args.corner, run_dir, head, netlist, vdd, walk, () if args.no_margins else MARGIN_FREQUENCIES)
     except BENCH_ERRORS as error:
         failures = [str(error)]
     print(f"cpu_s = {linebench.cpu_seconds():.1f}")

@@ -1,4 +1,4 @@
-"""Closed transistor loop at one corner: block benches, preset, settling run, transistor run, figures."""
+"""Closed transistor loop at one corner: committed block parameters, preset, settling run, transistor run, figures."""
 import argparse
 import os
 import re
@@ -25,9 +25,11 @@ TRANSISTOR_HOLD = 256
 FULL_HOLD = 600
 SETTLING_CYCLES = 1400
 CYCLE_CAP = 900
-CI_CYCLES = 192
-CI_WINDOW = 64
-PRESET_CYCLES = 64
+# the specification's two-run form: a short transistor run that shows the count and corrections of the
+# right sign; 64 cycles hold about 16 updates, enough for two corrections at gear 2^2 from 50 ps
+CI_CYCLES = 64
+CI_WINDOW = 32
+PRESET_CYCLES = 32
 PRESET_TOLERANCE = 10e-12
 STEPS_PER_CYCLE = 200
 PRESET_STEPS_PER_CYCLE = 100
@@ -91,38 +93,21 @@ def static_inputs(vdd, band, code, sel, fine):
 
 # blocks at the corner
 
-def measure_blocks(run_dir, head, netlist, vdd, period):
-    """Detector, divider and the line's table from band 0 up to the band that holds the preset.
+def committed_blocks(corner, folder=None):
+    """Line table (every band), detector, divider and settling of the corner from its committed parameter file.
 
-    The runs go one after another. The bands above the preset's and the line's settling after a
-    band switch bear on no figure of a run that starts at the preset, so they are left out here;
-    the settling is measured only for the model comparison (settle_updates).
+    The file is the model bench's own block measurement at the corner (make params), and the model
+    bench's drift rows hold it to a fresh measurement in the same CI run; a missing, garbled or stale
+    file fails the bench.
     """
-    from betdll import linebench, modelbench, samplerbench
+    from betdll import params
 
-    detector = samplerbench.detector(run_dir / "sampler", head, netlist, vdd, samplerbench.MODEL_RESOLUTION)
-    timing = modelbench.divider(run_dir / "divider", head, netlist, vdd)
-    table = {}
-    for band in linebench.BANDS:
-        table[band] = linebench.characterise(run_dir / "line", head, netlist, vdd, modelbench.LINE_PERIOD, band)
-        try:
-            preset_point(table, period)
-            break
-        except spice.LineOutOfRange:
-            continue
-    return {"table": table, "detector": detector, "timing": timing}
-
-
-def model_blocks(blocks, run_dir, head, netlist, vdd):
-    """The rest of the model's measurements: the bands above the preset's, and the settling."""
-    from betdll import linebench, modelbench
-
-    table = dict(blocks["table"])
-    for band in linebench.BANDS:
-        if band not in table:
-            table[band] = linebench.characterise(run_dir / "line", head, netlist, vdd, modelbench.LINE_PERIOD, band)
-    settle = linebench.settle_updates(run_dir / "settle", head, netlist, vdd)
-    return dict(blocks, table=table), settle
+    try:
+        data = params.load(corner, folder)
+        return {"table": params.line_table(data), "detector": dict(data["detector"]),
+                "timing": dict(data["divider"]), "settle_updates": data["settle_updates"]}
+    except params.ParamsError as error:
+        raise spice.SimulationError(f"model parameters: {error}") from None
 
 
 def dac_settle(corner, run_dir, band):
@@ -510,7 +495,7 @@ def run(corner, run_dir, whole=False):
     period = 1 / FREQUENCY
     run_dir = spice.prepare(run_dir)
     head, netlist = spice.corner_files(run_dir, corner, CELLS)
-    blocks = measure_blocks(run_dir / "blocks", head, netlist, vdd, period)
+    blocks = committed_blocks(corner)
     band, code, delays = preset_point(blocks["table"], period)
     resolution = detector_resolution(blocks["detector"])
     out = {"preset_band": band, "preset_code": code, "judged_beyond_ps": resolution * 1e12}
@@ -546,8 +531,7 @@ def run(corner, run_dir, whole=False):
         return out, trace
     try:
         transistor_settle = measure.settle_cycles(errors, 10e-12, WINDOW)
-        whole, settle = model_blocks(blocks, run_dir / "blocks", head, netlist, vdd)
-        model_settle = model_settling(whole, settle, period, band, figures["transistor_preset_code"], len(errors))
+        model_settle = model_settling(blocks, blocks["settle_updates"], period, band, figures["transistor_preset_code"], len(errors))
         out["transistor_settle_cycles"] = transistor_settle
         out["model_settle_cycles"] = model_settle
         out["model_settle_error_pct"] = measure.settle_error_pct(model_settle, max(transistor_settle, 1))

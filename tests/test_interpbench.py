@@ -127,18 +127,45 @@ def test_other_failures_are_not_passed(log):
 
 # lock point
 
-def test_segment_delays_read_each_segments_end():
-    tap0 = 1e-9 + T * np.arange(40)
-    delays = np.where(tap0 < 20 * T, 2.6e-9, 2.4e-9) + np.where((tap0 > 30 * T) & (tap0 < 34 * T), 5 * PS, 0.0)
-    means, drifts = interpbench.segment_delays(tap0, delays, [1e-9 + 20 * T, 1e-9 + 40 * T], T)
-    assert means == pytest.approx([2.6e-9, 2.4e-9])
-    assert drifts == pytest.approx([0.0, -5 * PS])
+def test_table_delay_is_exact_at_measured_codes_and_straight_in_x_between():
+    entry = {"codes": [0, 16, 48, 96, 160, 255], "delay": [model_delay(0, c) for c in (0, 16, 48, 96, 160, 255)]}
+    assert interpbench.table_delay(entry, 16) == pytest.approx(model_delay(0, 16))
+    # D = F + K x is straight in x, so the interpolation between 96 and 160 is exact at 128
+    assert interpbench.table_delay(entry, 128) == pytest.approx(model_delay(0, 128), rel=1e-9)
+    # a table listed backwards reads the same
+    backwards = {"codes": entry["codes"][::-1], "delay": entry["delay"][::-1]}
+    assert interpbench.table_delay(backwards, 128) == pytest.approx(model_delay(0, 128), rel=1e-9)
 
 
-def test_segment_delays_fail_on_a_short_record():
-    tap0 = 1e-9 + T * np.arange(6)
-    with pytest.raises(Exception):
-        interpbench.segment_delays(tap0, np.full(6, 2.5e-9), [1e-9 + 6 * T], T)
+@pytest.mark.parametrize("entry", [{"codes": [0, 255], "delay": [3e-9]}, {"codes": [0, 255], "delay": [3e-9, float("nan")]},
+                                   {"codes": [16, 255], "delay": [3e-9, 2e-9]}, {"codes": [0], "delay": [3e-9]}])
+def test_table_delay_rejects_a_garbled_or_short_table(entry):
+    with pytest.raises(InterpBenchError):
+        interpbench.table_delay(entry, 0 if entry["codes"][0] == 16 else 128)
+
+
+def test_committed_line_reads_the_corners_table():
+    from betdll import params
+
+    found = interpbench.committed_line("tt")
+    table = params.line_table(params.load("tt"))
+    assert sorted(found["delay16"]) == [0, 1, 2, 3]
+    assert found["delay16"][2] == pytest.approx(table[2]["delay"][table[2]["codes"].index(16)])
+    assert found["delay16"][0] > found["slope_delay"] > 0
+
+
+def test_committed_line_fails_on_a_stale_or_missing_file(tmp_path):
+    import json
+
+    from betdll import params
+
+    with pytest.raises(InterpBenchError, match="missing"):
+        interpbench.committed_line("tt", tmp_path)
+    data = json.loads(params.path_for("tt").read_text())
+    data["source_hash"] = "0" * 64
+    (tmp_path / "tt.json").write_text(json.dumps(data))
+    with pytest.raises(InterpBenchError, match="stale"):
+        interpbench.committed_line("tt", tmp_path)
 
 
 def test_lock_band_is_the_first_band_longer_than_the_period():
@@ -162,7 +189,7 @@ def model_delay(band, code, gains=GAINS):
 
 def line_with(gains=GAINS):
     return {"delay16": {band: model_delay(band, 16, gains) for band in gains},
-            "slope_delay": model_delay(0, 128, gains), "drift": 0.0}
+            "slope_delay": model_delay(0, 128, gains)}
 
 
 def test_line_model_recovers_the_fixed_part_and_gains():
@@ -537,7 +564,7 @@ def fake_line(delay):
 
 
 def test_at_lock_follows_a_line_that_the_model_misses():
-    # the run reads band 0 shorter by 0.3 ps a code than the search's model, so the first code is 40 ps off
+    # the run reads band 0 shorter by 0.3 ps a code than the table's model, so the first code is 40 ps off
     found = line_with()
     run, calls = fake_line(lambda code: model_delay(0, code) - (code - 16) * 0.3 * PS)
     result = interpbench.at_lock(run, found, 1 / 533e6, 1, "test")

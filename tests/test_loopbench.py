@@ -405,54 +405,42 @@ def test_spice_number_reads_suffixes():
     assert loopbench.spice_number("2m") == pytest.approx(2e-3)
 
 
-# block measurements of the loop bench
+# block parameters of the loop bench
 
-BANDS = {0: band_entry(1.6e-9, 2.4e-9), 1: band_entry(2.2e-9, 3.3e-9), 2: band_entry(2.9e-9, 4.4e-9),
-         3: band_entry(3.6e-9, 5.4e-9)}
-
-
-def fake_blocks(monkeypatch, bands):
-    from betdll import linebench, modelbench, samplerbench
-
-    measured = []
-
-    def characterise(run_dir, head, netlist, vdd, period, band):
-        measured.append(band)
-        return bands[band]
-
-    monkeypatch.setattr(linebench, "characterise", characterise)
-    monkeypatch.setattr(samplerbench, "detector", lambda *args: {"offset": 1 * PS, "hysteresis": 0.0, "sign": 1})
-    monkeypatch.setattr(modelbench, "divider", lambda *args: {"div_ratio": 4, "duty_error": 0.0, "latency": 2})
-    return measured
+def test_committed_blocks_read_every_band_of_the_corner():
+    blocks = loopbench.committed_blocks("tt")
+    assert sorted(blocks["table"]) == [0, 1, 2, 3]
+    assert blocks["timing"]["div_ratio"] == 4
+    assert blocks["detector"]["sign"] == 1
+    assert blocks["settle_updates"] > 0
 
 
-def test_measure_blocks_stops_at_the_band_that_holds_the_preset(monkeypatch, tmp_path):
-    measured = fake_blocks(monkeypatch, BANDS)
-    blocks = loopbench.measure_blocks(tmp_path, "head", "cells", 1.2, T)
-    assert measured == [0, 1]
-    assert loopbench.preset_point(blocks["table"], T)[0] == 1
+def test_committed_blocks_fail_on_a_stale_file(tmp_path):
+    import json
+
+    from betdll import params
+
+    data = json.loads(params.path_for("tt").read_text())
+    data["source_hash"] = "0" * 64
+    (tmp_path / "tt.json").write_text(json.dumps(data))
+    with pytest.raises(spice.SimulationError, match="stale"):
+        loopbench.committed_blocks("tt", tmp_path)
 
 
-def test_measure_blocks_reads_every_band_when_none_holds_the_preset(monkeypatch, tmp_path):
-    short = {band: band_entry(1.0e-9, 1.5e-9) for band in range(4)}
-    measured = fake_blocks(monkeypatch, short)
-    blocks = loopbench.measure_blocks(tmp_path, "head", "cells", 1.2, T)
-    assert measured == [0, 1, 2, 3]
-    with pytest.raises(spice.LineOutOfRange):
-        loopbench.preset_point(blocks["table"], T)
+@pytest.mark.parametrize("text", [None, "{", "[]"])
+def test_committed_blocks_fail_on_a_missing_or_garbled_file(tmp_path, text):
+    if text is not None:
+        (tmp_path / "tt.json").write_text(text)
+    with pytest.raises(spice.SimulationError):
+        loopbench.committed_blocks("tt", tmp_path)
 
 
-def test_model_blocks_fill_the_bands_left_out(monkeypatch, tmp_path):
-    from betdll import linebench
+def test_committed_blocks_fail_on_another_corners_file(tmp_path):
+    from betdll import params
 
-    measured = fake_blocks(monkeypatch, BANDS)
-    monkeypatch.setattr(linebench, "settle_updates", lambda *args: 9)
-    blocks = loopbench.measure_blocks(tmp_path, "head", "cells", 1.2, T)
-    whole, settle = loopbench.model_blocks(blocks, tmp_path, "head", "cells", 1.2)
-    assert sorted(whole["table"]) == [0, 1, 2, 3]
-    assert sorted(blocks["table"]) == [0, 1]
-    assert measured == [0, 1, 2, 3]
-    assert settle == 9
+    (tmp_path / "slow.json").write_text(params.path_for("tt").read_text())
+    with pytest.raises(spice.SimulationError, match="corner"):
+        loopbench.committed_blocks("slow", tmp_path)
 
 
 # the Verilog around the controller
