@@ -38,9 +38,8 @@ SETTLE_TIME = 35e-9
 STROBE_SETTLE_TIME = 60e-9
 CHANGE_PHASE = 0.35
 
-# band search's code, a second code for the slope, and the x = 1 / (code + offset) of the line's secant
+# band search's code, and the x = 1 / (code + offset) in which the line is nearly straight
 SEARCH_CODE = 16
-SLOPE_CODE = 128
 CODE_OFFSET = linebench.CODE_OFFSET
 INL_TOLERANCE_CODES = 1
 MARGIN_TOLERANCE_CODES = 2
@@ -324,7 +323,7 @@ def table_delay(entry, code):
 
 
 def committed_line(corner, folder=None):
-    """Delay at code 16 in every band and at the slope code in band 0, from the corner's committed line table.
+    """The corner's committed line table, every band, as {band: {"codes": [...], "delay": [...]}}.
 
     The table is the model bench's measurement of the line with every tap loaded as in the top (make
     params), held to a fresh measurement by the model bench's drift rows in the same CI run; a missing,
@@ -338,8 +337,9 @@ def committed_line(corner, folder=None):
         raise InterpBenchError(f"model parameters: {error}") from None
     if sorted(table) != list(linebench.BANDS):
         raise InterpBenchError(f"line table: bands {sorted(table)}, expected {list(linebench.BANDS)}")
-    return {"delay16": {band: table_delay(entry, SEARCH_CODE) for band, entry in table.items()},
-            "slope_delay": table_delay(table[0], SLOPE_CODE)}
+    for entry in table.values():
+        table_delay(entry, SEARCH_CODE)
+    return table
 
 
 def lock_band(delay16, period):
@@ -353,35 +353,23 @@ def lock_band(delay16, period):
 
 
 def code_x(code):
-    return 1 / (code + CODE_OFFSET)
+    return 1 / (np.asarray(code, dtype=float) + CODE_OFFSET)
 
 
-def line_model(found):
-    """Fixed part F and the band's gain K of D = F + K x, x = 1 / (code + offset), from the committed table.
-
-    Band 0's two codes give F and its K; each other band's K comes from its delay at code 16 with the
-    same F, since the band capacitors load only the starved part of a stage.
-    """
-    delay16, slope_delay = found["delay16"], found["slope_delay"]
-    if 0 not in delay16 or not delay16[0] > slope_delay > 0:
-        raise InterpBenchError(f"band 0 does not fall from code {SEARCH_CODE} to {SLOPE_CODE}")
-    gain0 = (delay16[0] - slope_delay) / (code_x(SEARCH_CODE) - code_x(SLOPE_CODE))
-    fixed = delay16[0] - gain0 * code_x(SEARCH_CODE)
-    gains = {band: (delay - fixed) / code_x(SEARCH_CODE) for band, delay in delay16.items()}
-    return fixed, gains
-
-
-def lock_point(found, period):
-    """Band, code and the delay of one code step there for D = T."""
-    band = lock_band(found["delay16"], period)
-    fixed, gains = line_model(found)
-    if not period > fixed:
-        raise spice.LineOutOfRange(f"the line's fixed part {fixed * 1e9:.3f} ns is not below T")
-    exact = gains[band] / (period - fixed) - CODE_OFFSET
-    code = int(round(exact))
-    if not SEARCH_CODE < code <= 255:
-        raise spice.LineOutOfRange(f"band {band} reaches T = {period * 1e9:.3f} ns only at code {exact:.1f}")
-    return band, code, gains[band] / (code + CODE_OFFSET) ** 2
+def lock_point(table, period):
+    """Band, code and the delay of one code step there for D = T, from the table straight in x between codes."""
+    band = lock_band({band: table_delay(entry, SEARCH_CODE) for band, entry in table.items()}, period)
+    entry = table[band]
+    delays = np.array([table_delay(entry, code) for code in range(256)])
+    if not np.all(np.diff(delays) < 0):
+        raise InterpBenchError(f"band {band}: the table's delay does not fall with code")
+    if period < delays[-1]:
+        raise spice.LineOutOfRange(f"band {band} reaches T = {period * 1e9:.3f} ns at no code")
+    code = int(np.argmin(np.abs(delays - period)))
+    if code <= SEARCH_CODE:
+        raise spice.LineOutOfRange(f"band {band} reaches T = {period * 1e9:.3f} ns only at code {code}")
+    upper = min(code + 1, 255)
+    return band, code, float(delays[code - 1] - delays[upper]) / (upper - code + 1)
 
 
 def line_delay(time, tap0, tap8, vdd, period, begin):
@@ -701,7 +689,7 @@ def corrected(code, delay, period, code_step):
 def secant_code(points, period):
     """Code for D = T on the line through the two measured (code, D) points nearest T, and one code step there.
 
-    The line is taken as straight in x = 1 / (code + offset) between the points, as in line_model.
+    The line is taken as straight in x = 1 / (code + offset) between the points, as in table_delay.
     """
     if len({code for code, _ in points}) < 2:
         raise InterpBenchError("two codes are needed for a secant")
@@ -884,12 +872,12 @@ def print_lock(label, result, period):
     print(f"code_step_{label}_ps = {result['code_step'] * 1e12:.2f}")
 
 
-def print_line(found, corner):
-    print(f"# line from the committed model parameters of {corner} (the model bench's table, 400 MHz): delay at "
-          f"code {SEARCH_CODE} in each band and at code {SLOPE_CODE} in band 0, which set the first code of each run")
-    for band, delay in sorted(found["delay16"].items()):
-        print(f"table_d_b{band}_c{SEARCH_CODE}_ns = {delay * 1e9:.4f}")
-    print(f"table_d_b0_c{SLOPE_CODE}_ns = {found['slope_delay'] * 1e9:.4f}")
+def print_line(table, corner):
+    print(f"# line from the committed model parameters of {corner} (the model bench's table at 400 MHz), which "
+          f"sets the first code of each run: delay at code {SEARCH_CODE} and 255 in each band")
+    for band, entry in sorted(table.items()):
+        for code in (SEARCH_CODE, 255):
+            print(f"table_d_b{band}_c{code}_ns = {table_delay(entry, code) * 1e9:.4f}")
 
 
 def print_margins(margins):

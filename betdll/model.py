@@ -235,8 +235,8 @@ class Controller:
 
     @staticmethod
     def accepted(word):
-        """(q1, q2, q4, q8) = (0, 0, 1, 0), word bit i - 1 holding q_i."""
-        return (word & 0b10001011) == 0b00001000
+        """(q1, q2, q5, q8) = (0, 0, 1, 0), word bit i - 1 holding q_i."""
+        return (word & 0b10010011) == 0b00010000
 
     @staticmethod
     def harmonic_free(word):

@@ -55,7 +55,7 @@ Each stage is one starved inverter and a plain output inverter. Three capacitors
 Start-up and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Reset leaves band 0 and code 255 (minimum delay). After 16 updates band search sets code 16 in band 0, waits 24 updates for the line to settle, and takes 16 samples. The band is accepted when at least 12 show (q1, q2, q4, q8) = (0, 0, 1, 0), which holds only for T < D < 1.5T. Otherwise the next band is tried. If no band passes, band 3 is tried once more at code 0, and then band_err is raised and the code returns to 255. The loop closes at k = 2 from the accepted code. Lock is declared when a carry and a borrow have both occurred within 32 updates, and k becomes 5.
+Reset leaves band 0 and code 255 (minimum delay). After 16 updates band search sets code 16 in band 0, waits 24 updates for the line to settle, and takes 16 samples. The band is accepted when at least 12 show (q1, q2, q5, q8) = (0, 0, 1, 0), which holds only for T < D < 1.5T. Otherwise the next band is tried. If no band passes, band 3 is tried once more at code 0, and then band_err is raised and the code returns to 255. The loop closes at k = 2 from the accepted code. Lock is declared when a carry and a borrow have both occurred within 32 updates, and k becomes 5.
 
 In lock, a balance beyond ±64 over 256 votes sets the sticky loss-of-lock flag and returns to k = 2, after which the stored overflows cancel in one update and both counters and the lock history are cleared. In every closed-loop state 64 updates at a code rail with votes pushing outward set loss of lock and restart band search. The false-lock check samples (q2, q6) and (q3, q5), which must read (0, 1) together (0.8T < D < 1.33T), and a failure in 8 of 16 samples sets harmonic and restarts band search. The monitor reports the balance over 1024 votes and the carries and borrows over 2^14 updates, and sets dither_excess above the LIMITS dither limit. Loss of reference is a watchdog on the 100 MHz register clock, and a returning reference restarts the sequencer from reset.
 

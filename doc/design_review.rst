@@ -292,7 +292,7 @@ Review of the plan for the repair
      - The acceptance word's lower edge is tap4's falling edge, which at fast and 300 MHz leaves no margin once the receiver's duty error is counted.
      - blocking
      - Accept on (q1, q2, q5, q8) = (0, 0, 1, 0), whose lower edge lies on tap5.
-     - Not covered yet (the line's repair).
+     - Built in the controller (betdll_words) and the model. tb_words sweeps D/T from 0 to 8 and checks that a word whose tap4 pulse was missed is still accepted; the model's unit tests check the same word. No transistor band search has run with it.
    * - Q3
      - A transistor run through k = 2, the shift, a clean false-lock block and 256 cycles in lock needs about 450 cycles, 45 to 75 minutes a corner, so CI within 60 minutes is not reachable as planned.
      - major

@@ -149,9 +149,9 @@ def test_committed_line_reads_the_corners_table():
 
     found = interpbench.committed_line("tt")
     table = params.line_table(params.load("tt"))
-    assert sorted(found["delay16"]) == [0, 1, 2, 3]
-    assert found["delay16"][2] == pytest.approx(table[2]["delay"][table[2]["codes"].index(16)])
-    assert found["delay16"][0] > found["slope_delay"] > 0
+    assert sorted(found) == [0, 1, 2, 3]
+    assert interpbench.table_delay(found[2], 16) == pytest.approx(table[2]["delay"][table[2]["codes"].index(16)])
+    assert interpbench.table_delay(found[0], 16) > interpbench.table_delay(found[0], 128) > 0
 
 
 def test_committed_line_fails_on_a_stale_or_missing_file(tmp_path):
@@ -187,22 +187,19 @@ def model_delay(band, code, gains=GAINS):
     return FIXED + gains[band] / (code + interpbench.CODE_OFFSET)
 
 
+TABLE_CODES = [0, 16, 48, 96, 160, 255]
+
+
 def line_with(gains=GAINS):
-    return {"delay16": {band: model_delay(band, 16, gains) for band in gains},
-            "slope_delay": model_delay(0, 128, gains)}
-
-
-def test_line_model_recovers_the_fixed_part_and_gains():
-    fixed, gains = interpbench.line_model(line_with())
-    assert fixed == pytest.approx(FIXED)
-    assert gains == pytest.approx(GAINS)
+    return {band: {"codes": TABLE_CODES, "delay": [model_delay(band, code, gains) for code in TABLE_CODES]}
+            for band in gains}
 
 
 def test_lock_point_solves_the_model_in_the_chosen_band():
     found = line_with()
     for period in (1 / 300e6, T, 1 / 533e6):
         band, code, step = interpbench.lock_point(found, period)
-        assert band == interpbench.lock_band(found["delay16"], period)
+        assert band == interpbench.lock_band({b: model_delay(b, 16) for b in GAINS}, period)
         assert abs(model_delay(band, code) - period) <= step / 2
         assert model_delay(band, code + 1) < period < model_delay(band, code - 1)
         assert step == pytest.approx(model_delay(band, code - 0.5) - model_delay(band, code + 0.5), rel=1e-3)
@@ -215,8 +212,9 @@ def test_lock_point_solves_the_model_in_the_chosen_band():
 
 def test_lock_point_rejects_a_line_that_does_not_fall_or_reach():
     found = line_with()
+    rising = {"codes": TABLE_CODES, "delay": [2.6e-9 + code * PS for code in TABLE_CODES]}
     with pytest.raises(InterpBenchError):
-        interpbench.lock_point(dict(found, slope_delay=found["delay16"][0] + 10 * PS), T)
+        interpbench.lock_point({**found, 0: rising}, T)
     with pytest.raises(spice.LineOutOfRange):
         interpbench.lock_point(found, 1.3e-9)
     with pytest.raises(spice.LineOutOfRange):

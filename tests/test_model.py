@@ -121,6 +121,12 @@ def test_acceptance_word_inside_t_to_1_5t(ratio):
     assert model.Controller.accepted(word_at(ratio))
 
 
+def test_acceptance_word_does_not_need_tap4():
+    # a short tap4 pulse read low by the sample
+    assert model.Controller.accepted(word_at(1.05) & ~0b1000)
+    assert not model.Controller.accepted(word_at(1.05) & ~0b10000)
+
+
 @pytest.mark.parametrize("ratio", [0.6, 0.95, 1.55, 2.2, 3.2, 4.3, 7.6])
 def test_acceptance_word_outside(ratio):
     assert not model.Controller.accepted(word_at(ratio))
