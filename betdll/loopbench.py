@@ -43,6 +43,7 @@ Q_PINS = [f"q{bit}" for bit in range(8, 0, -1)]
 PROBES = ["v(xdut.tap0)", "v(xdut.tap8)", "v(strobe_far)", "v(clkout_far)", "v(vdd)", "i(vsup)",
           "v(clk_upd)", "v(xdut.ref)", "v(xdut.en4)", "v(xdut.clks)"]
 UPDATE_FIELDS = 10
+LOOP_STATE = 3
 ROW_FIGURES = ("static_phase_error_ps", "strobe_dj_ps", "quarter_error_ps", "analog_power_mw")
 
 
@@ -348,7 +349,9 @@ def vote_check(tap0, errors, updates, period, resolution):
     Each registered vote is matched with the tap8 edge that its sampler saw: the launching tap0 rise
     is the last one at least two periods before the update. A vote or a step is judged where the
     error lies beyond the resolution (the detector's offset plus hysteresis at the corner). A late
-    line (e > 0) must give a late vote (q8 = 0) and a code step up, an early line the reverse.
+    line (e > 0) must give a late vote (q8 = 0) and a code step up, an early line the reverse. Only
+    a step between two updates in the closed loop is a correction: the log shows the controller's
+    reset code before it loads the preset, which the DAC never sees.
     Returns (sign_errors, judged_votes, steps, wrong_steps, judged_steps).
     """
     resolution = measure._positive("resolution", resolution)
@@ -366,7 +369,8 @@ def vote_check(tap0, errors, updates, period, resolution):
             if (e > 0) != (vote == 0):
                 sign_errors += 1
         step = updates[row, 1] - updates[row - 1, 1]
-        if step and updates[row, 2] == updates[row - 1, 2]:
+        closed = updates[row, 9] == LOOP_STATE and updates[row - 1, 9] == LOOP_STATE
+        if step and closed and updates[row, 2] == updates[row - 1, 2]:
             steps += 1
             # the step comes from the vote of this update and the ones before it at the running modulus
             recent = launched_error[max(0, row - 3):row + 1]

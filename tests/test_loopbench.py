@@ -156,6 +156,15 @@ def test_vote_check_accepts_a_late_line_that_steps_up():
     assert loopbench.vote_check(tap0, errors, updates, T, 20 * PS) == (0, 4, 1, 0, 1)
 
 
+def test_vote_check_leaves_out_the_load_of_the_preset():
+    # the log's first rows hold the reset code; the load of the preset is no correction
+    tap0, errors, updates = trajectory([40] * 6, [0] * 6, [255, 16, 16, 16, 16, 17])
+    updates[0, 9] = 0
+    assert loopbench.vote_check(tap0, errors, updates, T, 20 * PS) == (0, 5, 1, 0, 1)
+    updates[0, 9] = 3
+    assert loopbench.vote_check(tap0, errors, updates, T, 20 * PS) == (0, 5, 2, 1, 2)
+
+
 def test_vote_check_counts_an_early_vote_on_a_late_line():
     tap0, errors, updates = trajectory([40] * 5, [0, 0, 1, 0, 0], [10] * 5)
     assert loopbench.vote_check(tap0, errors, updates, T, 20 * PS)[0] == 1
