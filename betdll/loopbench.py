@@ -471,8 +471,12 @@ def transistor_run(run_dir, head, netlist, vdd, period, band, code, cycles, hold
 
 def transistor_verdict(out):
     """Lock of the transistor run: held at k_lock, dividers right, judged votes and steps of the right sign."""
-    return int(out["locked"] == 1
-               and out["update_interval_errors"] == 0
+    return int(out["locked"] == 1 and transistor_checks(out) == 1)
+
+
+def transistor_checks(out):
+    """The short transistor run of the two-run form: dividers right, judged votes and steps of the right sign."""
+    return int(out["update_interval_errors"] == 0
                and out["en4_window_errors"] == 0
                and out["judged_votes"] > 0
                and out["vote_sign_errors"] == 0
@@ -527,6 +531,7 @@ def run(corner, run_dir, whole=False):
                                     hold, resolution, delays, window)
     transistor_locked = transistor_verdict(figures)
     figures["transistor_locked"] = transistor_locked
+    figures["transistor_checks"] = transistor_checks(figures)
     figures["locked"] = int(settle_locked == 1 and transistor_locked == 1)
     out.update(row_names(figures, window))
 

@@ -202,6 +202,14 @@ def good_figures(**changes):
     return out
 
 
+def test_transistor_checks_pass_a_clean_run_not_yet_in_lock():
+    assert loopbench.transistor_checks(good_figures(locked=0)) == 1
+    assert loopbench.transistor_verdict(good_figures(locked=0)) == 0
+    assert loopbench.transistor_checks(good_figures(locked=0, wrong_corrections=1)) == 0
+    assert loopbench.transistor_checks(good_figures(locked=0, judged_corrections=0)) == 0
+    assert loopbench.transistor_checks(good_figures(locked=0, update_interval_errors=1)) == 0
+
+
 def test_transistor_verdict_passes_a_clean_run():
     assert loopbench.transistor_verdict(good_figures()) == 1
 
