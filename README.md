@@ -44,12 +44,16 @@ A clean-clone CI of the release before this one took 108 minutes on 8 cores. Thi
 
 ## Loop run time
 
-The closed transistor loop, with the strobe retiming in the top, cost 8.3 s of CPU per reference cycle at T/200 steps (tt, 192 cycles, run outside signoff beside five other simulations). `.option klu` would save about 40% of it, because the default sparse solver's factorisation dominates in this netlist (85 against 138 s for eight cycles from the operating point), but on the whole top KLU prints singular-matrix warnings during the operating point's gmin stepping, which the benches take as a failed run, so the loop decks keep the default solver (failure note "Loop decks on KLU"). Every loop deck sets xtrtol = 7, and d_cosim's output delay is two maximum time steps (25 ps at 400 MHz), so no output change makes ngspice retake a step behind Icarus's time; the tt run above printed no time-reversal message. The specification's whole run of about 880 cycles still takes over an hour a corner, so the loop bench uses the specification's two-run form at every corner:
+The closed transistor loop, with the strobe retiming in the top, costs 7.8 to 8.3 s of CPU per reference cycle at T/200 steps (tt, run outside signoff beside other simulations). `.option klu` would save about 40% of it, because the default sparse solver's factorisation dominates in this netlist (85 against 138 s for eight cycles from the operating point), but on the whole top KLU prints singular-matrix warnings during the operating point's gmin stepping, which the benches take as a failed run, so the loop decks keep the default solver (failure note "Loop decks on KLU"). Every loop deck sets xtrtol = 7, and d_cosim's output delay is two maximum time steps (25 ps at 400 MHz), so no output change makes ngspice retake a step behind Icarus's time. A whole run from D = T + 50 ps through gear 2^5 and 256 cycles in lock is about 450 cycles, an hour a corner, so the loop bench uses the specification's two-run form at every corner:
 
-1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv). The line's delay per code in the preset band, the clock skew between clk_rep and tap0, the sampler's decision points after a 1 and after a 0 and its sign, and the DAC's one-code settling all come from the line, sampler and DAC benches that the same script runs at that corner, one simulation after another. The line is measured from band 0 up to the first band that holds T and T + 50 ps, which is the band of the preset. The real controller RTL closes the loop in d_cosim from the code that gives D = T + 50 ps, through gear 2^2 to 2^5, and must hold 2^5 for 600 cycles with no loss of lock.
-2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there and corrected once by the table's slope), with the controller in d_cosim, and runs 192 reference cycles. Every vote and correction judged (an error beyond the sampler bench's offset plus hysteresis) must have the right sign, with at least one of each judged, the clk_upd edges must come 4T apart, and every en4 pulse must hold exactly one reference edge. The lock rule is the same as the settling run's but with a hold of 256 cycles, which a run of 192 cycles cannot meet, so loop.locked is 0 in CI. The rows' figures (static phase error, strobe jitter, power, model agreement) are printed under their names only from the last 256 cycles of a transistor run in lock, and the capped run prints them over its last 64 cycles as run_NAME_last64. The comparison with the model, and the bands and settling that only the model needs, are measured only for a run in lock over 256 cycles.
+1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv), fitted to the corner's committed model parameters (tests/cases/model-params, the model bench's own block measurement, which its drift rows hold to a fresh measurement in the same CI run) and to the DAC's one-code settling, which the bench measures itself. The real controller RTL closes the loop in d_cosim from the code that gives D = T + 50 ps, through gear 2^2 to 2^5, and must hold 2^5 for 600 cycles with no loss of lock.
+2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there over 32 cycles and corrected once by the table's slope), with the controller in d_cosim, and runs 64 reference cycles, about 16 updates. Every vote and correction judged (an error beyond the sampler's offset plus hysteresis) must have the right sign, with at least one of each judged, the clk_upd edges must come 4T apart, and every en4 pulse must hold exactly one reference edge: transistor_checks prints that verdict. A correction is a code step between two updates of the closed loop.
 
-`make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner, and is the run that can meet the loop rows. On the last release's circuits it ran at tt to its 900-cycle limit and did not lock for good: the false-lock check flagged a harmonic at about 0.445 us, after lock at 0.33 us, because tap5's pulse had lost too much high time (design review E1). It was not run on this release's circuits, nor at slow or fast.
+loop.locked asks the transistor run itself to hold 2^5 for 256 cycles (design review E1), which the 64-cycle run cannot, so it is 0 in CI and the loop rows stand pending. The rows' figures (static phase error, strobe jitter, power, model agreement) are printed under their names only from the last 256 cycles of a transistor run in lock, and the short run prints them over its last 32 cycles as run_NAME_last32, while the strobe is still walking to its preset position.
+
+At tt, outside signoff, the two-run form took 25 minutes of one core: 5.5 for the DAC's settling, 10 for two preset runs and 8.3 for the 64 transistor cycles. The settling run locked at 330 ns, and the transistor run judged 15 of 15 votes and 3 of 3 corrections right.
+
+`make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner, and is the run that can meet the loop rows. On an earlier release's circuits it ran at tt to its 900-cycle limit and did not lock for good: the false-lock check flagged a harmonic at about 0.445 us, after lock at 0.33 us, because tap5's pulse had lost too much high time (design review E1). It was not run on this release's circuits, nor at slow or fast.
 
 ## Use
 
