@@ -145,7 +145,7 @@ The figures of the rows are those of the sign-off run (``signoff run signoff/bet
      -
      -
      -
-     - sign-off run; pending (capped transistor run)
+     - sign-off run; pending (64-cycle transistor run)
 
 The figures marked * are from the previous release's line (DAC span of 2), not rerun on this one
 before the sign-off run. The model bench's figures come from its own block simulations at each
@@ -354,9 +354,9 @@ The controller's testbenches (tests/rtl/, Icarus) hold 127 self-checking checks,
 Loop
 ----
 
-The loop bench runs the specification's two-run form at each corner (README, Loop run time), with its transistor run capped at 192 cycles from D = T + 50 ps, so it shows the settling and the signs of votes and corrections but not 256 cycles in lock. The loop rows therefore stand pending, and the capped run's own figures are named run_NAME_last64. ``make loop`` plots the code, gear and phase error of its transistor run (doc/lock_transient.png); the plot has not been made for this release's circuits.
+The loop bench runs the specification's two-run form at each corner (README, Loop run time). Its settling run takes the line, detector and divider from the corner's committed model parameters, and its transistor run is 64 cycles from D = T + 50 ps, so it shows the signs of votes and corrections (transistor_checks) but not 256 cycles in lock. The loop rows therefore stand pending, and the short run's own figures are named run_NAME_last32. ``make loop`` plots the code, gear and phase error of its transistor run (doc/lock_transient.png); the plot has not been made for this release's circuits.
 
-The two-run loop bench ran at tt outside signoff on this release's top with an earlier retiming (and without klu): the settling run locked at 330 ns and held 600 cycles; the transistor run from code 15 (D = T + 63 ps) reached gear 2^5 at 325 ns, judged 42 votes with none of the wrong sign and 7 corrections with one of the wrong sign, showed no divider error and no d_cosim time-reversal message, and over its last 64 cycles gave a static error of 9.6 ps, strobe jitter of 9.5 ps peak to peak, a rising quarter error of 11.4 ps, a falling quarter error of 219 ps, a strobe duty of 51.3% and an analog power of 3.69 mW (run_NAME_last64 figures, not the rows). Its transistor run cost 8.3 s of CPU a cycle.
+With the 64-cycle transistor run, the loop bench at tt outside signoff locked its settling run at 330 ns and judged 15 of 15 votes and 3 of 3 corrections right from code 16 (D = T + 54 ps), in 25 minutes of one core. An earlier 192-cycle form of the bench ran at tt outside signoff on this release's top with an earlier retiming (and without klu): the settling run locked at 330 ns and held 600 cycles; the transistor run from code 15 (D = T + 63 ps) reached gear 2^5 at 325 ns, judged 42 votes with none of the wrong sign and 7 corrections with one of the wrong sign (the load of the preset, which the bench then counted as a step), showed no divider error and no d_cosim time-reversal message, and over its last 64 cycles gave a static error of 9.6 ps, strobe jitter of 9.5 ps peak to peak, a rising quarter error of 11.4 ps, a falling quarter error of 219 ps, a strobe duty of 51.3% and an analog power of 3.69 mW (run_NAME_last64 figures, not the rows). Its transistor run cost 8.3 s of CPU a cycle.
 
 These are the jitter of noiseless runs, deterministic only. Random jitter and phase noise are not estimated yet.
 
