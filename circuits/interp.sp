@@ -1,12 +1,12 @@
 .subckt interp vdd vss tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 sel2 sel1 sel0 fine2 fine1 fine0 out
 
 * control complements
-xsel0_n sel0_b sel0 vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u ; sixteen wide tree gates, part of the select settling after the retiming clock
-xsel0_p sel0_b sel0 vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u ; twice the nmos
-xsel1_n sel1_b sel1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; eight tree gates
-xsel1_p sel1_b sel1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos
-xsel2_n sel2_b sel2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; four tree gates
-xsel2_p sel2_b sel2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; twice the nmos
+xsel0_n sel0_b sel0 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; sixteen wide tree gates, the last select net to settle after the retiming clock
+xsel0_p sel0_b sel0 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u ; twice the nmos
+xsel1_n sel1_b sel1 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u ; eight tree gates, sized up for the quarter window
+xsel1_p sel1_b sel1 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; twice the nmos
+xsel2_n sel2_b sel2 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u ; four tree gates, sized up for the quarter window
+xsel2_p sel2_b sel2 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u ; twice the nmos
 xfine0_n fine0_b fine0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; enables of one unit
 xfine0_p fine0_b fine0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the nmos
 xfine1_n fine1_b fine1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; enables of two fingers
