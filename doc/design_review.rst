@@ -199,7 +199,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - A clean-clone CI took 108 of its 120 minutes, because benches started several ngspice processes inside a run that signoff gives one core, the loop benches spent about an hour in block measurements, the logic bench measured all three corners, and the swapped-inputs fault reran the model bench at every corner.
      - blocking
      - One ngspice process at a time in each bench run, short block measurements, a committed parameter file for the logic bench with project rows that hold the model bench's own measurement to it, and each bench's CPU seconds printed.
-     - Partly covered: every bench now runs one ngspice at a time, the logic bench reads the committed files of tests/cases/model-params (unit test on their hash), the loop bench measures only the bands up to its preset, and the model bench's drift rows params_drift_codes and params_drift_ps. The README's table gives the CPU of each bench and the wall time of the clean-clone run. The loop deck's cost with eight runs at once was not measured.
+     - Every bench runs one ngspice at a time. The logic, loop and interpolator benches read the committed files of tests/cases/model-params (unit test on their hash), which the model bench's drift rows params_drift_codes and params_drift_ps hold to its own measurement in the same run, so the loop bench measures only the DAC's settling itself, and its transistor run is the specification's short one (64 cycles). The model bench goes first, since its swapped-inputs fault reruns it at every corner after the benches. The README gives the CPU of each bench and the wall time of the clean-clone run. The loop deck's cost with eight runs at once was not measured.
    * - E3
      - The transistor loop cost 7.7 s of CPU a cycle at T/200 on a loaded machine, while ngspice's truncation factor was lowered to 1 for the XSPICE devices.
      - major
@@ -244,7 +244,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - Falling edges are not locked: the high time shrinks by 19 ps a stage in band 3 and about 40 ps a stage at the low end of band 0 at tt, and the strobe's falling edge sits about 109 ps from its quarter position.
      - major
      - The loop and interpolator benches print the strobe's duty and falling-edge quarter error, the model takes each tap's duty from the line bench, and the false-lock word keeps its margin at the worst duty.
-     - The interpolator and loop benches print strobe_duty_pct and strobe_fall_quarter_error_ps. The duty repair, the model's duty and the word margin are not covered yet.
+     - The interpolator and loop benches print strobe_duty_pct and strobe_fall_quarter_error_ps, and the line bench prints duty_loss_400_ps (326 ps from tap0 to tap8 at tt, band 0 code 48, line bench outside signoff on the extracted line). The duty repair, the 533 MHz part of the figure, the model's duty and the word margin are not covered yet.
    * - E12
      - Under 24 mV peak to peak of 50 MHz ripple the strobe moves 61 ps peak to peak against an ideal clock, mostly in the interpolator, the output buffer and the tap buffers.
      - major
