@@ -31,8 +31,10 @@ CODE_DELAY = 0.5e-9
 CODE_EDGE = 50e-12
 
 # runs of (code, updates held, measured as), each from the operating point at its first code;
-# the line drifts for about 100 ns after its operating point and after any large code jump
+# the line drifts for about 100 ns after its operating point and after any large code jump.
+# one_lock steps where the loop locks at tt, with about 0.6 of code 128's current
 RUNS = {
+    "one_lock": [(15, 12, None), (16, 5, "one"), (15, 5, "one")],
     "one_low": [(31, 12, None), (32, 5, "one"), (31, 5, "one")],
     "one_carry": [(127, 12, None), (128, 5, "one"), (127, 5, "one")],
     "full": [(0, 12, None), (255, 10, "full"), (0, 10, "full")],
@@ -426,7 +428,7 @@ def step_runs(run_dir, head, netlist, line, vdd, band, band_bits, runs):
 
 
 def one_code_settle(corner, run_dir, band, line_source=LINE):
-    """Worst settling of the line delay after a one-code step (31 to 32 and 127 to 128, both ways), in s."""
+    """Worst settling of the line delay after a one-code step (15 to 16, 31 to 32 and 127 to 128, both ways), in s."""
     vdd = corners()[corner]["vdd"]
     run_dir = spice.prepare(run_dir)
     head, netlist = spice.corner_files(run_dir, corner, CELLS)

@@ -207,7 +207,8 @@ def test_runs_cover_the_carries_and_full_scale_both_ways():
     for schedule in dacbench.RUNS.values():
         codes = [code for code, _, _ in schedule]
         steps += [(a, b, kind) for a, (b, _, kind) in zip(codes, schedule[1:]) if kind]
-    assert {(31, 32), (32, 31), (127, 128), (128, 127)} == {(a, b) for a, b, kind in steps if kind == "one"}
+    assert {(15, 16), (16, 15), (31, 32), (32, 31), (127, 128), (128, 127)} == {
+        (a, b) for a, b, kind in steps if kind == "one"}
     assert {(0, 255), (255, 0)} == {(a, b) for a, b, kind in steps if kind == "full"}
 
 
@@ -225,3 +226,30 @@ def test_line_is_copied_when_the_netlist_lacks_it(tmp_path):
     assert line == tmp_path / "dline.sp"
     assert line.read_text() == dacbench.LINE.read_text()
     assert dacbench.includes("head.spice", netlist, line).count(".include") == 3
+
+
+def test_one_code_runs_include_the_lock_codes_with_a_carry():
+    lock = [code for code, _, kind in dacbench.RUNS["one_lock"]]
+    assert all(12 <= code <= 20 for code in lock)
+    # 15 to 16 moves all four binary cells and one thermometer cell
+    assert {15, 16} <= set(lock)
+    assert all(name.startswith("one") for name in dacbench.RUNS if name != "full")
+
+
+def test_one_code_settle_takes_the_worst_of_every_one_code_run(monkeypatch, tmp_path):
+    taken = {}
+
+    def fake_step_runs(run_dir, head, netlist, line, vdd, band, band_bits, runs):
+        taken.update(runs)
+        items = [
+            {"name": "15_16", "edge": "rise", "settle": 3.0e-9},
+            {"name": "15_16", "edge": "current", "settle": 9.0e-9},
+            {"name": "127_128", "edge": "fall", "settle": 2.0e-9},
+        ]
+        return items, [], 0.0
+
+    monkeypatch.setattr(dacbench.spice, "corner_files", lambda run_dir, corner, cells: (tmp_path / "h", tmp_path / "n"))
+    monkeypatch.setattr(dacbench, "line_file", lambda run_dir, netlist, source: dacbench.LINE)
+    monkeypatch.setattr(dacbench, "step_runs", fake_step_runs)
+    assert dacbench.one_code_settle("tt", tmp_path, 1) == pytest.approx(3.0e-9)
+    assert set(taken) == {"one_lock", "one_low", "one_carry"}
