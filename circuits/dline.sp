@@ -2,16 +2,19 @@
 
 * bias mirrors
 * the dac's node carries only xdp and xmp. the stages' gates sit on the wide diodes xdn and xdq,
-* at four and eight times the sink current, so each bias node settles in about 1 ns
+* at four and eight times the sink current
 xdp ibias ibias vdd vdd sg13_lv_pmos w=15u l=0.5u ng=4 as=3.975p ad=2.85p ps=24.62u pd=16.52u ; sets the line's share of the dac current
 xmp nbias ibias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=16 as=12.525p ad=11.4p ps=74.18u pd=66.08u ; four times xdp into the n diode
 xdn nbias nbias vss vss sg13_lv_nmos w=30u l=0.5u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u ; the stage's 16 um against 30 gives 2.13 times the sink current
 xmn pbias nbias vss vss sg13_lv_nmos w=60u l=0.5u ng=16 as=12.525p ad=11.4p ps=74.18u pd=66.08u ; twice xdn, since pbias carries the larger gates and comes last
 xdq pbias pbias vdd vdd sg13_lv_pmos w=120u l=0.5u ng=32 as=23.925p ad=22.8p ps=140.26u pd=132.16u ; the stage's 32 um against 120, the same ratio
 
-* no bias decoupling
-* 1 pF on pbias and 2 pF on nbias held a one-code step 1.3 ns longer at tt, against the 3.75 ns
-* allowed, and the strong diodes keep the stages' switching ripple off the tap spacing
+* bias decoupling
+* without it the ripple of eleven stages switching on one edge shortened the first and last tap
+* spacings to 294 and 301 ps (spacing error 18.6 ps with mismatch), and with it a one-code step
+* settles about 1.3 ns later. nbias sets every rising tap and gets the larger share
+xcp vdd pbias vdd vdd sg13_lv_pmos w=40u l=2u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u ; about 1 pF
+xcn vss nbias vss vss sg13_lv_nmos w=80u l=2u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u ; about 2 pF
 
 * band bit buffers
 * the controller drives b0 and b1 through a bridge, so each bit lands on a gate first

@@ -86,9 +86,11 @@ BIAS_PLAN = [
     (("xpb1a", "g"), "b1x"), (("xnb1a", "g"), "b1x"), (("xpb1a", "b"), "b1n"), (("xnb1a", "b"), "b1n"),
     (("xpb1b", "g"), "b1n"), (("xnb1b", "g"), "b1n"), (("xpb1b", "b"), "b1"), (("xnb1b", "b"), "b1"),
 ]
-# long fingers keep the decoupling devices at the row's end: below the vss rail and above the vdd rail.
-# the line runs without them today
-BIAS_DECAPS = []
+# long fingers keep the decoupling devices at the row's end: below the vss rail and above the vdd rail
+BIAS_DECAPS = [
+    ("xcn", "nmos", 80, 2, 5, "nbias"),
+    ("xcp", "pmos", 40, 2, 5, "pbias"),
+]
 # p buffers right of the mirrors, n buffers right of them, so the drops of the two rows seldom share an x
 BIAS_PLACE = {"xdp": 0.3, "xmp": 5.3, "xdq": 20.9, "xpb0a": 50.8, "xpb0b": 52.5, "xpb1a": 54.2, "xpb1b": 55.9,
               "xdn": 0.3, "xmn": 8.8, "xnb0a": 58.3, "xnb0b": 60.0, "xnb1a": 61.7, "xnb1b": 63.4}
