@@ -53,5 +53,5 @@ it, about 1 mW more at code 16 and 1.6 mW more at code 128 at tt.
 
 Closing the row needs the kick of about a third of a step removed first. The
 DAC's sink current, averaged over each reference period, falls below its
-final value by 85 to 95 % of a step in the period after every step down, so
+final value by 88 to 95 % of a step in the period after every step down, so
 the DAC's switching and supply current at the update are the place to look.
