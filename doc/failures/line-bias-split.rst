@@ -39,7 +39,9 @@ decoupling the taps bench of the line's sign-off gave spacing errors of 18.6
 and 15.8 ps in its first two mismatch samples at tt (first and last spacings
 293.9 and 301.2 ps in the first), against 4.3 to 8.0 ps with the old bias and
 a limit of 20 ps. The line therefore keeps about 1 pF on ``pbias`` and 2 pF on
-``nbias``, with ``xmn`` at eight times the sink current.
+``nbias``, with ``xmn`` at eight times the sink current. With these the line's
+sign-off passes DRC and LVS, and its taps bench gives spacing errors of 6.3 to
+13.3 ps over the ten mismatch samples at tt.
 
 On the extracted line with this bias the DAC bench at tt (signoff sim, band 1,
 400 MHz) gives a worst one-code settling of 4.68 ns (15 to 16, falling edges)
