@@ -167,38 +167,6 @@ def edge_chains(tap_rises, max_stage):
     return rises[0][valid], np.cumsum(offsets[valid], axis=1)
 
 
-def high_time_loss(tap0_rises, tap0_falls, tap8_rises, tap8_falls):
-    """Loss of high time from tap0 to tap8 for each pulse, as tap0's high time minus tap8's.
-
-    tap8_rises[i] must belong to the pulse that rose on tap0 at tap0_rises[i]. A pulse with no
-    later fall on either tap gives NaN.
-    """
-    rises0 = measure._series("tap0_rises", tap0_rises, 1)
-    rises8 = measure._series("tap8_rises", tap8_rises, 1)
-    measure._same_length(("tap0_rises", rises0), ("tap8_rises", rises8))
-    if np.any(rises8 < rises0):
-        raise LineBenchError("high_time_loss: a tap8 rise comes before its tap0 rise")
-
-    def high(rises, falls, name):
-        falls = measure._times(name, falls, 1)
-        index = np.searchsorted(falls, rises, side="right")
-        found = index < falls.size
-        return np.where(found, falls[np.minimum(index, falls.size - 1)] - rises, np.nan)
-
-    return high(rises0, tap0_falls, "tap0_falls") - high(rises8, tap8_falls, "tap8_falls")
-
-
-def worst_duty_loss(tables):
-    """Largest loss of high time from tap0 to tap8 over the bands and codes of the tables."""
-    worst = None
-    for band, row in tables.items():
-        loss = measure._series(f"band {band} duty_loss", row.get("duty_loss", []), 1)
-        worst = loss.max() if worst is None else max(worst, loss.max())
-    if worst is None:
-        raise LineBenchError("worst_duty_loss: no band")
-    return float(worst)
-
-
 def window_mean(starts, values, begin, end, minimum):
     """Mean of the rows of values whose tap0 rise lies in [begin, end)."""
     inside = (starts >= begin) & (starts < end)
@@ -398,11 +366,8 @@ def band_figures(t, values, vdd, band, ends=None):
     rises = rises_of(t, values, vdd)
     tap0, taps = edge_chains(rises[:TAPS], period / 2)
 
-    falls = [measure.crossings(t, values[:, index], vdd / 2, "fall") for index in (0, TAPS - 1)]
-    loss = high_time_loss(tap0, falls[0], tap0 + taps[:, -1], falls[1])
-
     codes = (SEARCH_CODE,) + tuple(code for code, _ in LINE_SEGMENTS)
-    rows, drift, losses = {}, [], {}
+    rows, drift = {}, []
     for code, end in zip(codes, ends):
         finish = 0.2e-9 + end * update
         last = window_mean(tap0, taps, finish - AVERAGE_CYCLES * period, finish, AVERAGE_CYCLES - 1)
@@ -410,10 +375,6 @@ def band_figures(t, values, vdd, band, ends=None):
                               AVERAGE_CYCLES - 1)
         rows[code] = last
         drift.append(last[-1] - earlier[-1])
-        # a pulse still high on tap8 at the end of the record has no high time yet
-        whole = np.isfinite(loss)
-        losses[code] = window_mean(tap0[whole], loss[whole, None], finish - AVERAGE_CYCLES * period, finish,
-                                   AVERAGE_CYCLES - 1)[0]
     order = sorted(rows)
     row = {
         "codes": np.array(order),
@@ -421,7 +382,6 @@ def band_figures(t, values, vdd, band, ends=None):
         "taps": np.array([rows[code] for code in order]),
         "clock_skew": skew(tap0, rises[TAPS]),
         "drift": np.array(drift),
-        "duty_loss": np.array([losses[code] for code in order]),
     }
 
     change = 0.2e-9 + FIRST_UPDATES * update
@@ -685,7 +645,6 @@ def line_main():
     tables = {band: band_run(run_dir, head, netlist, vdd, band) for band in BANDS}
     settle = max(row["settle_updates"] for row in tables.values())
     figures = line_figures(tables, settle)
-    figures["duty_loss_400_ps"] = 1e12 * worst_duty_loss(tables)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for band, row in tables.items():

@@ -416,17 +416,8 @@ xkb0 kb0 vcas cb0 vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.6
 xsb0 ibias onb0 kb0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsdb0 dummy offb0 kb0 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* dummy load held at the line's diode voltage
-* a cell steered between dummy and ibias then finds its cascode drain where it left it, so the
-* carry steps move no charge into ibias. the amplifier runs slow and only follows the code
-xdum dummy dummy vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4/15 of the line's diode, so it carries less than the dummy current up to code 170 and xdh supplies the rest
-xdh dummy hg vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; narrow, so hg sits near hda and the mirror adds little offset
-xht htail vgp vdd vdd sg13_lv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; half the core current, as xot
-xha hda dummy htail vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; p inputs, since ibias sits near 0.6 V
-xhb hg ibias htail vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xhla hda hda vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long for gain
-xhlb hg hda vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhc hg vdd cap_cmim w=20u l=20u ; dominant pole, well below that of the dummy node on xdum
+* dummy load, near the line's diode voltage so a steered cell's drain barely moves
+xdum dummy dummy vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; half the line's diode for half its current
 
 * wires
 xcwb vbn vss cparasitic c=10f

@@ -276,7 +276,7 @@ From the DAC bench (``python3 -m betdll.dacbench``), run one corner at a time on
      - 0.14 ps
      - 0.09 ps
 
-The DAC has a fixed part of 141 unit fingers and 255 binary-weighted fingers above it, so its span is 2.8 by design. With the fixed part of 128 fingers of the last release it measured 2.6 to 2.75 on the line's diode. Its constant-gm reference sets 16.6 uA at tt. The first loop's DAC moved the line 3.3 to 4.5 times a one-code step the wrong way first and took 23 to 46 ns to settle. Steering every cell between ibias and a dummy under a cascode, with each cell latched on the same edge, removed the wrong-way moves, and the constant-gm reference took the supply sensitivity from 1.2% to under 0.3% per 10 mV. The line's bias network, not the DAC, sets the settling (failure note "Line bias too slow for a one-code step").
+The DAC has a fixed part of 141 unit fingers and 255 binary-weighted fingers above it, so its span is 2.8 by design. With the fixed part of 128 fingers of the last release it measured 2.6 to 2.75 on the line's diode. Its constant-gm reference sets 16.6 uA at tt. The first loop's DAC moved the line 3.3 to 4.5 times a one-code step the wrong way first and took 23 to 46 ns to settle. Steering every cell between ibias and a dummy under a cascode, with each cell latched on the same edge, removed the wrong-way moves, and the constant-gm reference took the supply sensitivity from 1.2% to under 0.3% per 10 mV. The line's bias network, not the DAC, sets the settling (failure note "Line bias too slow for a one-code step"). A split bias, with the stages' p-side gates on their own diode fed from nbias and the DAC's dummy load held at ibias by an amplifier, settled in 4.68, 6.26 and 3.97 ns at tt, slow and fast on the extracted line, but at slow the 127 to 128 carry moved the line 37% of a step the wrong way and at fast the line's longest delay grew to 4.02 ns (248.7 MHz, under the fast floor of 250 MHz), so it was not kept (failure note "Split line bias still slower than half an update"). The table above is from the kept bias.
 
 Sampler
 ~~~~~~~
@@ -308,7 +308,7 @@ The first loop's sampler decided 35 to 57 ps late, depending on the previous dec
 Interpolator
 ~~~~~~~~~~~~
 
-From the interpolator bench (``python3 -m betdll.interpbench``), which instantiates the product's top with the real DAC: band and code are searched for D = T, the strobe position is driven on the pos pins in Gray code as the controller drives it, through the retiming into the strobe interpolator, and both outputs drive outbuf and the 0.4 pF tree. The figures are from runs outside signoff on the extracted line (tt: the circuits of this release, without the margin runs and the walk; slow: an earlier retiming with the same line, interpolators and top wiring). The fast run of this bench has not completed outside signoff.
+From the interpolator bench (``python3 -m betdll.interpbench --no-walk``), which instantiates the product's top with the real DAC: each run starts from the band and code that the corner's committed line table gives for D = T and corrects the code on the top itself, the strobe position is driven on the pos pins in Gray code as the controller drives it, through the retiming into the strobe interpolator, and both outputs drive outbuf and the 0.4 pF tree. The figures are from runs of this release's circuits outside signoff on the extracted line, at tt and slow. The fast run of this bench has not completed outside signoff.
 
 .. list-table::
    :header-rows: 1
@@ -316,35 +316,29 @@ From the interpolator bench (``python3 -m betdll.interpbench``), which instantia
    * - figure
      - tt
      - slow
-   * - rising-edge INL, nine points, against the end-point line
-     - 8.20 ps
-     - 6.59 ps
-   * - rising-edge INL against the best-fit line
-     - 4.96 ps
-     -
+   * - rising-edge INL, nine points, against the end-point line (row 20 ps at slow)
+     - 7.25 ps
+     - 10.38 ps
    * - falling-edge INL
-     - 29.23 ps
-     -
-   * - fine range minus the tap spacing
-     - 8.51 ps
+     - 28.20 ps
      -
    * - clkout movement over the eight selects (row 5 ps)
-     - 2.77 ps
-     - 3.03 ps
-   * - strobe duty (from the saved waveforms, settled hold)
-     - 51.33%
-     - 57.28%
+     - 2.15 ps
+     - 3.19 ps
+   * - strobe duty (settled hold)
+     - 51.45%
+     - 57.3%
    * - strobe falling edge against its quarter position
-     - 231.1 ps
-     - 130.2 ps
+     - 226.0 ps
+     - 129.9 ps
    * - select setup / hold margin at 300 MHz (row 20 ps)
-     -
-     - 91.2 / 502.9 ps
+     - 409.3 / 411.4 ps
+     - 189.1 / 492.6 ps
    * - select setup / hold margin at 533 MHz (row 20 ps)
-     -
-     - -249.9 / -924.3 ps, 5 strobe periods off
+     - -0.7 / 410.0 ps
+     - -165.9 / 429.6 ps, 4 strobe periods off
 
-clkout now has its own tap buffers, so the strobe select no longer moves it by 37 ps. The retiming (circuits/selret.sp) does not yet settle a move down across a tap within the quarter period that it has at 533 MHz (failure note "selret: select path longer than a quarter period at 533 MHz"); select_margin and select_glitches stand pending. The strobe's falling edge is not locked and follows the line's duty loss (design review E11).
+clkout has its own tap buffers, so the strobe select no longer moves it by 37 ps. The retiming (circuits/selret.sp) takes its clock from one pick node on one-hot stacks, which opens the slaves' pmos directly, and loads bank A on the masters' clock. It still does not settle a move down across a tap within the quarter period that it has at 533 MHz at slow, since about four gate delays follow the launching tap (failure note "selret: four gates after the tap do not fit a quarter period at slow"); select_margin and select_glitches stand pending. The strobe's falling edge is not locked and follows the line's duty loss (design review E11).
 
 Controller
 ~~~~~~~~~~

@@ -229,7 +229,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - The line's bias settles a one-code step in about 18 ns against 3.75 ns, since the twelve starving pmos gates hang on the DAC's node.
      - blocking
      - A bias whose slowest node is light, the stages' p-side gates on their own diode fed from nbias, and the DAC's dummy branch held at ibias's voltage.
-     - Not covered yet (the line's repair). Row dac_settle stays pending.
+     - Tried, not kept: pbias on its own diode fed from nbias (xmn at eight times the sink current, 1 pF on pbias, 2 pF on nbias) and the dummy load held at ibias by an amplifier gave 4.68, 6.26 and 3.97 ns at tt, slow and fast (DAC bench, extracted line), down from 17 to 19 ns, but the 127 to 128 carry moved 37% of a step the wrong way at slow and D(3, 0) at fast grew to 4.02 ns, past the fast floor. The DAC bench now also steps 15 to 16. Row dac_settle stays pending.
    * - E9
      - clkout moved by up to 37 ps when the strobe select changed, because both interpolators shared one bank of tap buffers, and the interpolator bench measured a variant with separate buffers and an ideal bias sink.
      - major
@@ -244,7 +244,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - Falling edges are not locked: the high time shrinks by 19 ps a stage in band 3 and about 40 ps a stage at the low end of band 0 at tt, and the strobe's falling edge sits about 109 ps from its quarter position.
      - major
      - The loop and interpolator benches print the strobe's duty and falling-edge quarter error, the model takes each tap's duty from the line bench, and the false-lock word keeps its margin at the worst duty.
-     - The interpolator and loop benches print strobe_duty_pct and strobe_fall_quarter_error_ps, and the line bench prints duty_loss_400_ps (326 ps from tap0 to tap8 at tt, band 0 code 48, line bench outside signoff on the extracted line). The duty repair, the 533 MHz part of the figure, the model's duty and the word margin are not covered yet.
+     - The interpolator and loop benches print strobe_duty_pct and strobe_fall_quarter_error_ps. A measure of the high time lost from tap0 to tap8 in the line bench gave 313 ps at band 0 code 16 and 326 ps at code 48 at tt (extracted line, outside signoff), as the review found, but is not in this release. The duty repair, the model's duty and the word margin are not covered yet.
    * - E12
      - Under 24 mV peak to peak of 50 MHz ripple the strobe moves 61 ps peak to peak against an ideal clock, mostly in the interpolator, the output buffer and the tap buffers.
      - major

@@ -60,27 +60,23 @@ STAGE_N = [
     ("xon", "nmos", 2.5, 0.13, 1, {"a": "vss", "b": "out", "g": "mid"}),
 ]
 BIAS_P = [
-    ("xdp", "pmos", 15, 0.5, 4, {"a": "vdd", "b": "ibias", "g": "ibias"}),
-    ("xmp", "pmos", 60, 0.5, 16, {"a": "vdd", "b": "nbias", "g": "ibias"}),
-    ("xdq", "pmos", 120, 0.5, 32, {"a": "vdd", "b": "pbias", "g": "pbias"}),
+    ("xdp", "pmos", 15, 0.5, 4, {"a": "vdd", "b": "pbias", "g": "pbias"}),
+    ("xmp", "pmos", 15, 0.5, 4, {"a": "vdd", "b": "nbias", "g": "pbias"}),
     ("xpb0a", "pmos", 1, 0.13, 1, {"a": "vdd", "b": "b0n", "g": "b0x"}),
     ("xpb0b", "pmos", 2, 0.13, 1, {"a": "vdd", "b": "b0", "g": "b0n"}),
     ("xpb1a", "pmos", 1, 0.13, 1, {"a": "vdd", "b": "b1n", "g": "b1x"}),
     ("xpb1b", "pmos", 2, 0.13, 1, {"a": "vdd", "b": "b1", "g": "b1n"}),
 ]
 BIAS_N = [
-    ("xdn", "nmos", 30, 0.5, 8, {"a": "vss", "b": "nbias", "g": "nbias"}),
-    ("xmn", "nmos", 60, 0.5, 16, {"a": "vss", "b": "pbias", "g": "nbias"}),
+    ("xdn", "nmos", 7.5, 0.5, 2, {"a": "vss", "b": "nbias", "g": "nbias"}),
     ("xnb0a", "nmos", 0.5, 0.13, 1, {"a": "vss", "b": "b0n", "g": "b0x"}),
     ("xnb0b", "nmos", 1, 0.13, 1, {"a": "vss", "b": "b0", "g": "b0n"}),
     ("xnb1a", "nmos", 0.5, 0.13, 1, {"a": "vss", "b": "b1n", "g": "b1x"}),
     ("xnb1b", "nmos", 1, 0.13, 1, {"a": "vss", "b": "b1", "g": "b1n"}),
 ]
-# ibias is the dac's node and reaches only xdp and xmp; pbias and nbias are the stages' gates
 BIAS_PLAN = [
-    (("xdp", "g"), "ibias"), (("xdp", "b"), "ibias"), (("xmp", "g"), "ibias"), (("xmp", "b"), "nbias"),
-    (("xdn", "b"), "nbias"), (("xdn", "g"), "nbias"), (("xmn", "g"), "nbias"), (("xmn", "b"), "pbias"),
-    (("xdq", "b"), "pbias"), (("xdq", "g"), "pbias"),
+    (("xdp", "g"), "pbias"), (("xdp", "b"), "pbias"), (("xmp", "g"), "pbias"), (("xmp", "b"), "nbias"),
+    (("xdn", "b"), "nbias"), (("xdn", "g"), "nbias"),
     (("xpb0a", "g"), "b0x"), (("xnb0a", "g"), "b0x"), (("xpb0a", "b"), "b0n"), (("xnb0a", "b"), "b0n"),
     (("xpb0b", "g"), "b0n"), (("xnb0b", "g"), "b0n"), (("xpb0b", "b"), "b0"), (("xnb0b", "b"), "b0"),
     (("xpb1a", "g"), "b1x"), (("xnb1a", "g"), "b1x"), (("xpb1a", "b"), "b1n"), (("xnb1a", "b"), "b1n"),
@@ -88,13 +84,13 @@ BIAS_PLAN = [
 ]
 # long fingers keep the decoupling devices at the row's end: below the vss rail and above the vdd rail
 BIAS_DECAPS = [
-    ("xcn", "nmos", 80, 2, 5, "nbias"),
-    ("xcp", "pmos", 40, 2, 5, "pbias"),
+    ("xcn", "nmos", 160, 2, 10, "nbias"),
+    ("xcp", "pmos", 80, 2, 5, "pbias"),
 ]
 # p buffers right of the mirrors, n buffers right of them, so the drops of the two rows seldom share an x
-BIAS_PLACE = {"xdp": 0.3, "xmp": 5.3, "xdq": 20.9, "xpb0a": 50.8, "xpb0b": 52.5, "xpb1a": 54.2, "xpb1b": 55.9,
-              "xdn": 0.3, "xmn": 8.8, "xnb0a": 58.3, "xnb0b": 60.0, "xnb1a": 61.7, "xnb1b": 63.4}
-BIAS_WIDTH = 66.0
+BIAS_PLACE = {"xdp": 0.3, "xmp": 5.3, "xpb0a": 10.5, "xpb0b": 12.2, "xpb1a": 13.9, "xpb1b": 15.6,
+              "xdn": 0.3, "xnb0a": 18.0, "xnb0b": 19.7, "xnb1a": 21.4, "xnb1b": 23.1}
+BIAS_WIDTH = 26.0
 CAPS = [("xc1", 3.11, "plate1"), ("xc2", 3.15, "plate2"), ("xc3", 3.78, "plate3")]
 CAP_BOTTOM = 12.3
 STAGE_WIDTH = 21.6
@@ -415,7 +411,7 @@ class Stage(Block):
 class Bias(Block):
     """Bias mirrors, band bit buffers and the bias decoupling, at the row's end."""
 
-    slots = {"b0x": "plate1", "b1x": "plate2", "b0n": "plate3", "b1n": "mid", "ibias": "sig"}
+    slots = {"b0x": "plate1", "b1x": "plate2", "b0n": "plate3", "b1n": "mid"}
 
     def __init__(self, kit):
         super().__init__("bias", BIAS_WIDTH)
@@ -510,7 +506,7 @@ def line_top(kit):
             labels.append((M4, out, x + stage.exit_x, HEIGHT - 0.2))
         x += stage.width
     top.add(gdstk.Reference(bias.cell, (snap(x), 0)))
-    labels.append((M2, "ibias", x + min(bias.spans["ibias"]), stage.track_y("sig")))
+    labels.append((M2, "ibias", x + 0.3, stage.track_y("pbias")))
     for port, net in (("b0", "b0x"), ("b1", "b1x")):
         labels.append((M2, port, x + min(bias.spans[net]), stage.track_y(bias.slots[net])))
     for layer, text, lx, ly in labels:

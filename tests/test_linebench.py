@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from betdll import linebench, measure
+from betdll import linebench
 from betdll.linebench import LineBenchError
 
 T = 2.5e-9
@@ -290,63 +290,3 @@ def test_spread_check_fails_one_stage_on_other_capacitors(monkeypatch, capsys):
     spread_tables(monkeypatch, 60)
     assert linebench.spread_check() == 1
     assert "band spread" in capsys.readouterr().out
-
-
-# high time along the line
-
-def pulses(start, high, count=5):
-    rises = start + np.arange(count) * T_LINE
-    return rises, rises + high
-
-
-T_LINE = 2.5e-9
-
-
-def test_high_time_loss_known():
-    rises0, falls0 = pulses(1e-9, 1.25e-9)
-    rises8, falls8 = pulses(3.6e-9, 1.21e-9)
-    loss = linebench.high_time_loss(rises0, falls0, rises8, falls8)
-    assert loss == pytest.approx(np.full(5, 40e-12))
-
-
-def test_high_time_loss_sign_and_swapped_edges():
-    rises0, falls0 = pulses(1e-9, 1.2e-9)
-    rises8, falls8 = pulses(3.6e-9, 1.25e-9)
-    assert linebench.high_time_loss(rises0, falls0, rises8, falls8) == pytest.approx(np.full(5, -50e-12))
-    # read on the falling edges, the low times come out instead
-    low = linebench.high_time_loss(falls0[:-1], rises0[1:], falls8[:-1], rises8[1:])
-    assert low == pytest.approx(np.full(4, 50e-12))
-
-
-def test_high_time_loss_without_a_last_fall_gives_nan():
-    rises0, falls0 = pulses(1e-9, 1.25e-9)
-    rises8, falls8 = pulses(3.6e-9, 1.2e-9)
-    loss = linebench.high_time_loss(rises0, falls0, rises8, falls8[:-1])
-    assert np.isnan(loss[-1]) and loss[0] == pytest.approx(50e-12)
-
-
-def test_high_time_loss_garbled_raises():
-    rises0, falls0 = pulses(1e-9, 1.25e-9)
-    rises8, falls8 = pulses(3.6e-9, 1.2e-9)
-    with pytest.raises(Exception):
-        linebench.high_time_loss(rises0, falls0, rises8[:-1], falls8)
-    with pytest.raises(LineBenchError):
-        linebench.high_time_loss(rises8, falls8, rises0, falls0)
-    with pytest.raises(Exception):
-        linebench.high_time_loss(rises0, [], rises8, falls8)
-
-
-@pytest.mark.parametrize("worst_band", [0, 3])
-def test_worst_duty_loss_picks_the_largest_in_either_band(worst_band):
-    table = {band: {"duty_loss": np.array([10e-12, 20e-12])} for band in range(4)}
-    table[worst_band]["duty_loss"] = np.array([5e-12, 90e-12])
-    assert linebench.worst_duty_loss(table) == pytest.approx(90e-12)
-
-
-def test_worst_duty_loss_missing_or_nan_raises():
-    with pytest.raises(Exception):
-        linebench.worst_duty_loss({0: {}})
-    with pytest.raises(measure.MeasureError):
-        linebench.worst_duty_loss({0: {"duty_loss": np.array([1e-12, np.nan])}})
-    with pytest.raises(LineBenchError):
-        linebench.worst_duty_loss({})

@@ -57,3 +57,12 @@ Closing the row needs the kick of about a third of a step removed first. The
 DAC's sink current, averaged over each reference period, falls below its
 final value by 88 to 95 % of a step in the period after every step down, so
 the DAC's switching and supply current at the update are the place to look.
+
+At the other corners on the extracted line (DAC bench outside signoff) the
+split bias settled in 6.26 ns at slow and 3.97 ns at fast, but at slow the
+127 to 128 carry moved the line's rising edges 37% of a step the wrong way
+first (10.8% with the old bias), against a quarter. The model bench's line
+table at fast gave D(3, 0) = 4.02 ns (248.7 MHz) where the old bias gave
+3.74 ns, which breaks the fast floor of 250 MHz: at code 0 and -40 C the
+mirror from nbias gives the pmos side about 7% less current. The split bias
+was therefore not kept; the line keeps its old bias.
