@@ -427,8 +427,19 @@ def step_runs(run_dir, head, netlist, line, vdd, band, band_bits, runs):
     return one, full, cpu
 
 
-def one_code_settle(corner, run_dir, band, line_source=LINE):
-    """Worst settling of the line delay after a one-code step (15 to 16, 31 to 32 and 127 to 128, both ways), in s."""
+def nearest_one_code_run(code):
+    """The one-code run whose step lies nearest a code (15 to 16, 31 to 32 or 127 to 128)."""
+    if not 0 <= code <= FULL_CODES or code != int(code):
+        raise ValueError(f"code {code!r} is not a DAC code")
+    ones = {name: [step for step, _, kind in schedule] for name, schedule in RUNS.items() if name.startswith("one")}
+    return min(ones, key=lambda name: min(abs(code - step) for step in ones[name]))
+
+
+def one_code_settle(corner, run_dir, band, line_source=LINE, names=None):
+    """Worst settling of the line delay after a one-code step, in s.
+
+    Every one-code run (15 to 16, 31 to 32 and 127 to 128, both ways) by default, or the runs named.
+    """
     vdd = corners()[corner]["vdd"]
     run_dir = spice.prepare(run_dir)
     head, netlist = spice.corner_files(run_dir, corner, CELLS)
@@ -437,6 +448,11 @@ def one_code_settle(corner, run_dir, band, line_source=LINE):
     if band >> len(band_bits):
         raise spice.SimulationError(f"band {band} needs more than {len(band_bits)} band bits")
     runs = {name: schedule for name, schedule in RUNS.items() if name.startswith("one")}
+    if names is not None:
+        unknown = sorted(set(names) - set(runs))
+        if unknown or not names:
+            raise ValueError(f"one-code runs {unknown or 'none'} are not among {sorted(runs)}")
+        runs = {name: runs[name] for name in names}
     one, _, _ = step_runs(run_dir, head, netlist, line, vdd, band, band_bits, runs)
     return worst([item for item in one if item["edge"] != "current"], "settle")["settle"]
 

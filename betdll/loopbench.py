@@ -111,11 +111,16 @@ def committed_blocks(corner, folder=None):
         raise spice.SimulationError(f"model parameters: {error}") from None
 
 
-def dac_settle(corner, run_dir, band):
-    """Worst settling of the line after a one-code step, from the DAC bench's step runs in the preset band."""
+def dac_settle(corner, run_dir, band, code):
+    """Settling of the line after a one-code step near the preset code, from the DAC bench's step run in the preset band.
+
+    The settling run moves the code by one step at a time around the preset code, so it takes the
+    DAC bench's one-code run nearest that code; the DAC bench itself judges every one-code run
+    against dac_settle.
+    """
     from betdll import dacbench
 
-    settle = dacbench.one_code_settle(corner, run_dir, band)
+    settle = dacbench.one_code_settle(corner, run_dir, band, names=[dacbench.nearest_one_code_run(code)])
     if not np.isfinite(settle) or settle < 0:
         raise spice.SimulationError(f"dac bench gave no settling time ({settle!r})")
     return settle
@@ -513,7 +518,8 @@ def run(corner, run_dir, whole=False):
         cycles = CYCLE_CAP
         settle_locked = 1
     else:
-        blocks["dac_settle"] = dac_settle(corner, run_dir / "blocks" / "dac", band)
+        blocks["dac_settle"] = dac_settle(corner, run_dir / "blocks" / "dac", band, code)
+        out["dac_settle_run_ns"] = blocks["dac_settle"] * 1e9
         settle, _ = behavioural.run(run_dir / "settling", vdd, period, band, code, delays, blocks, SETTLING_CYCLES)
         settle_locked, settle_lock_time = lock_held(settle["update_times"], settle["gears"], settle["lols"],
                                                     SETTLING_HOLD, period, settle["stop"])

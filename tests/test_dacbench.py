@@ -253,3 +253,33 @@ def test_one_code_settle_takes_the_worst_of_every_one_code_run(monkeypatch, tmp_
     monkeypatch.setattr(dacbench, "step_runs", fake_step_runs)
     assert dacbench.one_code_settle("tt", tmp_path, 1) == pytest.approx(3.0e-9)
     assert set(taken) == {"one_lock", "one_low", "one_carry"}
+
+
+@pytest.mark.parametrize("code, name", [(21, "one_lock"), (0, "one_lock"), (40, "one_low"), (31, "one_low"),
+                                        (100, "one_carry"), (255, "one_carry")])
+def test_nearest_one_code_run(code, name):
+    assert dacbench.nearest_one_code_run(code) == name
+
+
+@pytest.mark.parametrize("code", [-1, 256, 2.5])
+def test_nearest_one_code_run_rejects_a_code_outside_the_dac(code):
+    with pytest.raises(ValueError):
+        dacbench.nearest_one_code_run(code)
+
+
+def test_one_code_settle_takes_only_the_named_runs(monkeypatch, tmp_path):
+    taken = {}
+
+    def fake_step_runs(run_dir, head, netlist, line, vdd, band, band_bits, runs):
+        taken.update(runs)
+        return [{"name": "31_32", "edge": "rise", "settle": 4.0e-9}], [], 0.0
+
+    monkeypatch.setattr(dacbench.spice, "corner_files", lambda run_dir, corner, cells: (tmp_path / "h", tmp_path / "n"))
+    monkeypatch.setattr(dacbench, "line_file", lambda run_dir, netlist, source: dacbench.LINE)
+    monkeypatch.setattr(dacbench, "step_runs", fake_step_runs)
+    assert dacbench.one_code_settle("tt", tmp_path, 1, names=["one_low"]) == pytest.approx(4.0e-9)
+    assert set(taken) == {"one_low"}
+    with pytest.raises(ValueError):
+        dacbench.one_code_settle("tt", tmp_path, 1, names=["full"])
+    with pytest.raises(ValueError):
+        dacbench.one_code_settle("tt", tmp_path, 1, names=[])
