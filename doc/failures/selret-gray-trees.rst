@@ -76,7 +76,8 @@ In the Gray variant, changes while taps 3 and 4 were both low (buffered taps,
 and by more than T/64 (29 ps) at every phase from 444 to 913 ps. The clean
 phases lie where tap 4 is still high and the mix node has already crossed.
 In the current interpolator a change inside the window of taps 3 to 5 moved
-edges by up to 169 ps, because the binary selects pass through other codes.
+edges by up to 169 ps, most likely because the binary selects pass through
+other codes whose taps are high at that time (not traced further).
 A select that settles inside the tap window can therefore still give strobe
 periods off by more than T/64 in the margin runs.
 
