@@ -343,7 +343,26 @@ clkout has its own tap buffers, so the strobe select no longer moves it by 37 ps
 Controller
 ~~~~~~~~~~
 
-The controller's testbenches (tests/rtl/, Icarus) hold 127 self-checking checks, including the acceptance word and the false-lock word over D/T from 0 to 8. The reset test (``python3 -m betdll.resetbench``) checks 538 output bits after reset, none unknown. Yosys synthesises betdll_ctrl to 1979 generic cells, 527 of them flip-flops, with no latch. The OpenROAD flow has not been run.
+The controller's testbenches (tests/rtl/, Icarus) hold 127 self-checking checks, including the acceptance word and the false-lock word over D/T from 0 to 8. The reset test (``python3 -m betdll.resetbench``) checks 538 output bits after reset, none unknown. Yosys synthesises betdll_ctrl to 1979 generic cells, 527 of them flip-flops, with no latch.
+
+The controller goes through the kit's stock OpenROAD flow (flow/run.sh, flow/config.mk, flow/constraint.sdc) with clk_upd at 7.505 ns (the 533 MHz reference divided by 4), clk_reg at 10 ns, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell libraries and a derate of 5% early and late. The flow bench (``python3 -m betdll.flowbench``) reads its figures from the flow's own reports. In one run of ``signoff sim signoff/betdll.toml flow`` on one thread it took 12 minutes of CPU and gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack (ns)
+     - 1.626
+     - 4.208
+   * - Hold slack (ns)
+     - 0.330
+     - 0.106
+
+The router left no violation. The block has 2757 cells (532 flip-flops, 116 clock buffers and 383 buffers from timing repair, fill cells not counted) and 52,921 um2 of cell area at 46% utilisation. The stock flow counts five more flip-flops than the generic synthesis above, and merges equal registers (the top bit of strobe_pos with position[5]).
+
+Every path between the two clocks is bounded in the SDC by a maximum delay of one period of the capturing clock, with latency ignored and no hold check. The bounded endpoints are the first stages of the two-flop synchronisers in both directions, the 22-bit shadow word of the toggle handshake (loaded two clk_upd edges after the request at the earliest), the snapshot word of the counts and the asynchronous rst_n input. The flow's crossing report lists 28 endpoints from clk_reg to clk_upd and 74 back, all bounded and none timed as an ordinary path. The locked flag enters its synchroniser from a decode of the lock state rather than from a flip-flop. With the state encoding used, no legal state change can make it pulse.
 
 Loop
 ----
@@ -360,7 +379,6 @@ Known limitations
 - The line's bias settles a one-code step in about 18 ns at tt and slow, over the half update (3.75 ns at 533 MHz) that the plan gives it.
 - The high time of the line's pulses shrinks by 10 to 34 ps a stage at 400 MHz, so the strobe's duty cycle depends on the band and code.
 - At the fast corner the interpolator's fine range is 21 ps longer than a tap spacing and its falling-edge INL is 30 ps.
-- The strobe and clkout interpolators share one tap buffer per tap, so the clkout edge moves by up to 37 ps when the strobe select changes (interpolator bench, tt).
-- strobe_sel and strobe_fine move one step per update in the controller, but no tap-side retiming loads them only while the old and new taps are low.
-- The OpenROAD flow, the ripple bench, the crossings and the phase-noise estimate are not built.
+- The strobe select's retiming misses its quarter-period window at 533 MHz on the slow corner (select_margin on signoff/pending).
+- The ripple bench, the crossings and the phase-noise estimate are not built.
 - The tap wire in the line is drawn to the block's edge. The wire from there to the tap buffers in the top is not drawn or estimated.

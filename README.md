@@ -63,6 +63,7 @@ At tt, outside signoff, the two-run form took 25 minutes of one core: 5.5 for th
 | `make extract` | the extracted line and stage in build/extracted, for runs outside signoff |
 | `make line`, `taps`, `dac`, `sampler`, `interp`, `model` | one bench through `signoff sim` at `CORNER` (default tt) |
 | `make logic`, `make reset` | the cocotb logic bench and the Icarus reset test |
+| `flow/run.sh` | the kit's stock OpenROAD flow on the controller, in build/flow/work; the flow bench (`python3 -m betdll.flowbench`) runs it and reads its reports |
 | `make params` | tests/cases/model-params/CORNER.json, the model bench's block measurement at each corner for the logic bench; rerun it after any change to the netlists or measuring code that it hashes (a unit test fails until then) |
 | `make loop` | the two-run loop bench at `CORNER`, writing doc/lock_transient.png |
 | `make loop-full` | the whole transistor loop at `CORNER` |
@@ -76,7 +77,7 @@ The test command is `make check`; .ci/run installs the Python packages of requir
 
 ## Tools
 
-betdll needs ngspice 45 with the OSDI PSP103 models of the kit, Icarus Verilog 13 with its ngspice d_cosim library, Yosys with read_slang, Python 3.11 with numpy, scipy, matplotlib, pytest, cocotb, gdstk and the klayout module, and the IHP SG13G2 kit under $PDK_ROOT. It also needs `signoff`, the sign-off command of this machine, which judges the project against the locked limits in signoff/betdll.limits.toml and the drawn line against signoff/dline.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending.
+betdll needs ngspice 45 with the OSDI PSP103 models of the kit, Icarus Verilog 13 with its ngspice d_cosim library, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow) for the controller's flow, Python 3.11 with numpy, scipy, matplotlib, pytest, cocotb, gdstk and the klayout module, and the IHP SG13G2 kit under $PDK_ROOT. It also needs `signoff`, the sign-off command of this machine, which judges the project against the locked limits in signoff/betdll.limits.toml and the drawn line against signoff/dline.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending.
 
 ## Documents
 
