@@ -114,20 +114,20 @@ xsquare_n out mix vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p 
 xsquare_p out mix vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u ; twice the nmos
 
 * wire estimates
-xwire_early01 early01 vss cparasitic c=5f
-xwire_early23 early23 vss cparasitic c=5f
-xwire_early45 early45 vss cparasitic c=5f
-xwire_early67 early67 vss cparasitic c=5f
-xwire_early03 early03 vss cparasitic c=5f
-xwire_early47 early47 vss cparasitic c=5f
-xwire_late01 late01 vss cparasitic c=5f
-xwire_late23 late23 vss cparasitic c=5f
-xwire_late45 late45 vss cparasitic c=5f
-xwire_late67 late67 vss cparasitic c=5f
-xwire_late03 late03 vss cparasitic c=5f
-xwire_late47 late47 vss cparasitic c=5f
-xwire_early early vss cparasitic c=5f
-xwire_late late vss cparasitic c=5f
-xwire_mix mix vss cparasitic c=5f
-xwire_out out vss cparasitic c=10f
+xwire_early01 early01 vss cparasitic c=5f ; tree node between mux levels, local route estimate
+xwire_early23 early23 vss cparasitic c=5f ; tree node between mux levels, local route estimate
+xwire_early45 early45 vss cparasitic c=5f ; tree node between mux levels, local route estimate
+xwire_early67 early67 vss cparasitic c=5f ; tree node between mux levels, local route estimate
+xwire_early03 early03 vss cparasitic c=5f ; tree node between mux levels, local route estimate
+xwire_early47 early47 vss cparasitic c=5f ; tree node between mux levels, local route estimate
+xwire_late01 late01 vss cparasitic c=5f ; tree node between mux levels, local route estimate
+xwire_late23 late23 vss cparasitic c=5f ; tree node between mux levels, local route estimate
+xwire_late45 late45 vss cparasitic c=5f ; tree node between mux levels, local route estimate
+xwire_late67 late67 vss cparasitic c=5f ; tree node between mux levels, local route estimate
+xwire_late03 late03 vss cparasitic c=5f ; tree node between mux levels, local route estimate
+xwire_late47 late47 vss cparasitic c=5f ; tree node between mux levels, local route estimate
+xwire_early early vss cparasitic c=5f ; tree output into the mixing units
+xwire_late late vss cparasitic c=5f ; tree output into the mixing units
+xwire_mix mix vss cparasitic c=5f ; mixing units to the squarer
+xwire_out out vss cparasitic c=10f ; to the outbuf input
 .ends interp

@@ -12,8 +12,8 @@ xp4 out c vdd vdd sg13_lv_pmos w=29.65u l=0.13u ng=6 as=7.116p ad=5.633p ps=42.4
 
 * wire
 xcwa a vss cparasitic c=5f ; local wires between the stages
-xcwb b vss cparasitic c=5f
-xcwc c vss cparasitic c=5f
+xcwb b vss cparasitic c=5f ; as xcwa
+xcwc c vss cparasitic c=5f ; as xcwa
 xcwo out vss cparasitic c=10f ; to the tree's first branch
 
 .ends outbuf

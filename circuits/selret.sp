@@ -378,7 +378,7 @@ xs0_op fine0 hold0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 xs0_kn hold0 fine0 vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper: long, the slave overturns it
 xs0_kp hold0 fine0 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper: matches the nmos
 
-* wire
+* wire estimates, 5 fF a local net
 xw_sel2_b sel2_b vss cparasitic c=5f
 xw_sel1_b sel1_b vss cparasitic c=5f
 xw_sel0_b sel0_b vss cparasitic c=5f
@@ -457,15 +457,15 @@ xw_hold2 hold2 vss cparasitic c=5f
 xw_hold3 hold3 vss cparasitic c=5f
 xw_hold4 hold4 vss cparasitic c=5f
 xw_hold5 hold5 vss cparasitic c=5f
-xw_launch launch vss cparasitic c=10f
-xw_clk clk vss cparasitic c=10f
-xw_clkb clkb vss cparasitic c=10f
-xw_sel2 sel2 vss cparasitic c=10f
-xw_sel1 sel1 vss cparasitic c=10f
-xw_sel0 sel0 vss cparasitic c=10f
-xw_fine2 fine2 vss cparasitic c=10f
-xw_fine1 fine1 vss cparasitic c=10f
-xw_fine0 fine0 vss cparasitic c=10f
+xw_launch launch vss cparasitic c=10f ; clock net across every bank
+xw_clk clk vss cparasitic c=10f ; clock net across every bank
+xw_clkb clkb vss cparasitic c=10f ; clock net across every bank
+xw_sel2 sel2 vss cparasitic c=10f ; output to the interpolator tree
+xw_sel1 sel1 vss cparasitic c=10f ; output to the interpolator tree
+xw_sel0 sel0 vss cparasitic c=10f ; output to the interpolator tree
+xw_fine2 fine2 vss cparasitic c=10f ; output to the interpolator tree
+xw_fine1 fine1 vss cparasitic c=10f ; output to the interpolator tree
+xw_fine0 fine0 vss cparasitic c=10f ; output to the interpolator tree
 xw_quad0_b quad0_b vss cparasitic c=5f
 xw_quad1_b quad1_b vss cparasitic c=5f
 xw_quad2_b quad2_b vss cparasitic c=5f
@@ -478,6 +478,6 @@ xw_en4 en4 vss cparasitic c=5f
 xw_en5 en5 vss cparasitic c=5f
 xw_en6 en6 vss cparasitic c=5f
 xw_en7 en7 vss cparasitic c=5f
-xw_pick pick vss cparasitic c=10f
+xw_pick pick vss cparasitic c=10f ; shared by the one-hot stacks
 xw_launch_b launch_b vss cparasitic c=5f
 .ends selret

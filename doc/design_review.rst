@@ -199,7 +199,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - A clean-clone CI took 108 of its 120 minutes, because benches started several ngspice processes inside a run that signoff gives one core, the loop benches spent about an hour in block measurements, the logic bench measured all three corners, and the swapped-inputs fault reran the model bench at every corner.
      - blocking
      - One ngspice process at a time in each bench run, short block measurements, a committed parameter file for the logic bench with project rows that hold the model bench's own measurement to it, and each bench's CPU seconds printed.
-     - Every bench runs one ngspice at a time. The logic, loop and interpolator benches read the committed files of tests/cases/model-params (unit test on their hash), which the model bench's drift rows params_drift_codes and params_drift_ps hold to its own measurement in the same run, so the loop bench measures only the DAC's settling itself, and its transistor run is the specification's short one (64 cycles). The model bench goes first, since its swapped-inputs fault reruns it at every corner after the benches. The README gives the CPU of each bench and the wall time of the clean-clone run. The loop deck's cost with eight runs at once was not measured.
+     - Every bench runs one ngspice at a time. The logic, loop and interpolator benches read the committed files of tests/cases/model-params (unit test on their hash), which the model bench's drift rows params_drift_codes and params_drift_ps hold to its own measurement in the same run, so the loop bench measures only the DAC's settling itself, and its transistor run is the specification's short one (64 cycles). The faults of CI run short checks of their own at tt (the swapped-inputs fault measures the patched detector and runs the model's lock sweep on the committed line, divider and settling; the band-bit fault runs one line transient in band 1); the model bench's rerun at every corner and the line's spread over every band run only with --release. The README gives the CPU of each bench and the wall time of the clean-clone run. The loop deck's cost with eight runs at once was not measured on its own.
    * - E3
      - The transistor loop cost 7.7 s of CPU a cycle at T/200 on a loaded machine, while ngspice's truncation factor was lowered to 1 for the XSPICE devices.
      - major
@@ -239,7 +239,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - sel and fine drove the interpolator's tree directly, so a change while tap(sel) was high and tap(sel + 1) low gave the strobe two edges in one cycle.
      - major
      - Retime the select word onto the taps where the old and new pairs are both low, with a transistor check.
-     - circuits/selret.sp retimes the Gray-coded position from the controller onto a clock from the strobe's own tap buffers. Project rows select_margin (20 ps, every corner, at 300 and 533 MHz) and select_glitches (0 at tt, all 64 positions in lock). select_margin fails at 533 MHz (a move down across a tap does not settle within its quarter period) and select_glitches is not run in CI; both stand pending.
+     - circuits/selret.sp retimes the Gray-coded position from the controller onto a clock from the strobe's own tap buffers. Project rows select_margin (20 ps, every corner, at 300 and 533 MHz) and select_glitches (0 at tt, all 64 positions in lock). select_margin fails at 533 MHz (a move down across a tap does not settle within its quarter period) after three recorded attempts (the first retiming, the one-hot pick retiming of this release, and a study of interpolator trees that take their select in Gray code, failure notes titled "selret: ..."), best -163.9 ps at slow; select_glitches is not run in CI; both stand pending.
    * - E11
      - Falling edges are not locked: the high time shrinks by 19 ps a stage in band 3 and about 40 ps a stage at the low end of band 0 at tt, and the strobe's falling edge sits about 109 ps from its quarter position.
      - major
@@ -264,7 +264,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - Size comments were wrong or missing, and several told the design's history.
      - minor
      - One short reason beside each device, and the history in doc/failures.
-     - circuits/tapbuf.sp and betdll.sp carry a reason beside each device; interp.sp, outbuf.sp and selret.sp beside each device but the repeated ones and the wire estimates of a group (16, 2 and 92 lines without one). stage.sp, dline.sp and dac.sp are not covered yet.
+     - circuits/tapbuf.sp, betdll.sp, interp.sp, outbuf.sp and selret.sp carry a reason beside each device and wire estimate. stage.sp, dline.sp and dac.sp are not covered yet, because their text is part of the hash that the committed model parameters hold, and remaking those parameters was left for the line's duty repair.
    * - E16
      - The datasheet's DAC table and the interpolator's fast column came from the last release's line, and the analog power had no current figure.
      - minor

@@ -10,3 +10,6 @@ search runs.
 
 The loop decks went back to the default solver. A KLU run that retries on the default solver, as
 the interpolator bench does, would recover the saving.
+
+KLU saved nothing on the model bench's line characterisation deck at tt (306 against 310 s
+of CPU), so that deck keeps the default solver too.
