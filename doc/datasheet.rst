@@ -340,6 +340,8 @@ From the interpolator bench (``python3 -m betdll.interpbench --no-walk``), which
 
 clkout has its own tap buffers, so the strobe select no longer moves it by 37 ps. The retiming (circuits/selret.sp) takes its clock from one pick node on one-hot stacks, which opens the slaves' pmos directly, and loads bank A on the masters' clock. It still does not settle a move down across a tap within the quarter period that it has at 533 MHz at slow, since about four gate delays follow the launching tap (failure note "selret: four gates after the tap do not fit a quarter period at slow"); select_margin and select_glitches stand pending. The strobe's falling edge is not locked and follows the line's duty loss (design review E11).
 
+The walk through every strobe position was run once at tt outside signoff (``python3 -m betdll.interpbench --corner tt --walk --no-margins``, extracted line, this release's circuits, 2592 s of CPU on one core). The strobe stepped from position 0 to 63 and back, one step every 4T + 5T/64 at 400 MHz, with the line at band 0, code 21 (2.1 ps from D = T). Over the 260 strobe periods of the walk no period differed from T by more than one fine step beyond its commanded step (select_glitches = 0), the mean period error was -5.66 ps, and the retiming's worst setup and hold margins were 537.8 and 369.0 ps. The same run gave a rising-edge INL of 8.94 ps, a clkout movement of 4.93 ps over the selects (1.81 ps against tap8) and a strobe duty of 51.19%. CI runs the bench without the walk for time, so the row is not measured there.
+
 Controller
 ~~~~~~~~~~
 
