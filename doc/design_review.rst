@@ -239,7 +239,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - sel and fine drove the interpolator's tree directly, so a change while tap(sel) was high and tap(sel + 1) low gave the strobe two edges in one cycle.
      - major
      - Retime the select word onto the taps where the old and new pairs are both low, with a transistor check.
-     - circuits/selret.sp retimes the Gray-coded position from the controller onto a clock from the strobe's own tap buffers. Project rows select_margin (20 ps, every corner, at 300 and 533 MHz) and select_glitches (0 at tt, all 64 positions in lock). select_margin fails at 533 MHz (a move down across a tap does not settle within its quarter period) after three recorded attempts (the first retiming, the one-hot pick retiming of this release, and a study of interpolator trees that take their select in Gray code, failure notes titled "selret: ..."), best -163.9 ps at slow; select_glitches is not run in CI; both stand pending.
+     - circuits/selret.sp retimes the Gray-coded position from the controller onto a clock from the strobe's own tap buffers. Project rows select_margin (20 ps, every corner, at 300 and 533 MHz) and select_glitches (0 at tt, all 64 positions in lock). select_margin fails at 533 MHz (a move down across a tap does not settle within its quarter period) after three recorded attempts (the first retiming, the one-hot pick retiming of this release, and a study of interpolator trees that take their select in Gray code, failure notes titled "selret: ..."), best -163.9 ps at slow; select_glitches was 0 over the 260 strobe periods of the walk at tt outside signoff (interpolator bench with --walk) but is not run in CI for time; both stand pending.
    * - E11
      - Falling edges are not locked: the high time shrinks by 19 ps a stage in band 3 and about 40 ps a stage at the low end of band 0 at tt, and the strobe's falling edge sits about 109 ps from its quarter position.
      - major
