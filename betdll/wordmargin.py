@@ -1,4 +1,4 @@
-"""Margin of the lock and acceptance words at the sampler pins of the top: python3 -m betdll.wordmargin [--corner tt]."""
+"""Lock and acceptance words at the top's sampler pins: python3 -m betdll.wordmargin [--corner tt]."""
 import argparse
 import os
 import sys
@@ -119,7 +119,7 @@ def point_run(run_dir, name, head, netlist, top, data_nets, clock_net, vdd, peri
     samples = samples[(samples >= begin) & (samples < stop - period)]
     if samples.size < SAMPLES:
         raise WordMarginError(f"{name}: {samples.size} sampling edges after {begin * 1e9:.1f} ns, need {SAMPLES}")
-    edges = {bit: (interpbench.edges(time, waves[probe], vdd, "rise"), interpbench.edges(time, waves[probe], vdd, "fall"))
+    edges = {bit: tuple(interpbench.edges(time, waves[probe], vdd, edge) for edge in ("rise", "fall"))
              for bit, probe in taps.items()}
     delay = interpbench.line_delay(time, waves["v(xdut.tap0)"], waves["v(xdut.tap8)"], vdd, period, begin)
     return {"delay": delay, "margins": word_margins(samples, edges), "samples": samples.size}
@@ -179,10 +179,11 @@ def measure_points(corner, run_dir, head, netlist, vdd, frequencies, band=None, 
 def print_point(result):
     ps = 1e12
     mhz = f"{result['frequency'] / 1e6:.0f}"
-    bits = " ".join(f"q{bit} {value * ps:.1f}" for bit, value in result["margins"].items())
-    print(f"point band {result['band']} code {result['code']} {mhz} MHz: D - T = "
-          f"{(result['delay'] - 1 / result['frequency']) * ps:.1f} ps, margin ps {bits}, "
-          f"{result['samples']} sampling edges")
+    bits = ", ".join(f"q{bit} {value * ps:.1f}" for bit, value in result["margins"].items())
+    error = (result["delay"] - 1 / result["frequency"]) * ps
+    print(f"# band {result['band']}, code {result['code']}, {mhz} MHz, D - T {error:.1f} ps, "
+          f"{result['samples']} sampling edges, margins {bits} ps")
+    print(f"word_margin_{mhz}_b{result['band']}_ps = {min(result['margins'].values()) * ps:.1f}")
 
 
 def main(argv=None):

@@ -132,3 +132,16 @@ def test_window_holds_the_sampling_edges():
     begin, stop = wordmargin.stop_time(T)
     assert begin >= interpbench.START + wordmargin.SETTLE_TIME
     assert stop - begin == pytest.approx((wordmargin.SAMPLES * interpbench.UPDATE_PERIODS + 1) * T)
+
+
+def test_a_point_that_fails_fails_the_bench(monkeypatch, tmp_path, capsys):
+    def failed(*args):
+        raise WordMarginError("no edges")
+
+    monkeypatch.setattr(wordmargin.spice, "corner_files", lambda *args: (tmp_path / "h", tmp_path / "n"))
+    monkeypatch.setattr(wordmargin, "point_run", failed)
+    assert wordmargin.main(["--corner", "tt", "--frequency", "400e6", "--band", "0", "--code", "14",
+                            "--dir", str(tmp_path)]) == 1
+    out, err = capsys.readouterr()
+    assert "word_margin_ps" not in out and "cpu_s = " in out
+    assert "no edges" in err
