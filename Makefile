@@ -3,7 +3,7 @@ CORNER ?= tt
 CORNERS = tt slow fast
 SIGNOFF_SIM = signoff sim signoff/betdll.toml
 
-.PHONY: all layout extract tables params line taps dac sampler interp model logic reset loop loop-full tuning test check signoff rtl clean
+.PHONY: all layout extract tables params line taps dac sampler interp model logic reset loop loop-full wordmargin tuning test check signoff rtl clean
 
 all: check
 
@@ -36,6 +36,10 @@ loop: extract
 
 loop-full: extract
 	$(PYTHON) -m betdll.loopbench --corner $(CORNER) --plot build/lock_transient_full_$(CORNER).png
+
+# the word bits' margins at the top's sampler pins; about 55 CPU minutes at tt, so CI leaves it out
+wordmargin: extract
+	$(PYTHON) -m betdll.wordmargin --corner $(CORNER)
 
 tuning: extract
 	$(PYTHON) -m betdll.tuning

@@ -194,7 +194,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - No transistor run had held lock at any corner. At tt the loop reached k = 5 at code 14 in band 0, and the false-lock check then read a harmonic at D = T, because about 40 ps of high time is lost a stage at the low end of band 0 and tap5's pulse no longer covers the sampling edge.
      - blocking
      - Hold the line's duty so that the lock word keeps its margin at the worst band, code and corner, and run the transistor loop from D = T + 50 ps through k = 2, the shift and 256 cycles in lock at every corner, logging every q bit.
-     - Not covered yet: the duty repair and the word-margin bench belong to the line's repair, the 256-cycle runs to the loop's. Rows lock_typical and lock_every_corner stay pending.
+     - Not covered yet: the duty repair belongs to the line's repair, the 256-cycle runs to the loop's. On this release's top the settled D = T at tt and 400 MHz in band 0 lies at code 21, where q5 keeps 99.9 ps at the sampler pins (word-margin bench, outside signoff). Rows lock_typical and lock_every_corner stay pending.
    * - E2
      - A clean-clone CI took 108 of its 120 minutes, because benches started several ngspice processes inside a run that signoff gives one core, the loop benches spent about an hour in block measurements, the logic bench measured all three corners, and the swapped-inputs fault reran the model bench at every corner.
      - blocking
@@ -287,7 +287,7 @@ Review of the plan for the repair
      - A word margin taken from the line bench's high times and the sampler bench's offset passes at the point that failed in the loop (tt, 400 MHz, band 0, code 14), because about 90 ps is lost in the receiver, tap buffers and sampler pins.
      - blocking
      - Measure each word bit's margin at the sampler pins in the top driven through the receiver, and test the measure where it must give no margin.
-     - Not covered yet (the line's repair).
+     - The word-margin bench (betdll/wordmargin.py, unit tests on synthetic edges) measures q1, q2, q3, q5 and q6 at the sampler pins of the top driven through refrx. At tt outside signoff its worst margin over the eight lock points is 94.3 ps (533 MHz, band 0, q5). The case where it must give no margin is a miss: at 400 MHz, band 0, code 14 it gives +137.2 ps, since on this release's top that code is 73 ps above D = T, and a run that saved the sampler outputs read the expected word there. The bench is not in CI for time and was not run at slow or fast (word_margin on the pending list).
    * - Q2
      - The acceptance word's lower edge is tap4's falling edge, which at fast and 300 MHz leaves no margin once the receiver's duty error is counted.
      - blocking

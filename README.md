@@ -67,6 +67,7 @@ At tt, outside signoff, the two-run form took 25 minutes of one core: 5.5 for th
 | `make params` | tests/cases/model-params/CORNER.json, the model bench's block measurement at each corner for the logic bench; rerun it after any change to the netlists or measuring code that it hashes (a unit test fails until then) |
 | `make loop` | the two-run loop bench at `CORNER`, writing doc/lock_transient.png |
 | `make loop-full` | the whole transistor loop at `CORNER` |
+| `make wordmargin` | the word-margin bench at `CORNER`: each lock and acceptance bit's margin at the top's sampler pins at every lock point of 300, 400 and 533 MHz (about 55 CPU minutes at tt, not part of CI) |
 | `make tuning` | doc/tuning_curves.png from the line bench on the extracted line at the three corners |
 | `make doc/layout.png` | the picture of the drawn line |
 | `make tables` | gm/ID and FO4 tables at the three corners, from which the blocks are sized |
