@@ -40,7 +40,7 @@ The figures of the specification's rows, at each corner, are those of `signoff r
 
 In short, the extracted line reaches 300 and 533 MHz with overlapping bands at every corner (D(3, 0) from 3.66 to 4.02 ns, D(0, 255) at most 1.62 ns, least overlap 75%, line bench run outside signoff on the extracted netlist), extraction slows it by 1.5 in band 0 and 1.2 in band 3, its taps are spaced within 14.4 ps of T/8 under mismatch at tt (taps bench, extracted, ten samples), the sampler's decision point lies within 5 ps of its clock at every corner, and the interpolator's INL at slow is 6.6 ps on the product's top (interpolator bench outside signoff), where clkout moves by at most 3.0 ps over the strobe selects. On the model, fitted at each corner to the block benches, the loop locks at 300 MHz within 3.1 to 3.9 us from reset, locks from reset at every point from 300 to 533 MHz, and its strobe wanders 3.0 to 3.7 ps peak to peak. The controller's twelve specification cases and eight review cases pass in the logic bench. The line's bias settles a one-code step in about 18 ns, not within half an update, and the capped transistor loop run in CI cannot show 256 cycles in lock, so the loop rows stand pending. The strobe select's retiming does not yet settle a move down across a tap within a quarter period at 533 MHz, so select_margin and select_glitches stand pending.
 
-A clean-clone CI of an earlier release took 108 minutes on 8 cores, and the last release's ran past CI's 120. In this release the loop and interpolator benches take the line, detector and divider from the committed model parameters instead of measuring them, and the loop's transistor run is the specification's short one, which brings the loop bench from about 70 to about 25 minutes of one core a corner. signoff starts the ten taps samples and the loop benches first, whatever the order of the configuration, and the model bench's swapped-inputs fault reruns it at every corner after every bench, so the wall time is about the bench phase plus 28 minutes. Bench CPU seconds printed as cpu_s in one clean-clone run of this release, at tt, slow and fast: loop 1906, 1831 and 1894; model 1908, 1691 and 2003; interpolator 2197 at slow; line 1073, 807 and 1215; DAC 1115, 906 and 989; sampler 589, 620 and 563; taps 165 to 242 a sample; logic 19. The benches' phase took about 60 minutes of wall time, the line's own sign-off and the tests about 10 before it, and the faults come after it; the whole run's wall time was not yet recorded.
+A clean-clone CI of an earlier release took 108 minutes on 8 cores, and the last release's ran past CI's 120, because its faults reran the model bench and the line's spread over every band after the benches (about 33 and 24 minutes of one core). In this release CI's faults run short checks of their own at tt (the patched detector with the model's lock sweep on the committed line, and one line transient in band 1), and the full reruns run only with --release. The loop and interpolator benches take the line, detector and divider from the committed model parameters, and the loop's transistor run is the specification's short one. The controller's flow (about 12 CPU minutes) runs beside the benches. The interpolator bench's walk through the 64 strobe positions (2592 CPU seconds at tt alone) and the word-margin bench (about 55 CPU minutes at tt) are left out of CI for time. The last clean-clone run of an earlier release spent about 75 minutes in the bench phase, with the model, loop and interpolator benches at 2000 to 2900 CPU seconds a corner beside each other.
 
 ## Loop run time
 
