@@ -62,7 +62,7 @@ In lock, a balance beyond ±64 over 256 votes sets the sticky loss-of-lock flag 
 Specification rows
 ------------------
 
-The figures of the rows are those of the sign-off run (``signoff run signoff/betdll.toml``) at each corner. The rows that are not met stand in signoff/pending with their reasons. The table below gives the figures that the benches printed when they were run one corner at a time during design (runs named in the last column). The line rows are from the line bench on the extracted line with the 141-finger DAC, run outside signoff on build/extracted/dline.spice. The figures marked (extracted) at tt are from single-corner runs on the extracted line (``signoff sim signoff/betdll.toml BENCH --corner tt``), and those marked (extracted, sign-off run) from the clean-clone sign-off run of this release. The other figures are from runs on the schematic line of the last release and were not rerun on the extracted one before the sign-off run.
+The figures below are those of the clean-clone CI run of this release (``.ci/run``, which runs ``signoff run signoff/betdll.toml``), one bench run a corner. The line rows come from the extracted line with the real DAC, the other blocks from their schematics, and the model rows from the z-domain model fitted at each corner to the block benches. The rows that are not met stand in signoff/pending with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -76,57 +76,105 @@ The figures of the rows are those of the sign-off run (``signoff run signoff/bet
      - run
    * - line_covers_533 (f_high)
      - 533 MHz min
-     - 686
-     - 617
-     - 721
+     - 663.1
+     - 592.9
+     - 704.3
      - line bench, extracted
    * - line_covers_300 (f_low)
      - 300 MHz max
-     - 248.8
-     - 265.5
-     - 273.4
+     - 244.0
+     - 259.6
+     - 270.1
      - line bench, extracted
    * - band0_capture
      - 533 MHz min
-     - 566
-     - 613
-     - 559
+     - 553.3
+     - 597.4
+     - 547.3
      - line bench, extracted
    * - band_overlap
      - 10% min
-     - 82.1%
+     - 82.7%
      - 75.4%
-     - 84.4%
+     - 84.6%
      - line bench, extracted
    * - line_fast_floor
      - 250 MHz min, fast
      -
      -
-     - 273.4
+     - 270.1
+     - line bench, extracted
+   * - line_settle (project)
+     - 24 updates max
+     - 10
+     - 9
+     - 9
+     - line bench, extracted
+   * - band_spread (project)
+     - 20 ps max
+     - 9.09 ps
+     - 5.49 ps
+     - 9.96 ps
      - line bench, extracted
    * - tap_spacing, worst of 10 samples
      - 20 ps max
-     - 14.4 ps (extracted)
+     - 14.37 ps
      -
      -
-     - taps bench, seeds 1 to 10
+     - taps bench, extracted, seeds 1 to 10
+   * - dac_settle
+     - 3.75 ns max
+     - 19.19 ns
+     - 19.96 ns
+     - 19.00 ns
+     - DAC bench, extracted line; pending
+   * - dac_wrong_way (project)
+     - 0
+     - 0
+     - 0
+     - 0
+     - DAC bench, extracted line
+   * - sampler_offset
+     - 5 ps max
+     - 2.97 ps
+     - 4.05 ps
+     - 1.80 ps
+     - sampler bench
+   * - sampler_hysteresis
+     - 5 ps max
+     - 0.00 ps
+     - 0.49 ps
+     - 0.00 ps
+     - sampler bench
    * - interp_inl
      - 20 ps max, slow
-     - 4.62 ps (extracted)
-     - 5.45 ps (extracted, sign-off run)
-     - 12.92 ps *
-     - interp bench
+     - 7.25 ps
+     - 10.38 ps
+     - 21.90 ps
+     - interpolator bench, top
+   * - clkout_shift (project)
+     - 5 ps max
+     - 2.15 ps
+     - 3.19 ps
+     - 3.76 ps
+     - interpolator bench, top
+   * - select_margin (project)
+     - 20 ps min
+     - -0.7 ps
+     - -163.9 ps
+     - 161.8 ps
+     - interpolator bench, top; pending
    * - strobe_wander
      - 8 ps max
-     - 2.66 ps (extracted)
-     - 5.39 ps (extracted, sign-off run)
-     - 3.28 ps (extracted, sign-off run)
+     - 2.88 ps
+     - 2.45 ps
+     - 5.72 ps
      - model bench
    * - lock_time (300 MHz)
      - 25 us max
-     - 4.6 us (extracted)
-     - 3.57 us (extracted, sign-off run)
-     - 4.03 us (extracted, sign-off run)
+     - 2.25 us
+     - 3.96 us
+     - 1.99 us
      - model bench
    * - lock_sweep (300 to 533 MHz)
      - 0 failures
@@ -145,14 +193,11 @@ The figures of the rows are those of the sign-off run (``signoff run signoff/bet
      -
      -
      -
-     - sign-off run; pending (64-cycle transistor run)
+     - loop bench, top; pending (64-cycle transistor run)
 
-The figures marked * are from the previous release's line (DAC span of 2), not rerun on this one
-before the sign-off run. The model bench's figures come from its own block simulations at each
-corner (schematic) and the z-domain model; the wander run uses a sampler noise of 0.5 ps rms and a
-reference jitter of 1 ps rms, both estimates. Across the lock sweep the largest static error in
-lock on the model is 7.0, 5.1 and 3.4 ps at tt, slow and fast. The logic bench ran its twelve cases
-of the specification and its eight cases of the review with no failure and no miss.
+The interpolator's INL row holds at slow only, and the fast figure is given for reference. The model bench's wander run uses a sampler noise of 0.5 ps rms and a reference jitter of 1 ps rms, both estimates. The logic bench ran its twelve cases of the specification and its eight cases of the review with no failure and no miss.
+
+In the same run the loop bench's behavioural settling run locked in 330, 370 and 330 ns at tt, slow and fast, and its 64-cycle transistor run judged the divider, votes and corrections right at every corner (transistor_checks = 1). Over the transistor run's last 32 cycles, while the strobe still walks to its position, the static error was 36.7, 45.9 and 38.3 ps and the analog power 3.90, 3.69 and 4.40 mW. These figures are not the rows' figures, which need 256 cycles in lock.
 
 Block figures
 -------------
@@ -160,7 +205,7 @@ Block figures
 Line
 ~~~~
 
-Delay D from tap0 to tap8 on the assembled line (gate, replica stages, the real DAC through 100 ohm, every tap loaded with its two real tap buffers) from the line bench (``python3 -m betdll.linebench``) at 400 MHz, in ns. The extracted figures are from the drawn line (build/extracted/dline.spice), run outside signoff one corner at a time. doc/tuning_curves.png shows D against code for every band at the three corners on the extracted line (``make tuning``).
+Delay D from tap0 to tap8 on the assembled line (gate, replica stages, the real DAC through 100 ohm, every tap loaded with its three real tap buffers as in the top) from the line bench (``python3 -m betdll.linebench``) at 400 MHz, in ns. The figures are from the drawn line (build/extracted/dline.spice) in the clean-clone CI run of this release. doc/tuning_curves.png shows D against code for every band at the three corners on the extracted line (``make tuning``).
 
 .. list-table::
    :header-rows: 1
@@ -170,33 +215,33 @@ Delay D from tap0 to tap8 on the assembled line (gate, replica stages, the real 
      - slow
      - fast
    * - D(0, 255)
-     - 1.457
-     - 1.620
-     - 1.387
+     - 1.508
+     - 1.687
+     - 1.420
    * - D(0, 0)
-     - 2.651
-     - 2.446
-     - 2.684
+     - 2.711
+     - 2.511
+     - 2.741
    * - D(3, 0)
-     - 4.020
-     - 3.767
-     - 3.657
+     - 4.098
+     - 3.852
+     - 3.702
    * - span in a band (code 0 against 255)
-     - 1.82 to 1.89
-     - 1.51 to 1.63
-     - 1.83 to 1.96
-   * - largest one-code step in range
+     - 1.80 to 1.88
+     - 1.49 to 1.62
+     - 1.82 to 1.94
+   * - one-code step (code_step_ps)
+     - 11.8 ps
+     - 11.7 ps
      - 13.4 ps
-     - 11.4 ps
-     - 13.7 ps
    * - settling after 255 to 16 and after a band switch
-     - 9 updates
      - 10 updates
      - 9 updates
+     - 9 updates
    * - band_spread_ps (bands 1 and 2)
-     - 8.5 ps
-     - 5.3 ps
-     - 11.1 ps
+     - 9.1 ps
+     - 5.5 ps
+     - 10.0 ps
 
 Extraction slows each band by a different factor, because the wiring of the starved node and of the three capacitor plates is the same in every band while the band capacitance grows. The table gives D on the extracted line over D on the bare schematic (circuits/stage.sp and circuits/dline.sp, which carry no wire estimate now that the line is drawn), both from the line bench with the 141-finger DAC. The schematic runs were ``signoff sim signoff/betdll.toml line --schematic`` at each corner.
 
@@ -242,7 +287,7 @@ The line is 288 by 53 um (15,402 um2 in the sign-off run's figure dline.area_um2
 DAC
 ~~~
 
-From the DAC bench (``python3 -m betdll.dacbench``), run one corner at a time on the real line in band 1 at 400 MHz, with code steps through the DAC's own latch. These runs are from the last release (schematic line, 128-finger fixed part); the tt run was made before clk_rep got its dummy stage, slow and fast after.
+From the DAC bench (``python3 -m betdll.dacbench``) on the assembled extracted line in band 1 at 400 MHz, with code steps through the DAC's own latch. The figures are from the clean-clone CI run of this release.
 
 .. list-table::
    :header-rows: 1
@@ -252,36 +297,40 @@ From the DAC bench (``python3 -m betdll.dacbench``), run one corner at a time on
      - slow
      - fast
    * - current at code 0 / 128 / 255
-     - 63.5 / 118.5 / 172.5 uA
-     - 83.1 / 153.2 / 216.2 uA
-     - 55.1 / 103.6 / 151.5 uA
+     - 69.6 / 124.5 / 178.4 uA
+     - 91.0 / 160.7 / 222.6 uA
+     - 60.4 / 108.9 / 156.8 uA
+   * - span, code 255 over code 0
+     - 2.56
+     - 2.45
+     - 2.60
    * - supply sensitivity at code 128
-     - 0.093% per 10 mV
-     - 0.246% per 10 mV
+     - 0.094% per 10 mV
+     - 0.272% per 10 mV
      - 0.092% per 10 mV
    * - one-code steps moving the wrong way first by over a quarter step
-     - 0 (worst 1.8%)
-     - 0 (worst 9.2%)
+     - 0 (worst 1.9%)
+     - 0 (worst 10.8%)
      - 0 (worst 0%)
    * - worst one-code settling of the line to a quarter step
-     - 17.9 ns
-     - 18.6 ns
-     - 17.7 ns
+     - 19.19 ns
+     - 19.96 ns
+     - 19.00 ns
    * - DAC current settling after a one-code step
-     - 2.8 ns
-     - 3.0 ns
-     - 2.7 ns
+     - 2.79 ns
+     - 3.07 ns
+     - 2.71 ns
    * - strobe time error during a one-code step, beyond the intended move
+     - 0.11 ps
+     - 0.16 ps
      - 0.10 ps
-     - 0.14 ps
-     - 0.09 ps
 
-The DAC has a fixed part of 141 unit fingers and 255 binary-weighted fingers above it, so its span is 2.8 by design. With the fixed part of 128 fingers of the last release it measured 2.6 to 2.75 on the line's diode. Its constant-gm reference sets 16.6 uA at tt. The first loop's DAC moved the line 3.3 to 4.5 times a one-code step the wrong way first and took 23 to 46 ns to settle. Steering every cell between ibias and a dummy under a cascode, with each cell latched on the same edge, removed the wrong-way moves, and the constant-gm reference took the supply sensitivity from 1.2% to under 0.3% per 10 mV. The line's bias network, not the DAC, sets the settling (failure note "Line bias too slow for a one-code step"). A split bias, with the stages' p-side gates on their own diode fed from nbias and the DAC's dummy load held at ibias by an amplifier, settled in 4.68, 6.26 and 3.97 ns at tt, slow and fast on the extracted line, but at slow the 127 to 128 carry moved the line 37% of a step the wrong way and at fast the line's longest delay grew to 4.02 ns (248.7 MHz, under the fast floor of 250 MHz), so it was not kept (failure note "Split line bias still slower than half an update"). The table above is from the kept bias.
+The DAC has a fixed part of 141 unit fingers and 255 binary-weighted fingers above it, so its span is 2.8 by design. On the line's diode it measured 2.45 to 2.60 in the CI run; the cause of the shortfall was not traced. Its constant-gm reference sets 16.6 uA at tt. The first loop's DAC moved the line 3.3 to 4.5 times a one-code step the wrong way first and took 23 to 46 ns to settle. Steering every cell between ibias and a dummy under a cascode, with each cell latched on the same edge, removed the wrong-way moves, and the constant-gm reference took the supply sensitivity from 1.2% to under 0.3% per 10 mV. The line's bias network, not the DAC, sets the settling (failure note "Line bias too slow for a one-code step"). A split bias, with the stages' p-side gates on their own diode fed from nbias and the DAC's dummy load held at ibias by an amplifier, settled in 4.68, 6.26 and 3.97 ns at tt, slow and fast on the extracted line, but at slow the 127 to 128 carry moved the line 37% of a step the wrong way and at fast the line's longest delay grew to 4.02 ns (248.7 MHz, under the fast floor of 250 MHz), so it was not kept (failure note "Split line bias still slower than half an update"). The table above is from the kept bias.
 
 Sampler
 ~~~~~~~
 
-From the sampler bench (``python3 -m betdll.samplerbench``): gate, replica stage and tap buffer on both the tap and the clock path, 400 MHz, clock gated by en4, eight samplers on the clock buffer, decision point searched by bisection. The replica stages are the drawn stage, extracted. The offset is the data edge minus the clock edge at which the decision changes, so a positive offset lets a tap that crosses vdd/2 that much after the clock still read as risen. The figures are from the clean-clone sign-off run of this release.
+From the sampler bench (``python3 -m betdll.samplerbench``): gate, replica stage and tap buffer on both the tap and the clock path, 400 MHz, clock gated by en4, eight samplers on the clock buffer, decision point searched by bisection. The replica stages are the drawn stage, extracted. The offset is the data edge minus the clock edge at which the decision changes, so a positive offset lets a tap that crosses vdd/2 that much after the clock still read as risen. The figures are from the clean-clone CI run of this release.
 
 .. list-table::
    :header-rows: 1
@@ -291,12 +340,12 @@ From the sampler bench (``python3 -m betdll.samplerbench``): gate, replica stage
      - slow
      - fast
    * - offset (mean)
-     - 2.90 ps
-     - 4.02 ps
-     - 1.77 ps
+     - 2.97 ps
+     - 4.05 ps
+     - 1.80 ps
    * - hysteresis
      - 0.00 ps
-     - 0.48 ps
+     - 0.49 ps
      - 0.00 ps
    * - sign
      - +1
@@ -308,7 +357,7 @@ The first loop's sampler decided 35 to 57 ps late, depending on the previous dec
 Interpolator
 ~~~~~~~~~~~~
 
-From the interpolator bench (``python3 -m betdll.interpbench --no-walk``), which instantiates the product's top with the real DAC: each run starts from the band and code that the corner's committed line table gives for D = T and corrects the code on the top itself, the strobe position is driven on the pos pins in Gray code as the controller drives it, through the retiming into the strobe interpolator, and both outputs drive outbuf and the 0.4 pF tree. The figures are from runs of this release's circuits outside signoff on the extracted line, at tt and slow. The fast run of this bench has not completed outside signoff.
+From the interpolator bench (``python3 -m betdll.interpbench --no-walk``), which instantiates the product's top with the real DAC: each run starts from the band and code that the corner's committed line table gives for D = T and corrects the code on the top itself, the strobe position is driven on the pos pins in Gray code as the controller drives it, through the retiming into the strobe interpolator, and both outputs drive outbuf and the 0.4 pF tree. The figures are from the clean-clone CI run of this release, on the extracted line.
 
 .. list-table::
    :header-rows: 1
@@ -316,27 +365,39 @@ From the interpolator bench (``python3 -m betdll.interpbench --no-walk``), which
    * - figure
      - tt
      - slow
+     - fast
    * - rising-edge INL, nine points, against the end-point line (row 20 ps at slow)
      - 7.25 ps
      - 10.38 ps
+     - 21.90 ps
    * - falling-edge INL
      - 28.20 ps
-     -
+     - 7.44 ps
+     - 54.94 ps
+   * - fine range against a tap spacing
+     - 8.34 ps
+     - 6.04 ps
+     - 25.19 ps
    * - clkout movement over the eight selects (row 5 ps)
      - 2.15 ps
      - 3.19 ps
+     - 3.76 ps
    * - strobe duty (settled hold)
      - 51.45%
-     - 57.3%
+     - 57.33%
+     - 50.61%
    * - strobe falling edge against its quarter position
      - 226.0 ps
      - 129.9 ps
+     - 163.1 ps
    * - select setup / hold margin at 300 MHz (row 20 ps)
      - 409.3 / 411.4 ps
-     - 189.1 / 492.6 ps
+     - 186.2 / 496.4 ps
+     - 526.4 / 199.7 ps
    * - select setup / hold margin at 533 MHz (row 20 ps)
      - -0.7 / 410.0 ps
-     - -165.9 / 429.6 ps, 4 strobe periods off
+     - -163.9 / 427.2 ps
+     - 161.8 / 327.6 ps
 
 clkout has its own tap buffers, so the strobe select no longer moves it by 37 ps. The retiming (circuits/selret.sp) takes its clock from one pick node on one-hot stacks, which opens the slaves' pmos directly, and loads bank A on the masters' clock. It still does not settle a move down across a tap within the quarter period that it has at 533 MHz at slow, since about four gate delays follow the launching tap (failure note "selret: four gates after the tap do not fit a quarter period at slow"); select_margin and select_glitches stand pending. The strobe's falling edge is not locked and follows the line's duty loss (design review E11).
 
@@ -378,9 +439,10 @@ These are the jitter of noiseless runs, deterministic only. Random jitter and ph
 Known limitations
 -----------------
 
-- The line's bias settles a one-code step in about 18 ns at tt and slow, over the half update (3.75 ns at 533 MHz) that the plan gives it.
+- The line's bias settles a one-code step in 19.0 to 20.0 ns at the three corners (CI run of this release), over the half update (3.75 ns at 533 MHz) that the plan gives it.
 - The high time of the line's pulses shrinks by 10 to 34 ps a stage at 400 MHz, so the strobe's duty cycle depends on the band and code.
-- At the fast corner the interpolator's fine range is 21 ps longer than a tap spacing and its falling-edge INL is 30 ps.
-- The strobe select's retiming misses its quarter-period window at 533 MHz on the slow corner (select_margin on signoff/pending).
+- At the fast corner the interpolator's fine range is 25 ps longer than a tap spacing, its rising-edge INL is 21.9 ps and its falling-edge INL 54.9 ps (CI run of this release); the INL row holds at slow only.
+- The strobe select's retiming misses its 20 ps margin at 533 MHz at tt (-0.7 ps) and slow (-163.9 ps) (select_margin on signoff/pending).
 - The ripple bench, the crossings and the phase-noise estimate are not built.
+- The margin of the lock and acceptance words at the sampler pins has been measured at tt only (word-margin bench outside signoff, worst 94.3 ps at 533 MHz in band 0), and the walk through the 64 strobe positions has run at tt only. Neither runs in CI.
 - The tap wire in the line is drawn to the block's edge. The wire from there to the tap buffers in the top is not drawn or estimated.

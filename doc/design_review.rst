@@ -297,7 +297,7 @@ Review of the plan for the repair
      - A transistor run through k = 2, the shift, a clean false-lock block and 256 cycles in lock needs about 450 cycles, 45 to 75 minutes a corner, so CI within 60 minutes is not reachable as planned.
      - major
      - Measure the final deck's cost with eight runs at once first, hold CI within 75 minutes, run the loop benches first and in parallel, and record the time.
-     - Not covered yet (the loop's repair). The clean-clone wall time of this release is in the README.
+     - Partly: the clean-clone CI run of this release took 78 minutes on 8 cores (README), with the transistor loop in its 64-cycle form. The cost of the 450-cycle run with eight runs at once has not been measured, and the loop's repair is not done.
    * - Q4
      - A relative parameter drift of 3% is 75 ps of delay at 400 MHz and meaningless for offsets of a few ps, and a parameter file made before the line changes goes stale.
      - major
