@@ -446,5 +446,5 @@ Known limitations
 - At the fast corner the interpolator's fine range is 25 ps longer than a tap spacing, its rising-edge INL is 21.9 ps and its falling-edge INL 54.9 ps (CI run of this release); the INL row holds at slow only.
 - The strobe select's retiming misses its 20 ps margin at 533 MHz at tt (-0.7 ps) and slow (-163.9 ps) (select_margin on signoff/pending).
 - The ripple bench, the crossings and the phase-noise estimate are not built.
-- The margin of the lock and acceptance words at the sampler pins has been measured at tt only (word-margin bench outside signoff, worst 94.3 ps at 533 MHz in band 0), and the walk through the 64 strobe positions has run at tt only. Neither runs in CI.
+- The margin of the lock and acceptance words at the sampler pins was measured outside signoff only (word-margin bench, worst 94.3, 211.6 and 97.1 ps at tt, slow and fast, each at 533 MHz in band 0 on q5), and the walk through the 64 strobe positions has run at tt only, outside signoff. Neither runs in CI.
 - The tap wire in the line is drawn to the block's edge. The wire from there to the tap buffers in the top is not drawn or estimated.

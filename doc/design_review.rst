@@ -287,7 +287,7 @@ Review of the plan for the repair
      - A word margin taken from the line bench's high times and the sampler bench's offset passes at the point that failed in the loop (tt, 400 MHz, band 0, code 14), because about 90 ps is lost in the receiver, tap buffers and sampler pins.
      - blocking
      - Measure each word bit's margin at the sampler pins in the top driven through the receiver, and test the measure where it must give no margin.
-     - The word-margin bench (betdll/wordmargin.py, unit tests on synthetic edges) measures q1, q2, q3, q5 and q6 at the sampler pins of the top driven through refrx. At tt outside signoff its worst margin over the eight lock points is 94.3 ps (533 MHz, band 0, q5). The case where it must give no margin is a miss: at 400 MHz, band 0, code 14 it gives +137.2 ps, since on this release's top that code is 73 ps above D = T, and a run that saved the sampler outputs read the expected word there. The bench is not in CI for time and was not run at slow or fast (word_margin on the pending list).
+     - The word-margin bench (betdll/wordmargin.py, unit tests on synthetic edges) measures q1, q2, q3, q5 and q6 at the sampler pins of the top driven through refrx. Outside signoff its worst margin over the lock points of 300, 400 and 533 MHz is 94.3, 211.6 and 97.1 ps at tt, slow and fast, each at 533 MHz in band 0 on q5. The case where it must give no margin is a miss: at 400 MHz, band 0, code 14 it gives +137.2 ps, since on this release's top that code is 73 ps above D = T, and a run that saved the sampler outputs read the expected word there. The bench is not in CI for time (word_margin on the pending list).
    * - Q2
      - The acceptance word's lower edge is tap4's falling edge, which at fast and 300 MHz leaves no margin once the receiver's duty error is counted.
      - blocking
