@@ -354,6 +354,33 @@ From the sampler bench (``python3 -m betdll.samplerbench``): gate, replica stage
 
 The first loop's sampler decided 35 to 57 ps late, depending on the previous decision by up to 19 ps. Comparing the clock with vref on a second input pair gives both paths one aperture, and buffering the latch nodes removed the dependence on the previous decision.
 
+Lock and acceptance words
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the word-margin bench (``python3 -m betdll.wordmargin``, one frequency a run, outside signoff), which holds the top at the code that gives D = T in every band that reaches it and measures, at the sampler pins, the time from the sampling edge of clks to the nearest edge of each tap that the words read (q1, q2, q3, q5 and q6). A negative margin would mean that the tap holds the wrong level. The table gives the worst bit over the bands at each frequency, with the band it was found in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - frequency
+     - tt
+     - slow
+     - fast
+   * - 300 MHz
+     - 295.1 ps (band 2, q5)
+     - 336.0 ps (band 3, q5)
+     - 393.7 ps (band 3, q3)
+   * - 400 MHz
+     - 99.9 ps (band 0, q5)
+     - 219.8 ps (band 1, q5)
+     - 159.2 ps (band 0, q5)
+   * - 533 MHz
+     - 94.3 ps (band 0, q5)
+     - 211.6 ps (band 0, q5)
+     - 97.1 ps (band 0, q5)
+
+q5 is the worst bit wherever band 0 is used, because its margin ends at tap5's falling edge and band 0 loses the most high time. The bench is not part of CI.
+
 Interpolator
 ~~~~~~~~~~~~
 
