@@ -457,11 +457,11 @@ Every path between the two clocks is bounded in the SDC by a maximum delay of on
 Loop
 ----
 
-The loop bench runs the specification's two-run form at each corner (README, Loop run time). Its settling run takes the line, detector and divider from the corner's committed model parameters, and its transistor run is 64 cycles from D = T + 50 ps, so it shows the signs of votes and corrections (transistor_checks) but not 256 cycles in lock. The loop rows therefore stand pending, and the short run's own figures are named run_NAME_last32. ``make loop`` plots the code, gear and phase error of its transistor run (doc/lock_transient.png); the plot has not been made for this release's circuits.
+The loop bench runs the specification's two-run form at each corner (README, Loop run time). Its settling run takes the line, detector and divider from the corner's committed model parameters, and its transistor run is 64 cycles from D = T + 50 ps, so it shows the signs of votes and corrections (transistor_checks) but not 256 cycles in lock. The loop rows therefore stand pending, and the short run's own figures are named run_NAME_last32. ``make loop`` plots the code, gear and phase error of its transistor run (doc/lock_transient.png, made at tt on this release's circuits and extracted line, outside signoff, with the same figures as the CI run at tt). The code is loaded from 255 to the preset code 16 at 26 ns, the gear stays at k = 2 over the 64 cycles, and the phase error falls from about 50 to 30 ps, so the plot shows the start of the walk to lock and not lock itself.
 
 With the 64-cycle transistor run, the loop bench at tt outside signoff locked its settling run at 330 ns and judged 15 of 15 votes and 3 of 3 corrections right from code 16 (D = T + 54 ps), in 25 minutes of one core. An earlier 192-cycle form of the bench ran at tt outside signoff on this release's top with an earlier retiming (and without klu): the settling run locked at 330 ns and held 600 cycles; the transistor run from code 15 (D = T + 63 ps) reached gear 2^5 at 325 ns, judged 42 votes with none of the wrong sign and 7 corrections with one of the wrong sign (the load of the preset, which the bench then counted as a step), showed no divider error and no d_cosim time-reversal message, and over its last 64 cycles gave a static error of 9.6 ps, strobe jitter of 9.5 ps peak to peak, a rising quarter error of 11.4 ps, a falling quarter error of 219 ps, a strobe duty of 51.3% and an analog power of 3.69 mW (run_NAME_last64 figures, not the rows). Its transistor run cost 8.3 s of CPU a cycle.
 
-In the clean-clone CI run of this release the transistor run started at band 0, code 17, band 1, code 34 and band 0, code 16 (D = T + 54, 52 and 56 ps on the top) at tt, slow and fast, and judged 15 votes with no sign error and 3 of 3 corrections right at each corner, at 8.7, 7.8 and 9.1 s of CPU a cycle beside the other benches.
+In the clean-clone CI run of this release the transistor run started at band 0, code 16, band 1, code 34 and band 0, code 17 (D = T + 54, 52 and 56 ps on the top) at tt, slow and fast, and judged 15 votes with no sign error and 3 of 3 corrections right at each corner, at 8.7, 7.8 and 9.1 s of CPU a cycle beside the other benches.
 
 These are the jitter of noiseless runs, deterministic only. Random jitter and phase noise are not estimated yet.
 
