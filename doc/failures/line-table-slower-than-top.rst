@@ -12,3 +12,5 @@ to vdd, where the top drives it from the controller's enable; gating it as the t
 the delay by less than 1 ps, so that difference is not the cause. Until the cause is found, the
 model's absolute delays at tt carry this offset, and the loop bench's preset is corrected on the
 top as the failure note "Loop preset from the line table" describes.
+
+The tuning run of this release, which uses the same table function on the line bench's own deck, gives D(0, 255) = 1.528 ns at tt where the line bench's figure is 1.508 ns, and D(3, 0) = 3.736 ns at fast against 3.702 ns. Part of the offset may therefore lie in how the table is read rather than in the top; this has not been checked.
