@@ -205,7 +205,7 @@ Block figures
 Line
 ~~~~
 
-Delay D from tap0 to tap8 on the assembled line (gate, replica stages, the real DAC through 100 ohm, every tap loaded with its three real tap buffers as in the top) from the line bench (``python3 -m betdll.linebench``) at 400 MHz, in ns. The figures are from the drawn line (build/extracted/dline.spice) in the clean-clone CI run of this release. doc/tuning_curves.png shows D against code for every band at the three corners on the extracted line (``make tuning``, rerun outside signoff on this release's circuits). Its points come from the line bench's table, which reads 7 to 35 ps longer than the bench's own figures above (D(0, 255) 1.528 ns at tt, D(3, 0) 3.736 ns at fast), and at fast band 3 its codes 0 and 16 give nearly the same delay (3.736 and 3.729 ns); neither difference has been traced.
+Delay D from tap0 to tap8 on the assembled line (gate, replica stages, the real DAC through 100 ohm, every tap loaded with its three real tap buffers as in the top) from the line bench (``python3 -m betdll.linebench``) at 400 MHz, in ns. The figures are from the drawn line (build/extracted/dline.spice) in the clean-clone CI run of this release. doc/tuning_curves.png shows D against code for every band at the three corners on the extracted line (``make tuning``, rerun outside signoff on this release's circuits). Its points come from the line bench's table, which reads 6 to 34 ps longer than the bench's own figures above (D(0, 255) 1.528 ns at tt, D(3, 0) 3.736 ns at fast), and at fast band 3 its codes 0 and 16 give nearly the same delay (3.736 and 3.729 ns); neither difference has been traced.
 
 .. list-table::
    :header-rows: 1
