@@ -207,8 +207,11 @@ def main(argv=None):
         results, failures = measure_points(args.corner, run_dir, head, netlist, vdd, frequencies, args.band, args.code)
     except (WordMarginError,) + interpbench.BENCH_ERRORS as error:
         results, failures = [], [str(error)]
+    # the row's figure needs every lock point of the three frequencies
+    whole = args.frequency is None and args.band is None and args.code is None
     if results and not failures:
-        print(f"word_margin_ps = {word_margin([result['margins'] for result in results]) * 1e12:.1f}")
+        name = "word_margin_ps" if whole else "word_margin_partial_ps"
+        print(f"{name} = {word_margin([result['margins'] for result in results]) * 1e12:.1f}")
     print(f"cpu_s = {linebench.cpu_seconds():.1f}")
     for failure in failures:
         print(f"word-margin bench failed: {failure}", file=sys.stderr)

@@ -145,3 +145,16 @@ def test_a_point_that_fails_fails_the_bench(monkeypatch, tmp_path, capsys):
     out, err = capsys.readouterr()
     assert "word_margin_ps" not in out and "cpu_s = " in out
     assert "no edges" in err
+
+
+def test_one_point_is_not_printed_as_the_row(monkeypatch, tmp_path, capsys):
+    def held(*args):
+        return {"delay": T, "margins": {1: 300e-12, 2: 600e-12, 3: 400e-12, 5: 100e-12, 6: 400e-12}, "samples": 4}
+
+    monkeypatch.setattr(wordmargin.spice, "corner_files", lambda *args: (tmp_path / "h", tmp_path / "n"))
+    monkeypatch.setattr(wordmargin, "point_run", held)
+    assert wordmargin.main(["--corner", "tt", "--frequency", "400e6", "--band", "0", "--code", "14",
+                            "--dir", str(tmp_path)]) == 0
+    out, _ = capsys.readouterr()
+    assert "word_margin_partial_ps = 100.0" in out
+    assert "word_margin_ps" not in out
