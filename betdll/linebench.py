@@ -1,4 +1,4 @@
-"""Delay line bench: delay against band and code, settling, and tap spacing under mismatch."""
+"""Delay line bench: delay against band and code, settling, high time lost along the line, and tap spacing under mismatch."""
 import argparse
 import math
 import os
@@ -41,6 +41,11 @@ TAPS_EDGE = 8
 CODE_OFFSET = 283
 SPREAD_BANDS = (1, 2)
 SPREAD_LIMIT = 20e-12
+
+# duty run at 533 MHz: each band and code held 8 updates, and the high times read over the last
+# AVERAGE_CYCLES periods of the hold. after a jump of 80 codes the loss still moved 17 ps an update
+# at the fifth update, and was within 2 ps of its end value from the sixth on after a band switch
+DUTY_HOLD_UPDATES = 8
 
 CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]
 
@@ -219,6 +224,63 @@ def update_mean(starts, delays, width=UPDATE_PERIODS):
     return starts[width - 1:], np.convolve(delays, kernel, mode="valid")
 
 
+def high_times(t, values, vdd, begin, end):
+    """Mean high time of each probe over its pulses that rise in [begin, end).
+
+    Each rise is paired with the first fall after it, which must come before the probe's next
+    rise; a window without a whole pulse on some probe raises.
+    """
+    begin, end = measure._scalar("begin", begin), measure._scalar("end", end)
+    if end <= begin:
+        raise LineBenchError(f"high_times: window {begin:.4g} to {end:.4g} s is empty")
+    highs = []
+    for index in range(values.shape[1]):
+        rises = measure.crossings(t, values[:, index], vdd / 2, "rise")
+        falls = measure.crossings(t, values[:, index], vdd / 2, "fall")
+        widths = []
+        for number, rise in enumerate(rises):
+            if not begin <= rise < end:
+                continue
+            later = falls[falls > rise]
+            following = rises[number + 1] if number + 1 < rises.size else np.inf
+            if later.size and later[0] < following:
+                widths.append(later[0] - rise)
+        if not widths:
+            raise LineBenchError(f"high_times: probe {index} has no whole pulse from {begin:.4g} to {end:.4g} s")
+        highs.append(float(np.mean(widths)))
+    return np.array(highs)
+
+
+def duty_loss(t, values, vdd, begin, end):
+    """High time lost from tap0 to tap8 (tap0's mean high time less tap8's) over a window.
+
+    Positive when tap8's pulses are shorter; the mean over the window stands for each pulse,
+    since the line holds its band and code through it.
+    """
+    highs = high_times(t, values[:, :TAPS], vdd, begin, end)
+    return float(highs[0] - highs[TAPS - 1])
+
+
+def in_range(codes, delays, short=1 / F_HIGH, long=1 / F_LOW):
+    """The codes whose delay lies inside the line's range of periods, [short, long]."""
+    codes = measure._series("codes", codes)
+    delays = measure._series("delays", delays)
+    measure._same_length(("codes", codes), ("delays", delays))
+    return [int(code) for code, delay in zip(codes, delays) if short <= delay <= long]
+
+
+def capture_codes(codes, delays, period):
+    """The codes whose delay lies in the capture range at a period, T to 1.5 T, where the loop works."""
+    period = measure._positive("period", period)
+    return in_range(codes, delays, period, 1.5 * period)
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = measure._series("values", values)
+    return float(values[np.argmax(np.abs(values))])
+
+
 # runs
 
 def simulate(deck, run_dir, name):
@@ -367,19 +429,21 @@ def band_figures(t, values, vdd, band, ends=None):
     tap0, taps = edge_chains(rises[:TAPS], period / 2)
 
     codes = (SEARCH_CODE,) + tuple(code for code, _ in LINE_SEGMENTS)
-    rows, drift = {}, []
+    rows, losses, drift = {}, {}, []
     for code, end in zip(codes, ends):
         finish = 0.2e-9 + end * update
         last = window_mean(tap0, taps, finish - AVERAGE_CYCLES * period, finish, AVERAGE_CYCLES - 1)
         earlier = window_mean(tap0, taps, finish - 2 * AVERAGE_CYCLES * period, finish - AVERAGE_CYCLES * period,
                               AVERAGE_CYCLES - 1)
         rows[code] = last
+        losses[code] = duty_loss(t, values, vdd, finish - AVERAGE_CYCLES * period, finish)
         drift.append(last[-1] - earlier[-1])
     order = sorted(rows)
     row = {
         "codes": np.array(order),
         "delay": np.array([rows[code][-1] for code in order]),
         "taps": np.array([rows[code] for code in order]),
+        "duty_loss": np.array([losses[code] for code in order]),
         "clock_skew": skew(tap0, rises[TAPS]),
         "drift": np.array(drift),
     }
@@ -394,6 +458,53 @@ def band_figures(t, values, vdd, band, ends=None):
     elapsed = settle_time(starts, means, change, tolerance, AVERAGE_CYCLES)
     row["settle_updates"] = float(math.ceil(elapsed / (UPDATE_PERIODS * SETTLE_PERIOD) - 1e-9))
     return row
+
+
+def duty_schedule(points):
+    """(update, band, code) for (band, code) points held in turn, and the update at which each hold ends."""
+    if not points:
+        raise LineBenchError("duty run: no band and code to hold")
+    schedule, ends = [], []
+    for index, (band, code) in enumerate(points):
+        schedule.append((index * DUTY_HOLD_UPDATES, band, code))
+        ends.append((index + 1) * DUTY_HOLD_UPDATES)
+    return schedule, ends
+
+
+def duty_run(run_dir, head, netlist, vdd, tables, period=1 / F_HIGH):
+    """High time lost from tap0 to tap8 at one period, at every measured code in the capture range of each band.
+
+    The codes come from the 400 MHz band runs; each is held in turn in one run at this period.
+    Returns a list of (band, code, loss).
+    """
+    points = [(band, code) for band in sorted(tables)
+              for code in capture_codes(tables[band]["codes"], tables[band]["delay"], period)]
+    schedule, ends = duty_schedule(points)
+    update = UPDATE_PERIODS * period
+    stop = 0.2e-9 + ends[-1] * update + period / 2
+    name = f"duty{round(1e-6 / period)}"
+    t, values = simulate(line_deck(head, netlist, vdd, period, schedule, stop, f"{name}.txt"), run_dir, name)
+    result = []
+    for (band, code), end in zip(points, ends):
+        finish = 0.2e-9 + end * update
+        result.append((band, code, duty_loss(t, values, vdd, finish - AVERAGE_CYCLES * period, finish)))
+    return result
+
+
+def duty_at_period(tables, period=PERIOD):
+    """(band, code, loss) from the band runs at the codes in the capture range of a period.
+
+    The band runs hold codes 48 and 128 three updates after a jump of 48 or 80 codes, so their
+    figures at 400 MHz may still carry part of the step; codes 0, 16 and 255 are held four to
+    eight updates.
+    """
+    result = []
+    for band in sorted(tables):
+        row = tables[band]
+        codes = [int(code) for code in row["codes"]]
+        for code in capture_codes(row["codes"], row["delay"], period):
+            result.append((band, code, float(row["duty_loss"][codes.index(code)])))
+    return result
 
 
 # figures
@@ -453,6 +564,17 @@ def delay_at(row, code):
     if code not in codes:
         raise LineBenchError(f"code {code} was not measured")
     return float(row["delay"][codes.index(code)])
+
+
+def duty_figures(at_400, at_533):
+    """Worst high time lost from tap0 to tap8 at 400 and 533 MHz (largest magnitude, with its sign)."""
+    figures = {}
+    for name, points in (("duty_loss_400_ps", at_400), ("duty_loss_533_ps", at_533)):
+        if not points:
+            raise LineBenchError(f"{name}: no code lies in the capture range")
+        figures[name] = 1e12 * worst_signed([loss for _, _, loss in points])
+    figures["duty_loss_ps"] = worst_signed([figures["duty_loss_400_ps"], figures["duty_loss_533_ps"]])
+    return figures
 
 
 def line_figures(tables, settle):
@@ -645,8 +767,14 @@ def line_main():
     tables = {band: band_run(run_dir, head, netlist, vdd, band) for band in BANDS}
     settle = max(row["settle_updates"] for row in tables.values())
     figures = line_figures(tables, settle)
+    at_400 = duty_at_period(tables)
+    at_533 = duty_run(run_dir, head, netlist, vdd, tables)
+    figures.update(duty_figures(at_400, at_533))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for frequency, points in ((400, at_400), (533, at_533)):
+        for band, code, loss in points:
+            print(f"duty_loss_{frequency}_b{band}_c{code}_ps = {loss * 1e12:.2f}")
     for band, row in tables.items():
         for code, delay in zip(row["codes"], row["delay"]):
             print(f"d_b{band}_c{code}_ns = {delay * 1e9:.4f}")

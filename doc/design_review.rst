@@ -194,7 +194,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - No transistor run had held lock at any corner. At tt the loop reached k = 5 at code 14 in band 0, and the false-lock check then read a harmonic at D = T, because about 40 ps of high time is lost a stage at the low end of band 0 and tap5's pulse no longer covers the sampling edge.
      - blocking
      - Hold the line's duty so that the lock word keeps its margin at the worst band, code and corner, and run the transistor loop from D = T + 50 ps through k = 2, the shift and 256 cycles in lock at every corner, logging every q bit.
-     - Not covered yet: the duty repair belongs to the line's repair, the 256-cycle runs to the loop's. On this release's top the settled D = T at tt and 400 MHz in band 0 lies at code 21, where q5 keeps 99.9 ps at the sampler pins (word-margin bench, outside signoff). Rows lock_typical and lock_every_corner stay pending.
+     - Not covered. The line bench now prints the high time lost from tap0 to tap8 (line.duty_loss_ps) at 400 and 533 MHz in every band's capture range; the duty is not balanced after three recorded attempts (capacitance on the n switch node, a higher output threshold, a half-width p starver; failure note "Line duty: one threshold cannot balance every band and corner"), so row line_duty stays pending with its figures. On this release's top the settled D = T at tt and 400 MHz in band 0 lies at code 21, where q5 keeps 99.9 ps at the sampler pins (word-margin bench, outside signoff). Rows lock_typical and lock_every_corner stay pending.
    * - E2
      - A clean-clone CI took 108 of its 120 minutes, because benches started several ngspice processes inside a run that signoff gives one core, the loop benches spent about an hour in block measurements, the logic bench measured all three corners, and the swapped-inputs fault reran the model bench at every corner.
      - blocking
@@ -224,7 +224,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - FORCE and CTRL.force written on consecutive register clocks crossed together and the first forced update loaded the stale shadow; LIMITS.lor accepted 1 to 3; the strobe stepped sel before fine, so (2, 7) to (3, 0) passed (3, 7).
      - major
      - force inside the shadow word, lor below 8 clamped, and the strobe position 8·sel + fine moved by one step an update.
-     - The strobe position now moves one step of T/64 an update in Gray code (controller testbench: one Gray bit and one step an update, and (2, 7) to (3, 0) in one step that never passes (3, 7)). force and lor are not covered yet.
+     - The strobe position now moves one step of T/64 an update in Gray code (controller testbench: one Gray bit and one step an update, and (2, 7) to (3, 0) in one step that never passes (3, 7)). force now travels in the shadow word with FORCE: the logic bench's review case review_force_fresh_shadow writes FORCE twice and CTRL.force on consecutive register clocks, and on the last release's RTL it missed (trials 0 and 2 loaded the first FORCE's code for four updates). A lor limit of 1 to 7 is clamped to 8: tb_regs checks the clamp, and the review case review_lor_limit_1_at_300 writes a limit of 1 in lock at 300 MHz, which on the last release's RTL set lor and moved the sequencer out of its state within 2 us. Both cases pass on this release's RTL.
    * - E8
      - The line's bias settles a one-code step in about 18 ns against 3.75 ns, since the twelve starving pmos gates hang on the DAC's node.
      - blocking
@@ -244,7 +244,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - Falling edges are not locked: the high time shrinks by 19 ps a stage in band 3 and about 40 ps a stage at the low end of band 0 at tt, and the strobe's falling edge sits about 109 ps from its quarter position.
      - major
      - The loop and interpolator benches print the strobe's duty and falling-edge quarter error, the model takes each tap's duty from the line bench, and the false-lock word keeps its margin at the worst duty.
-     - The interpolator and loop benches print strobe_duty_pct and strobe_fall_quarter_error_ps. A measure of the high time lost from tap0 to tap8 in the line bench gave 313 ps at band 0 code 16 and 326 ps at code 48 at tt (extracted line, outside signoff), as the review found, but is not in this release. The duty repair, the model's duty and the word margin are not covered yet.
+     - The interpolator and loop benches print strobe_duty_pct and strobe_fall_quarter_error_ps, and the line bench prints line.duty_loss_ps, the worst high time lost from tap0 to tap8 at 400 and 533 MHz over the measured codes in each band's capture range (unit tests on synthetic pulses). Its causes were traced to the charge on the p switch node and an n starving current 1 to 12.5% above the p one; three attempts to balance the stage failed (failure note "Line duty: one threshold cannot balance every band and corner"), and the stage is unchanged. The model's duty is not covered.
    * - E12
      - Under 24 mV peak to peak of 50 MHz ripple the strobe moves 61 ps peak to peak against an ideal clock, mostly in the interpolator, the output buffer and the tap buffers.
      - major
@@ -264,7 +264,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - Size comments were wrong or missing, and several told the design's history.
      - minor
      - One short reason beside each device, and the history in doc/failures.
-     - circuits/tapbuf.sp, betdll.sp, interp.sp, outbuf.sp and selret.sp carry a reason beside each device and wire estimate. stage.sp, dline.sp and dac.sp are not covered yet, because their text is part of the hash that the committed model parameters hold, and remaking those parameters was left for the line's duty repair.
+     - Every device and wire estimate of circuits/tapbuf.sp, betdll.sp, interp.sp, outbuf.sp, selret.sp, stage.sp, dline.sp and dac.sp carries a short reason (comments only; the parameter hash reads the netlists without their comments). The wrong comments that the review lists (the decoupling's settling, the tap buffer's size, xsn's length, xcn's capacitance) are corrected, and the history that stood in stage.sp and dline.sp is in doc/failures.
    * - E16
      - The datasheet's DAC table and the interpolator's fast column came from the last release's line, and the analog power had no current figure.
      - minor

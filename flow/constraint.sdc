@@ -40,12 +40,13 @@ set_max_delay $upd_period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # clk_reg to clk_upd
-# the first stage of the synchroniser of enable, gear_hold, force and the restart, shadow and snapshot toggles
+# the first stage of the synchroniser of enable, gear_hold and the restart, shadow and snapshot toggles
 # may go metastable, so its input is bounded to one update period and has no hold check
 set_max_delay $upd_period -ignore_clock_latency -from [get_clocks clk_reg] -to [get_cells {from_registers.meta*}]
 set_false_path -hold -from [get_clocks clk_reg] -to [get_cells {from_registers.meta*}]
-# the shadow word is held from its request toggle until the acknowledge returns, and is loaded two
-# clk_upd edges after the request at the earliest, so one update period bounds it
+# the shadow word (force, FORCE, k_acq, k_lock and the strobe fields) is held from its request
+# toggle until the acknowledge returns, and is loaded two clk_upd edges after the request at the
+# earliest, so one update period bounds it
 set_max_delay $upd_period -ignore_clock_latency -from [get_cells {registers.config_hold*}] -to [get_clocks clk_upd]
 set_false_path -hold -from [get_cells {registers.config_hold*}] -to [get_clocks clk_upd]
 

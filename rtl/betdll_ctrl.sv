@@ -24,9 +24,9 @@ module betdll_ctrl #(
 
   logic        upd_rst_n, reg_rst_n;
 
-  logic        enable_reg, gear_hold_reg, force_reg, restart_toggle;
+  logic        enable_reg, gear_hold_reg, restart_toggle;
   logic        config_request, config_ack, snapshot_request, snapshot_ack;
-  logic [21:0] config_hold;
+  logic [22:0] config_hold;
   logic [67:0] snapshot_hold;
   logic        enable, gear_hold, force_on;
   logic        restart_sync, restart_seen, restart;
@@ -60,7 +60,7 @@ module betdll_ctrl #(
   betdll_regs registers (
     .clk(clk_reg), .rst_n(reg_rst_n),
     .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-    .enable(enable_reg), .gear_hold(gear_hold_reg), .force_on(force_reg),
+    .enable(enable_reg), .gear_hold(gear_hold_reg),
     .restart_toggle(restart_toggle),
     .config_request(config_request), .config_hold(config_hold), .config_ack(config_ack),
     .snapshot_request(snapshot_request), .snapshot_ack(snapshot_ack), .snapshot_hold(snapshot_hold),
@@ -69,10 +69,10 @@ module betdll_ctrl #(
   );
 
   // crossings into clk_upd
-  betdll_sync #(.WIDTH(6), .RESET(6'b100000)) from_registers (
+  betdll_sync #(.WIDTH(5), .RESET(5'b10000)) from_registers (
     .clk(clk_upd), .rst_n(upd_rst_n),
-    .d({enable_reg, gear_hold_reg, force_reg, restart_toggle, config_request, snapshot_request}),
-    .q({enable, gear_hold, force_on, restart_sync, config_sync, snapshot_sync})
+    .d({enable_reg, gear_hold_reg, restart_toggle, config_request, snapshot_request}),
+    .q({enable, gear_hold, restart_sync, config_sync, snapshot_sync})
   );
 
   assign restart = restart_sync != restart_seen;
@@ -82,14 +82,14 @@ module betdll_ctrl #(
     if (!upd_rst_n) begin
       restart_seen <= 1'b0;
       config_ack   <= 1'b0;
-      {force_band, force_code, k_acq, k_lock, strobe_sel_target, strobe_fine_target}
-                   <= {2'd0, 8'd255, 3'd2, 3'd5, 3'd2, 3'd0};
+      {force_on, force_band, force_code, k_acq, k_lock, strobe_sel_target, strobe_fine_target}
+                   <= {1'b0, 2'd0, 8'd255, 3'd2, 3'd5, 3'd2, 3'd0};
       snapshot_ack  <= 1'b0;
       snapshot_hold <= {11'd0, 16'd0, 16'd0, 8'd255, 2'd0, 8'd0, 4'd0, 3'd2};
     end else begin
       restart_seen <= restart_sync;
       if (config_sync != config_ack) begin
-        {force_band, force_code, k_acq, k_lock, strobe_sel_target, strobe_fine_target} <= config_hold;
+        {force_on, force_band, force_code, k_acq, k_lock, strobe_sel_target, strobe_fine_target} <= config_hold;
         config_ack <= config_sync;
       end
       if (snapshot_sync != snapshot_ack) begin

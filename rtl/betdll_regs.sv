@@ -8,10 +8,9 @@ module betdll_regs (
 
   output logic        enable,
   output logic        gear_hold,
-  output logic        force_on,
   output logic        restart_toggle,
   output logic        config_request,
-  output logic [21:0] config_hold,
+  output logic [22:0] config_hold,
   input  logic        config_ack,
   output logic        snapshot_request,
   input  logic        snapshot_ack,
@@ -55,7 +54,8 @@ module betdll_regs (
   logic        lost;
 
   logic        write_ctrl, write_status, restart_write, reference_back, restart_now;
-  logic [21:0] config_now;
+  logic [22:0] config_now;
+  logic        force_on;
 
   betdll_sync #(.WIDTH(7)) from_loop (
     .clk(clk), .rst_n(rst_n),
@@ -103,7 +103,8 @@ module betdll_regs (
         end
         LIMITS: begin
           dither_limit <= reg_wdata[15:0];
-          lor_limit    <= reg_wdata[23:16];
+          // the watched bit toggles every 2.7 register clocks at 300 MHz, so a limit of 1 to 7 is clamped to 8
+          lor_limit    <= (reg_wdata[23:16] != 8'd0 && reg_wdata[23:16] < 8'd8) ? 8'd8 : reg_wdata[23:16];
         end
         default: ;
       endcase
@@ -111,12 +112,14 @@ module betdll_regs (
   end
 
   // shadow handshake towards clk_upd
-  assign config_now = {force_band, force_code, k_acq, k_lock, strobe_sel, strobe_fine};
+  // force travels in the shadow word with its band and code, so that the first forced update
+  // loads the FORCE value written just before it, never the stale shadow
+  assign config_now = {force_on, force_band, force_code, k_acq, k_lock, strobe_sel, strobe_fine};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       config_request <= 1'b0;
-      config_hold    <= {2'd0, 8'd255, 3'd2, 3'd5, 3'd2, 3'd0};
+      config_hold    <= {1'b0, 2'd0, 8'd255, 3'd2, 3'd5, 3'd2, 3'd0};
     end else if (config_ack_sync == config_request && config_now != config_hold) begin
       config_hold    <= config_now;
       config_request <= !config_request;

@@ -290,3 +290,85 @@ def test_spread_check_fails_one_stage_on_other_capacitors(monkeypatch, capsys):
     spread_tables(monkeypatch, 60)
     assert linebench.spread_check() == 1
     assert "band spread" in capsys.readouterr().out
+
+
+# duty
+
+def pulses(highs, period=T, count=6, start=0.3e-9, step=2e-12, vdd=1.2):
+    """Time axis and one column a probe of square pulses with the given high times, 1 ps edges."""
+    t = np.arange(0, start + count * period, step)
+    columns = []
+    for index, high in enumerate(highs):
+        rise = start + 0.1e-9 * index
+        phase = (t - rise) % period
+        on = (t >= rise) & (phase < high)
+        columns.append(np.where(on, vdd, 0.0))
+    return t, np.column_stack(columns)
+
+
+def test_high_times_known():
+    t, values = pulses([1.25e-9, 0.9e-9])
+    highs = linebench.high_times(t, values, 1.2, 1e-9, 12e-9)
+    assert highs == pytest.approx([1.25e-9, 0.9e-9], abs=3 * PS)
+
+
+def test_high_times_window_without_a_whole_pulse_raises():
+    t, values = pulses([1.25e-9, 0.9e-9], count=2)
+    with pytest.raises(LineBenchError):
+        linebench.high_times(t, values, 1.2, 4.5e-9, 5e-9)
+    with pytest.raises(LineBenchError):
+        linebench.high_times(t, values, 1.2, 3e-9, 1e-9)
+
+
+def test_duty_loss_sign_and_size():
+    highs = [1.25e-9] + [1.25e-9 - 40 * PS * k for k in range(1, 9)] + [1.25e-9]
+    t, values = pulses(highs)
+    assert linebench.duty_loss(t, values, 1.2, 1e-9, 12e-9) == pytest.approx(320 * PS, abs=4 * PS)
+    t, values = pulses(highs[8::-1] + [1.25e-9])
+    assert linebench.duty_loss(t, values, 1.2, 1e-9, 12e-9) == pytest.approx(-320 * PS, abs=4 * PS)
+
+
+def test_duty_loss_flat_probe_raises():
+    t, values = pulses([1.25e-9] * 10)
+    values[:, 8] = 0.0
+    with pytest.raises(Exception):
+        linebench.duty_loss(t, values, 1.2, 1e-9, 12e-9)
+
+
+def test_capture_codes_known():
+    codes = [0, 16, 48, 128, 255]
+    delays = np.array([3.9, 3.6, 3.2, 2.6, 2.2]) * 1e-9
+    assert linebench.capture_codes(codes, delays, 2.5e-9) == [16, 48, 128]
+    assert linebench.capture_codes(codes, delays, 1 / 533e6) == [128, 255]
+    assert linebench.in_range(codes, delays) == [48, 128, 255]
+    with pytest.raises(Exception):
+        linebench.capture_codes(codes, delays[:-1], 2.5e-9)
+
+
+@pytest.mark.parametrize("values, worst", [([10.0, -30.0, 20.0], -30.0), ([-30.0, 10.0, 40.0], 40.0),
+                                           ([40.0, -30.0], 40.0)])
+def test_worst_signed_either_order(values, worst):
+    assert linebench.worst_signed(values) == worst
+
+
+def test_duty_schedule_holds_each_point():
+    schedule, ends = linebench.duty_schedule([(0, 0), (0, 48), (1, 16)])
+    hold = linebench.DUTY_HOLD_UPDATES
+    assert schedule == [(0, 0, 0), (hold, 0, 48), (2 * hold, 1, 16)]
+    assert ends == [hold, 2 * hold, 3 * hold]
+    with pytest.raises(LineBenchError):
+        linebench.duty_schedule([])
+
+
+def test_duty_at_period_and_figures():
+    table = {0: dict(row([0, 16, 255], [2.7e-9, 2.6e-9, 1.5e-9]), duty_loss=np.array([90, 100, 20]) * PS),
+             3: dict(row([0, 16, 255], [4.1e-9, 3.9e-9, 2.6e-9]), duty_loss=np.array([-300, -200, -60]) * PS)}
+    at_400 = linebench.duty_at_period(table)
+    assert at_400 == [(0, 0, pytest.approx(90 * PS)), (0, 16, pytest.approx(100 * PS)),
+                      (3, 255, pytest.approx(-60 * PS))]
+    figures = linebench.duty_figures(at_400, [(0, 0, 70 * PS), (0, 16, -120 * PS)])
+    assert figures["duty_loss_400_ps"] == pytest.approx(100)
+    assert figures["duty_loss_533_ps"] == pytest.approx(-120)
+    assert figures["duty_loss_ps"] == pytest.approx(-120)
+    with pytest.raises(LineBenchError):
+        linebench.duty_figures(at_400, [])

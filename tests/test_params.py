@@ -71,8 +71,8 @@ def test_comments_leave_the_hash(tmp_path):
     before = params.source_hash(root)
     path = root / "circuits" / "dac.sp"
     lines = path.read_text().splitlines()
-    device = next(index for index, line in enumerate(lines) if line.startswith("x") and ";" not in line)
-    lines[device] += " ; a new reason"
+    device = next(index for index, line in enumerate(lines) if line.startswith("x"))
+    lines[device] = lines[device].split(";", 1)[0].rstrip() + " ; a new reason"
     lines.insert(device, "* a new remark on the mirror")
     lines.append("   ")
     path.write_text("\n".join(lines) + "\n")

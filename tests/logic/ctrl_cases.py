@@ -340,6 +340,56 @@ def random_phase_case(kind):
     return case
 
 
+@cocotb.test(name="review_force_fresh_shadow")
+async def review_force_fresh_shadow(dut):
+    """FORCE twice and CTRL.force on consecutive register clocks: no update loads the first FORCE value.
+
+    The first FORCE write is still crossing when force is set, as a write of any shadowed field would be.
+    """
+    bench = Bench(dut, "tt", 400)
+    await bench.reset()
+    passed, detail = await bench.lock_in_range()
+    if not passed:
+        report(dut, False, f"no lock: {detail}")
+    problems = []
+    for trial, (stale, fresh) in enumerate(((0x20, 0xE0), (0xE0, 0x20), (0x00, 0xFF))):
+        band = bench.updates[-1]["band"]
+        start = len(bench.updates)
+        await bench.write(FORCE, (band << 8) | stale)
+        await bench.write(FORCE, (band << 8) | fresh)
+        await bench.set_ctrl(FORCE_BIT)
+        await bench.wait_updates(12)
+        codes = [row["code"] for row in bench.updates[start:]]
+        if stale in codes:
+            problems.append(f"trial {trial}: code {stale} of the FORCE before loaded, codes {codes}")
+        if codes[-1] != fresh:
+            problems.append(f"trial {trial}: forced code {fresh} not reached, at {codes[-1]}")
+        await bench.set_ctrl(FORCE_BIT, on=False)
+        bench.reset_time = get_sim_time(unit="ns")
+        relocked, detail = await bench.lock_in_range()
+        if not relocked:
+            problems.append(f"trial {trial}: {detail}")
+    report(dut, not problems, "; ".join(problems[:4]) or "3 forces written just after two FORCE writes load the second")
+
+
+@cocotb.test(name="review_lor_limit_1_at_300")
+async def review_lor_limit_1_at_300(dut):
+    """A lor limit of 1 written in lock at 300 MHz, where the watched bit toggles every 2.7 register clocks."""
+    bench = Bench(dut, "tt", 300)
+    await bench.reset()
+    passed, detail = await bench.lock_in_range()
+    if not passed:
+        report(dut, False, f"no lock: {detail}")
+    await bench.write(LIMITS, (1 << 16) | 1024)
+    start = len(bench.updates)
+    await Timer(2, unit="us")
+    status = await bench.read(STATUS)
+    rows = bench.updates[start:]
+    restarts = sum(1 for before, after in zip(rows, rows[1:]) if after["state"] != before["state"])
+    report(dut, not status & LOR and restarts == 0 and status & LOCKED,
+           f"STATUS {status:#x}, {restarts} state changes over 2 us")
+
+
 globals()["review_force_random_phase"] = cocotb.test(name="review_force_random_phase")(random_phase_case("force"))
 globals()["review_gear_hold_random_phase"] = cocotb.test(name="review_gear_hold_random_phase")(
     random_phase_case("gear_hold"))
