@@ -195,7 +195,7 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
      -
      - loop bench, top; pending (64-cycle transistor run)
 
-The interpolator's INL row holds at slow only, and the fast figure is given for reference. The model bench's wander run uses a sampler noise of 0.5 ps rms and a reference jitter of 1 ps rms, both estimates. The logic bench ran its twelve cases of the specification and its eight cases of the review with no failure and no miss.
+The interpolator's INL row holds at slow only, and the fast figure is given for reference. The model bench's wander run uses a sampler noise of 0.5 ps rms and a reference jitter of 1 ps rms, both estimates. The logic bench ran its twelve cases of the specification and its ten cases of the review with no failure and no miss.
 
 In the same run the loop bench's behavioural settling run locked in 330, 370 and 330 ns at tt, slow and fast, and its 64-cycle transistor run judged the divider, votes and corrections right at every corner (transistor_checks = 1). Over the transistor run's last 32 cycles, while the strobe still walks to its position, the static error was 36.7, 45.9 and 38.3 ps and the analog power 3.90, 3.69 and 4.40 mW. These figures are not the rows' figures, which need 256 cycles in lock.
 
@@ -276,6 +276,41 @@ clk_rep drives a dummy stage, as tap8 does, so that it carries the same load as 
 The line bench's code sequence in each band steps from code 0 to 255 through codes 48 and 128. In one jump the delay in band 3 fell by up to 1.5 ns within a few ns, and the falling edge of a 400 MHz pulse caught up with its rising edge along the line. The loop's code moves one step an update, so this only concerns the bench. The largest drift between the last two three-cycle windows of a code is 118 to 135 ps, on the intermediate codes, which are held for only three updates after a large step.
 
 The first drawn stage cost band 0 a third of its speed, which put band 0's capture at tt under 533 MHz (failure note "Drawn stage slower than its wire estimate"). The DAC's fixed part went from 128 to 141 unit fingers, which raises the current at code 0 by 10% and at full scale by 3%, and every line row is met on the extracted line at the three corners.
+
+Duty of the line
+~~~~~~~~~~~~~~~~
+
+From the line bench (``python3 -m betdll.linebench``) on the extracted line in the clean-clone CI run of this release: the high time lost from tap0 to tap8 (tap0's mean high time over the last three periods of a hold, less tap8's), at 400 MHz in the band runs and at 533 MHz in a run of its own that holds each band and code eight updates, over the measured codes (0, 16, 48, 128 and 255) whose delay lies in the capture range of their band at that frequency, T to 1.5 T. A positive figure is high time lost along the line, a negative one high time gained.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - worst at 400 MHz (duty_loss_400_ps)
+     - +315.4 ps (band 0, code 0)
+     - +235.7 ps (band 0, code 0)
+     - -483.4 ps (band 3, code 0)
+   * - range at 400 MHz over the capture codes
+     - +181.1 to +315.4 ps
+     - +91.6 to +235.7 ps
+     - -483.4 to +219.6 ps
+   * - worst at 533 MHz (duty_loss_533_ps)
+     - +372.7 ps (band 0, code 0)
+     - +253.9 ps (band 0, code 0)
+     - +257.4 ps (band 0, code 0)
+   * - range at 533 MHz over the capture codes
+     - +75.1 to +372.7 ps
+     - -37.0 to +253.9 ps
+     - +27.6 to +257.4 ps
+   * - line.duty_loss_ps (worst of both)
+     - +372.7 ps
+     - +253.9 ps
+     - -483.4 ps
+
+Each stage is one starved inverter and a plain inverter, so a rising tap follows the n-starved fall of the starved node and a falling tap its p-starved rise, and the difference adds up along the line. Two causes part them: the p switch node's charge, which runs the starved node up ahead of the current and costs band 0 most, and an n starving current 1 to 12.5% above the p one at the starved node's mid-rail (operating points of the schematic stage, DAC and mirrors), which gains high time in proportion to the band's capacitance and shows in band 3 at low codes at fast. Three attempts to balance the stage (capacitance on the n switch node, a higher output threshold, a half-width p starver and mirrors) each broke another figure and none was kept (failure note "Line duty: one threshold cannot balance every band and corner"), so the stage is as before and row line_duty stands pending. The words that band search and the false-lock check read keep their margin at the sampler pins in the word-margin bench (table below), which ran on this same stage.
 
 Layout
 ~~~~~~
@@ -433,9 +468,9 @@ The walk through every strobe position was run once at tt outside signoff (``pyt
 Controller
 ~~~~~~~~~~
 
-The controller's testbenches (tests/rtl/, Icarus) hold 127 self-checking checks, including the acceptance word and the false-lock word over D/T from 0 to 8. The reset test (``python3 -m betdll.resetbench``) checks 538 output bits after reset, none unknown. Yosys synthesises betdll_ctrl to 1979 generic cells, 527 of them flip-flops, with no latch.
+The controller's testbenches (tests/rtl/, Icarus) hold 130 self-checking checks, including the acceptance word and the false-lock word over D/T from 0 to 8. The reset test (``python3 -m betdll.resetbench``) checks 538 output bits after reset, none unknown. Yosys (read_slang, synth, stat) synthesises betdll_ctrl to 2023 generic cells, 532 of them flip-flops, with no latch.
 
-The controller goes through the kit's stock OpenROAD flow (flow/run.sh, flow/config.mk, flow/constraint.sdc) with clk_upd at 7.505 ns (the 533 MHz reference divided by 4), clk_reg at 10 ns, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell libraries and a derate of 5% early and late. The flow bench (``python3 -m betdll.flowbench``) reads its figures from the flow's own reports. In one run of ``signoff sim signoff/betdll.toml flow`` on one thread it took 12 minutes of CPU and gave:
+The controller goes through the kit's stock OpenROAD flow (flow/run.sh, flow/config.mk, flow/constraint.sdc) with clk_upd at 7.505 ns (the 533 MHz reference divided by 4), clk_reg at 10 ns, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell libraries and a derate of 5% early and late. The flow bench (``python3 -m betdll.flowbench``) reads its figures from the flow's own reports. In the clean-clone CI run of this release it took 444 s of CPU on one thread and gave:
 
 .. list-table::
    :header-rows: 1
@@ -444,15 +479,15 @@ The controller goes through the kit's stock OpenROAD flow (flow/run.sh, flow/con
      - Slow
      - Fast
    * - Setup slack (ns)
-     - 1.626
-     - 4.208
+     - 1.434
+     - 4.148
    * - Hold slack (ns)
-     - 0.330
-     - 0.106
+     - 0.319
+     - 0.102
 
-The router left no violation. The block has 2757 cells (532 flip-flops, 116 clock buffers and 383 buffers from timing repair, fill cells not counted) and 52,921 um2 of cell area at 46% utilisation. The stock flow counts five more flip-flops than the generic synthesis above, and merges equal registers (the top bit of strobe_pos with position[5]).
+The router left no violation. The block has 2819 cells (flow.cell_count) and 54,183 um2 of cell area at 47% utilisation (the flow's final report). The cell breakdown of an earlier run (2757 cells: 532 flip-flops, 116 clock buffers and 383 buffers from timing repair, fill cells not counted) was not taken again.
 
-Every path between the two clocks is bounded in the SDC by a maximum delay of one period of the capturing clock, with latency ignored and no hold check. The bounded endpoints are the first stages of the two-flop synchronisers in both directions, the 22-bit shadow word of the toggle handshake (loaded two clk_upd edges after the request at the earliest), the snapshot word of the counts and the asynchronous rst_n input. The flow's crossing report lists 28 endpoints from clk_reg to clk_upd and 74 back, all bounded and none timed as an ordinary path. The locked flag enters its synchroniser from a decode of the lock state rather than from a flip-flop. With the state encoding used, no legal state change can make it pulse.
+Every path between the two clocks is bounded in the SDC by a maximum delay of one period of the capturing clock, with latency ignored and no hold check. The bounded endpoints are the first stages of the two-flop synchronisers in both directions, the 23-bit shadow word of the toggle handshake (force with FORCE, k_acq, k_lock and the strobe fields) (loaded two clk_upd edges after the request at the earliest), the snapshot word of the counts and the asynchronous rst_n input. The flow's crossing report lists 28 endpoints from clk_reg to clk_upd and 74 back, all bounded and none timed as an ordinary path. The locked flag enters its synchroniser from a decode of the lock state rather than from a flip-flop. With the state encoding used, no legal state change can make it pulse.
 
 Loop
 ----
@@ -461,7 +496,7 @@ The loop bench runs the specification's two-run form at each corner (README, Loo
 
 With the 64-cycle transistor run, the loop bench at tt outside signoff locked its settling run at 330 ns and judged 15 of 15 votes and 3 of 3 corrections right from code 16 (D = T + 54 ps), in 25 minutes of one core. An earlier 192-cycle form of the bench ran at tt outside signoff on this release's top with an earlier retiming (and without klu): the settling run locked at 330 ns and held 600 cycles; the transistor run from code 15 (D = T + 63 ps) reached gear 2^5 at 325 ns, judged 42 votes with none of the wrong sign and 7 corrections with one of the wrong sign (the load of the preset, which the bench then counted as a step), showed no divider error and no d_cosim time-reversal message, and over its last 64 cycles gave a static error of 9.6 ps, strobe jitter of 9.5 ps peak to peak, a rising quarter error of 11.4 ps, a falling quarter error of 219 ps, a strobe duty of 51.3% and an analog power of 3.69 mW (run_NAME_last64 figures, not the rows). Its transistor run cost 8.3 s of CPU a cycle.
 
-In the clean-clone CI run of this release the transistor run started at band 0, code 16, band 1, code 34 and band 0, code 17 (D = T + 54, 52 and 56 ps on the top) at tt, slow and fast, and judged 15 votes with no sign error and 3 of 3 corrections right at each corner, at 8.7, 7.8 and 9.1 s of CPU a cycle beside the other benches.
+In the clean-clone CI run of this release the transistor run started at band 0, code 16, band 1, code 34 and band 0, code 17 (D = T + 54, 52 and 56 ps on the top) at tt, slow and fast, and judged 15 votes with no sign error and 3 of 3 corrections right at each corner, at 7.9, 7.6 and 9.3 s of CPU a cycle beside the other benches.
 
 These are the jitter of noiseless runs, deterministic only. Random jitter and phase noise are not estimated yet.
 
@@ -469,7 +504,7 @@ Known limitations
 -----------------
 
 - The line's bias settles a one-code step in 19.0 to 20.0 ns at the three corners (CI run of this release), over the half update (3.75 ns at 533 MHz) that the plan gives it.
-- The high time of the line's pulses shrinks by 10 to 34 ps a stage at 400 MHz, so the strobe's duty cycle depends on the band and code.
+- The line's duty is not balanced: from tap0 to tap8 the pulses lose up to 372.7 ps of high time in band 0 at tt and 533 MHz, and gain up to 483.4 ps in band 3 at code 0 at fast and 400 MHz (line bench, CI run; Duty of the line above), so the strobe's duty cycle depends on the band and code.
 - At the fast corner the interpolator's fine range is 25 ps longer than a tap spacing, its rising-edge INL is 21.9 ps and its falling-edge INL 54.9 ps (CI run of this release); the INL row holds at slow only.
 - The strobe select's retiming misses its 20 ps margin at 533 MHz at tt (-0.7 ps) and slow (-163.9 ps) (select_margin on signoff/pending).
 - The ripple bench, the crossings and the phase-noise estimate are not built.
