@@ -58,6 +58,9 @@ xop 1.3 times                                             worst +161.9 ps at tt 
                                                           stopped in band 3, where a stage into tap7 took over
                                                           half a period
 xop 1.45 times                                            -530.2 ps at tt (400 MHz, band 3, code 0)
+xsp 1.1 times (p current up about 10%)                    the line bench stopped at tt (a stage into tap8 took over
+                                                          half a period); with xop 1.3 times as well, +396.8 ps at
+                                                          tt (533 MHz, band 0), worse than the unchanged stage
 ========================================================  ==========================================================
 
 None was kept; the stage is unchanged. A higher threshold helps band 0 and hurts band 3 at low
