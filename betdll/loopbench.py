@@ -25,10 +25,9 @@ TRANSISTOR_HOLD = 256
 FULL_HOLD = 600
 SETTLING_CYCLES = 1400
 CYCLE_CAP = 900
-# the specification's two-run form: a short transistor run that shows the count and corrections of the
-# right sign; 64 cycles hold about 16 updates, enough for two corrections at gear 2^2 from 50 ps
-CI_CYCLES = 64
-CI_WINDOW = 32
+# the transistor run of the two-run form, capped by count: from D = T + 50 ps through gear 2^2, the
+# clean false-lock block and the shift to 2^5, then TRANSISTOR_HOLD cycles in lock
+TRANSISTOR_CYCLES = 520
 PRESET_CYCLES = 32
 PRESET_TOLERANCE = 10e-12
 STEPS_PER_CYCLE = 200
@@ -41,8 +40,8 @@ BAND_PINS = ["band1", "band0"]
 POS_PINS = [f"pos{bit}" for bit in range(5, -1, -1)]
 Q_PINS = [f"q{bit}" for bit in range(8, 0, -1)]
 PROBES = ["v(xdut.tap0)", "v(xdut.tap8)", "v(strobe_far)", "v(clkout_far)", "v(vdd)", "i(vsup)",
-          "v(clk_upd)", "v(xdut.ref)", "v(xdut.en4)", "v(xdut.clks)"]
-UPDATE_FIELDS = 10
+          "v(clk_upd)", "v(xdut.ref)", "v(xdut.en4)", "v(xdut.clks)", "v(xdut.tapb8)"]
+UPDATE_FIELDS = 11
 LOOP_STATE = 3
 ROW_FIGURES = ("static_phase_error_ps", "strobe_dj_ps", "quarter_error_ps", "analog_power_mw")
 
@@ -283,14 +282,17 @@ wrdata wave.txt {' '.join(PROBES)}
 
 
 def read_updates(path):
-    """Update log of the controller: time code band k locked lol carry borrow q8 state, time in s."""
+    """Update log of the controller: time code band k locked lol carry borrow q8 state word, time in s.
+
+    The last field is the whole sampled word q8 to q1 in binary, read into an integer (q8 its top bit).
+    """
     rows = []
     for line in Path(path).read_text().splitlines():
         fields = line.split()
-        if len(fields) != UPDATE_FIELDS:
+        if len(fields) != UPDATE_FIELDS or not re.fullmatch(r"[01]{8}", fields[-1]):
             raise spice.SimulationError(f"garbled update line: {line!r}")
         try:
-            rows.append([float(fields[0]) * 1e-12] + [int(x) for x in fields[1:]])
+            rows.append([float(fields[0]) * 1e-12] + [int(x) for x in fields[1:-1]] + [int(fields[-1], 2)])
         except ValueError:
             raise spice.SimulationError(f"garbled update line: {line!r}") from None
     if not rows:
@@ -348,11 +350,41 @@ def update_check(ref_rises, clk_upd_rises, en4_rises, en4_falls, period, ratio=4
     return bad_intervals, bad_windows, int(intervals.size), int(starts.size)
 
 
+def pin_errors(tap0_rises, tap8_rises, tapb8_rises, clks_rises, period):
+    """Error at the sampler's own inputs for every tap0 rise that phase_errors pairs: tapb8 - clks.
+
+    The tap8 rise launched by each tap0 rise is paired as phase_errors pairs it; its buffered edge
+    is the first tapb8 rise after it, and the clock edge that the sampler compares it with is the
+    clks rise nearest that edge. A pair without both edges within T/2 is nan, so it is not judged.
+    """
+    tap0 = measure._times("tap0_rises", tap0_rises)
+    tap8 = measure._times("tap8_rises", tap8_rises)
+    tapb8 = measure._times("tapb8_rises", tapb8_rises)
+    clks = measure._times("clks_rises", clks_rises)
+    period = measure._positive("period", period)
+
+    partner = np.searchsorted(tap8, tap0 + period / 2, side="right")
+    launched = tap8[partner[partner < tap8.size]]
+    if launched.size == 0:
+        raise measure.MeasureError("pin_errors: no tap0 rise has a tap8 partner")
+    errors = np.full(launched.size, np.nan)
+    after = np.searchsorted(tapb8, launched, side="left")
+    for index, (edge, buffered) in enumerate(zip(launched, after)):
+        if buffered >= tapb8.size or tapb8[buffered] - edge > period / 2:
+            continue
+        data = tapb8[buffered]
+        nearest = np.argmin(np.abs(clks - data))
+        if abs(clks[nearest] - data) <= period / 2:
+            errors[index] = data - clks[nearest]
+    return errors
+
+
 def vote_check(tap0, errors, updates, period, resolution):
     """Votes and code steps of a transistor run against the line's own error.
 
-    Each registered vote is matched with the tap8 edge that its sampler saw: the launching tap0 rise
-    is the last one at least two periods before the update. A vote or a step is judged where the
+    errors holds the error of the edge launched by each tap0 rise, taken at the sampler's own inputs
+    (pin_errors) in the transistor run. Each registered vote is matched with the tap8 edge that its
+    sampler saw: the launching tap0 rise is the last one at least two periods before the update. A vote or a step is judged where the
     error lies beyond the resolution (the detector's offset plus hysteresis at the corner). A late
     line (e > 0) must give a late vote (q8 = 0) and a code step up, an early line the reverse. Only
     a step between two updates in the closed loop is a correction: the log shows the controller's
@@ -406,18 +438,22 @@ def transistor_figures(run_dir, vdd, period, hold, resolution, window=WINDOW):
     rise["ref"] = measure.crossings(t, values[:, 7], vdd / 2, "rise")
     en4_rises = measure.crossings(t, values[:, 8], vdd / 2, "rise")
     en4_falls = measure.crossings(t, values[:, 8], vdd / 2, "fall")
+    rise["clks"] = measure.crossings(t, values[:, 9], vdd / 2, "rise")
+    rise["tapb8"] = measure.crossings(t, values[:, 10], vdd / 2, "rise")
     errors = measure.phase_errors(rise["tap0"], rise["tap8"], period)
+    at_pins = pin_errors(rise["tap0"], rise["tap8"], rise["tapb8"], rise["clks"], period)
     stop = t[-1]
 
     locked, lock_time = lock_held(updates[:, 0], updates[:, 3], updates[:, 5], hold, period, stop)
     bad_intervals, bad_windows, _, _ = update_check(rise["ref"], rise["clk_upd"], en4_rises, en4_falls, period)
     sign_errors, judged_votes, steps, wrong_steps, judged_steps = vote_check(
-        rise["tap0"], errors, updates, period, resolution)
+        rise["tap0"], at_pins, updates, period, resolution)
     window_start = stop - window * period
     out = {
         "locked": locked,
         "lock_time_ns": lock_time * 1e9,
         "static_phase_error_ps": measure.static_phase_error(errors, window) * 1e12,
+        "sampler_pin_error_ps": float(np.nanmean(at_pins[-window:])) * 1e12,
         "strobe_dj_ps": measure.tie_pkpk(rise["strobe"], period, window) * 1e12,
         "quarter_error_ps": abs(measure.quarter_error(rise["strobe"], rise["clkout"], period, window)) * 1e12,
         "strobe_fall_quarter_error_ps": measure.quarter_error(fall["strobe"], fall["clkout"], period, window) * 1e12,
@@ -530,9 +566,9 @@ def run(corner, run_dir, whole=False):
             "settling_settle_cycles": settle["settle_cycles"],
         })
         hold = TRANSISTOR_HOLD
-        cycles = CI_CYCLES
+        cycles = TRANSISTOR_CYCLES
 
-    window = WINDOW if whole else CI_WINDOW
+    window = WINDOW
     figures, trace = transistor_run(run_dir / "transistor", head, netlist, vdd, period, band, code, cycles,
                                     hold, resolution, delays, window)
     transistor_locked = transistor_verdict(figures)

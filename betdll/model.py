@@ -37,6 +37,7 @@ class Rules:
     rail_updates: int = 64
     harmonic_samples: int = 16
     harmonic_fails: int = 8
+    restart_limit: int = 3
     strobe_sel: int = 2
     strobe_fine: int = 0
 
@@ -196,6 +197,7 @@ class Controller:
         self.hits = 0
         self.checks = 0
         self.check_fails = 0
+        self.trial = False
         self.locked = False
         self.lol = False
         self.band_err = False
@@ -203,6 +205,7 @@ class Controller:
         self.carry = False
         self.borrow = False
         self.restarts = 0
+        self.restarts_since_lock = 0
 
     @property
     def expired(self):
@@ -220,6 +223,8 @@ class Controller:
         self.carry_age = self.borrow_age = self.expired
         self.window = self.balance = 0
         self.rail = 0
+        self.checks = self.check_fails = 0
+        self.trial = False
         self.locked = False
 
     def _search(self):
@@ -295,25 +300,21 @@ class Controller:
         pushing_out = (self.code == 0 and not late) or (self.code == CODE_MAX and late)
         if pushing_out and self.rail >= rules.rail_updates - 1:
             self.lol = True
-            self.restarts += 1
-            self._search()
+            self._restart(harmonic=False)
             return
         self.rail = self.rail + 1 if pushing_out else 0
 
-        # false-lock check in lock
-        if self.state == LOCK:
+        # false-lock blocks in lock, and in acquisition from a lock condition
+        block_fails = None
+        if self.state == LOCK or self.trial:
             self.checks += 1
             self.check_fails += not self.harmonic_free(word)
             if self.checks >= rules.harmonic_samples:
-                fails = self.check_fails
+                block_fails = self.check_fails
                 self.checks = self.check_fails = 0
-                if fails >= rules.harmonic_fails:
+                if block_fails >= rules.harmonic_fails:
                     self.harmonic = True
-                    self.restarts += 1
-                    self.state = HARMONIC
-                    self.band, self.code = 0, 16
-                    self.locked = False
-                    self.k = rules.k_acq
+                    self._restart(harmonic=True)
                     return
 
         # counters and code
@@ -341,12 +342,14 @@ class Controller:
             lock = (carry or self.carry_age != self.expired) and (borrow or self.borrow_age != self.expired)
             self.carry_age = 0 if carry else min(self.carry_age + 1, self.expired)
             self.borrow_age = 0 if borrow else min(self.borrow_age + 1, self.expired)
-            if lock:
-                self.state = LOCK
-                self.locked = True
-                self.k = rules.k_lock
-                self.window = self.balance = 0
-                self.checks = self.check_fails = 0
+
+            # a clean block declares lock, a block with misses waits for the next condition
+            if block_fails is not None:
+                self.trial = False
+                if block_fails == 0:
+                    self._declare()
+            elif lock and not self.trial:
+                self.trial = True
             return
 
         # balance window in lock
@@ -358,6 +361,32 @@ class Controller:
                 self._drop()
                 return
             self.window = self.balance = 0
+
+    def _declare(self):
+        self.state = LOCK
+        self.locked = True
+        self.k = self.rules.k_lock
+        self.window = self.balance = 0
+        self.restarts_since_lock = 0
+
+    def _restart(self, harmonic):
+        """Band search again after a harmonic or rail restart, or band_err once the restarts without a lock run out."""
+        self.locked = False
+        self.trial = False
+        self.checks = self.check_fails = 0
+        self.k = self.rules.k_acq
+        if self.restarts_since_lock >= self.rules.restart_limit - 1:
+            self.state = BAND_ERR
+            self.band_err = True
+            self.band, self.code = 0, CODE_MAX
+            return
+        self.restarts += 1
+        self.restarts_since_lock += 1
+        if harmonic:
+            self.state = HARMONIC
+            self.band, self.code = 0, 16
+        else:
+            self._search()
 
     def _drop(self):
         self.state = ACQUIRE

@@ -43,6 +43,7 @@ module betdll_ctrl #(
   logic        preset_seen, preset_entry;
   logic        late;
   logic        count, flush, start, stop;
+  logic        lock_event, lock_declare;
   logic        step_up, step_down;
   logic [4:0]  up_count, down_count;
   logic        load;
@@ -166,7 +167,7 @@ module betdll_ctrl #(
     .force_band(force_band), .force_code(force_code),
     .q(q), .code(code), .locked(locked), .state(state),
     .load(load), .load_band(load_band), .load_code(load_code),
-    .start(start), .stop(stop),
+    .start(start), .stop(stop), .lock_event(lock_event), .lock_declare(lock_declare),
     .rail_event(rail_event), .band_err_event(band_err_event), .harmonic_event(harmonic_event)
   );
 
@@ -189,9 +190,9 @@ module betdll_ctrl #(
     .clk(clk_upd), .rst_n(upd_rst_n),
     .start(start), .stop(stop), .late(late),
     .carry(step_up), .borrow(step_down),
-    .k_acq(k_acq), .k_lock(k_lock), .gear_hold(gear_hold),
+    .k_acq(k_acq), .k_lock(k_lock), .gear_hold(gear_hold), .declare(lock_declare),
     .count(count), .flush(flush), .k(k),
-    .locked(locked), .lol_event(balance_lol)
+    .locked(locked), .lock_event(lock_event), .lol_event(balance_lol)
   );
 
   betdll_monitor monitor (

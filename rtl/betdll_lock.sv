@@ -9,10 +9,12 @@ module betdll_lock (
   input  logic [2:0] k_acq,
   input  logic [2:0] k_lock,
   input  logic       gear_hold,
+  input  logic       declare,
   output logic       count,
   output logic       flush,
   output logic [2:0] k,
   output logic       locked,
+  output logic       lock_event,
   output logic       lol_event
 );
 
@@ -30,7 +32,7 @@ module betdll_lock (
   logic signed [9:0] balance;
 
   logic [2:0] k_acq_limited, k_lock_limited;
-  logic       acquiring, lock_event;
+  logic       acquiring;
   logic signed [9:0] balance_next;
   logic       window_end, drop;
 
@@ -49,7 +51,7 @@ module betdll_lock (
   assign count  = state != IDLE && !stop && !flush;
   assign locked = state == LOCK;
 
-  // carry and borrow within 32 updates
+  // carry and borrow within 32 updates, after which the sequencer's clean false-lock block declares lock
   assign acquiring  = state == ACQUIRE && !flush;
   assign lock_event = acquiring
                     && (carry || carry_age != EXPIRED)
@@ -107,7 +109,7 @@ module betdll_lock (
         high_gear <= 1'b0;
         flush     <= 1'b1;
         k         <= k_acq_limited;
-      end else if (lock_event || state == LOCK) begin
+      end else if (declare || state == LOCK) begin
         state     <= LOCK;
         high_gear <= !gear_hold;
         k         <= gear_hold ? k_acq_limited : k_lock_limited;

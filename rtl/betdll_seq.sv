@@ -15,12 +15,14 @@ module betdll_seq #(
   input  logic [8:1] q,
   input  logic [7:0] code,
   input  logic       locked,
+  input  logic       lock_event,
   output logic [3:0] state,
   output logic       load,
   output logic [1:0] load_band,
   output logic [7:0] load_code,
   output logic       start,
   output logic       stop,
+  output logic       lock_declare,
   output logic       rail_event,
   output logic       band_err_event,
   output logic       harmonic_event
@@ -40,6 +42,7 @@ module betdll_seq #(
   localparam int RAIL_UPDATES = 64;
   localparam int CHECK_SAMPLES = 16;
   localparam int CHECK_MISSES = 8;
+  localparam int RESTART_LIMIT = 3;
 
   logic [3:0] mode, mode_next;
   logic [5:0] updates, updates_next;
@@ -49,9 +52,11 @@ module betdll_seq #(
   logic [6:0] rail_updates, rail_updates_next;
   logic [4:0] check_samples, check_samples_next;
   logic [4:0] check_misses, check_misses_next;
+  logic       trial, trial_next;
+  logic [1:0] restarts, restarts_next;
 
   logic band_match, lock_match;
-  logic rail_push;
+  logic rail_push, checking, last_restart;
   logic [4:0] hits_now, misses_now;
 
   betdll_words words (.q(q), .band_match(band_match), .lock_match(lock_match));
@@ -61,6 +66,12 @@ module betdll_seq #(
 
   assign hits_now   = hits + {4'd0, band_match};
   assign misses_now = check_misses + {4'd0, !lock_match};
+
+  // a block runs in lock, and once in acquisition after the carry and borrow condition
+  assign checking = locked || trial;
+
+  // harmonic and rail restarts since the last declared lock
+  assign last_restart = restarts >= RESTART_LIMIT - 1;
 
   assign state = (mode == LOOP && locked) ? 4'd4 : mode;
 
@@ -73,20 +84,24 @@ module betdll_seq #(
     rail_updates_next  = '0;
     check_samples_next = '0;
     check_misses_next  = '0;
+    trial_next         = 1'b0;
+    restarts_next      = restarts;
     load               = 1'b0;
     load_band          = 2'd0;
     load_code          = 8'd255;
     start              = 1'b0;
     stop               = 1'b0;
+    lock_declare       = 1'b0;
     rail_event         = 1'b0;
     band_err_event     = 1'b0;
     harmonic_event     = 1'b0;
 
     if (!enable || restart) begin
-      mode_next    = RESET;
-      updates_next = '0;
-      load         = 1'b1;
-      stop         = 1'b1;
+      mode_next     = RESET;
+      updates_next  = '0;
+      restarts_next = '0;
+      load          = 1'b1;
+      stop          = 1'b1;
     end else if (force_on) begin
       mode_next = FORCED;
       load      = 1'b1;
@@ -155,36 +170,56 @@ module betdll_seq #(
         end
 
         LOOP: begin
+          trial_next = trial;
           if (rail_push)
             rail_updates_next = rail_updates + 7'd1;
-          if (locked) begin
+          if (checking) begin
             check_samples_next = check_samples + 5'd1;
             check_misses_next  = misses_now;
           end
 
           if (rail_push && rail_updates == RAIL_UPDATES - 1) begin
             rail_event         = 1'b1;
-            mode_next          = SETTLE;
-            updates_next       = '0;
-            search_band_next   = 2'd0;
-            last_try_next      = 1'b0;
             load               = 1'b1;
-            load_code          = SEARCH_CODE;
             stop               = 1'b1;
             rail_updates_next  = '0;
             check_samples_next = '0;
             check_misses_next  = '0;
-          end else if (locked && check_samples == CHECK_SAMPLES - 1) begin
+            trial_next         = 1'b0;
+            if (last_restart) begin
+              mode_next      = BAND_ERR;
+              band_err_event = 1'b1;
+            end else begin
+              mode_next        = SETTLE;
+              updates_next     = '0;
+              search_band_next = 2'd0;
+              last_try_next    = 1'b0;
+              load_code        = SEARCH_CODE;
+              restarts_next    = restarts + 2'd1;
+            end
+          end else if (checking && check_samples == CHECK_SAMPLES - 1) begin
             check_samples_next = '0;
             check_misses_next  = '0;
+            trial_next         = 1'b0;
             if (misses_now >= CHECK_MISSES) begin
               harmonic_event    = 1'b1;
-              mode_next         = HARMONIC;
               load              = 1'b1;
-              load_code         = SEARCH_CODE;
               stop              = 1'b1;
               rail_updates_next = '0;
+              if (last_restart) begin
+                mode_next      = BAND_ERR;
+                band_err_event = 1'b1;
+              end else begin
+                mode_next     = HARMONIC;
+                load_code     = SEARCH_CODE;
+                restarts_next = restarts + 2'd1;
+              end
+            end else if (trial && misses_now == 5'd0) begin
+              lock_declare  = 1'b1;
+              restarts_next = '0;
             end
+          end else if (!checking && lock_event) begin
+            trial_next = 1'b1;
           end
         end
 
@@ -210,6 +245,8 @@ module betdll_seq #(
       rail_updates  <= '0;
       check_samples <= '0;
       check_misses  <= '0;
+      trial         <= 1'b0;
+      restarts      <= '0;
     end else begin
       mode          <= mode_next;
       updates       <= updates_next;
@@ -219,6 +256,8 @@ module betdll_seq #(
       rail_updates  <= rail_updates_next;
       check_samples <= check_samples_next;
       check_misses  <= check_misses_next;
+      trial         <= trial_next;
+      restarts      <= restarts_next;
     end
   end
 

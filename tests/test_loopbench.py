@@ -9,8 +9,9 @@ PS = 1e-12
 
 # update log
 
-def update_line(time_ps=1000.0, code=100, band=1, k=2, locked=0, lol=0, carry=0, borrow=0, vote="0", state=3):
-    return f"{time_ps} {code} {band} {k} {locked} {lol} {carry} {borrow} {vote} {state}"
+def update_line(time_ps=1000.0, code=100, band=1, k=2, locked=0, lol=0, carry=0, borrow=0, vote="0", state=3,
+                word="00011110"):
+    return f"{time_ps} {code} {band} {k} {locked} {lol} {carry} {borrow} {vote} {state} {word}"
 
 
 def test_read_updates_converts_time_to_seconds(tmp_path):
@@ -20,9 +21,17 @@ def test_read_updates_converts_time_to_seconds(tmp_path):
     assert rows[:, 0] == pytest.approx([5.25e-9, 15.25e-9])
     assert rows[:, 1].tolist() == [100, 101]
     assert rows[:, 9].tolist() == [3, 3]
+    assert rows[:, 10].tolist() == [0b00011110] * 2
 
 
-@pytest.mark.parametrize("text", ["", update_line(vote="x") + "\n", "1000 100 1 2 0\n"])
+def test_read_updates_reads_the_word_with_q8_on_top(tmp_path):
+    path = tmp_path / "updates.txt"
+    path.write_text(update_line(word="10000001") + "\n")
+    assert loopbench.read_updates(path)[0, 10] == 129
+
+
+@pytest.mark.parametrize("text", ["", update_line(vote="x") + "\n", "1000 100 1 2 0\n", update_line(word="0001111") + "\n",
+                                  update_line(word="0001111x") + "\n", update_line()[:-9] + "\n"])
 def test_read_updates_rejects_empty_or_garbled(tmp_path, text):
     path = tmp_path / "updates.txt"
     path.write_text(text)
@@ -193,6 +202,50 @@ def test_vote_check_rejects_a_zero_resolution():
     tap0, errors, updates = trajectory([30] * 5, [1] * 5, [10] * 5)
     with pytest.raises(measure.MeasureError):
         loopbench.vote_check(tap0, errors, updates, T, 0.0)
+
+
+# errors at the sampler's inputs
+
+def pin_edges(error_ps, buffer_ps=40.0, clock_ps=55.0, cycles=12):
+    """tap0 every period, tap8 one period later plus the error; tapb8 and clks after their buffers."""
+    tap0 = 1e-9 + np.arange(cycles) * T
+    tap8 = tap0 + T + np.asarray(error_ps) * PS
+    tapb8 = tap8 + buffer_ps * PS
+    clks = tap0 + T + clock_ps * PS
+    return tap0, tap8, tapb8, clks
+
+
+def test_pin_errors_known_answer():
+    tap0, tap8, tapb8, clks = pin_edges([30.0] * 12)
+    errors = loopbench.pin_errors(tap0, tap8, tapb8, clks, T)
+    assert errors.size == 12
+    assert errors * 1e12 == pytest.approx([15.0] * 12, abs=1e-6)
+
+
+def test_pin_errors_keep_the_sign_of_an_early_line():
+    tap0, tap8, tapb8, clks = pin_edges([-30.0] * 12)
+    assert loopbench.pin_errors(tap0, tap8, tapb8, clks, T) * 1e12 == pytest.approx([-45.0] * 12, abs=1e-6)
+
+
+def test_pin_errors_swapped_inputs_flip_the_sign():
+    tap0, tap8, tapb8, clks = pin_edges([30.0] * 12)
+    straight = loopbench.pin_errors(tap0, tap8, tapb8, clks, T)
+    swapped = loopbench.pin_errors(tap0, tap8, clks - 1e-15, tapb8, T)
+    assert swapped[0] < 0 < straight[0]
+
+
+def test_pin_errors_leave_an_edge_without_a_buffered_partner_unjudged():
+    tap0, tap8, tapb8, clks = pin_edges([30.0] * 12)
+    errors = loopbench.pin_errors(tap0, tap8, np.delete(tapb8, 4), clks, T)
+    assert np.isnan(errors[4]) and np.isfinite(errors[3])
+
+
+def test_pin_errors_reject_missing_edges():
+    tap0, tap8, tapb8, clks = pin_edges([30.0] * 12)
+    with pytest.raises(measure.MeasureError):
+        loopbench.pin_errors(tap0, tap8[:0], tapb8, clks, T)
+    with pytest.raises(measure.MeasureError):
+        loopbench.pin_errors(tap0, tap8, tapb8, [], T)
 
 
 def good_figures(**changes):

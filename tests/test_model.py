@@ -12,6 +12,11 @@ PS = 1e-12
 T = 2.5e-9
 DETECTOR = {"offset": 0.0, "hysteresis": 0.0, "sign": 1}
 
+# taps at D = T, and a word that band search accepts while the false-lock check misses it (q6 low)
+LOCK_WORD = 0x70
+FALSE_WORD = 0x10
+EARLY = 0x80
+
 
 def stand_in(scale=1.0):
     data = json.loads((CASES / "model-line.json").read_text())
@@ -204,7 +209,112 @@ def test_harmonic_start_is_flagged_and_search_restarts():
     params = quiet(stand_in())
     trace = model.run(params, 4.288e-9 / 2, 2000, preset=(3, 64))
     assert trace.flags["harmonic"]
-    assert model.BAND_SETTLE in trace.state
+    search = int(np.argmax(trace.state == model.BAND_SETTLE))
+    assert search > 0
+    assert not trace.locked[:search].any()
+
+
+def test_line_held_past_1_5t_ends_in_band_err():
+    # tap8 sits on the falling reference edge, so the votes are mostly late with the odd early one
+    period = 1 / 533e6
+    loop = model.Loop(model.params_for_corner(stand_in(), DETECTOR, 4, 0), period, seed=7)
+    loop.line.delay = lambda band, code: 1.5 * period - 2 * PS
+    locked = 0
+    for _ in range(3400):
+        loop.step()
+        locked += loop.controller.locked
+    controller = loop.controller
+    assert controller.state == model.BAND_ERR and controller.band_err and controller.harmonic
+    assert controller.restarts == 2 and locked == 0
+
+
+# controller
+
+def alternate(controller, count, low=LOCK_WORD, start=0):
+    """Alternating votes, late first, with low as q1 to q7; locked after each."""
+    seen = []
+    for n in range(start, start + count):
+        controller.step(low | (EARLY if n % 2 else 0))
+        seen.append(controller.locked)
+    return seen
+
+
+def drive(controller, low, done, limit=3000):
+    """Words with low as q1 to q7 until done(), votes alternating in the loop and late elsewhere; updates locked."""
+    locked = 0
+    for n in range(limit):
+        if done():
+            break
+        early = controller.state in (model.ACQUIRE, model.LOCK) and n % 2
+        controller.step(low | (EARLY if early else 0))
+        locked += controller.locked
+    return locked
+
+
+def test_lock_waits_for_a_clean_false_lock_block():
+    controller = model.Controller()
+    controller.preset(1, 128)
+    seen = alternate(controller, 24)
+    assert not any(seen[:23]) and seen[23]
+    assert (controller.state, controller.k) == (model.LOCK, 5)
+
+
+@pytest.mark.parametrize("misses", [1, 7, 8, 16])
+def test_false_lock_block_in_acquisition(misses):
+    controller = model.Controller()
+    controller.preset(1, 128)
+    alternate(controller, 8)
+    for n in range(16):
+        low = FALSE_WORD if n >= 16 - misses else LOCK_WORD
+        controller.step(low | (EARLY if n % 2 else 0))
+        assert not controller.locked and controller.k == 2
+    if misses >= 8:
+        assert controller.harmonic and controller.state == model.HARMONIC
+        assert (controller.band, controller.code) == (0, 16)
+        return
+    assert controller.state == model.ACQUIRE and not controller.harmonic
+    seen = alternate(controller, 17, start=24)
+    assert not any(seen[:16]) and seen[16]
+
+
+def test_a_preset_clears_the_block_in_progress():
+    controller = model.Controller()
+    controller.preset(1, 128)
+    alternate(controller, 14)
+    controller.preset(1, 128)
+    seen = alternate(controller, 24)
+    assert not any(seen[:23]) and seen[23]
+
+
+def test_third_restart_without_a_lock_raises_band_err():
+    controller = model.Controller()
+    controller.preset(1, 128)
+    locked = drive(controller, FALSE_WORD, lambda: controller.state == model.BAND_ERR)
+    assert controller.band_err and controller.harmonic and locked == 0
+    assert controller.restarts == 2
+    assert (controller.band, controller.code, controller.k) == (0, 255, 2)
+    drive(controller, FALSE_WORD, lambda: False, limit=100)
+    assert controller.state == model.BAND_ERR and controller.code == 255
+
+
+def test_rail_restarts_count_towards_band_err():
+    controller = model.Controller()
+    controller.preset(0, 0)
+    for _ in range(64):
+        controller.step(LOCK_WORD | EARLY)
+    assert controller.lol and controller.state == model.BAND_SETTLE
+    drive(controller, FALSE_WORD, lambda: controller.state == model.BAND_ERR)
+    assert controller.band_err and controller.restarts == 2
+
+
+def test_a_declared_lock_clears_the_restart_count():
+    controller = model.Controller()
+    controller.preset(1, 128)
+    drive(controller, FALSE_WORD, lambda: controller.restarts == 2)
+    drive(controller, LOCK_WORD, lambda: controller.locked)
+    assert controller.locked and not controller.band_err
+    drive(controller, FALSE_WORD, lambda: controller.state == model.BAND_ERR)
+    assert controller.band_err and controller.restarts == 4
 
 
 def test_divide_by_eight_doubles_the_lock_time():

@@ -85,7 +85,7 @@ module betdll_behavioural #(
     end
   endgenerate
 
-  // logs: time code band k locked lol carry borrow q8 state
+  // logs: time code band k locked lol carry borrow q8 state and the whole word q8 to q1
   integer updates, edges;
   initial begin
     updates = $fopen("updates.txt", "w");
@@ -93,8 +93,8 @@ module betdll_behavioural #(
   end
   always @(posedge clk_upd) begin
     #1;
-    $fdisplay(updates, "%.3f %0d %0d %0d %0d %0d %0d %0d %b %0d", $realtime, code, band, k, locked, reg_rdata[1],
-      carry, borrow, q[8], state);
+    $fdisplay(updates, "%.3f %0d %0d %0d %0d %0d %0d %0d %b %0d %b", $realtime, code, band, k, locked, reg_rdata[1],
+      carry, borrow, q[8], state, q);
   end
   always @(posedge tap[0]) $fdisplay(edges, "0 %.3f", $realtime);
   always @(posedge tap[8]) $fdisplay(edges, "8 %.3f", $realtime);

@@ -62,13 +62,13 @@ module betdll_cosim #(
   assign {band1, band0} = started ? band : PRESET_BAND;
   assign {pos5, pos4, pos3, pos2, pos1, pos0} = started ? strobe_pos : PRESET_POSITION ^ (PRESET_POSITION >> 1);
 
-  // update log: time code band k locked lol carry borrow q8 state
+  // update log: time code band k locked lol carry borrow q8 state and the whole word q8 to q1
   integer log_file;
   initial log_file = $fopen("updates.txt", "w");
   always @(posedge clk_upd) begin
     #1;
-    $fdisplay(log_file, "%.3f %0d %0d %0d %0d %0d %0d %0d %b %0d", $realtime, code, band, k, locked,
-      reg_addr == 4'd2 ? reg_rdata[1] : 1'b0, carry, borrow, q8, state);
+    $fdisplay(log_file, "%.3f %0d %0d %0d %0d %0d %0d %0d %b %0d %b", $realtime, code, band, k, locked,
+      reg_addr == 4'd2 ? reg_rdata[1] : 1'b0, carry, borrow, q8, state, {q8, q7, q6, q5, q4, q3, q2, q1});
     $fflush(log_file);
   end
 endmodule

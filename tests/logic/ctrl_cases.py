@@ -180,6 +180,18 @@ def frequency_for(corner, band, code, multiple=1):
     return multiple * 1e-6 / line.delay(band, code)
 
 
+def code_for(corner, band, delay):
+    """Code of the band whose delay comes nearest to delay."""
+    line = model.Line({int(b): t for b, t in MODELS[corner]["line"].items()})
+    return min(range(model.CODE_MAX + 1), key=lambda code: abs(line.delay(band, code) - delay))
+
+
+def before_search(rows):
+    """Rows up to the first band search or band_err after a release."""
+    end = next((index for index, row in enumerate(rows) if row["state"] in (1, 2, 6, 7)), len(rows))
+    return rows[:end]
+
+
 # specification cases
 
 def lock_case(corner, mhz):
@@ -254,11 +266,10 @@ def harmonic_case(multiple):
         start = len(bench.updates)
         await bench.set_ctrl(FORCE_BIT, on=False)
         found, status = await bench.wait_status(HARMONIC, 40.0)
-        rows = bench.updates[start:]
-        locked = [row for row in rows if row["locked"]]
-        at_harmonic = bool(locked) and abs(locked[0]["error"] - (multiple - 1) * bench.loop.period) < 50e-12
+        loop_rows = before_search(bench.updates[start:])
+        at_harmonic = bool(loop_rows) and abs(loop_rows[-1]["error"] - (multiple - 1) * bench.loop.period) < 50e-12
         report(dut, found is not None and at_harmonic,
-               f"{multiple}T at {mhz:.0f} MHz: lock at the harmonic {at_harmonic}, harmonic flagged at {found} us, "
+               f"{multiple}T at {mhz:.0f} MHz: loop at the harmonic {at_harmonic}, harmonic flagged at {found} us, "
                f"STATUS {status:#x}")
     return case
 
@@ -266,6 +277,72 @@ def harmonic_case(multiple):
 for _multiple in (2, 3):
     _name = f"review_harmonic_{_multiple}t"
     globals()[_name] = cocotb.test(name=_name)(harmonic_case(_multiple))
+
+
+@cocotb.test(name="review_release_2t_no_lock")
+async def review_release_2t_no_lock(dut):
+    """Releases at D = 2T by a preset and by FORCE at 533 MHz: neither may report lock before band search."""
+    corner, mhz, band = "tt", 533, 3
+    bench = Bench(dut, corner, mhz)
+    code = code_for(corner, band, 2 * bench.loop.period)
+    await bench.reset()
+    problems = []
+    for release in ("preset", "force"):
+        start = len(bench.updates)
+        if release == "preset":
+            dut.preset_band.value = band
+            dut.preset_code.value = code
+            dut.preset_valid.value = 1
+            await bench.wait_updates(2)
+            dut.preset_valid.value = 0
+        else:
+            await bench.write(FORCE, (band << 8) | code)
+            await bench.set_ctrl(FORCE_BIT)
+            await bench.wait_updates(40)
+            start = len(bench.updates)
+            await bench.set_ctrl(FORCE_BIT, on=False)
+        await bench.wait_updates(400)
+        rows = before_search(bench.updates[start:])
+        locked = [row for row in rows if row["locked"]]
+        worst = max((abs(row["error"]) for row in rows), default=0.0)
+        if not rows or len(rows) == len(bench.updates[start:]):
+            problems.append(f"{release}: no band search within 400 updates")
+        if locked:
+            problems.append(f"{release}: {len(locked)} updates reported lock at |e| up to "
+                            f"{max(abs(row['error']) for row in locked) * 1e12:.0f} ps")
+        elif worst < 0.5 * bench.loop.period:
+            problems.append(f"{release}: the loop never came near 2T (|e| up to {worst * 1e12:.0f} ps)")
+        await bench.write(STATUS, HARMONIC)
+        bench.reset_time = get_sim_time(unit="ns")
+        relocked, detail = await bench.lock_in_range()
+        if not relocked:
+            problems.append(f"{release}: {detail}")
+    report(dut, not problems, "; ".join(problems) or f"preset and FORCE at band {band} code {code} (2T at {mhz} MHz) "
+                                                     "reported no lock and band search relocked")
+
+
+@cocotb.test(name="review_false_point_band_err")
+async def review_false_point_band_err(dut):
+    """A line held just below the detector's balance point past 1.5T at 533 MHz must end in band_err.
+
+    Tap8 then sits on the falling reference edge and votes mostly late, so band search accepts and the odd
+    early vote gives a borrow beside the carries, while every false-lock sample misses.
+    """
+    corner, mhz = "tt", 533
+    bench = Bench(dut, corner, mhz)
+    held = 1.5 * bench.loop.period + bench.lock_point(0) - 2e-12
+    bench.loop.line.delay = lambda band, code: held
+    await bench.reset()
+    found, status = await bench.wait_status(BAND_ERR, 3400 * 4 / mhz)
+    await bench.wait_updates(20)
+    rows = bench.updates
+    restarts = sum(1 for before, after in zip(rows, rows[1:]) if before["state"] in (3, 4) and after["state"] in (1, 7))
+    locked = sum(row["locked"] for row in rows)
+    last = rows[-1]
+    passed = (found is not None and restarts == 2 and not locked and last["state"] == 6
+              and (last["band"], last["code"]) == (0, model.CODE_MAX))
+    report(dut, passed, f"line held at 1.5T + {(held - 1.5 * bench.loop.period) * 1e12:.1f} ps: band_err at {found} us, "
+                        f"{restarts} restarts, {locked} updates locked, STATUS {status:#x}, state {last['state']}")
 
 
 @cocotb.test(name="review_lost_420_back_300")

@@ -24,9 +24,13 @@ module tb_ctrl;
   // taps of a line at D = T, which pass the false-lock check
   localparam logic [8:1] LOCK_WORD = 8'b0111_0000;
 
+  // a word that band search accepts and the false-lock check misses (q6 low)
+  localparam logic [8:1] FALSE_WORD = 8'b0001_0000;
+
   integer errors = 0;
-  integer n, carries, borrows, lock_update;
-  logic   ok;
+  integer n, carries, borrows, lock_update, updates;
+  integer harmonic_events = 0, rail_events = 0, band_err_events = 0;
+  logic   ok, unlocked;
   logic [7:0] code_before;
   logic [4:0] up_before, down_before;
 
@@ -47,9 +51,13 @@ module tb_ctrl;
   end
 
   // loss of lock as the STATUS flag would see it, without the crossing delay
-  always @(posedge clk_upd)
+  always @(posedge clk_upd) begin
     if (dut.balance_lol || dut.rail_event)
       lol <= 1'b1;
+    harmonic_events <= harmonic_events + dut.harmonic_event;
+    rail_events     <= rail_events + dut.rail_event;
+    band_err_events <= band_err_events + dut.band_err_event;
+  end
 
   initial begin
     #2000000;
@@ -115,6 +123,9 @@ module tb_ctrl;
     preset_valid = 1'b0;
     q = LOCK_WORD;
     lol = 1'b0;
+    harmonic_events = 0;
+    rail_events = 0;
+    band_err_events = 0;
     @(negedge clk_upd);
     rst_n = 1'b1;
   endtask
@@ -130,11 +141,38 @@ module tb_ctrl;
     #1;
   endtask
 
-  // alternating votes from empty counters at k = 2 lock on the eighth update
+  // alternating votes from empty counters at k = 2 give a carry and a borrow on the eighth update,
+  // and the clean block that follows declares lock on the 24th
   task automatic acquire(output integer updates);
     updates = 0;
     while (!locked && updates < 64) begin
       vote(updates % 2 == 1);
+      updates = updates + 1;
+    end
+  endtask
+
+  // a block of 16 alternating votes, where sample i misses the false-lock word if misses[i] is set
+  task automatic sample_block(input logic [15:0] misses, output logic unlocked);
+    unlocked = 1'b1;
+    for (int i = 0; i < 16; i++) begin
+      @(negedge clk_upd);
+      q = misses[i] ? {i % 2 == 1, 7'd0} : {i % 2 == 1, LOCK_WORD[7:1]};
+      @(posedge clk_upd);
+      #1;
+      unlocked = unlocked && !locked && k == 3'd2;
+    end
+    q = LOCK_WORD;
+  endtask
+
+  // a false point: band search accepts, the votes alternate in the loop and every sample misses,
+  // until band_err, a number of harmonic events or a limit of updates
+  task automatic false_point(input integer harmonics, input integer limit, output integer updates);
+    updates = 0;
+    while (state != 4'd6 && harmonic_events < harmonics && updates < limit) begin
+      @(negedge clk_upd);
+      q = {state == 4'd3 && updates % 2 == 1, FALSE_WORD[7:1]};
+      @(posedge clk_upd);
+      #1;
       updates = updates + 1;
     end
   endtask
@@ -241,12 +279,18 @@ module tb_ctrl;
     end
     check(code == 8'd0 && borrows == 3, "borrows at 0 leave the code at 0");
 
-    // lock at the default gears
+    // lock at the default gears, after a clean block
     restart();
     preset(2'd1, 8'd128);
-    acquire(lock_update);
-    check(lock_update == 8 && locked && k == 3'd5 && !lol,
-          "carry and borrow within 32 updates declare lock and move k to 5");
+    ok = 1'b1;
+    for (n = 0; n < 23; n = n + 1) begin
+      vote(n % 2 == 1);
+      ok = ok && !locked && k == 3'd2 && state == 4'd3;
+    end
+    check(ok, "carry and borrow on the eighth update do not declare lock before the false-lock block ends");
+    vote(1'b1);
+    check(locked && k == 3'd5 && state == 4'd4 && !lol,
+          "a clean false-lock block after carry and borrow within 32 updates declares lock and moves k to 5");
 
     // the 32 update age limit, at k_acq = 5
     restart();
@@ -258,7 +302,9 @@ module tb_ctrl;
     repeat (32) vote(1'b1);
     ok = ok && borrow && !locked;
     repeat (32) vote(1'b0);
-    check(ok && carry && !locked, "carry and borrow 32 updates apart do not declare lock");
+    ok = ok && carry && !locked;
+    repeat (16) vote(1'b0);
+    check(ok && !locked, "carry and borrow 32 updates apart do not declare lock");
     restart();
     setup(1'b0, 3'd5);
     preset(2'd1, 8'd128);
@@ -266,7 +312,11 @@ module tb_ctrl;
     repeat (32) vote(1'b0);
     ok = carry && !locked;
     repeat (31) vote(1'b1);
-    check(ok && borrow && locked && k == 3'd5, "carry and borrow 31 updates apart declare lock");
+    ok = ok && borrow && !locked;
+    repeat (15) vote(1'b1);
+    ok = ok && !locked;
+    vote(1'b1);
+    check(ok && locked && k == 3'd5, "carry and borrow 31 updates apart start the block that declares lock");
 
     // balance window
     restart();
@@ -292,7 +342,7 @@ module tb_ctrl;
           && code == code_before + carry - borrow && dut.up_count == 5'd0 && dut.down_count == 5'd0,
           "the update after lol flushes both counters");
     acquire(lock_update);
-    check(lock_update == 8 && locked && lol, "lock returns after lol and lol stays set");
+    check(lock_update == 24 && locked && lol, "lock returns after lol and lol stays set");
     ok = 1'b1;
     for (n = 0; n < 255; n = n + 1) begin
       vote(n % 8 >= 5);
@@ -327,8 +377,13 @@ module tb_ctrl;
       ok = ok && !locked && k == 3'd2;
     end
     check(ok, "no lock in the seven updates after the drop");
+    for (n = 7; n < 23; n = n + 1) begin
+      vote(n % 2 == 1);
+      ok = ok && !locked && k == 3'd2;
+    end
     vote(1'b1);
-    check(locked && k == 3'd5, "lock returns on the eighth alternating vote after the drop");
+    check(ok && locked && k == 3'd5,
+          "lock returns after the drop with the clean block that the eighth alternating vote starts");
 
     // false-lock check needs 8 misses in a block of 16 samples
     restart();
@@ -352,6 +407,94 @@ module tb_ctrl;
     check(ok && !locked && state == 4'd7 && band == 2'd0 && code == 8'd16,
           "8 false-lock misses in 16 samples raise harmonic and restart band search");
     q = LOCK_WORD;
+
+    // false-lock block in acquisition
+    restart();
+    preset(2'd1, 8'd128);
+    repeat (4) begin
+      vote(1'b0);
+      vote(1'b1);
+    end
+    sample_block(16'b0101_0101_0101_0101, unlocked);
+    check(unlocked && harmonic_events == 1 && state == 4'd7 && band == 2'd0 && code == 8'd16,
+          "8 misses in the block after carry and borrow raise harmonic and restart band search without a lock");
+    restart();
+    preset(2'd1, 8'd128);
+    repeat (4) begin
+      vote(1'b0);
+      vote(1'b1);
+    end
+    sample_block(16'b0001_0101_0101_0101, unlocked);
+    check(unlocked && harmonic_events == 0 && state == 4'd3,
+          "7 misses in the block after carry and borrow declare nothing");
+    ok = 1'b1;
+    for (n = 0; n < 16; n = n + 1) begin
+      vote(n % 2 == 1);
+      ok = ok && !locked;
+    end
+    vote(1'b1);
+    check(ok && locked && k == 3'd5, "the carry and borrow after a block with misses start a block that declares lock");
+    restart();
+    preset(2'd1, 8'd128);
+    repeat (4) begin
+      vote(1'b0);
+      vote(1'b1);
+    end
+    sample_block(16'b1000_0000_0000_0000, unlocked);
+    check(unlocked && harmonic_events == 0 && state == 4'd3, "one miss in the last sample of the block declares nothing");
+    restart();
+    preset(2'd1, 8'd128);
+    for (n = 0; n < 14; n = n + 1)
+      vote(n % 2 == 1);
+    preset(2'd1, 8'd128);
+    ok = 1'b1;
+    for (n = 0; n < 23; n = n + 1) begin
+      vote(n % 2 == 1);
+      ok = ok && !locked;
+    end
+    vote(1'b1);
+    check(ok && locked, "a preset clears the block in progress and lock comes 24 updates after it");
+
+    // harmonic and rail restarts without a held lock
+    restart();
+    preset(2'd1, 8'd128);
+    false_point(8, 2000, updates);
+    ok = state == 4'd6 && band == 2'd0 && code == 8'd255 && harmonic_events == 3 && band_err_events == 1;
+    repeat (100) begin
+      vote(1'b0);
+      ok = ok && state == 4'd6 && code == 8'd255 && !locked;
+    end
+    check(ok, "the third harmonic restart without a held lock raises band_err and holds code 255");
+    restart();
+    setup(1'b0, 3'd2);
+    preset(2'd0, 8'd0);
+    repeat (64) vote(1'b1);
+    ok = rail_events == 1 && state == 4'd1;
+    false_point(8, 2000, updates);
+    check(ok && state == 4'd6 && rail_events == 1 && harmonic_events == 2 && band_err_events == 1,
+          "a rail restart counts towards band_err");
+    write_reg(4'd0, ctrl_word(1'b0, 3'd2, 3'd5) | 32'd2);
+    while (state != 4'd0)
+      vote(1'b0);
+    harmonic_events = 0;
+    band_err_events = 0;
+    false_point(8, 3000, updates);
+    check(state == 4'd6 && harmonic_events == 3 && band_err_events == 1, "CTRL.restart clears the restart count");
+    restart();
+    preset(2'd1, 8'd128);
+    false_point(2, 2000, updates);
+    ok = harmonic_events == 2 && state == 4'd7;
+    q = LOCK_WORD;
+    n = 0;
+    while (state != 4'd3 && n < 200) begin
+      vote(1'b0);
+      n = n + 1;
+    end
+    acquire(lock_update);
+    ok = ok && locked;
+    false_point(8, 2000, updates);
+    check(ok && state == 4'd6 && harmonic_events == 5 && band_err_events == 1,
+          "a declared lock clears the restart count");
 
     // the rail rule counts consecutive outward votes only
     restart();

@@ -38,6 +38,7 @@ module tb_seq;
   integer errors = 0;
   integer n, count, limit;
   logic   ok, held;
+  real    ratio;
   logic [31:0] value;
 
   betdll_ctrl dut (
@@ -189,6 +190,24 @@ module tb_seq;
       updates = -1;
   endtask
 
+  // updates from the start of a false-lock block in acquisition to state 7, and D/T when it starts
+  task automatic block_to_harmonic(input integer max_updates, output integer updates, output real ratio_at_start);
+    updates = -1;
+    ratio_at_start = 0.0;
+    for (int i = 0; i < max_updates && state != 4'd7; i++) begin
+      @(posedge clk_upd);
+      #0.1;
+      if (updates >= 0)
+        updates = updates + 1;
+      else if (dut.sequencer.trial) begin
+        updates = 0;
+        ratio_at_start = delay_ns(band, code) / period;
+      end
+    end
+    if (state != 4'd7)
+      updates = -1;
+  endtask
+
   task automatic hold_lock(input integer updates, output logic held);
     held = 1'b1;
     repeat (updates) begin
@@ -327,13 +346,12 @@ module tb_seq;
     wait_state(4'd4, 3000, count);
     check(count > 0 && band == 2'd0, "band search after the rail rule at 255 locks in band 0");
 
-    // harmonic lock
+    // release near a harmonic
     restart(1.876);
     preset(2'd3, 8'd169);
-    wait_state(4'd4, 1000, count);
-    check(count > 0 && delay_ns(band, code) / period > 1.9, "a preset near 2T locks at 2T");
-    wait_state(4'd7, 100, count);
-    check(count > 0 && count <= 16 && harmonic_events == 1, "lock at 2T raises harmonic within 16 samples");
+    block_to_harmonic(1000, count, ratio);
+    check(ratio > 1.9 && !states_seen[4], "a preset near 2T reaches carry and borrow at 2T and declares no lock");
+    check(count == 16 && harmonic_events == 1, "the false-lock block at 2T raises harmonic after 16 samples");
     repeat (8)
       @(posedge clk_reg);
     read_reg(4'd2, value);
@@ -343,10 +361,9 @@ module tb_seq;
           "band search after harmonic locks at D = T in band 0");
     restart(1.5);
     preset(2'd3, 8'd59);
-    wait_state(4'd4, 1000, count);
-    check(count > 0 && delay_ns(band, code) / period > 2.9, "a preset near 3T locks at 3T");
-    wait_state(4'd7, 100, count);
-    check(count > 0 && count <= 16 && harmonic_events == 1, "lock at 3T raises harmonic within 16 samples");
+    block_to_harmonic(1000, count, ratio);
+    check(ratio > 2.9 && !states_seen[4], "a preset near 3T reaches carry and borrow at 3T and declares no lock");
+    check(count == 16 && harmonic_events == 1, "the false-lock block at 3T raises harmonic after 16 samples");
     wait_state(4'd4, 3000, count);
     check(count > 0 && band == 2'd0 && error_ratio() < 0.005 && error_ratio() > -0.005,
           "band search after harmonic at 3T locks in band 0");
