@@ -27,7 +27,7 @@ SETTLING_CYCLES = 1400
 CYCLE_CAP = 900
 # the transistor run of the two-run form, capped by count: from D = T + 50 ps through gear 2^2, the
 # clean false-lock block and the shift to 2^5, then TRANSISTOR_HOLD cycles in lock
-TRANSISTOR_CYCLES = 520
+TRANSISTOR_CYCLES = 500
 PRESET_CYCLES = 32
 PRESET_TOLERANCE = 10e-12
 STEPS_PER_CYCLE = 200
@@ -195,7 +195,7 @@ def keep_dut_nodes(text):
 
 def preset_voltages(run_dir, head, netlist, vdd, period, band, code):
     """Node voltages after PRESET_CYCLES at the preset, and the line delay over its last 16 cycles."""
-    spice.run(preset_deck(head, netlist, vdd, period, band, code), run_dir, "preset")
+    solve(preset_deck(head, netlist, vdd, period, band, code), run_dir, "preset")
     t, values = spice.read_wrdata(run_dir / "preset.txt")
     tap0 = measure.crossings(t, values[:, 0], vdd / 2, "rise")
     tap8 = measure.crossings(t, values[:, 1], vdd / 2, "rise")
@@ -419,10 +419,36 @@ def vote_check(tap0, errors, updates, period, resolution):
     return sign_errors, judged_votes, steps, wrong_steps, judged_steps
 
 
+PLAIN_OPTION = ".option method=trap"
+KLU_OPTION = ".option method=trap klu"
+
+
+def solve(deck, run_dir, name):
+    """A deck of the top on KLU, and once more on the default solver if KLU stops its transient.
+
+    KLU takes about half the default solver's CPU on the top, and on the top at slow it finds the
+    operating point where the default solver's gmin and source stepping fail. Its singular-pivot
+    warnings while it steps to the operating point are passed (interpbench.klu_run); a 'Timestep
+    too small' is retried on the default solver, and any other failure stands.
+    """
+    from betdll import interpbench
+
+    if deck.count(PLAIN_OPTION) != 1:
+        raise spice.SimulationError(f"{name}: deck does not set its options on one '{PLAIN_OPTION}' line")
+    try:
+        interpbench.klu_run(deck.replace(PLAIN_OPTION, KLU_OPTION), run_dir, name)
+    except spice.SimulationError:
+        log_path = Path(run_dir) / f"{name}.log"
+        if not log_path.exists() or "Timestep too small" not in log_path.read_text():
+            raise
+        print(f"# {name}: KLU stopped the transient, run again on the default solver")
+        spice.run(deck, run_dir, name, timeout=6 * 3600)
+
+
 def simulate(deck, run_dir, name):
     """Run a deck and return the CPU seconds that its ngspice took."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck, run_dir, name, timeout=6 * 3600)
+    solve(deck, run_dir, name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 

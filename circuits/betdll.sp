@@ -120,8 +120,17 @@ xs1 vdd vss tapb1 vref clks q1 qb1 sampler ; tap against the replica clock
 xs2 vdd vss tapb2 vref clks q2 qb2 sampler ; as xs1
 xs3 vdd vss tapb3 vref clks q3 qb3 sampler ; as xs1
 xs4 vdd vss tapb4 vref clks q4 qb4 sampler ; as xs1
-xs5 vdd vss tapb5 vref clks q5 qb5 sampler ; as xs1
-xs6 vdd vss tapb6 vref clks q6 qb6 sampler ; as xs1
+* q5 and q6 expect a high tap that falls after the clock, and the sampler holds a falling tap as
+* high only when it falls about 100 ps after the clock (tt); they sample the inverted tap, so the
+* edge that decides them is a rising one, and take the sampler's complement
+xin5p tapn5 tapb5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; the sampler's pin inverter, so tapb5 carries the load of every other pin
+xin5n tapn5 tapb5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xin5p
+xcin5 tapn5 vss cparasitic c=2f ; short wire to the sampler pin
+xs5 vdd vss tapn5 vref clks qb5 q5 sampler ; inverted tap, outputs swapped
+xin6p tapn6 tapb6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as xin5p
+xin6n tapn6 tapb6 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xin5n
+xcin6 tapn6 vss cparasitic c=2f ; as xcin5
+xs6 vdd vss tapn6 vref clks qb6 q6 sampler ; as xs5
 xs7 vdd vss tapb7 vref clks q7 qb7 sampler ; as xs1
 xs8 vdd vss tapb8 vref clks q8 qb8 sampler ; as xs1
 

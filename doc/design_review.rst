@@ -214,12 +214,12 @@ The release with the drawn line was read at review as a designer would read it: 
      - At slow 5 of 47 judged votes and 1 of 7 corrections had the wrong sign, and 1 of 7 corrections at fast, because each vote was judged on tap8 - tap0 - T while the sampler compares the buffered tap8 with the buffered clk_rep.
      - major
      - Judge each vote on the crossing times at the sampler's own inputs, and find the cause of any vote still wrong.
-     - Not covered yet (the loop's repair).
+     - The loop bench saves tapb8 and clks and judges each vote and correction on tapb8 - clks for the edge that the vote sampled (unit tests on a known answer, both signs, swapped inputs and a missing edge). The figure for the CI runs is in the README.
    * - E6
      - Lock was declared on q8's carries and borrows alone, so a release at D = 2T reported lock for 16 updates before the false-lock check acted, and a loop held at a false point restarted band search without end.
      - blocking
      - Declare lock only after a clean false-lock block, and go to band_err after three harmonic or rail restarts without a held lock.
-     - Not covered yet (the controller's repair, with its logic bench cases).
+     - After the carry and borrow condition the controller stays at k_acq and takes one block of 16 samples of the false-lock word. A block with no miss declares lock and moves to k_lock, 8 or more misses raise harmonic and restart band search, and 1 to 7 misses declare nothing. The third harmonic or rail restart since the last declared lock (or reset, or a restart) goes to band_err. The model's controller follows the same rules. The controller testbench checks each rule, and the logic bench's review cases review_release_2t_no_lock (a preset and a FORCE release at 2T at 533 MHz, tt, which on the earlier RTL reported 16 locked updates at up to 1898 ps of error) and review_false_point_band_err (a line held just below the balance point past 1.5 T, which on the earlier RTL restarted 32 times with 512 locked updates and never raised band_err) pass. The harmonic cases at 2T and 3T now read the error on the last update before band search, since a harmonic release no longer reports lock.
    * - E7
      - FORCE and CTRL.force written on consecutive register clocks crossed together and the first forced update loaded the stale shadow; LIMITS.lor accepted 1 to 3; the strobe stepped sel before fine, so (2, 7) to (3, 0) passed (3, 7).
      - major

@@ -522,3 +522,39 @@ def test_loop_verilog_compiles_against_the_controller(tmp_path, source, top):
     command = ["iverilog", "-g2012", "-o", str(tmp_path / "top.vvp"), "-s", top, str(source), *map(str, loopbench.RTL)]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+# solver
+
+def test_solve_puts_klu_on_the_option_line(monkeypatch, tmp_path):
+    from betdll import interpbench
+    seen = []
+    monkeypatch.setattr(interpbench, "klu_run", lambda text, run_dir, name: seen.append(text))
+    loopbench.solve("t\n.option method=trap xtrtol=7\n.end\n", tmp_path, "loop")
+    assert seen == ["t\n.option method=trap klu xtrtol=7\n.end\n"]
+
+
+def test_solve_retries_a_stopped_transient_on_the_default_solver(monkeypatch, tmp_path):
+    from betdll import interpbench
+
+    def stopped(text, run_dir, name):
+        (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-08\n")
+        raise spice.SimulationError("stopped")
+    plain = []
+    monkeypatch.setattr(interpbench, "klu_run", stopped)
+    monkeypatch.setattr(spice, "run", lambda text, run_dir, name, timeout: plain.append(text))
+    loopbench.solve("t\n.option method=trap\n.end\n", tmp_path, "loop")
+    assert plain == ["t\n.option method=trap\n.end\n"]
+
+
+def test_solve_lets_any_other_failure_stand(monkeypatch, tmp_path):
+    from betdll import interpbench
+
+    def failed(text, run_dir, name):
+        (tmp_path / f"{name}.log").write_text("Error: no such vector v(xdut.tap0)\n")
+        raise spice.SimulationError("failed")
+    monkeypatch.setattr(interpbench, "klu_run", failed)
+    with pytest.raises(spice.SimulationError):
+        loopbench.solve("t\n.option method=trap\n.end\n", tmp_path, "loop")
+    with pytest.raises(spice.SimulationError):
+        loopbench.solve("t\n.end\n", tmp_path, "loop")

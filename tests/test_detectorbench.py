@@ -1,0 +1,257 @@
+import numpy as np
+import pytest
+
+from betdll import detectorbench
+from betdll.detectorbench import DetectorBenchError
+
+VDD = 1.2
+PERIOD = detectorbench.PERIOD
+
+
+def edges(launch=10e-9, interval=2.47e-9, tap0_delay=0.5e-9, line=2.45e-9, tap_buffer=0.13e-9,
+          clk_rep_delay=0.49e-9, clock_buffer=0.126e-9):
+    """Rise lists around one sampled edge, as named in PROBES."""
+    ref = launch + interval
+    tap0 = launch + tap0_delay
+    tap8 = tap0 + line
+    clk_rep = ref + clk_rep_delay
+    return {
+        "ref": np.array([launch - PERIOD, launch, ref, ref + PERIOD]),
+        "tap0": np.array([tap0 - PERIOD, tap0, ref + tap0_delay]),
+        "tap8": np.array([tap8 - PERIOD, tap8, tap8 + PERIOD]),
+        "tapb8": np.array([tap8 - PERIOD + tap_buffer, tap8 + tap_buffer, tap8 + PERIOD + tap_buffer]),
+        "clk_rep": np.array([clk_rep]),
+        "clks": np.array([clk_rep + clock_buffer]),
+    }
+
+
+def test_event_splits_the_error_into_its_parts():
+    rises = edges()
+    found = detectorbench.event(rises, rises["clks"][0])
+    assert found["delay"] == pytest.approx(2.45e-9, abs=1e-15)
+    assert found["interval"] == pytest.approx(2.47e-9, abs=1e-15)
+    assert found["error"] == pytest.approx(-20e-12, abs=1e-15)
+    assert found["replica_skew"] == pytest.approx(-10e-12, abs=1e-15)
+    assert found["buffer_skew"] == pytest.approx(-4e-12, abs=1e-15)
+    assert found["pins"] == pytest.approx(-6e-12, abs=1e-15)
+    assert found["clks_skew"] == pytest.approx(116e-12, abs=1e-15)
+    assert found["error"] == pytest.approx(found["pins"] + found["replica_skew"] + found["buffer_skew"], abs=1e-15)
+
+
+def test_event_sign_follows_a_late_line():
+    early = detectorbench.event(edges(line=2.45e-9), edges(line=2.45e-9)["clks"][0])
+    late = detectorbench.event(edges(line=2.50e-9), edges(line=2.50e-9)["clks"][0])
+    assert late["error"] - early["error"] == pytest.approx(50e-12, abs=1e-15)
+    assert late["pins"] - early["pins"] == pytest.approx(50e-12, abs=1e-15)
+
+
+def test_event_rejects_a_tap_edge_far_from_the_clock():
+    rises = edges(line=1.6e-9)
+    with pytest.raises(DetectorBenchError, match="not the edge"):
+        detectorbench.event(rises, rises["clks"][0])
+
+
+def test_event_rejects_a_missing_clk_rep_edge():
+    rises = edges()
+    rises["clk_rep"] = np.array([rises["clks"][0] + 10e-12])
+    with pytest.raises(DetectorBenchError, match="clk_rep"):
+        detectorbench.event(rises, rises["clks"][0])
+
+
+def trapezoids(time, rises, width=PERIOD / 2, edge=20e-12):
+    volts = np.zeros_like(time)
+    for rise in rises:
+        volts += VDD * (np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - width) / edge + 0.5, 0, 1))
+    return volts
+
+
+def record(bits, errors):
+    """A PROBES record with one sampled edge every four periods and q8 set after each."""
+    time = np.arange(0, (4 * len(bits) + 6) * PERIOD, 2e-12)
+    columns = {name: [] for name in detectorbench.PROBES[:-1]}
+    clocks = []
+    for number, error in enumerate(errors):
+        rises = edges(launch=4e-9 + 4 * number * PERIOD, interval=2.45e-9 - error)
+        for name in columns:
+            columns[name] += list(rises[name][1:2] if name in ("ref", "tap0", "tap8", "tapb8") else rises[name])
+        columns["ref"].append(rises["ref"][2])
+        clocks.append(rises["clks"][0])
+    values = [trapezoids(time, columns[name]) for name in detectorbench.PROBES[:-1]]
+    q = np.full_like(time, 0.0)
+    for clock, bit in zip(clocks, bits):
+        q[time >= clock + 0.1e-9] = VDD * bit
+    return time, np.column_stack(values + [q])
+
+
+def test_events_read_decisions_and_the_one_before():
+    time, values = record([1, 0, 0], [-8e-12, 3e-12, 12e-12])
+    found = detectorbench.events(time, values, VDD)
+    assert [entry["decision"] for entry in found] == [1, 0, 0]
+    assert [entry["previous"] for entry in found] == [None, 1, 0]
+    assert [entry["error"] for entry in found] == pytest.approx([-8e-12, 3e-12, 12e-12], abs=0.1e-12)
+
+
+def test_events_reject_an_unresolved_output():
+    time, values = record([1, 0], [-8e-12, 3e-12])
+    values[time > 15e-9, -1] = VDD / 2
+    with pytest.raises(DetectorBenchError, match="unresolved"):
+        detectorbench.events(time, values, VDD)
+
+
+def test_events_reject_a_missing_probe():
+    time, values = record([1, 0], [-8e-12, 3e-12])
+    with pytest.raises(DetectorBenchError, match="probes"):
+        detectorbench.events(time, values[:, :-1], VDD)
+
+
+def test_events_reject_a_flat_tap():
+    time, values = record([1, 0], [-8e-12, 3e-12])
+    values[:, detectorbench.PROBES.index("tap8")] = 0.0
+    with pytest.raises(DetectorBenchError, match="tap8"):
+        detectorbench.events(time, values, VDD)
+
+
+def checked(pairs, replica=-3e-12, buffer=1e-12):
+    return [{"error": error, "decision": bit, "previous": 1, "pins": error - replica - buffer,
+             "replica_skew": replica, "buffer_skew": buffer, "clks_skew": 120e-12, "delay": 2.45e-9,
+             "interval": 2.45e-9 - error} for error, bit in pairs]
+
+
+def test_search_starts_at_the_guess_and_doubles_away_from_one_side():
+    assert detectorbench.next_error([], 4e-12, step=2e-12) == 4e-12
+    ones = checked([(4e-12, 1)])
+    assert detectorbench.next_error(ones, 4e-12, step=2e-12) == pytest.approx(6e-12)
+    ones = checked([(4e-12, 1), (6e-12, 1)])
+    assert detectorbench.next_error(ones, 4e-12, step=2e-12) == pytest.approx(10e-12)
+    zeros = checked([(4e-12, 0)])
+    assert detectorbench.next_error(zeros, 4e-12, step=2e-12) == pytest.approx(2e-12)
+
+
+def test_search_bisects_then_stops_at_the_resolution():
+    tests = checked([(4e-12, 1), (6e-12, 0)])
+    assert detectorbench.next_error(tests, 4e-12, resolution=1e-12) == pytest.approx(5e-12)
+    tests = checked([(4e-12, 1), (6e-12, 0), (5e-12, 0)])
+    assert detectorbench.next_error(tests, 4e-12, resolution=1e-12) is None
+
+
+def test_summary_gives_the_zero_and_parts_that_add_up():
+    tests = checked([(4e-12, 1), (6e-12, 0), (5e-12, 0), (-2e-12, 1)])
+    zero = detectorbench.summary(tests)
+    assert zero["zero"] == pytest.approx(4.5e-12)
+    assert zero["width"] == pytest.approx(1e-12)
+    assert zero["replica_skew"] == pytest.approx(-3e-12)
+    assert zero["offset"] == pytest.approx(6.5e-12)
+    assert zero["offset"] + zero["replica_skew"] + zero["buffer_skew"] == pytest.approx(zero["zero"])
+
+
+def test_summary_rejects_decisions_that_change_twice():
+    tests = checked([(4e-12, 0), (6e-12, 1)])
+    with pytest.raises(DetectorBenchError, match="change once"):
+        detectorbench.summary(tests)
+
+
+def test_summary_rejects_a_one_sided_search():
+    with pytest.raises(DetectorBenchError, match="no decision change"):
+        detectorbench.summary(checked([(4e-12, 1), (6e-12, 1)]))
+
+
+def test_reference_edges_follow_each_retime():
+    reference = detectorbench.Reference(first=1e-9, period=2.5e-9)
+    assert reference.edge(3) == pytest.approx(8.5e-9)
+    reference.retime(3, 2.4e-9)
+    assert reference.edge(3) == pytest.approx(8.5e-9)
+    assert reference.edge(5) == pytest.approx(13.3e-9)
+    reference.retime(5, 2.6e-9)
+    assert reference.edge(4) == pytest.approx(10.9e-9)
+    assert reference.edge(7) == pytest.approx(18.5e-9)
+    assert reference.index_before(13.4e-9) == 5
+    with pytest.raises(DetectorBenchError):
+        reference.index_before(0.5e-9)
+
+
+def test_code_for_picks_the_code_nearest_the_period():
+    table = {0: {"codes": [0, 16, 48], "delay": [2.7e-9, 2.6e-9, 2.4e-9]}}
+    code, delay = detectorbench.code_for(table, period=2.5e-9)
+    assert code == 32
+    assert delay == pytest.approx(2.5e-9)
+
+
+def test_code_for_rejects_a_missing_band_or_an_unreachable_period():
+    with pytest.raises(DetectorBenchError, match="no band"):
+        detectorbench.code_for({1: {"codes": [0, 16], "delay": [2.7e-9, 2.6e-9]}})
+    with pytest.raises(DetectorBenchError, match="does not reach"):
+        detectorbench.code_for({0: {"codes": [0, 16], "delay": [2.7e-9, 2.6e-9]}}, period=2.5e-9)
+    with pytest.raises(DetectorBenchError, match="do not pair"):
+        detectorbench.code_for({0: {"codes": [0, 16], "delay": [2.7e-9]}})
+
+
+def test_top_instances_keep_the_detector_and_drop_the_outputs():
+    kept = detectorbench.top_instances(detectorbench.TOP.read_text())
+    names = [line.split()[0] for line in kept]
+    assert "xs8" in names and "xline" in names and "xtbc" in names
+    assert not {"xint_strobe", "xint_clk", "xsel", "xob_clk"} & set(names)
+    assert all(" vss " not in f" {line} " for line in kept)
+    sampler = next(line for line in kept if line.startswith("xs8 "))
+    assert sampler.split()[1:8] == ["vdd", "0", "tapb8", "vref", "clks", "q8", "qb8"]
+
+
+def test_top_instances_fail_without_the_sampler():
+    text = detectorbench.TOP.read_text()
+    with pytest.raises(DetectorBenchError, match="xs8"):
+        detectorbench.top_instances(text.replace("\nxs8 ", "\n* xs8 "))
+    with pytest.raises(DetectorBenchError, match="no whole betdll"):
+        detectorbench.top_instances(text.replace(".ends betdll", ""))
+
+
+NETLIST = """.subckt dline vdd vss line_in clk_in tap0 clk_rep
+X0 xrl_mid line_in xrl_vp vdd sg13_lv_pmos w=2.5u l=0.13u
+X1 xs1_mid tap0 xs1_vp vdd sg13_lv_pmos w=2.5u l=0.13u
+X2 xrc_vn nbias vss vss sg13_lv_nmos w=4u l=0.5u
+X3 tap0 0 cap_cmim w=1u l=1u
+.ends dline
+.subckt sampler vdd vss d vref clk q qb
+xtd sx di tail vss sg13_lv_nmos w=1u l=0.13u
+xinner a b c inner
+.ends sampler
+.subckt inner a b c
+xn a b c c sg13_lv_nmos w=1u l=0.13u
+.ends inner
+"""
+TOP_TEXT = """.subckt betdll vdd vss
+xline vdd vss line_in clk_in tap0 clk_rep dline
+xs8 vdd vss tapb8 vref clks q8 qb8 sampler
+.ends betdll
+"""
+
+
+def test_devices_walk_the_hierarchy_and_find_the_replica_stages():
+    line = detectorbench.devices(NETLIST, TOP_TEXT, "xline")
+    assert line == ["@n.xline.x0.nsg13_lv_pmos", "@n.xline.x1.nsg13_lv_pmos", "@n.xline.x2.nsg13_lv_nmos"]
+    assert detectorbench.replica_devices(NETLIST, line) == ["@n.xline.x0.nsg13_lv_pmos", "@n.xline.x2.nsg13_lv_nmos"]
+    assert detectorbench.devices(NETLIST, TOP_TEXT, "xs8") == ["@n.xs8.xtd.nsg13_lv_nmos", "@n.xs8.xinner.xn.nsg13_lv_nmos"]
+    with pytest.raises(DetectorBenchError, match="no instance"):
+        detectorbench.devices(NETLIST, TOP_TEXT, "xs7")
+
+
+def test_mismatch_check_fails_a_sample_whose_devices_do_not_move():
+    shifts = {"replica": np.array([1e-3, -2e-3]), "sampler": np.zeros(3)}
+    figures, notes, failures = detectorbench.mismatch_check(shifts, np.array([1e-3, 0.0]), statistical=True)
+    assert failures == ["mismatch does not reach the sampler devices"]
+    assert figures["vt_replica_rms_mv"] == pytest.approx(np.sqrt(2.5))
+    assert figures["vt_replica_mean_mv"] == pytest.approx(-0.5)
+    assert figures["line_devices_mismatched"] == 1
+    assert any("only 1 of the line's 2" in note for note in notes)
+
+
+def test_mismatch_check_says_when_the_line_gets_none():
+    shifts = {"replica": np.array([1e-3])}
+    _, notes, failures = detectorbench.mismatch_check(shifts, np.zeros(4), statistical=True)
+    assert not failures
+    assert any("receive no mismatch" in note for note in notes)
+
+
+def test_ledger_fails_two_seeds_with_the_same_devices(tmp_path):
+    assert detectorbench.ledger_check(tmp_path, "1", np.array([1e-3, 2e-3])) is None
+    assert detectorbench.ledger_check(tmp_path, "2", np.array([3e-3, 2e-3])) is None
+    assert detectorbench.ledger_check(tmp_path, "1", np.array([1e-3, 2e-3])) is None
+    assert detectorbench.ledger_check(tmp_path, "3", np.array([1e-3, 2e-3])) == "seed 3 drew the same devices as seed1"
