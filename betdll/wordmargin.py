@@ -75,16 +75,29 @@ def word_margin(points):
 # the top's samplers
 
 def sampler_pins(top_text, bits=WORD_BITS):
-    """Data and clock nets of the sampler that drives each word bit q<i>."""
+    """Data and clock nets of the sampler that drives each word bit q<i>.
+
+    A bit taken from a sampler's complement output samples an inverted tap; its data net is then
+    the inverter's input, the buffered tap, so the margin leaves out the inverter's delay.
+    """
     _, body = interpbench.subckt(top_text, "betdll")
+    drivers = {}
+    for line in body:
+        fields = line.split()
+        if len(fields) > 5 and fields[5].startswith("sg13_lv_pmos"):
+            drivers[fields[1]] = fields[2]
     pins = {}
     for line in body:
         fields = line.split()
         if fields[-1] != "sampler":
             continue
-        data, _, clock, output = fields[3:7]
+        data, _, clock, output, complement = fields[3:8]
         if output.startswith("q") and output[1:].isdigit():
             pins[int(output[1:])] = (data, clock)
+        elif complement.startswith("q") and complement[1:].isdigit():
+            if data not in drivers:
+                raise WordMarginError(f"no inverter drives {data}, the pin of q{complement[1:]}")
+            pins[int(complement[1:])] = (drivers[data], clock)
     missing = [bit for bit in bits if bit not in pins]
     if missing:
         raise WordMarginError(f"no sampler drives q{', q'.join(map(str, missing))}")
