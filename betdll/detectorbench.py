@@ -52,7 +52,8 @@ PINS_GUESS = 3.4e-12
 DRIFT_FOLLOW = 0.6
 SEARCH_STEP = 1.5e-12
 RESOLUTION = 1.5e-12
-MAX_TESTS = 10
+# a sample at slow needed 11 tests for a zero of 57 ps
+MAX_TESTS = 16
 TIMEOUT = 1800
 MARKER = "detector-bench-mark"
 
@@ -424,7 +425,6 @@ def summary(tests):
         raise DetectorBenchError("no decision change among the tests")
     below = next(test for test in tests if test["decision"] == 1 and test["error"] == low)
     above = next(test for test in tests if test["decision"] == 0 and test["error"] == high)
-    pair = (below, above)
 
     def mean(name):
         return 0.5 * (below[name] + above[name])
@@ -438,7 +438,6 @@ def summary(tests):
         "clks_skew": mean("clks_skew"),
         "delay": mean("delay"),
         "interval": mean("interval"),
-        "previous": [test["previous"] for test in pair],
     }
 
 

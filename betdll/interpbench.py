@@ -268,30 +268,29 @@ def klu_run(text, run_dir, name):
             raise
 
 
-SOLVER = {"klu": True}
+def timestep_stop(run_dir, name):
+    """True when a run's log shows that ngspice stopped on 'Timestep too small'."""
+    log_path = Path(run_dir) / f"{name}.log"
+    return log_path.exists() and "Timestep too small" in log_path.read_text()
 
 
 def run_deck(text, run_dir, name):
-    """A deck with KLU, and once more with the default solver if KLU stops the transient.
+    """A deck on KLU, and once more on the default solver if KLU stops it with 'Timestep too small'.
 
-    KLU halves the top's CPU time, but on some decks of the top it ends the transient with
-    'Timestep too small' (at 11.9 ns in the tt search) where the default solver runs through.
-    After one such stop the rest of the bench keeps to the default solver, so that no long run
-    fails late.
+    KLU halves the top's CPU time, but each solver fails some decks of the top that the other runs
+    through, mostly at the operating point: at tt KLU stopped the search at 11.9 ns and failed the
+    operating point of the INL and check runs, where the default solver's gmin and source stepping
+    failed the margin run at 533 MHz (code 130). So every deck tries KLU first, and only a deck that
+    both solvers stop fails.
     """
-    plain = text.replace(KLU_OPTION, PLAIN_OPTION)
-    if not SOLVER["klu"]:
-        spice.run(plain, run_dir, name, timeout=4 * 3600)
-        return
     try:
         klu_run(text, run_dir, name)
+        return
     except spice.SimulationError:
-        log_path = Path(run_dir) / f"{name}.log"
-        if not log_path.exists() or "Timestep too small" not in log_path.read_text():
+        if not timestep_stop(run_dir, name):
             raise
-        print(f"# {name}: KLU stopped the transient, this and every later run with the default solver")
-        SOLVER["klu"] = False
-        spice.run(plain, run_dir, name, timeout=4 * 3600)
+    print(f"# {name}: KLU stopped the run, this run once more on the default solver")
+    spice.run(text.replace(KLU_OPTION, PLAIN_OPTION), run_dir, name, timeout=4 * 3600)
 
 
 def simulate(text, run_dir, name, probes):

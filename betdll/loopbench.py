@@ -155,13 +155,21 @@ def preset_point(table, period, step=PHASE_STEP):
 
 
 def detector_resolution(detector):
-    """Error beyond which a vote is judged: the detector's offset plus its hysteresis."""
+    """Error beyond which a vote is judged: the detector's offset plus its hysteresis, plus half its bracket.
+
+    The sampler bench finds each decision point as the middle of a bracket (detector["resolution"]
+    wide), so the point itself is known only to half a bracket either way. A vote on an error inside
+    that band can be of either sign without the sampler being wrong.
+    """
     offset = detector.get("offset")
     hysteresis = detector.get("hysteresis")
-    for name, value in (("offset", offset), ("hysteresis", hysteresis)):
+    bracket = detector.get("resolution")
+    for name, value in (("offset", offset), ("hysteresis", hysteresis), ("resolution", bracket)):
         if value is None or not np.isfinite(value):
             raise spice.SimulationError(f"sampler bench gave no {name}")
-    return abs(offset) + abs(hysteresis)
+    if bracket <= 0:
+        raise spice.SimulationError(f"sampler bench gave a bracket of {bracket!r}")
+    return abs(offset) + abs(hysteresis) + bracket / 2
 
 
 # preset voltages
@@ -530,6 +538,8 @@ def transistor_run(run_dir, head, netlist, vdd, period, band, code, cycles, hold
     out, trace = transistor_figures(run_dir, vdd, period, hold, resolution, window)
     out["transistor_preset_code"] = code
     out["preset_error_ps"] = (preset_delay - period) * 1e12
+    # the line table's delay at that code against the top's own: the model's line offset
+    out["table_offset_at_preset_ps"] = (delays[code] - preset_delay) * 1e12
     out["cycles"] = cycles
     out["transistor_cpu_s"] = cpu
     out["transistor_cpu_s_per_cycle"] = cpu / cycles
@@ -552,14 +562,14 @@ def transistor_checks(out):
 
 
 def model_settling(blocks, settle, period, band, code, cycles):
-    """Cycles the model takes to settle (R5's measure) from the transistor run's own start."""
+    """Cycles the model takes to settle (R5's measure) from a preset code, and its first phase error."""
     from betdll import model
 
     timing = blocks["timing"]
     params = model.params_for_corner(blocks["table"], blocks["detector"], timing["div_ratio"], settle,
                                      duty_error=timing["duty_error"], latency=timing["latency"])
     _, errors = model.phase_step_run(params, period, band, code, cycles)
-    return measure.settle_cycles(errors, 10e-12, WINDOW)
+    return measure.settle_cycles(errors, 10e-12, WINDOW), float(errors[0])
 
 
 def run(corner, run_dir, whole=False):
@@ -608,9 +618,12 @@ def run(corner, run_dir, whole=False):
         return out, trace
     try:
         transistor_settle = measure.settle_cycles(errors, 10e-12, WINDOW)
-        model_settle = model_settling(blocks, blocks["settle_updates"], period, band, figures["transistor_preset_code"], len(errors))
+        # each side takes a 50 ps step on its own line: the transistors from the code that gives
+        # D = T + 50 ps on the assembled top, the model from the code that gives it on its table
+        model_settle, model_start = model_settling(blocks, blocks["settle_updates"], period, band, code, len(errors))
         out["transistor_settle_cycles"] = transistor_settle
         out["model_settle_cycles"] = model_settle
+        out["model_start_error_ps"] = model_start * 1e12
         out["model_settle_error_pct"] = measure.settle_error_pct(model_settle, max(transistor_settle, 1))
     except measure.MeasureError as error:
         print(f"# settling comparison not made: {error}")

@@ -141,7 +141,7 @@ def measure_blocks(run_dir, head, netlist, vdd):
     """Line table, settling, detector and divider of the corner, one ngspice run after another."""
     from betdll import linebench, samplerbench
 
-    detector = samplerbench.detector(run_dir / "sampler", head, netlist, vdd, samplerbench.MODEL_RESOLUTION)
+    detector = samplerbench.detector(run_dir / "sampler", head, netlist, vdd, samplerbench.RESOLUTION)
     line_table = {band: linebench.characterise(run_dir / "line", head, netlist, vdd, LINE_PERIOD, band)
                   for band in linebench.BANDS}
     settle = linebench.settle_updates(run_dir / "settle", head, netlist, vdd)

@@ -21,7 +21,6 @@ BIAS_CURRENT = 150e-6
 SPAN = 150e-12
 POINTS = 7
 RESOLUTION = 1e-12
-MODEL_RESOLUTION = 5e-12
 MAX_RUNS = 8
 
 
@@ -268,7 +267,10 @@ def detector(run_dir, head, netlist, vdd, resolution=RESOLUTION):
         raise DetectorError(f"decision point not within {resolution * 1e12:.1f} ps after {MAX_RUNS} runs")
 
     after = {previous: 0.5 * (low[1] + high[1]) for previous, (low, high) in brackets.items()}
-    return summary(after[1], after[0], sign)
+    figures = summary(after[1], after[0], sign)
+    # each decision point is the middle of a bracket no wider than this
+    figures["resolution"] = resolution
+    return figures
 
 
 def summary(after_one, after_zero, sign):

@@ -55,7 +55,7 @@ Each stage is one starved inverter and a plain output inverter. Three capacitors
 Start-up and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Reset leaves band 0 and code 255 (minimum delay). After 16 updates band search sets code 16 in band 0, waits 24 updates for the line to settle, and takes 16 samples. The band is accepted when at least 12 show (q1, q2, q5, q8) = (0, 0, 1, 0), which holds only for T < D < 1.5T. Otherwise the next band is tried. If no band passes, band 3 is tried once more at code 0, and then band_err is raised and the code returns to 255. The loop closes at k = 2 from the accepted code. Lock is declared when a carry and a borrow have both occurred within 32 updates, and k becomes 5.
+Reset leaves band 0 and code 255 (minimum delay). After 16 updates band search sets code 16 in band 0, waits 24 updates for the line to settle, and takes 16 samples. The band is accepted when at least 12 show (q1, q2, q5, q8) = (0, 0, 1, 0), which holds only for T < D < 1.5T. Otherwise the next band is tried. If no band passes, band 3 is tried once more at code 0, and then band_err is raised and the code returns to 255. The loop closes at k = 2 from the accepted code. When a carry and a borrow have both occurred within 32 updates, the next 16 samples of the false-lock word form a block at k = 2. A block without a miss declares lock and k becomes 5, a block with 8 or more misses raises harmonic and restarts band search, and any other block declares nothing. The third harmonic or rail restart without a declared lock raises band_err.
 
 In lock, a balance beyond ±64 over 256 votes sets the sticky loss-of-lock flag and returns to k = 2, after which the stored overflows cancel in one update and both counters and the lock history are cleared. In every closed-loop state 64 updates at a code rail with votes pushing outward set loss of lock and restart band search. The false-lock check samples (q2, q6) and (q3, q5), which must read (0, 1) together (0.8T < D < 1.33T), and a failure in 8 of 16 samples sets harmonic and restarts band search. The monitor reports the balance over 1024 votes and the carries and borrows over 2^14 updates, and sets dither_excess above the LIMITS dither limit. Loss of reference is a watchdog on the 100 MHz register clock, and a returning reference restarts the sequencer from reset.
 
@@ -188,16 +188,40 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
      -
      -
      - logic bench
-   * - loop rows
+   * - lock_typical, lock_every_corner
+     - 1 min
+     - 1
+     - 1
+     - 1
+     - loop bench, top (transistor run of 500 cycles and behavioural settling run)
+   * - static_phase_error
+     - 25 ps max
+     - 6.80 ps
+     - 10.87 ps
+     - 2.74 ps
+     - loop bench, top, last 256 cycles
+   * - strobe_dj
+     - 15 ps max
+     - 9.71 ps
+     - 5.89 ps
+     - 14.84 ps
+     - loop bench, top, last 256 cycles
+   * - analog_power
+     - 6 mW max, tt
+     - 3.86 mW
      -
      -
-     -
-     -
-     - loop bench, top; pending (64-cycle transistor run)
+     - loop bench, top, last 256 cycles
+   * - model_agreement
+     - 20% max
+     - 8.9%
+     - 12.1%
+     - 81.6%
+     - loop bench, model against top; pending
 
 The interpolator's INL row holds at slow only, and the fast figure is given for reference. The model bench's wander run uses a sampler noise of 0.5 ps rms and a reference jitter of 1 ps rms, both estimates. The logic bench ran its twelve cases of the specification and its ten cases of the review with no failure and no miss.
 
-In the same run the loop bench's behavioural settling run locked in 330, 370 and 330 ns at tt, slow and fast, and its 64-cycle transistor run judged the divider, votes and corrections right at every corner (transistor_checks = 1). Over the transistor run's last 32 cycles, while the strobe still walks to its position, the static error was 36.7, 45.9 and 38.3 ps and the analog power 3.90, 3.69 and 4.40 mW. These figures are not the rows' figures, which need 256 cycles in lock.
+In the same run the loop bench's behavioural settling run locked in 490, 520 and 490 ns at tt, slow and fast, and its transistor run declared lock at 445, 525 and 475 ns and held it to the end of its 500 cycles, with every judged vote and correction of the right sign (Block figures, Loop).
 
 Block figures
 -------------
@@ -492,11 +516,59 @@ Every path between the two clocks is bounded in the SDC by a maximum delay of on
 Loop
 ----
 
-The loop bench runs the specification's two-run form at each corner (README, Loop run time). Its settling run takes the line, detector and divider from the corner's committed model parameters, and its transistor run is 64 cycles from D = T + 50 ps, so it shows the signs of votes and corrections (transistor_checks) but not 256 cycles in lock. The loop rows therefore stand pending, and the short run's own figures are named run_NAME_last32. ``make loop`` plots the code, gear and phase error of its transistor run (doc/lock_transient.png, made at tt on this release's circuits and extracted line, outside signoff, with the same figures as the CI run at tt). The code is loaded from 255 to the preset code 16 at 26 ns, the gear stays at k = 2 over the 64 cycles, and the phase error falls from about 50 to 30 ps, so the plot shows the start of the walk to lock and not lock itself.
+The loop bench runs the specification's two-run form at each corner (README, Loop run time). Its settling run takes the line, detector and divider from the corner's committed model parameters. Its transistor run goes 500 cycles from D = T + 50 ps on the assembled top, through gear 2^2, a clean false-lock block and the shift to 2^5, and the rows' figures come from its last 256 cycles when its lock has held that long with every judged vote and correction of the right sign. doc/lock_transient.png shows that run at tt (outside signoff, this release's circuits and extracted line): the code is loaded from 255 to the preset code 16, walks up to 20 at gear 2^2, lock is declared at 445 ns after the clean block, and the phase error dithers between about 3 and 13 ps to the end.
 
-With the 64-cycle transistor run, the loop bench at tt outside signoff locked its settling run at 330 ns and judged 15 of 15 votes and 3 of 3 corrections right from code 16 (D = T + 54 ps), in 25 minutes of one core. An earlier 192-cycle form of the bench ran at tt outside signoff on this release's top with an earlier retiming (and without klu): the settling run locked at 330 ns and held 600 cycles; the transistor run from code 15 (D = T + 63 ps) reached gear 2^5 at 325 ns, judged 42 votes with none of the wrong sign and 7 corrections with one of the wrong sign (the load of the preset, which the bench then counted as a step), showed no divider error and no d_cosim time-reversal message, and over its last 64 cycles gave a static error of 9.6 ps, strobe jitter of 9.5 ps peak to peak, a rising quarter error of 11.4 ps, a falling quarter error of 219 ps, a strobe duty of 51.3% and an analog power of 3.69 mW (run_NAME_last64 figures, not the rows). Its transistor run cost 8.3 s of CPU a cycle.
+.. list-table:: Transistor loop at 400 MHz, 500-cycle runs of the loop bench's deck outside signoff (extracted line, figures over the last 256 cycles, votes judged by this release's bench)
+   :header-rows: 1
 
-In the clean-clone CI run of this release the transistor run started at band 0, code 16, band 1, code 34 and band 0, code 17 (D = T + 54, 52 and 56 ps on the top) at tt, slow and fast, and judged 15 votes with no sign error and 3 of 3 corrections right at each corner, at 7.9, 7.6 and 9.3 s of CPU a cycle beside the other benches.
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - lock declared
+     - 445 ns
+     - 525 ns
+     - 475 ns
+   * - votes judged beyond
+     - 3.47 ps
+     - 5.04 ps
+     - 2.30 ps
+   * - judged votes of the wrong sign
+     - 0 of 79
+     - 0 of 78
+     - 0 of 112
+   * - judged corrections of the wrong sign
+     - 0 of 5
+     - 0 of 7
+     - 0 of 7
+   * - static phase error
+     - 6.8 ps
+     - 10.9 ps
+     - 2.7 ps
+   * - strobe jitter, peak to peak
+     - 9.7 ps
+     - 5.9 ps
+     - 14.8 ps
+   * - rising quarter error
+     - 12.4 ps
+     - 26.0 ps
+     - 2.7 ps
+   * - falling quarter error
+     - 222.9 ps
+     - 123.7 ps
+     - 166.5 ps
+   * - strobe duty
+     - 51.4%
+     - 57.3%
+     - 50.6%
+   * - analog power
+     - 3.86 mW
+     - 3.67 mW
+     - 4.35 mW
+
+A vote is judged where the error at the sampler's pins lies beyond the detector's offset plus hysteresis plus half the 1 ps bracket of its search. An earlier judge took a detector measured to 5 ps and counted 2 votes at slow and 4 votes and a correction at fast as wrong, all inside the sampler bench's own band (failure note "Loop at slow and fast: votes judged against a detector measured to 5 ps"). With the behavioural settling runs locked at 490, 520 and 490 ns, loop.locked is 1 at every corner in these runs.
+
+Model agreement compares the cycles that the z-domain model and the transistors take to settle a 50 ps step (the review's R5 measure, within 10 ps of the mean of the last 256 cycles for good), each from the code that gives D = T + 50 ps on its own line. On the runs above the model took 86, 94 and 82 cycles and the transistors 79, 107 and 445 at tt, slow and fast: 8.9%, 12.1% and 81.6% against the 20% row. At fast the transistor line's delay repeats a pattern of 8.4 ps peak to peak every four cycles, the update clock's period (5.2 ps at tt, 2.3 ps at slow); with the dither between codes 22 and 23 its lowest cycles stay 10.4 ps below the mean until cycle 445. The pattern coincides with the samplers' clock, which fires on every fourth reference edge and draws about 2 mA more from the bench's supply in that cycle (a further dip of about 3 mV at fast); that this is its cause is not yet confirmed. The model has no such pattern, so the row stays pending. The model's line table also reads 37 to 45 ps longer than the top at the top's preset code, because the table is not yet read settled (design review E13); the bench prints that offset as table_offset_at_preset_ps.
 
 These are the jitter of noiseless runs, deterministic only. Random jitter and phase noise are not estimated yet.
 

@@ -194,17 +194,17 @@ The release with the drawn line was read at review as a designer would read it: 
      - No transistor run had held lock at any corner. At tt the loop reached k = 5 at code 14 in band 0, and the false-lock check then read a harmonic at D = T, because about 40 ps of high time is lost a stage at the low end of band 0 and tap5's pulse no longer covers the sampling edge.
      - blocking
      - Hold the line's duty so that the lock word keeps its margin at the worst band, code and corner, and run the transistor loop from D = T + 50 ps through k = 2, the shift and 256 cycles in lock at every corner, logging every q bit.
-     - Not covered. The line bench now prints the high time lost from tap0 to tap8 (line.duty_loss_ps) at 400 and 533 MHz in every band's capture range; the duty is not balanced after three recorded attempts (capacitance on the n switch node, a higher output threshold, a half-width p starver; failure note "Line duty: one threshold cannot balance every band and corner"), so row line_duty stays pending with its figures. On this release's top the settled D = T at tt and 400 MHz in band 0 lies at code 21, where q5 keeps 99.9 ps at the sampler pins (word-margin bench, outside signoff). Rows lock_typical and lock_every_corner stay pending.
+     - The transistor run of the loop bench now goes from D = T + 50 ps through gear 2^2, a clean false-lock block, the shift and 500 cycles in all at every corner, with the whole word in its update log. Outside signoff on this release it held lock at tt, slow and fast (README, Loop run time). The word log showed the cause of the harmonic restart at tt: q5 read 0 with tapb5 falling 104.5 ps after clks at the pins, because the sampler holds a falling tap as high only when it falls about 100 ps after the clock (failure note "Loop at tt: q5 read low on a tap that fell 104 ps after the clock"). q5 and q6 now sample the inverted tap. The line duty itself is still unbalanced (row line_duty).
    * - E2
      - A clean-clone CI took 108 of its 120 minutes, because benches started several ngspice processes inside a run that signoff gives one core, the loop benches spent about an hour in block measurements, the logic bench measured all three corners, and the swapped-inputs fault reran the model bench at every corner.
      - blocking
      - One ngspice process at a time in each bench run, short block measurements, a committed parameter file for the logic bench with project rows that hold the model bench's own measurement to it, and each bench's CPU seconds printed.
-     - Every bench runs one ngspice at a time. The logic, loop and interpolator benches read the committed files of tests/cases/model-params (unit test on their hash), which the model bench's drift rows params_drift_codes and params_drift_ps hold to its own measurement in the same run, so the loop bench measures only the DAC's settling itself, and its transistor run is the specification's short one (64 cycles). The faults of CI run short checks of their own at tt (the swapped-inputs fault measures the patched detector and runs the model's lock sweep on the committed line, divider and settling; the band-bit fault runs one line transient in band 1); the model bench's rerun at every corner and the line's spread over every band run only with --release. The README gives the CPU of each bench and the wall time of the clean-clone run. The loop deck's cost with eight runs at once was not measured on its own.
+     - Every bench runs one ngspice at a time. The logic, loop and interpolator benches read the committed files of tests/cases/model-params (unit test on their hash), which the model bench's drift rows params_drift_codes and params_drift_ps hold to its own measurement in the same run, so the loop bench measures only the DAC's settling itself besides its transistor run of 500 cycles. The faults of CI run short checks of their own at tt (the swapped-inputs fault measures the patched detector and runs the model's lock sweep on the committed line, divider and settling; the band-bit fault runs one line transient in band 1); the model bench's rerun at every corner and the line's spread over every band run only with --release. The README gives the CPU of each bench and the wall time of the clean-clone run. The loop deck's cost with eight runs at once was not measured on its own.
    * - E3
      - The transistor loop cost 7.7 s of CPU a cycle at T/200 on a loaded machine, while ngspice's truncation factor was lowered to 1 for the XSPICE devices.
      - major
      - xtrtol = 7 at T/200 in every loop run, and no coarser step for any figure.
-     - The loop deck sets ``.option xtrtol=7`` at T/200 (unit test on the deck).
+     - The loop deck sets ``.option xtrtol=7`` at T/200 (unit test on the deck), and the loop and preset decks run on KLU with a retry on the default solver (unit tests of the retry).
    * - E4
      - The tt loop run printed three Icarus time-reversal messages, each on an update whose code changed, because d_cosim's output delay of 1 ps was shorter than the retaken time step.
      - major
@@ -214,7 +214,7 @@ The release with the drawn line was read at review as a designer would read it: 
      - At slow 5 of 47 judged votes and 1 of 7 corrections had the wrong sign, and 1 of 7 corrections at fast, because each vote was judged on tap8 - tap0 - T while the sampler compares the buffered tap8 with the buffered clk_rep.
      - major
      - Judge each vote on the crossing times at the sampler's own inputs, and find the cause of any vote still wrong.
-     - The loop bench saves tapb8 and clks and judges each vote and correction on tapb8 - clks for the edge that the vote sampled (unit tests on a known answer, both signs, swapped inputs and a missing edge). The figure for the CI runs is in the README.
+     - The loop bench saves tapb8 and clks and judges each vote and correction on tapb8 - clks for the edge that the vote sampled (unit tests on a known answer, both signs, swapped inputs and a missing edge). The votes still wrong at slow and fast in the 500-cycle runs (2 of 81 at slow, 4 of 124 and a correction at fast) were explained: the judge took the detector from parameter files that the model bench had measured to a 5 ps bracket, and every wrong vote lay inside the sampler bench's own 1 ps band (zero at +4.05 ps at slow, +1.80 ps at fast). The model bench now measures the detector to 1 ps, the files record the bracket, and a vote is judged beyond the offset plus hysteresis plus half the bracket (unit tests); judged so, the same runs have no wrong vote or correction at any corner (failure note "Loop at slow and fast: votes judged against a detector measured to 5 ps"). The sampler's decisions themselves were right.
    * - E6
      - Lock was declared on q8's carries and borrows alone, so a release at D = 2T reported lock for 16 updates before the false-lock check acted, and a loop held at a false point restarted band search without end.
      - blocking
@@ -254,12 +254,12 @@ The release with the drawn line was read at review as a designer would read it: 
      - The model's line table was read three updates after each code change with 26 to 83 ps of drift left, and the logic bench ran with settle_updates = 0.
      - major
      - Read the table settled, fit the model's lag to the DAC bench's step response, and use each corner's settle_updates in the logic bench.
-     - The logic bench now takes each corner's settle_updates from the committed parameter file. The settled table and the fitted lag are not covered yet.
+     - The logic bench now takes each corner's settle_updates from the committed parameter file. The settled table and the fitted lag are not covered yet: at the top's preset code the table still reads 37 to 45 ps longer than the top (the loop bench prints table_offset_at_preset_ps). model_agreement now starts the model from the code that gives D = T + 50 ps on its own table, as the transistors start on the top; it gave 8.9%, 12.1% and 81.6% at tt, slow and fast on the 500-cycle runs, the fast miss from a 4-cycle pattern of 8.4 ps in the transistor line's delay that the model lacks (row pending).
    * - E14
      - The static error under mismatch was never simulated, though the replica stages and the sampler are estimated at about 16 ps (3 sigma) on top of 2 to 4 ps of systematic offset.
      - minor
      - A detector bench with 10 mismatch samples printing the detector's zero, a project row of 20 ps.
-     - Not covered yet.
+     - Detector bench (betdll.detectorbench) and row detector_zero: 10 mismatch samples at tt and slow, mean plus and minus 3 sigma within 20 ps. In a clean-clone CI run of this release's circuits the tt samples ran from -12.0 to +37.5 ps (|mean| + 3 s of 57.4 ps), and two slow samples found no bracket in 10 tests; with 16 tests all ten slow samples bracketed, from -19.2 to +60.2 ps, 89.8 ps of mean plus 3 s (signoff sim outside CI). The row is pending, and the device areas that set it are not yet changed.
    * - E15
      - Size comments were wrong or missing, and several told the design's history.
      - minor
@@ -297,7 +297,7 @@ Review of the plan for the repair
      - A transistor run through k = 2, the shift, a clean false-lock block and 256 cycles in lock needs about 450 cycles, 45 to 75 minutes a corner, so CI within 60 minutes is not reachable as planned.
      - major
      - Measure the final deck's cost with eight runs at once first, hold CI within 75 minutes, run the loop benches first and in parallel, and record the time.
-     - Partly: the clean-clone CI run of this release took 78 minutes on 8 cores (README), with the transistor loop in its 64-cycle form. The cost of the 450-cycle run with eight runs at once has not been measured, and the loop's repair is not done.
+     - Measured: the 500-cycle transistor run costs 6.8 to 8.3 CPU seconds a cycle with three or four runs at once, about an hour of one core a corner, so CI cannot hold 75 minutes with it (row ci_time). The README records the clean-clone time.
    * - Q4
      - A relative parameter drift of 3% is 75 ps of delay at 400 MHz and meaningless for offsets of a few ps, and a parameter file made before the line changes goes stale.
      - major

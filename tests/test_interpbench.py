@@ -638,33 +638,58 @@ def test_strobe_figures_of_an_ideal_interpolator():
 
 # runs, with ngspice replaced
 
-def test_run_deck_falls_back_to_the_default_solver(tmp_path, monkeypatch):
+def fake_solvers(tmp_path, monkeypatch, klu_stops, plain_stops):
+    """ngspice replaced: each solver stops the run with 'Timestep too small' or runs through."""
     decks = []
 
     def fake_run(text, run_dir, name, timeout=0):
         decks.append(text)
-        if "klu" in text:
-            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.2e-08\n")
+        stops = klu_stops if "klu" in text else plain_stops
+        if stops:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
             raise spice.SimulationError(f"{name}: 'Timestep too small' in log")
+        (tmp_path / f"{name}.log").write_text("")
         return ""
 
     monkeypatch.setattr(interpbench.spice, "run", fake_run)
-    monkeypatch.setitem(interpbench.SOLVER, "klu", True)
+    return decks
+
+
+def test_run_deck_falls_back_to_the_default_solver(tmp_path, monkeypatch):
+    decks = fake_solvers(tmp_path, monkeypatch, klu_stops=True, plain_stops=False)
     interpbench.run_deck(f"deck\n{interpbench.KLU_OPTION}\n.end\n", tmp_path, "d")
-    assert len(decks) == 2 and interpbench.PLAIN_OPTION + "\n" in decks[1] and "klu" not in decks[1]
+    assert len(decks) == 2 and interpbench.KLU_OPTION in decks[0]
+    assert interpbench.PLAIN_OPTION + "\n" in decks[1] and "klu" not in decks[1]
+
+
+def test_run_deck_tries_klu_on_every_deck(tmp_path, monkeypatch):
+    # a deck after one that KLU stopped is tried on KLU again, and one that KLU runs is not rerun
+    decks = fake_solvers(tmp_path, monkeypatch, klu_stops=True, plain_stops=False)
+    interpbench.run_deck(f"deck\n{interpbench.KLU_OPTION}\n.end\n", tmp_path, "d")
+    decks = fake_solvers(tmp_path, monkeypatch, klu_stops=False, plain_stops=True)
     interpbench.run_deck(f"deck\n{interpbench.KLU_OPTION}\n.end\n", tmp_path, "e")
-    assert len(decks) == 3 and "klu" not in decks[2]
+    assert len(decks) == 1 and interpbench.KLU_OPTION in decks[0]
+
+
+def test_run_deck_fails_when_both_solvers_stop(tmp_path, monkeypatch):
+    decks = fake_solvers(tmp_path, monkeypatch, klu_stops=True, plain_stops=True)
+    with pytest.raises(spice.SimulationError):
+        interpbench.run_deck(f"deck\n{interpbench.KLU_OPTION}\n.end\n", tmp_path, "d")
+    assert len(decks) == 2
 
 
 def test_run_deck_keeps_other_failures(tmp_path, monkeypatch):
+    decks = []
+
     def fake_run(text, run_dir, name, timeout=0):
+        decks.append(text)
         (tmp_path / f"{name}.log").write_text("Error: incomplete or empty netlist\n")
         raise spice.SimulationError(f"{name}: 'Error' in log")
 
     monkeypatch.setattr(interpbench.spice, "run", fake_run)
-    monkeypatch.setitem(interpbench.SOLVER, "klu", True)
     with pytest.raises(spice.SimulationError):
         interpbench.run_deck(f"deck\n{interpbench.KLU_OPTION}\n.end\n", tmp_path, "d")
+    assert len(decks) == 1
 
 
 def test_delay_run_reads_the_line_at_the_end(tmp_path, monkeypatch):

@@ -308,13 +308,24 @@ def test_interpolated_rejects_a_garbled_table():
 
 
 def test_detector_resolution_adds_magnitudes():
-    assert loopbench.detector_resolution({"offset": -3 * PS, "hysteresis": 2 * PS}) == pytest.approx(5 * PS)
-    assert loopbench.detector_resolution({"offset": 3 * PS, "hysteresis": -2 * PS}) == pytest.approx(5 * PS)
+    bracket = 1 * PS
+    assert loopbench.detector_resolution({"offset": -3 * PS, "hysteresis": 2 * PS, "resolution": bracket}) == \
+        pytest.approx(5.5 * PS)
+    assert loopbench.detector_resolution({"offset": 3 * PS, "hysteresis": -2 * PS, "resolution": bracket}) == \
+        pytest.approx(5.5 * PS)
+    # a bracket of 5 ps widens the band by 2.5 ps, not 5
+    assert loopbench.detector_resolution({"offset": 3 * PS, "hysteresis": 0.0, "resolution": 5 * PS}) == \
+        pytest.approx(5.5 * PS)
 
 
 def test_detector_resolution_fails_without_a_figure():
     with pytest.raises(spice.SimulationError):
         loopbench.detector_resolution({"offset": 3 * PS})
+    # a parameter file of a release before the bracket was recorded
+    with pytest.raises(spice.SimulationError):
+        loopbench.detector_resolution({"offset": 3 * PS, "hysteresis": 0.0})
+    with pytest.raises(spice.SimulationError):
+        loopbench.detector_resolution({"offset": 3 * PS, "hysteresis": 0.0, "resolution": 0.0})
 
 
 # preset voltages
@@ -483,6 +494,19 @@ def test_committed_blocks_read_every_band_of_the_corner():
     assert blocks["timing"]["div_ratio"] == 4
     assert blocks["detector"]["sign"] == 1
     assert blocks["settle_updates"] > 0
+
+
+def test_model_settling_starts_from_the_step_of_its_own_code():
+    blocks = loopbench.committed_blocks("tt")
+    period = 1 / loopbench.FREQUENCY
+    band, code, delays = loopbench.preset_point(blocks["table"], period)
+    cycles, start = loopbench.model_settling(blocks, blocks["settle_updates"], period, band, code, 600)
+    # the model's first error is its own table's D - T at the code: 50 ps, not 25 or 100, and late
+    assert start == pytest.approx(delays[code] - period, abs=2 * PS)
+    assert 35 * PS < start < 65 * PS
+    # a larger step (a lower code is a longer line) takes longer to settle
+    larger, larger_start = loopbench.model_settling(blocks, blocks["settle_updates"], period, band, code - 8, 600)
+    assert larger_start > start and larger > cycles > 0
 
 
 def test_committed_blocks_fail_on_a_stale_file(tmp_path):

@@ -58,16 +58,22 @@ Each bench runs one ngspice process at a time. The CPU seconds that each bench p
 
 ## Loop run time
 
-The closed transistor loop, with the strobe retiming in the top, costs 7.8 to 8.3 s of CPU per reference cycle at T/200 steps (tt, run outside signoff beside other simulations). `.option klu` would save about 40% of it, because the default sparse solver's factorisation dominates in this netlist (85 against 138 s for eight cycles from the operating point), but on the whole top KLU prints singular-matrix warnings during the operating point's gmin stepping, which the benches take as a failed run, so the loop decks keep the default solver (failure note "Loop decks on KLU"). Every loop deck sets xtrtol = 7, and d_cosim's output delay is two maximum time steps (25 ps at 400 MHz), so no output change makes ngspice retake a step behind Icarus's time. A whole run from D = T + 50 ps through gear 2^5 and 256 cycles in lock is about 450 cycles, an hour a corner, so the loop bench uses the specification's two-run form at every corner:
+The closed transistor loop, with the strobe retiming in the top, costs 6.8 to 8.3 s of CPU per reference cycle at T/200 steps on KLU (500-cycle runs at tt, slow and fast outside signoff, three or four simulations at once), about 10% less than on the default solver. The loop decks and their preset decks run on KLU, and a deck whose transient KLU stops with 'Timestep too small' runs once more on the default solver; at slow KLU also finds the operating point of the top where the default solver's gmin and source stepping fail. Every loop deck sets xtrtol = 7, and d_cosim's output delay is two maximum time steps (25 ps at 400 MHz), so no output change makes ngspice retake a step behind Icarus's time. The loop bench runs the specification's two-run form at every corner:
 
 1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv), fitted to the corner's committed model parameters (tests/cases/model-params, the model bench's own block measurement, which its drift rows hold to a fresh measurement in the same CI run) and to the DAC's one-code settling, which the bench measures itself. The real controller RTL closes the loop in d_cosim from the code that gives D = T + 50 ps, through gear 2^2 to 2^5, and must hold 2^5 for 600 cycles with no loss of lock.
-2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there over 32 cycles and corrected once by the table's slope), with the controller in d_cosim, and runs 64 reference cycles, about 16 updates. Every vote and correction judged (an error beyond the sampler's offset plus hysteresis) must have the right sign, with at least one of each judged, the clk_upd edges must come 4T apart, and every en4 pulse must hold exactly one reference edge: transistor_checks prints that verdict. A correction is a code step between two updates of the closed loop.
+2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there over 32 cycles and corrected once by the table's slope), with the controller in d_cosim, and runs 500 reference cycles: the walk at gear 2^2, a clean false-lock block, the shift to 2^5 and the rest in lock. loop.locked needs the settling run locked and the transistor run's lock held for at least 256 cycles to the end, with the clk_upd edges 4T apart, every en4 pulse holding exactly one reference edge, and every vote and correction judged of the right sign. A vote is judged on tapb8 - clks at the sampler's own pins for the edge it sampled, where that error lies beyond the detector's offset plus hysteresis plus half the 1 ps bracket to which the model bench finds each decision point. The update log keeps the whole word q8 to q1. The rows' figures (static phase error, strobe jitter, power) are printed under their names from the last 256 cycles of a run in lock, and otherwise as run_NAME_last256. For model agreement the z-domain model settles a step from the code that gives D = T + 50 ps on its own line table, as the transistors do on the top, and both counts use the review's measure (R5).
 
-loop.locked asks the transistor run itself to hold 2^5 for 256 cycles (design review E1), which the 64-cycle run cannot, so it is 0 in CI and the loop rows stand pending. The rows' figures (static phase error, strobe jitter, power, model agreement) are printed under their names only from the last 256 cycles of a transistor run in lock, and the short run prints them over its last 32 cycles as run_NAME_last32, while the strobe is still walking to its preset position.
+Runs of the bench's deck outside signoff on this release's circuits (extracted line, 500 cycles, the same deck as the bench's transistor run), with their votes and corrections judged by this release's bench against the sampler's offset, hysteresis and half its 1 ps search bracket:
 
-At tt, outside signoff, the two-run form took 25 minutes of one core: 5.5 for the DAC's settling, 10 for two preset runs and 8.3 for the 64 transistor cycles. The settling run locked at 330 ns, and the transistor run judged 15 of 15 votes and 3 of 3 corrections right.
+| corner | lock declared | judged beyond | judged votes wrong | corrections wrong | static error | strobe jitter | power | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 445 ns | 3.47 ps | 0 of 79 | 0 of 5 | 6.8 ps | 9.7 ps | 3.86 mW | 3755 s |
+| slow | 525 ns | 5.04 ps | 0 of 78 | 0 of 7 | 10.9 ps | 5.9 ps | 3.67 mW | 3417 s |
+| fast | 475 ns | 2.30 ps | 0 of 112 | 0 of 7 | 2.7 ps | 14.8 ps | 4.35 mW | 4135 s |
 
-`make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner, and is the run that can meet the loop rows. On an earlier release's circuits it ran at tt to its 900-cycle limit and did not lock for good: the false-lock check flagged a harmonic at about 0.445 us, after lock at 0.33 us, because tap5's pulse had lost too much high time (design review E1). It was not run on this release's circuits, nor at slow or fast.
+All three held gear 2^5 from the lock to the end of the run, and the behavioural settling runs locked at 490, 520 and 490 ns and held, so loop.locked is 1 at every corner. The earlier judge took the detector from parameter files that had measured it to a 5 ps bracket and counted a few votes within a few ps of the detector's zero as wrong at slow and fast (failure note "Loop at slow and fast: votes judged against a detector measured to 5 ps"). Before q5 and q6 sampled the inverted tap, the tt run restarted band search at 445 ns on a harmonic flag (failure note "Loop at tt: q5 read low on a tap that fell 104 ps after the clock").
+
+`make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner. It was not run on this release's circuits (about two hours of one core a corner); the 500-cycle runs above stand for it.
 
 ## Use
 
