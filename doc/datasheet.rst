@@ -148,33 +148,33 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
      - sampler bench
    * - interp_inl
      - 20 ps max, slow
-     - 7.25 ps
-     - 10.38 ps
-     - 21.90 ps
+     - 7.22 ps
+     - 10.43 ps
+     - 21.84 ps
      - interpolator bench, top
    * - clkout_shift (project)
      - 5 ps max
-     - 2.15 ps
+     - 2.20 ps
      - 3.19 ps
-     - 3.76 ps
+     - 3.69 ps
      - interpolator bench, top
    * - select_margin (project)
      - 20 ps min
      - -0.7 ps
      - -163.9 ps
-     - 161.8 ps
+     - 161.7 ps
      - interpolator bench, top; pending
    * - strobe_wander
      - 8 ps max
      - 2.88 ps
      - 2.45 ps
-     - 5.72 ps
+     - 3.97 ps
      - model bench
    * - lock_time (300 MHz)
      - 25 us max
-     - 2.25 us
-     - 3.96 us
-     - 1.99 us
+     - 2.47 us
+     - 4.17 us
+     - 2.19 us
      - model bench
    * - lock_sweep (300 to 533 MHz)
      - 0 failures

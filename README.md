@@ -38,23 +38,24 @@ ref_in ─► refrx ─┬─► gate (en=1)   ─► replica stage ─► tap0 
 
 The figures of the specification's rows, at each corner, are those of `signoff run signoff/betdll.toml` and are recorded in doc/datasheet.rst with the run that made each. The benches that hold the delay line simulate its extracted netlist; the other blocks are schematics. `signoff run signoff/dline.toml` signs off the drawn line alone (DRC, LVS, extraction and its tap_spacing row). signoff/pending lists every row that is not met or not built, with its reason.
 
-In short, in the clean-clone CI run of this release the extracted line reaches 300 and 533 MHz with overlapping bands at every corner (D(3, 0) from 3.70 to 4.10 ns, D(0, 255) at most 1.69 ns, least overlap 75.4%), its taps are spaced within 14.4 ps of T/8 under mismatch at tt (ten samples), the sampler's decision point lies within 4.1 ps of its clock at every corner, and the interpolator's INL at slow is 10.4 ps on the product's top, where clkout moves by at most 3.8 ps over the strobe selects. On the model, fitted at each corner to the block benches, the loop locks at 300 MHz within 2.0 to 4.0 us from reset, locks from reset at every point from 300 to 533 MHz, and its strobe wanders 2.4 to 5.7 ps peak to peak. The controller's twelve specification cases and ten review cases pass in the logic bench, and the controller's flow closes timing at both of its corners. The line's bias settles a one-code step in 19 to 20 ns, not within half an update, and the capped transistor loop run in CI cannot show 256 cycles in lock, so the loop rows stand pending. The strobe select's retiming does not settle a move down across a tap within a quarter period at 533 MHz at tt and slow, so select_margin stands pending after three attempts; the walk through all 64 strobe positions found no glitch at tt outside CI.
+In short, in the clean-clone CI run of this release the extracted line reaches 300 and 533 MHz with overlapping bands at every corner (D(3, 0) from 3.70 to 4.10 ns, D(0, 255) at most 1.69 ns, least overlap 75.4%), its taps are spaced within 14.4 ps of T/8 under mismatch at tt (ten samples), the sampler's decision point lies within 4.1 ps of its clock at every corner, and the interpolator's INL at slow is 10.4 ps on the product's top, where clkout moves by at most 3.7 ps over the strobe selects. On the model, fitted at each corner to the block benches, the loop locks at 300 MHz within 2.2 to 4.2 us from reset, locks from reset at every point from 300 to 533 MHz, and its strobe wanders 2.4 to 4.0 ps peak to peak. The controller's twelve specification cases and ten review cases pass in the logic bench, and the controller's flow closes timing at both of its corners. The whole transistor loop, from D = T + 50 ps on the top, declares lock within 445 to 525 ns at every corner and holds it for the rest of its 500 cycles with every judged vote of the right sign, at a static error of 2.7 to 10.9 ps and a strobe jitter of 5.9 to 14.8 ps peak to peak; the z-domain model's settling agrees within 8.9 and 12.1% at tt and slow but not at fast (81.6%, row pending). The line's bias settles a one-code step in 19 to 20 ns, not within half an update. The strobe select's retiming does not settle a move down across a tap within a quarter period at 533 MHz at tt and slow, so select_margin stands pending after three attempts; the walk through all 64 strobe positions found no glitch at tt outside CI.
 
-A clean-clone CI of an earlier release took 108 minutes on 8 cores, and the last release's ran past CI's 120, because its faults reran the model bench and the line's spread over every band after the benches (about 33 and 24 minutes of one core). In this release CI's faults run short checks of their own at tt (the patched detector with the model's lock sweep on the committed line, and one line transient in band 1), and the full reruns run only with --release. The loop and interpolator benches take the line, detector and divider from the committed model parameters, and the loop's transistor run is the specification's short one. The controller's flow (444 CPU seconds in the run below) runs beside the benches. The interpolator bench's walk through the 64 strobe positions (2592 CPU seconds at tt alone) and the word-margin bench (about 55 CPU minutes at tt) are left out of CI for time. The clean-clone CI run of this release took 79.6 minutes (4776 s) of wall time on 8 cores, 4.6 minutes over the 75 that the plan aims at and inside CI's 120: about 3.5 minutes for the packages, the tests and the line's own sign-off, 72.6 minutes (4357 s) for the benches and 3.4 minutes for the faults. The line bench's run at 533 MHz for the duty added about 360 to 390 CPU seconds a corner against the last release's run.
+The clean-clone CI run of this release took 114 minutes (6838 s) of wall time on 8 cores, over the 75 that the plan aims at and inside CI's 120 (row ci_time pending): about 6 minutes for the packages, the tests and the line's own sign-off, 104 minutes (6240 s) for the benches and 4 minutes for the faults. The loop bench at fast, with its 500-cycle transistor run, was the longest run (97 minutes); the interpolator's rows lead the project's rows, so its tt run started 42 minutes into the bench phase, against 55 in the run before. CI's faults run short checks of their own at tt (the patched detector with the model's lock sweep on the committed line, and one line transient in band 1), and the full reruns run only with --release. The interpolator bench's walk through the 64 strobe positions (2592 CPU seconds at tt alone) and the word-margin bench (about 55 CPU minutes at tt) are left out of CI for time.
 
-Each bench runs one ngspice process at a time. The CPU seconds that each bench printed as cpu_s in that run:
+Each bench runs one ngspice process at a time. The CPU seconds that each bench printed as cpu_s in that run, with eight runs at once:
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| interpolator (without the walk) | 2282 | 1938 | 2431 |
-| model | 1588 | 1562 | 1861 |
-| loop (two-run form) | 1157 | 1125 | 1190 |
-| line | 1347 | 1142 | 1445 |
-| DAC | 1016 | 965 | 1042 |
-| sampler | 667 | 666 | 608 |
-| taps, each of ten samples | 126 to 176 | | |
-| flow (no corners) | 444 | | |
-| logic (no corners) | 14 | | |
+| interpolator (without the walk) | 3470 | 2363 | 2689 |
+| loop (two-run form, 500 transistor cycles) | 5361 | 4930 | 5793 |
+| model | 2247 | 1938 | 2337 |
+| line | 1856 | 1597 | 1968 |
+| DAC | 1174 | 1078 | 1094 |
+| sampler | 664 | 746 | 677 |
+| taps, each of ten samples | 168 to 249 | | |
+| detector, each of ten samples | 123 to 247 | 83 to 275 | |
+| flow (no corners) | 490 | | |
+| logic (no corners) | 16 | | |
 
 ## Loop run time
 
