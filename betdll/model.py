@@ -37,6 +37,7 @@ class Rules:
     rail_updates: int = 64
     harmonic_samples: int = 16
     harmonic_fails: int = 8
+    trial_fails: int = 2
     restart_limit: int = 3
     strobe_sel: int = 2
     strobe_fine: int = 0
@@ -198,6 +199,7 @@ class Controller:
         self.checks = 0
         self.check_fails = 0
         self.trial = False
+        self.failed_trials = 0
         self.locked = False
         self.lol = False
         self.band_err = False
@@ -225,6 +227,7 @@ class Controller:
         self.rail = 0
         self.checks = self.check_fails = 0
         self.trial = False
+        self.failed_trials = 0
         self.locked = False
 
     def _search(self):
@@ -312,7 +315,9 @@ class Controller:
             if self.checks >= rules.harmonic_samples:
                 block_fails = self.check_fails
                 self.checks = self.check_fails = 0
-                if block_fails >= rules.harmonic_fails:
+                failed_trials = self.failed_trials + 1 if self.trial and block_fails else 0
+                self.failed_trials = 0
+                if block_fails >= rules.harmonic_fails or failed_trials >= rules.trial_fails:
                     self.harmonic = True
                     self._restart(harmonic=True)
                     return
@@ -343,11 +348,13 @@ class Controller:
             self.carry_age = 0 if carry else min(self.carry_age + 1, self.expired)
             self.borrow_age = 0 if borrow else min(self.borrow_age + 1, self.expired)
 
-            # a clean block declares lock, a block with misses waits for the next condition
+            # a clean trial declares lock, and a failed one waits for the next condition
             if block_fails is not None:
                 self.trial = False
                 if block_fails == 0:
                     self._declare()
+                else:
+                    self.failed_trials = failed_trials
             elif lock and not self.trial:
                 self.trial = True
             return
@@ -373,6 +380,7 @@ class Controller:
         """Band search again after a harmonic or rail restart, or band_err once the restarts without a lock run out."""
         self.locked = False
         self.trial = False
+        self.failed_trials = 0
         self.checks = self.check_fails = 0
         self.k = self.rules.k_acq
         if self.restarts_since_lock >= self.rules.restart_limit - 1:

@@ -9,12 +9,14 @@ from betdll.corners import ROOT
 
 BENCH = ROOT / "tests" / "rtl" / "tb_ctrl.sv"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
-CASE_WORD = "drop"
+
+# figure prefix and the word that names the case's checks
+CASES = {"kdrop": "drop", "trial": "trial"}
 
 
-def run_bench(work):
+def run_bench(work, rtl=RTL):
     image = Path(work) / "tb_ctrl.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_ctrl", str(BENCH), *map(str, RTL)],
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_ctrl", str(BENCH), *map(str, rtl)],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise RuntimeError("iverilog: " + build.stdout + build.stderr)
@@ -22,11 +24,15 @@ def run_bench(work):
     return run.stdout
 
 
-def drop_case(log):
-    """Checks of the k-drop case (name holds 'drop') that ran, and those that failed."""
-    lines = [line for line in log.splitlines() if line.startswith(("PASS ", "FAIL ")) and CASE_WORD in line]
+def case_checks(log, word):
+    """Checks whose name holds word that ran, and those that failed."""
+    lines = [line for line in log.splitlines() if line.startswith(("PASS ", "FAIL ")) and word in line]
     failed = [line for line in lines if line.startswith("FAIL ")]
     return len(lines), len(failed)
+
+
+def drop_case(log):
+    return case_checks(log, CASES["kdrop"])
 
 
 def main():
@@ -36,12 +42,16 @@ def main():
         except (RuntimeError, OSError, subprocess.TimeoutExpired) as error:
             print(f"controller testbench did not run: {error}", file=sys.stderr)
             return 1
-    checks, failures = drop_case(log)
-    if checks == 0:
-        print("controller testbench printed no k-drop checks", file=sys.stderr)
-        return 1
-    print(f"kdrop_checks = {checks}")
-    print(f"kdrop_failures = {failures}")
+    figures = {}
+    for name, word in CASES.items():
+        checks, failures = case_checks(log, word)
+        if checks == 0:
+            print(f"controller testbench printed no {name} checks", file=sys.stderr)
+            return 1
+        figures[f"{name}_checks"] = checks
+        figures[f"{name}_failures"] = failures
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     print(f"cpu_s = {sum(os.times()[:4]):.1f}")
     return 0
 

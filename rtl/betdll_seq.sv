@@ -43,6 +43,7 @@ module betdll_seq #(
   localparam int CHECK_SAMPLES = 16;
   localparam int CHECK_MISSES = 8;
   localparam int RESTART_LIMIT = 3;
+  localparam int TRIAL_FAILS = 2;
 
   logic [3:0] mode, mode_next;
   logic [5:0] updates, updates_next;
@@ -53,10 +54,11 @@ module betdll_seq #(
   logic [4:0] check_samples, check_samples_next;
   logic [4:0] check_misses, check_misses_next;
   logic       trial, trial_next;
+  logic [1:0] failed_trials, failed_trials_next;
   logic [1:0] restarts, restarts_next;
 
   logic band_match, lock_match;
-  logic rail_push, checking, last_restart;
+  logic rail_push, checking, last_restart, raise_harmonic;
   logic [4:0] hits_now, misses_now;
 
   betdll_words words (.q(q), .band_match(band_match), .lock_match(lock_match));
@@ -73,6 +75,10 @@ module betdll_seq #(
   // harmonic and rail restarts since the last declared lock
   assign last_restart = restarts >= RESTART_LIMIT - 1;
 
+  // a block of 8 misses, or the last of consecutive failed trials
+  assign raise_harmonic = misses_now >= CHECK_MISSES
+                          || (trial && misses_now != 5'd0 && failed_trials == TRIAL_FAILS - 1);
+
   assign state = (mode == LOOP && locked) ? 4'd4 : mode;
 
   always_comb begin
@@ -85,6 +91,7 @@ module betdll_seq #(
     check_samples_next = '0;
     check_misses_next  = '0;
     trial_next         = 1'b0;
+    failed_trials_next = '0;
     restarts_next      = restarts;
     load               = 1'b0;
     load_band          = 2'd0;
@@ -170,7 +177,8 @@ module betdll_seq #(
         end
 
         LOOP: begin
-          trial_next = trial;
+          trial_next         = trial;
+          failed_trials_next = failed_trials;
           if (rail_push)
             rail_updates_next = rail_updates + 7'd1;
           if (checking) begin
@@ -186,6 +194,7 @@ module betdll_seq #(
             check_samples_next = '0;
             check_misses_next  = '0;
             trial_next         = 1'b0;
+            failed_trials_next = '0;
             if (last_restart) begin
               mode_next      = BAND_ERR;
               band_err_event = 1'b1;
@@ -201,7 +210,8 @@ module betdll_seq #(
             check_samples_next = '0;
             check_misses_next  = '0;
             trial_next         = 1'b0;
-            if (misses_now >= CHECK_MISSES) begin
+            failed_trials_next = '0;
+            if (raise_harmonic) begin
               harmonic_event    = 1'b1;
               load              = 1'b1;
               stop              = 1'b1;
@@ -217,6 +227,8 @@ module betdll_seq #(
             end else if (trial && misses_now == 5'd0) begin
               lock_declare  = 1'b1;
               restarts_next = '0;
+            end else if (trial) begin
+              failed_trials_next = failed_trials + 2'd1;
             end
           end else if (!checking && lock_event) begin
             trial_next = 1'b1;
@@ -246,6 +258,7 @@ module betdll_seq #(
       check_samples <= '0;
       check_misses  <= '0;
       trial         <= 1'b0;
+      failed_trials <= '0;
       restarts      <= '0;
     end else begin
       mode          <= mode_next;
@@ -257,6 +270,7 @@ module betdll_seq #(
       check_samples <= check_samples_next;
       check_misses  <= check_misses_next;
       trial         <= trial_next;
+      failed_trials <= failed_trials_next;
       restarts      <= restarts_next;
     end
   end

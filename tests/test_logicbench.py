@@ -87,23 +87,78 @@ def test_cocotb_harness_fails_lock_with_an_inverted_detector(tmp_path):
     assert [(name, passed) for name, passed, _ in results] == [("spec_lock_tt_400", False)]
 
 
-def test_python_controller_follows_the_rtl(tmp_path):
+def without_trial_count(folder):
+    """A copy of the RTL in which failed trials never raise harmonic, as before the trial rule."""
+    folder.mkdir()
+    for path in logicbench.RTL:
+        text = path.read_text()
+        if path.name == "betdll_seq.sv":
+            rule = "failed_trials == TRIAL_FAILS - 1"
+            assert text.count(rule) == 1
+            text = text.replace(rule, "1'b0")
+        (folder / path.name).write_text(text)
+    return sorted(folder.glob("*.sv"))
+
+
+def test_marginal_q5_case_ends_in_band_err(tmp_path):
+    models = stand_in_models(tmp_path / "models.json")
+    results = logicbench.case_results(
+        logicbench.run_cases(tmp_path, models, test_filter="review_marginal_q5_band_err"))
+    assert results == [("review_marginal_q5_band_err", True, "")]
+
+
+def test_marginal_q5_case_misses_without_the_trial_rule(tmp_path, monkeypatch):
+    models = stand_in_models(tmp_path / "models.json")
+    monkeypatch.setattr(logicbench, "RTL", without_trial_count(tmp_path / "rtl"))
+    results = logicbench.case_results(
+        logicbench.run_cases(tmp_path, models, test_filter="review_marginal_q5_band_err"))
+    assert [(name, passed) for name, passed, _ in results] == [("review_marginal_q5_band_err", False)]
+    assert "band_err at None" in results[0][2]
+
+
+def replay(tmp_path, environment):
+    """The RTL's recorded run stepped through the Python controller, with the trial outcomes it passed."""
     models = stand_in_models(tmp_path / "models.json")
     out = tmp_path / "match.json"
     logicbench.run_cases(tmp_path, models, module="controller_match",
-                         environment={"BETDLL_MATCH_OUT": str(out), "BETDLL_MATCH_UPDATES": "2500"})
+                         environment={"BETDLL_MATCH_OUT": str(out), "BETDLL_MATCH_UPDATES": "2500", **environment})
     rows = json.loads(out.read_text())
     first_settle = next(index for index, row in enumerate(rows) if row["state"] == 1)
     controller = model.Controller()
+    outcomes = {"failed": 0, "lock_after_failed": 0, "harmonic_after_failed": 0}
     compared = 0
     for row in rows[first_settle - controller.rules.reset_updates + 1:]:
+        failed_before = controller.failed_trials
         controller.step(row["word"])
         python = (controller.band, controller.code, controller.k, int(controller.locked), controller.state)
         rtl = (row["band"], row["code"], row["k"], row["locked"], row["state"])
         assert python == rtl, f"update {compared}: python {python}, rtl {rtl}"
+        outcomes["failed"] += controller.failed_trials > failed_before
+        if failed_before and controller.failed_trials == 0:
+            outcomes["lock_after_failed"] += controller.locked
+            outcomes["harmonic_after_failed"] += controller.state in (model.HARMONIC, model.BAND_ERR)
         compared += 1
     assert compared > 2000
+    return controller, outcomes
+
+
+def test_python_controller_follows_the_rtl(tmp_path):
+    controller, outcomes = replay(tmp_path, {})
     assert controller.state == model.LOCK
+    assert outcomes == {"failed": 0, "lock_after_failed": 0, "harmonic_after_failed": 0}
+
+
+def test_python_controller_follows_the_rtl_through_failed_trials(tmp_path):
+    controller, outcomes = replay(tmp_path, {"BETDLL_MATCH_Q5_RATE": "0.04"})
+    assert outcomes["lock_after_failed"] >= 1 and outcomes["harmonic_after_failed"] >= 1
+    assert controller.restarts >= 1
+
+
+def test_python_controller_follows_the_rtl_to_band_err_on_one_miss_a_block(tmp_path):
+    controller, outcomes = replay(tmp_path, {"BETDLL_MATCH_Q5_EVERY": "16"})
+    assert controller.state == model.BAND_ERR and controller.harmonic and controller.band_err
+    assert controller.restarts == 2
+    assert outcomes == {"failed": 3, "lock_after_failed": 0, "harmonic_after_failed": 3}
 
 
 def stand_in_files(folder, settle=(10.0, 14.0, 8.0)):

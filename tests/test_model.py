@@ -16,6 +16,7 @@ DETECTOR = {"offset": 0.0, "hysteresis": 0.0, "sign": 1}
 LOCK_WORD = 0x70
 FALSE_WORD = 0x10
 EARLY = 0x80
+Q5 = 0x10
 
 
 def stand_in(scale=1.0):
@@ -275,6 +276,103 @@ def test_false_lock_block_in_acquisition(misses):
     assert controller.state == model.ACQUIRE and not controller.harmonic
     seen = alternate(controller, 17, start=24)
     assert not any(seen[:16]) and seen[16]
+
+
+def trial_block(controller, misses, start=0, votes=None):
+    """One false-lock block of 16 samples with q5 low in the given samples; locked after each."""
+    seen = []
+    for n in range(16):
+        low = LOCK_WORD & ~Q5 if n in misses else LOCK_WORD
+        early = (n + start) % 2 if votes is None else votes
+        controller.step(low | (EARLY if early else 0))
+        seen.append(controller.locked)
+    return seen
+
+
+def to_trial(controller, limit=64):
+    """Alternating votes until the next sample is the first of a trial block; the updates it took."""
+    for n in range(limit):
+        if controller.trial:
+            return n
+        controller.step(LOCK_WORD | (EARLY if n % 2 else 0))
+    raise AssertionError("no trial block started")
+
+
+def test_two_failed_trials_in_a_row_raise_harmonic():
+    controller = model.Controller()
+    controller.preset(1, 128)
+    assert to_trial(controller) == 8
+    assert not any(trial_block(controller, {15}))
+    assert controller.state == model.ACQUIRE and not controller.harmonic and controller.failed_trials == 1
+    assert to_trial(controller) == 1
+    assert not any(trial_block(controller, {0}))
+    assert controller.harmonic and controller.state == model.HARMONIC
+    assert (controller.band, controller.code, controller.restarts) == (0, 16, 1)
+
+
+def test_a_clean_trial_clears_the_count_of_failed_trials():
+    controller = model.Controller()
+    controller.preset(1, 128)
+    to_trial(controller)
+    trial_block(controller, {8})
+    to_trial(controller)
+    assert trial_block(controller, set())[-1] and controller.failed_trials == 0
+    for _ in range(256):
+        controller.step(LOCK_WORD | EARLY)
+    assert controller.lol and not controller.locked
+    to_trial(controller)
+    trial_block(controller, {8})
+    assert controller.state == model.ACQUIRE and not controller.harmonic
+    to_trial(controller)
+    trial_block(controller, {8})
+    assert controller.harmonic and controller.state == model.HARMONIC
+
+
+def test_a_preset_clears_the_count_of_failed_trials():
+    controller = model.Controller()
+    controller.preset(1, 128)
+    to_trial(controller)
+    trial_block(controller, {8})
+    controller.preset(1, 128)
+    assert controller.failed_trials == 0
+    to_trial(controller)
+    trial_block(controller, {8})
+    assert controller.state == model.ACQUIRE and not controller.harmonic
+
+
+def test_failed_trials_with_updates_between_them_count_in_a_row():
+    controller = model.Controller(model.Rules(k_acq=5))
+    controller.preset(1, 128)
+    for early in [1] + [0] * 32 + [1] * 31:
+        controller.step(LOCK_WORD | (EARLY if early else 0))
+    assert controller.trial
+    trial_block(controller, {8}, votes=1)
+    assert controller.failed_trials == 1
+    gap = []
+    for early in [0] * 20 + [1] * 16 + [0] * 12:
+        controller.step(LOCK_WORD | (EARLY if early else 0))
+        gap.append(controller.trial)
+    assert not any(gap[:-1]) and gap[-1]
+    trial_block(controller, {8})
+    assert controller.harmonic and controller.state == model.HARMONIC
+
+
+def test_one_miss_in_every_block_ends_in_band_err():
+    controller = model.Controller()
+    controller.preset(1, 128)
+    locked = 0
+    harmonics = 0
+    for n in range(3000):
+        if controller.state == model.BAND_ERR:
+            break
+        early = controller.state == model.ACQUIRE and n % 2
+        low = LOCK_WORD & ~Q5 if n % 16 == 0 else LOCK_WORD
+        before = controller.state
+        controller.step(low | (EARLY if early else 0))
+        harmonics += before == model.ACQUIRE and controller.state in (model.HARMONIC, model.BAND_ERR)
+        locked += controller.locked
+    assert controller.state == model.BAND_ERR and controller.band_err and controller.harmonic
+    assert harmonics == 3 and controller.restarts == 2 and locked == 0
 
 
 def test_a_preset_clears_the_block_in_progress():

@@ -60,3 +60,35 @@ def test_drop_case_counts_passes_and_failures():
     log = "PASS stored overflows cancel in the drop update\nFAIL no lock in the drop update (code 1)\nPASS carry lasts one update\n"
     assert drop_case(log) == (2, 1)
     assert drop_case("PASS carry lasts one update\n") == (0, 0)
+
+
+def test_trial_case_counts_passes_and_failures():
+    from betdll.rtlcases import case_checks
+
+    log = ("PASS a clean trial after a failed trial declares lock\n"
+           "FAIL and the next failed trial in a row raises harmonic (state 3)\n"
+           "PASS no lock in the drop update\n")
+    assert case_checks(log, "trial") == (2, 1)
+    assert case_checks(log, "drop") == (1, 0)
+
+
+def without_trial_count(folder):
+    """A copy of the RTL in which failed trials never raise harmonic, as before the trial rule."""
+    folder.mkdir()
+    for path in RTL:
+        text = path.read_text()
+        if path.name == "betdll_seq.sv":
+            rule = "failed_trials == TRIAL_FAILS - 1"
+            assert text.count(rule) == 1
+            text = text.replace(rule, "1'b0")
+        (folder / path.name).write_text(text)
+    return sorted(folder.glob("*.sv"))
+
+
+def test_trial_checks_fail_without_the_trial_rule(tmp_path):
+    from betdll.rtlcases import case_checks, run_bench
+
+    log = run_bench(tmp_path, without_trial_count(tmp_path / "rtl"))
+    checks, failures = case_checks(log, "trial")
+    assert checks >= 4 and failures >= 4
+    assert "FAIL a second failed trial in a row with one miss raises harmonic" in log

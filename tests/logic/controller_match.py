@@ -1,5 +1,6 @@
 import json
 import os
+import random
 
 import cocotb
 from cocotb.clock import Clock
@@ -9,6 +10,16 @@ from betdll import model
 from ctrl_cases import corner_params
 
 UPDATES = int(os.environ.get("BETDLL_MATCH_UPDATES", "3000"))
+Q5 = 1 << 4
+
+
+def q5_misses():
+    """Update indices at which q5 reads low: every Nth, or each at a seeded rate."""
+    every = int(os.environ.get("BETDLL_MATCH_Q5_EVERY", "0"))
+    rate = float(os.environ.get("BETDLL_MATCH_Q5_RATE", "0"))
+    generator = random.Random(11)
+    return {index for index in range(UPDATES)
+            if (every and index % every == 0) or generator.random() < rate}
 
 
 @cocotb.test(name="record")
@@ -31,7 +42,8 @@ async def record(dut):
     history = [(0, 255)] * 2
     rows = []
     word = 0
-    for _ in range(UPDATES):
+    misses = q5_misses()
+    for index in range(UPDATES):
         dut.clk_upd.value = 1
         await Timer(half, unit="ps")
         band, code = int(dut.band.value), int(dut.code.value)
@@ -40,6 +52,8 @@ async def record(dut):
         history = [history[-1], (band, code)]
         dut.clk_upd.value = 0
         word, _ = loop.sense(*history[0])
+        if index in misses:
+            word &= ~Q5
         dut.q.value = word
         await Timer(half, unit="ps")
     with open(os.environ["BETDLL_MATCH_OUT"], "w") as handle:

@@ -22,6 +22,7 @@ CTRL, FORCE, STATUS, CODE, BALANCE, CARRIES, BORROWS, LIMITS, TAPS = range(9)
 CTRL_RESET = 0x00020521
 ENABLE, RESTART, GEAR_HOLD, FORCE_BIT = 1 << 0, 1 << 1, 1 << 2, 1 << 12
 LOCKED, LOL, BAND_ERR, HARMONIC, DITHER, LOR = (1 << bit for bit in range(6))
+Q5 = 1 << 4
 REG_PERIOD_PS = 10_000
 LOCK_LIMIT_US = 25.0
 TOLERANCE = 25e-12
@@ -47,6 +48,7 @@ class Bench:
         self.history = [(0, model.CODE_MAX)] * 2
         self.updates = []
         self.votes = None
+        self.words = None
         self.running = False
         self.ctrl = CTRL_RESET
 
@@ -67,12 +69,15 @@ class Bench:
                 "carry": int(dut.carry.value), "borrow": int(dut.borrow.value),
                 "gray": int(dut.strobe_pos.value), "position": gray_to_binary(int(dut.strobe_pos.value)),
                 "up": int(dut.kcounter.up_count.value), "down": int(dut.kcounter.down_count.value),
+                "trial": int(dut.sequencer.trial.value),
                 "error": self.loop.delay - self.loop.period,
             })
             dut.clk_upd.value = 0
             word, _ = self.loop.sense(*self.history[0])
             if self.votes is not None:
                 word = (word & 0x7F) | (0 if self.votes() else 0x80)
+            if self.words is not None:
+                word = self.words(word, len(self.updates))
             dut.q.value = word
             await Timer(half, unit="ps")
 
@@ -343,6 +348,49 @@ async def review_false_point_band_err(dut):
               and (last["band"], last["code"]) == (0, model.CODE_MAX))
     report(dut, passed, f"line held at 1.5T + {(held - 1.5 * bench.loop.period) * 1e12:.1f} ps: band_err at {found} us, "
                         f"{restarts} restarts, {locked} updates locked, STATUS {status:#x}, state {last['state']}")
+
+
+def closed_loops(rows):
+    """False-lock trial blocks of every closed loop in acquisition, and the state that ends it (None if none)."""
+    loops = []
+    blocks, previous = None, None
+    for row in rows:
+        if row["state"] == 3:
+            if blocks is None:
+                blocks = 0
+            blocks += bool(row["trial"] and not (previous and previous["trial"]))
+        elif blocks is not None:
+            loops.append((blocks, row["state"]))
+            blocks = None
+        previous = row
+    if blocks is not None:
+        loops.append((blocks, None))
+    return loops
+
+
+@cocotb.test(name="review_marginal_q5_band_err")
+async def review_marginal_q5_band_err(dut):
+    """A lock word whose q5 reads low in one update of every 16 must end in band_err without a lock.
+
+    Every false-lock block then holds exactly one miss, so each closed loop must raise harmonic within two
+    blocks, and the third harmonic restart must raise band_err.
+    """
+    corner, mhz = "tt", 400
+    bench = Bench(dut, corner, mhz)
+    bench.words = lambda word, index: word & ~Q5 if index % 16 == 0 else word
+    await bench.reset()
+    found, status = await bench.wait_status(BAND_ERR, 40.0)
+    await bench.wait_updates(20)
+    rows = bench.updates
+    loops = closed_loops(rows)
+    locked = sum(row["locked"] for row in rows)
+    last = rows[-1]
+    passed = (found is not None and [end for _, end in loops] == [7, 7, 6]
+              and all(1 <= blocks <= 2 for blocks, _ in loops) and not locked and status & HARMONIC
+              and last["state"] == 6 and (last["band"], last["code"]) == (0, model.CODE_MAX))
+    report(dut, passed, f"q5 low once in 16 updates at {mhz} MHz: band_err at {found} us, closed loops as "
+                        f"(trial blocks, next state) {loops[:6]}, {locked} updates locked, STATUS {status:#x}, "
+                        f"state {last['state']}")
 
 
 @cocotb.test(name="review_lost_420_back_300")

@@ -27,6 +27,14 @@ module tb_ctrl;
   // a word that band search accepts and the false-lock check misses (q6 low)
   localparam logic [8:1] FALSE_WORD = 8'b0001_0000;
 
+  // votes of a block, bit i for sample i (1 is early)
+  localparam logic [15:0] ALTERNATE = 16'hAAAA;
+  localparam logic [15:0] ALL_EARLY = 16'hFFFF;
+
+  // misses of a block, bit i for sample i
+  localparam logic [15:0] CLEAN = 16'h0000;
+  localparam logic [15:0] ONE_MISS = 16'h0100;
+
   integer errors = 0;
   integer n, carries, borrows, lock_update, updates;
   integer harmonic_events = 0, rail_events = 0, band_err_events = 0;
@@ -151,15 +159,40 @@ module tb_ctrl;
     end
   endtask
 
-  // a block of 16 alternating votes, where sample i misses the false-lock word if misses[i] is set
-  task automatic sample_block(input logic [15:0] misses, output logic unlocked);
+  // a block of 16 samples, where sample i votes early[i] and misses the false-lock word if misses[i] is set
+  task automatic sample_block(input logic [15:0] misses, input logic [15:0] early, output logic unlocked);
     unlocked = 1'b1;
     for (int i = 0; i < 16; i++) begin
       @(negedge clk_upd);
-      q = misses[i] ? {i % 2 == 1, 7'd0} : {i % 2 == 1, LOCK_WORD[7:1]};
+      q = misses[i] ? {early[i], 7'd0} : {early[i], LOCK_WORD[7:1]};
       @(posedge clk_upd);
       #1;
       unlocked = unlocked && !locked && k == 3'd2;
+    end
+    q = LOCK_WORD;
+  endtask
+
+  // alternating votes until the sequencer starts a trial block with the next sample
+  task automatic to_trial(output integer updates);
+    updates = 0;
+    while (!dut.sequencer.trial && updates < 64) begin
+      vote(updates % 2 == 1);
+      updates = updates + 1;
+    end
+  endtask
+
+  // a lock word whose q5 reads low in one update of every 16, so that every block holds one miss,
+  // until band_err, a number of harmonic events or a limit of updates
+  task automatic marginal_point(input integer harmonics, input integer limit, output integer updates);
+    updates = 0;
+    while (state != 4'd6 && harmonic_events < harmonics && updates < limit) begin
+      @(negedge clk_upd);
+      q = {state == 4'd3 && updates % 2 == 1, LOCK_WORD[7:1]};
+      q[5] = updates % 16 != 0;
+      @(posedge clk_upd);
+      #1;
+      unlocked = unlocked && !locked;
+      updates = updates + 1;
     end
     q = LOCK_WORD;
   endtask
@@ -408,40 +441,47 @@ module tb_ctrl;
           "8 false-lock misses in 16 samples raise harmonic and restart band search");
     q = LOCK_WORD;
 
-    // false-lock block in acquisition
+    // false-lock trials in acquisition
     restart();
     preset(2'd1, 8'd128);
     repeat (4) begin
       vote(1'b0);
       vote(1'b1);
     end
-    sample_block(16'b0101_0101_0101_0101, unlocked);
+    sample_block(16'b0101_0101_0101_0101, ALTERNATE, unlocked);
     check(unlocked && harmonic_events == 1 && state == 4'd7 && band == 2'd0 && code == 8'd16,
-          "8 misses in the block after carry and borrow raise harmonic and restart band search without a lock");
+          "8 misses in the trial after carry and borrow raise harmonic and restart band search without a lock");
     restart();
     preset(2'd1, 8'd128);
     repeat (4) begin
       vote(1'b0);
       vote(1'b1);
     end
-    sample_block(16'b0001_0101_0101_0101, unlocked);
-    check(unlocked && harmonic_events == 0 && state == 4'd3,
-          "7 misses in the block after carry and borrow declare nothing");
+    sample_block(16'b0001_0101_0101_0101, ALTERNATE, unlocked);
+    check(unlocked && harmonic_events == 0 && state == 4'd3 && dut.sequencer.failed_trials == 2'd1,
+          "one failed trial of 7 misses declares nothing and raises no harmonic");
     ok = 1'b1;
     for (n = 0; n < 16; n = n + 1) begin
       vote(n % 2 == 1);
       ok = ok && !locked;
     end
     vote(1'b1);
-    check(ok && locked && k == 3'd5, "the carry and borrow after a block with misses start a block that declares lock");
+    check(ok && locked && k == 3'd5 && harmonic_events == 0,
+          "a clean trial after a failed trial declares lock");
     restart();
     preset(2'd1, 8'd128);
     repeat (4) begin
       vote(1'b0);
       vote(1'b1);
     end
-    sample_block(16'b1000_0000_0000_0000, unlocked);
-    check(unlocked && harmonic_events == 0 && state == 4'd3, "one miss in the last sample of the block declares nothing");
+    sample_block(16'b1000_0000_0000_0000, ALTERNATE, unlocked);
+    check(unlocked && harmonic_events == 0 && state == 4'd3,
+          "a failed trial with one miss in its last sample raises no harmonic");
+    to_trial(n);
+    ok = n == 1;
+    sample_block(16'b0000_0000_0000_0001, ALTERNATE, unlocked);
+    check(ok && unlocked && harmonic_events == 1 && state == 4'd7 && band == 2'd0 && code == 8'd16,
+          "a second failed trial in a row with one miss raises harmonic and restarts band search");
     restart();
     preset(2'd1, 8'd128);
     for (n = 0; n < 14; n = n + 1)
@@ -454,6 +494,71 @@ module tb_ctrl;
     end
     vote(1'b1);
     check(ok && locked, "a preset clears the block in progress and lock comes 24 updates after it");
+
+    // what clears the count of failed trials
+    restart();
+    preset(2'd1, 8'd128);
+    to_trial(n);
+    sample_block(ONE_MISS, ALTERNATE, unlocked);
+    to_trial(n);
+    sample_block(CLEAN, ALTERNATE, unlocked);
+    ok = locked && harmonic_events == 0;
+    repeat (256) vote(1'b1);
+    ok = ok && !locked && lol && k == 3'd2;
+    to_trial(n);
+    sample_block(ONE_MISS, ALTERNATE, unlocked);
+    check(ok && unlocked && harmonic_events == 0 && state == 4'd3,
+          "after a clean trial, a lock and lol, one failed trial raises no harmonic");
+    to_trial(n);
+    sample_block(ONE_MISS, ALTERNATE, unlocked);
+    check(unlocked && harmonic_events == 1 && state == 4'd7,
+          "and the next failed trial in a row raises harmonic");
+    restart();
+    preset(2'd1, 8'd128);
+    to_trial(n);
+    sample_block(ONE_MISS, ALTERNATE, unlocked);
+    preset(2'd1, 8'd128);
+    to_trial(n);
+    ok = n == 8;
+    sample_block(ONE_MISS, ALTERNATE, unlocked);
+    check(ok && unlocked && harmonic_events == 0 && state == 4'd3,
+          "a preset between two failed trials clears their count");
+
+    // failed trials with updates between them that start no block, at k_acq = 5
+    restart();
+    setup(1'b0, 3'd5);
+    preset(2'd1, 8'd128);
+    vote(1'b1);
+    repeat (32) vote(1'b0);
+    repeat (31) vote(1'b1);
+    ok = dut.sequencer.trial;
+    sample_block(ONE_MISS, ALL_EARLY, unlocked);
+    ok = ok && !locked && harmonic_events == 0 && dut.sequencer.failed_trials == 2'd1;
+    repeat (20) begin
+      vote(1'b0);
+      ok = ok && !dut.sequencer.trial;
+    end
+    repeat (16) begin
+      vote(1'b1);
+      ok = ok && !dut.sequencer.trial;
+    end
+    repeat (11) begin
+      vote(1'b0);
+      ok = ok && !dut.sequencer.trial;
+    end
+    vote(1'b0);
+    ok = ok && dut.sequencer.trial && state == 4'd3;
+    sample_block(ONE_MISS, ALTERNATE, unlocked);
+    check(ok && !locked && harmonic_events == 1 && state == 4'd7,
+          "two failed trials 48 updates apart with no block between them raise harmonic");
+
+    // one miss in every block ends in band_err
+    restart();
+    preset(2'd1, 8'd128);
+    unlocked = 1'b1;
+    marginal_point(8, 3000, updates);
+    ok = state == 4'd6 && band == 2'd0 && code == 8'd255 && harmonic_events == 3 && band_err_events == 1;
+    check(ok && unlocked, "failed trials with one miss each end in band_err on the third harmonic restart");
 
     // harmonic and rail restarts without a held lock
     restart();

@@ -10,6 +10,8 @@ module tb_seq;
   logic        override = 1'b0;
   logic [15:0] match_mask;
   integer      sample_index;
+  integer      q5_every = 0;
+  integer      update_index = 0;
 
   logic        clk_upd = 1'b0;
   logic        clk_reg = 1'b0;
@@ -105,7 +107,8 @@ module tb_seq;
       band_err_events = band_err_events + 1;
   end
 
-  // in override the samples come from match_mask, a word at 1.2T for a one and at 0.9T for a zero
+  // in override the samples come from match_mask, a word at 1.2T for a one and at 0.9T for a zero,
+  // and with q5_every set q5 reads low in one update of that many
   always @(negedge clk_upd) begin
     if (override) begin
       q = taps_at(match_mask[sample_index % 16] ? 1.2 : 0.9);
@@ -113,6 +116,9 @@ module tb_seq;
     end else begin
       q = taps_at(delay_ns(band_seen, code_seen) / period);
     end
+    if (q5_every != 0 && update_index % q5_every == 0)
+      q[5] = 1'b0;
+    update_index = update_index + 1;
   end
 
   always @(posedge clk_upd) begin
@@ -367,6 +373,14 @@ module tb_seq;
     wait_state(4'd4, 3000, count);
     check(count > 0 && band == 2'd0 && error_ratio() < 0.005 && error_ratio() > -0.005,
           "band search after harmonic at 3T locks in band 0");
+
+    // a marginal q5 fails every trial
+    restart(2.5);
+    q5_every = 16;
+    wait_state(4'd6, 3000, count);
+    q5_every = 0;
+    check(count > 0 && harmonic_events == 3 && band_err_events == 1 && !states_seen[4] && code == 8'd255,
+          "400 MHz with q5 low once in 16 updates: failed trials raise harmonic three times, then band_err");
 
     // reference lost at 420 MHz and back at 300 MHz
     restart(2.381);
