@@ -55,7 +55,7 @@ Each stage is one starved inverter and a plain output inverter. Three capacitors
 Start-up and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Reset leaves band 0 and code 255 (minimum delay). After 16 updates band search sets code 16 in band 0, waits 24 updates for the line to settle, and takes 16 samples. The band is accepted when at least 12 show (q1, q2, q5, q8) = (0, 0, 1, 0), which holds only for T < D < 1.5T. Otherwise the next band is tried. If no band passes, band 3 is tried once more at code 0, and then band_err is raised and the code returns to 255. The loop closes at k = 2 from the accepted code. When a carry and a borrow have both occurred within 32 updates, the next 16 samples of the false-lock word form a block at k = 2. A block without a miss declares lock and k becomes 5, a block with 8 or more misses raises harmonic and restarts band search, and any other block declares nothing. The third harmonic or rail restart without a declared lock raises band_err.
+Reset leaves band 0 and code 255 (minimum delay). After 16 updates band search sets code 16 in band 0, waits 24 updates for the line to settle, and takes 16 samples. The band is accepted when at least 12 show (q1, q2, q5, q8) = (0, 0, 1, 0), which holds only for T < D < 1.5T. Otherwise the next band is tried. If no band passes, band 3 is tried once more at code 0, and then band_err is raised and the code returns to 255. The loop closes at k = 2 from the accepted code. When a carry and a borrow have both occurred within 32 updates, the next 16 samples of the false-lock word form a block at k = 2. A block without a miss declares lock and k becomes 5. A block with 8 or more misses raises harmonic and restarts band search, and a block with fewer misses fails the trial, so that a second failed trial in a row raises harmonic too. The third harmonic or rail restart without a declared lock raises band_err.
 
 In lock, a balance beyond ±64 over 256 votes sets the sticky loss-of-lock flag and returns to k = 2, after which the stored overflows cancel in one update and both counters and the lock history are cleared. In every closed-loop state 64 updates at a code rail with votes pushing outward set loss of lock and restart band search. The false-lock check samples (q2, q6) and (q3, q5), which must read (0, 1) together (0.8T < D < 1.33T), and a failure in 8 of 16 samples sets harmonic and restarts band search. The monitor reports the balance over 1024 votes and the carries and borrows over 2^14 updates, and sets dither_excess above the LIMITS dither limit. Loss of reference is a watchdog on the 100 MHz register clock, and a returning reference restarts the sequencer from reset.
 
@@ -492,7 +492,7 @@ The walk through every strobe position was run once at tt outside signoff (``pyt
 Controller
 ~~~~~~~~~~
 
-The controller's testbenches (tests/rtl/, Icarus) hold 130 self-checking checks, including the acceptance word and the false-lock word over D/T from 0 to 8. The reset test (``python3 -m betdll.resetbench``) checks 538 output bits after reset, none unknown. Yosys (read_slang, synth, stat) synthesises betdll_ctrl to 2023 generic cells, 532 of them flip-flops, with no latch.
+The controller's testbenches (tests/rtl/, Icarus) hold 137 self-checking checks, including the acceptance word and the false-lock word over D/T from 0 to 8. The reset test (``python3 -m betdll.resetbench``) checks 538 output bits after reset, none unknown. In a run outside CI on this release's RTL, Yosys (read_slang, synth, check) synthesised betdll_ctrl to 2050 generic cells with no latch.
 
 The controller goes through the kit's stock OpenROAD flow (flow/run.sh, flow/config.mk, flow/constraint.sdc) with clk_upd at 7.505 ns (the 533 MHz reference divided by 4), clk_reg at 10 ns, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell libraries and a derate of 5% early and late. The flow bench (``python3 -m betdll.flowbench``) reads its figures from the flow's own reports. In the clean-clone CI run of this release it took 444 s of CPU on one thread and gave:
 
