@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from betdll import measure, spice
+from betdll import blocks, measure, params, spice
 from betdll.corners import ROOT, corners
 
 CELLS = ["gate", "dline", "tapbuf", "dac"]
@@ -764,6 +764,7 @@ def cpu_seconds():
 
 def line_main():
     corner, vdd, run_dir, head, netlist = environment()
+    reference = params.load(corner, fresh=False)
     tables = {band: band_run(run_dir, head, netlist, vdd, band) for band in BANDS}
     settle = max(row["settle_updates"] for row in tables.values())
     figures = line_figures(tables, settle)
@@ -782,6 +783,7 @@ def line_main():
         print(f"settle_b{band}_updates = {row['settle_updates']:g}")
     print(f"drift_ps = {1e12 * max(np.abs(row['drift']).max() for row in tables.values()):.2f}")
     print(f"clock_skew_ps = {1e12 * np.mean([row['clock_skew'] for row in tables.values()]):.3f}")
+    print("\n".join(blocks.drift_lines(corner, {"line": tables, "settle_updates": settle}, reference)))
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
@@ -807,8 +809,8 @@ def spread_check():
     if spread > SPREAD_LIMIT:
         print(f"band spread of {spread * 1e12:.1f} ps exceeds {SPREAD_LIMIT * 1e12:.0f} ps: a stage switches "
               f"other capacitors than the rest")
-        return 1
-    return 0
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 1 if spread > SPREAD_LIMIT else 0
 
 
 def main(argv=None):
@@ -820,8 +822,9 @@ def main(argv=None):
         if args.spread_check:
             return spread_check()
         taps_main() if args.taps else line_main()
-    except (spice.SimulationError, measure.MeasureError, LineBenchError) as error:
-        print(f"line bench failed: {error}", file=sys.stderr)
+    except (spice.SimulationError, measure.MeasureError, LineBenchError, params.ParamsError,
+            blocks.DriftError) as error:
+        print(f"line bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     return 0
 

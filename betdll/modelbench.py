@@ -1,4 +1,4 @@
-"""Model bench: the corner's blocks against their committed parameters, then the z-domain model's lock and wander figures."""
+"""Model bench: the z-domain model's lock and wander figures on the corner's committed parameters, held to a short measurement of its own."""
 import os
 import resource
 import sys
@@ -6,11 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from betdll import measure, model, params, spice
+from betdll import blocks, linebench, measure, model, params, spice
 from betdll.corners import ROOT, corners
 
 CELLS = ["refrx", "gate", "div4", "dline", "stage", "tapbuf", "dac", "sampler"]
-LINE_PERIOD = 1 / 400e6
 DIVIDER_PERIOD = 1 / 400e6
 DIVIDER_CYCLES = 40
 DIVIDER_SKIP = 12
@@ -24,6 +23,9 @@ SWEEP = tuple(range(300, 531, 10)) + (533,)
 WANDER_FREQUENCIES = (300e6, 400e6, 533e6)
 WANDER_CYCLES = 100_000
 SEED = 1
+
+# band: holds of the line bench's band run replayed, codes 16 then 0
+POINTS = {0: 2, 3: 1}
 
 
 class DividerError(ValueError):
@@ -137,108 +139,100 @@ def cpu_seconds():
     return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
-def measure_blocks(run_dir, head, netlist, vdd):
-    """Line table, settling, detector and divider of the corner, one ngspice run after another."""
-    from betdll import linebench, samplerbench
+# short measurement of the model bench's own
 
-    detector = samplerbench.detector(run_dir / "sampler", head, netlist, vdd, samplerbench.RESOLUTION)
-    line_table = {band: linebench.characterise(run_dir / "line", head, netlist, vdd, LINE_PERIOD, band)
-                  for band in linebench.BANDS}
-    settle = linebench.settle_updates(run_dir / "settle", head, netlist, vdd)
-    timing = divider(run_dir / "divider", head, netlist, vdd)
-    return line_table, settle, detector, timing
+def replay_schedule(band, holds):
+    """The line bench's band run of a band up to the end of its first holds: schedule, hold ends and codes.
 
-
-def corner_params(blocks):
-    """Model parameters of one corner from its block simulations, and the measured figures."""
-    line_table, settle, detector, timing = blocks
-    found = model.params_for_corner(line_table, detector, timing["div_ratio"], settle,
-                                    duty_error=timing["duty_error"], latency=timing["latency"])
-    return found, parameter_figures(found, line_table, settle, detector, timing)
-
-
-# drift from the committed parameter file
-
-def drift_codes(line_table, reference):
-    """Largest |D - D_file| over the measured bands and codes, in code steps of the file's own table.
-
-    The step at a code is the slope of the file's interpolated delay there, so a drift reads the
-    same in the steep low codes as in the flat high ones.
+    The replayed holds start from the same operating point and follow the same edges as in the
+    band run, so each point reads the delay that the band run wrote into the parameter file.
     """
-    line = model.Line(reference)
-    worst = None
-    for band, row in line_table.items():
-        if band not in range(model.BANDS):
-            raise model.ModelError(f"band {band} is not one of 0 to {model.BANDS - 1}")
-        codes = np.asarray(row["codes"])
-        delay = np.asarray(row["delay"], dtype=float)
-        if codes.ndim != 1 or codes.shape != delay.shape or codes.size == 0:
-            raise model.ModelError(f"band {band}: codes {codes.shape} and delays {delay.shape} do not pair")
-        file_delay = line.bands[band].delay
-        slope = np.abs(np.gradient(file_delay))
-        for code, value in zip(codes, delay):
-            if code != int(code) or not 0 <= code <= model.CODE_MAX:
-                raise model.ModelError(f"band {band}: code {code} is not a DAC code")
-            if not np.isfinite(value) or slope[int(code)] <= 0:
-                raise model.ModelError(f"band {band} code {code}: delay {value} or a flat file table")
-            drift = abs(value - file_delay[int(code)]) / slope[int(code)]
-            worst = drift if worst is None else max(worst, drift)
-    if worst is None:
-        raise model.ModelError("no measured band to compare")
-    return float(worst)
+    if band not in linebench.BANDS:
+        raise linebench.LineBenchError(f"band {band} is not one of {linebench.BANDS}")
+    codes = (linebench.SEARCH_CODE,) + tuple(code for code, _ in linebench.LINE_SEGMENTS)
+    if not 1 <= holds <= len(codes):
+        raise linebench.LineBenchError(f"{holds} holds: the band run has 1 to {len(codes)}")
+    before = (0, model.CODE_MAX) if band == 0 else (band - 1, linebench.SEARCH_CODE)
+    schedule = [(0, *before), (linebench.FIRST_UPDATES, band, linebench.SEARCH_CODE)]
+    ends = [linebench.FIRST_UPDATES + linebench.LINE_HOLD_UPDATES]
+    for code, updates in linebench.LINE_SEGMENTS[:holds - 1]:
+        schedule.append((ends[-1], band, code))
+        ends.append(ends[-1] + updates)
+    return schedule, ends, codes[:holds]
 
 
-def timing_parameters(line_table, detector, timing):
-    """Every timing parameter of the model by name: detector, duty error, and each band's skew and tap errors."""
+def line_points(run_dir, head, netlist, vdd, band, holds):
+    """Delay, taps and clock skew of one band at the codes of its replayed holds, as the line bench's table keeps them."""
+    period = linebench.PERIOD
+    update = linebench.UPDATE_PERIODS * period
+    schedule, ends, codes = replay_schedule(band, holds)
+    stop = 0.2e-9 + ends[-1] * update + period / 2
+    name = f"points_b{band}"
+    deck = linebench.line_deck(head, netlist, vdd, period, schedule, stop, f"{name}.txt")
+    t, values = linebench.simulate(deck, run_dir, name)
+    return point_rows(t, values, vdd, ends, codes)
+
+
+def point_rows(t, values, vdd, ends, codes):
+    period = linebench.PERIOD
+    update = linebench.UPDATE_PERIODS * period
+    window = linebench.AVERAGE_CYCLES * period
+    rises = linebench.rises_of(t, values, vdd)
+    tap0, taps = linebench.edge_chains(rises[:linebench.TAPS], period / 2)
+    rows = {}
+    for code, end in zip(codes, ends):
+        finish = 0.2e-9 + end * update
+        rows[code] = linebench.window_mean(tap0, taps, finish - window, finish, linebench.AVERAGE_CYCLES - 1)
+    order = sorted(rows)
+    return {
+        "codes": np.array(order),
+        "delay": np.array([rows[code][-1] for code in order]),
+        "taps": np.array([rows[code] for code in order]),
+        "clock_skew": linebench.skew(tap0, rises[linebench.TAPS]),
+    }
+
+
+def measure_points(run_dir, head, netlist, vdd):
+    """The sampler's sign, a few line points and the divider, one ngspice run after another."""
+    sign = blocks.measured_sign(run_dir / "sampler", head, netlist, vdd)
+    line = {band: line_points(run_dir / "line", head, netlist, vdd, band, holds) for band, holds in POINTS.items()}
+    timing = divider(run_dir / "divider", head, netlist, vdd)
+    return {"line": line, "divider": timing, "detector": {"sign": sign}}
+
+
+def run_params(reference, measured):
+    """The file's model parameters with this run's whole numbers: the detector's sign, the divider's ratio and latency.
+
+    No drift row holds a whole number, so the model takes them from this run, and a sampler that
+    reads the wrong way moves the lock sweep.
+    """
     try:
-        values = {
-            "detector offset": model._number("offset", detector["offset"]),
-            "detector hysteresis": model._number("hysteresis", detector["hysteresis"]),
-            "receiver duty error": model._number("duty_error", timing["duty_error"]),
-        }
-        for band in range(model.BANDS):
-            row = line_table[band]
-            values[f"band {band} clock skew"] = model._number("clock_skew", row["clock_skew"])
-            errors = model.Band(band, row).tap_errors
-            for code in np.asarray(row["codes"], dtype=int):
-                for tap in range(model.TAPS - 1):
-                    values[f"band {band} code {code} tap{tap + 1} error"] = errors[code, tap]
-    except KeyError as error:
-        raise model.ModelError(f"timing parameters: no {error}") from None
-    return values
+        data = dict(reference, detector=dict(reference["detector"], sign=measured["detector"]["sign"]),
+                    divider=dict(reference["divider"], div_ratio=measured["divider"]["div_ratio"],
+                                 latency=measured["divider"]["latency"]))
+    except (KeyError, TypeError) as error:
+        raise params.ParamsError(f"model parameters: no {error}") from None
+    return params.model_params(data)
 
 
-def drift_ps(blocks, reference):
-    """Largest difference of a timing parameter from the file, and its name."""
-    line_table, _, detector, timing = blocks
-    measured = timing_parameters(line_table, detector, timing)
-    committed = timing_parameters(reference["line"], reference["detector"], reference["divider"])
-    worst, name = None, None
-    for key, value in measured.items():
-        if key not in committed:
-            raise model.ModelError(f"{key} is not in the parameter file")
-        difference = abs(value - committed[key])
-        if worst is None or difference > worst:
-            worst, name = difference, key
-    return worst, name
+def point_figures(measured):
+    figures = {}
+    for band, row in measured["line"].items():
+        for code, delay in zip(row["codes"], row["delay"]):
+            figures[f"d_b{band}_c{code}_ns"] = delay * 1e9
+    figures["div_ratio"] = measured["divider"]["div_ratio"]
+    figures["latency_updates"] = measured["divider"]["latency"]
+    figures["duty_error_ps"] = measured["divider"]["duty_error"] * 1e12
+    figures["detector_sign"] = measured["detector"]["sign"]
+    return figures
 
 
-def drift_figures(blocks, reference):
-    """params_drift_codes and params_drift_ps against the corner's file, and notes on whole-number parameters."""
-    line_table, settle, detector, timing = blocks
-    reference = dict(reference, line=params.line_table(reference))
-    worst, name = drift_ps(blocks, reference)
-    figures = {"params_drift_codes": drift_codes(line_table, reference["line"]), "params_drift_ps": worst * 1e12}
-    notes = [f"largest timing drift from the parameter file: {name}" if worst > 0
-             else "no timing parameter differs from the parameter file"]
-    counts = {"settle_updates": (settle, reference["settle_updates"]),
-              "div_ratio": (timing["div_ratio"], reference["divider"]["div_ratio"]),
-              "latency": (timing["latency"], reference["divider"]["latency"]),
-              "detector sign": (detector["sign"], reference["detector"]["sign"])}
-    for key, (value, committed) in counts.items():
-        if value != committed:
-            notes.append(f"{key} {value:g} against {committed:g} in the parameter file")
-    return figures, notes
+def measured_text(measured):
+    points = "; ".join(f"band {band} code{'s' if len(row['codes']) > 1 else ''} "
+                       + " and ".join(str(code) for code in row["codes"])
+                       for band, row in measured["line"].items())
+    return (f"this run measured the line at {points} (the line bench's band runs replayed to those holds), "
+            f"the receiver and divider, and the sampler's sign in four tests")
 
 
 def model_figures(params):
@@ -281,53 +275,38 @@ def model_figures(params):
     return figures, notes
 
 
-def parameter_figures(params, line_table, settle, detector, timing):
-    figures = {
-        "detector_offset_ps": detector["offset"] * 1e12,
-        "detector_hysteresis_ps": detector["hysteresis"] * 1e12,
-        "detector_sign": detector["sign"],
-        "div_ratio": timing["div_ratio"],
-        "latency_updates": timing["latency"],
-        "duty_error_ps": timing["duty_error"] * 1e12,
-        "settle_updates": settle,
-        "settle_tau_ns": params.settle_tau * 1e9,
-        "clock_skew_ps": float(np.mean([row["clock_skew"] for row in line_table.values()])) * 1e12,
-    }
-    line = model.Line(line_table)
-    for band in range(model.BANDS):
-        for code in (0, 16, 255):
-            figures[f"d_b{band}_c{code}_ns"] = line.delay(band, code) * 1e9
-    return figures
-
-
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ.get("SIGNOFF_VDD", corners()[corner]["vdd"]))
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / corner).resolve()
     try:
-        # a stale file is compared all the same: the drift rows then show what changed, and a
-        # patched copy still runs to the rows that it must fail
+        # a stale file is run all the same: the drift rows show what changed, and a patched copy
+        # still reaches the rows that it must fail
         reference = params.load(corner, fresh=False)
         spice.prepare(run_dir)
         head, netlist = spice.corner_files(run_dir, corner, CELLS)
-        blocks = measure_blocks(run_dir, head, netlist, vdd)
-        drift, drift_notes = drift_figures(blocks, reference)
-        found, figures = corner_params(blocks)
+        measured = measure_points(run_dir, head, netlist, vdd)
+        drift = blocks.drift_lines(corner, measured, reference)
+        found = run_params(reference, measured)
         results, notes = model_figures(found)
     except Exception as error:
         print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
-    print(f"# model at {corner}: parameters from this run's block simulations; sampler noise "
-          f"{found.sampler_noise * 1e12:g} ps rms and reference jitter {found.reference_jitter * 1e12:g} ps rms "
-          f"are estimates")
-    print(f"# drift against {params.shown(params.path_for(corner))}")
-    if params.is_stale(reference):
-        print("# the parameter file was made from other sources than this tree's: run make params")
-    for note in drift_notes + notes:
+    print(f"# model at {corner} on {params.shown(params.path_for(corner))}, with the detector's sign and the "
+          f"divider's ratio and latency of this run")
+    if measured["detector"]["sign"] != reference["detector"]["sign"]:
+        print(f"# the sampler reads the wrong way: the model runs on sign {measured['detector']['sign']}")
+    print(f"# from the file: detector offset {found.offset * 1e12:.2f} ps, hysteresis {found.hysteresis * 1e12:.2f} ps, "
+          f"receiver duty error {found.duty_error * 1e12:.2f} ps, settling tau {found.settle_tau * 1e9:.2f} ns; "
+          f"sampler noise {found.sampler_noise * 1e12:g} ps rms and reference jitter "
+          f"{found.reference_jitter * 1e12:g} ps rms are estimates")
+    for note in notes:
         print(f"# {note}")
-    for name, value in {**figures, **results, **drift}.items():
+    for name, value in {**results, **point_figures(measured)}.items():
         print(f"{name} = {value:.6g}")
+    print(f"# {measured_text(measured)}")
+    print("\n".join(drift))
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

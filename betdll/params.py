@@ -1,4 +1,4 @@
-"""Committed model parameters of each corner, from the model bench's block measurement: python3 -m betdll.params."""
+"""Committed model parameters of each corner, from the line, sampler and divider measurements: python3 -m betdll.params."""
 import argparse
 import hashlib
 import json
@@ -72,7 +72,8 @@ def command(corner):
 def record(corner, blocks, digest):
     line_table, settle, detector, timing = blocks
     return plain({
-        "generated": "by python3 -m betdll.params from the model bench's block measurement; do not edit",
+        "generated": "by python3 -m betdll.params from the line bench's band runs, the sampler bench's detector "
+                     "search and the model bench's divider run; do not edit",
         "command": command(corner),
         "source_hash": digest,
         "corner": corner,
@@ -167,14 +168,27 @@ def corner_files(run_dir, corner):
     return head, netlist
 
 
+def measure_blocks(run_dir, head, netlist, vdd):
+    """Line table and settling, detector and divider of a corner, one ngspice run after another.
+
+    Each block is measured by the function of the bench that prints its rows, so that the line and
+    sampler benches hold the file to their own figures.
+    """
+    from betdll import linebench, modelbench, samplerbench
+
+    line = {band: linebench.band_run(run_dir / "line", head, netlist, vdd, band) for band in linebench.BANDS}
+    settle = max(row["settle_updates"] for row in line.values())
+    detector = samplerbench.detector(run_dir / "sampler", head, netlist, vdd, samplerbench.RESOLUTION)
+    timing = modelbench.divider(run_dir / "divider", head, netlist, vdd)
+    return line, settle, detector, timing
+
+
 def generate(corner, folder=None, run_dir=None):
     """Measure the corner's blocks and write its file; sources edited during the run fail it."""
-    from betdll import modelbench
-
     digest = source_hash()
     run_dir = Path(run_dir or ROOT / "build" / "params" / corner).resolve()
     head, netlist = corner_files(run_dir, corner)
-    blocks = modelbench.measure_blocks(run_dir, head, netlist, corners()[corner]["vdd"])
+    blocks = measure_blocks(run_dir, head, netlist, corners()[corner]["vdd"])
     if source_hash() != digest:
         raise ParamsError(f"{corner}: netlists or measuring code changed during the run")
     data = record(corner, blocks, digest)
@@ -196,10 +210,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=CORNERS, action="append",
                         help="corner to measure, repeatable; every corner by default")
+    parser.add_argument("--folder", help="where the files go; tests/cases/model-params by default")
+    parser.add_argument("--dir", help="run folder, one subfolder a corner; build/params by default")
     args = parser.parse_args(argv)
     for corner in args.corner or CORNERS:
         try:
-            path = generate(corner)
+            path = generate(corner, args.folder, args.dir and Path(args.dir) / corner)
         except Exception as error:
             print(f"model parameters of {corner} failed: {type(error).__name__}: {error}", file=sys.stderr)
             return 1

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from betdll import measure, spice
+from betdll import blocks, measure, params, spice
 from betdll.corners import ROOT, corners
 
 CELLS = ["gate", "stage", "tapbuf", "sampler"]
@@ -313,20 +313,29 @@ def main():
         head, netlist = spice.corner_files(run_dir, args.corner, CELLS)
         if args.sign_check:
             (run_dir / "decisions.txt").unlink(missing_ok=True)
-            return sign_check(run_dir, head, netlist, vdd)
+            status = sign_check(run_dir, head, netlist, vdd)
+            print(f"cpu_s = {cpu_seconds():.1f}")
+            return status
+        reference = params.load(args.corner, fresh=False)
         figures = detector(run_dir, head, netlist, vdd)
-    except (spice.SimulationError, DetectorError, measure.MeasureError) as error:
-        print(error, file=sys.stderr)
+        drift = blocks.drift_lines(args.corner, {"detector": figures}, reference)
+    except (spice.SimulationError, DetectorError, measure.MeasureError, params.ParamsError, blocks.DriftError) as error:
+        print(f"sampler bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"offset_ps = {abs(figures['offset']) * 1e12:.2f}")
     print(f"hysteresis_ps = {abs(figures['hysteresis']) * 1e12:.2f}")
     print(f"sign = {figures['sign']}")
     print(f"offset_signed_ps = {figures['offset'] * 1e12:.2f}")
     print(f"after_one_ps = {figures['after_one'] * 1e12:.2f}")
     print(f"after_zero_ps = {figures['after_zero'] * 1e12:.2f}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + sum(os.times()[:2]):.1f}")
+    print("\n".join(drift))
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime + sum(os.times()[:2])
 
 
 if __name__ == "__main__":

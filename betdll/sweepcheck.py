@@ -1,17 +1,17 @@
 """Lock sweep of the z-domain model on the sampler's sign measured here, every other parameter from the corner's file.
 
-The model bench runs the same sweep on every block measured afresh. This check measures only the
-sampler's sign, in the sampler bench's short run with the tap well before and well after the
-clock, and takes the detector's offset and hysteresis, the line, the divider and the settling from
-the corner's committed parameters, so that a sampler that reads the wrong way reaches the lock
-sweep in a few minutes of one core. It exits non-zero when any frequency of the sweep does not lock.
+The check runs the model bench's sign run and lock sweep alone, without its line and divider runs,
+so that a sampler that reads the wrong way reaches the lock sweep in a few minutes of one core.
+It exits non-zero when any frequency of the sweep does not lock.
 """
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
 from betdll import measure, model, params, samplerbench, spice
+from betdll.blocks import measured_sign
 from betdll.corners import ROOT, corners
 from betdll.modelbench import LOCK_LIMIT, SEED, SWEEP
 
@@ -32,15 +32,6 @@ def sweep_failures(found, frequencies=SWEEP, limit=LOCK_LIMIT, seed=SEED):
         if time is None or time > limit:
             failed.append(frequency)
     return failed
-
-
-def measured_sign(run_dir, head, netlist, vdd):
-    """The sampler's sign from one run of four tests, the tap 150 ps before and after the clock after either decision."""
-    span = samplerbench.SPAN
-    tests = [(prime, skew) for prime in ("lead", "lag") for skew in (-span, span)]
-    (Path(run_dir) / "decisions.txt").unlink(missing_ok=True)
-    found = samplerbench.run_tests(run_dir, head, netlist, vdd, tests, -span, span, "sign")
-    return samplerbench.sign_of([(skew, result["skew"], result["decision"]) for skew, result in found])
 
 
 def sweep_params(data, sign):
@@ -79,6 +70,8 @@ def main(argv=None):
     print(f"sampler_sign = {sign}")
     print(f"lock_failures = {len(failed)}")
     print(f"lock_sweep_points = {len(SWEEP)}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + sum(os.times()[:2]):.1f}")
     if failed:
         print("lock sweep failed at " + ", ".join(f"{frequency} MHz" for frequency in failed))
         return 1

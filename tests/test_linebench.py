@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -372,3 +373,101 @@ def test_duty_at_period_and_figures():
     assert figures["duty_loss_ps"] == pytest.approx(-120)
     with pytest.raises(LineBenchError):
         linebench.duty_figures(at_400, [])
+
+
+# drift from the committed parameter file
+
+def band_tables(shift=0.0):
+    """Band-run tables of a plausible line: band b from 2.7 + 0.45 b ns at code 0 to 0.57 of it at code 255."""
+    codes = np.array([0, 16, 48, 128, 255])
+    tables = {}
+    for band in range(4):
+        delay = (2.7e-9 + 0.45e-9 * band) * (0.57 + 0.43 * 300 / (codes + 300))
+        tables[band] = dict(row(codes, delay), clock_skew=-0.05 * PS, drift=np.zeros(5),
+                            duty_loss=np.full(5, 10 * PS), settle_updates=10.0)
+    tables[1]["delay"] = tables[1]["delay"] + shift * np.array([0, 0, 1, 0, 0])
+    tables[1]["taps"] = np.outer(tables[1]["delay"], np.arange(1, 9) / 8)
+    return tables
+
+
+def committed_file(folder, tables, corner="tt"):
+    from betdll import params
+
+    folder.mkdir(parents=True, exist_ok=True)
+    found = (tables, 10.0, {"offset": 3 * PS, "hysteresis": 0.0, "sign": 1}, {"div_ratio": 4, "duty_error": 5 * PS,
+                                                                            "latency": 2})
+    (folder / f"{corner}.json").write_text(json.dumps(params.record(corner, found, params.source_hash())))
+    return folder
+
+
+def line_run(monkeypatch, tmp_path, tables, folder):
+    from betdll import params
+
+    ran = []
+    monkeypatch.setattr(params, "FOLDER", folder)
+    monkeypatch.setattr(linebench, "environment", lambda: ("tt", 1.2, tmp_path, "h", "n"))
+    monkeypatch.setattr(linebench, "band_run", lambda run_dir, head, netlist, vdd, band: ran.append(band) or tables[band])
+    monkeypatch.setattr(linebench, "duty_run", lambda *args: [(0, 0, 20 * PS)])
+    return ran
+
+
+def figures_of(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)
+            if name not in ("spacings_ps",)}
+
+
+@pytest.mark.parametrize("shift", [0.0, 1 * PS, -1 * PS, 2 * PS])
+def test_line_bench_prints_its_drift_from_the_file(monkeypatch, tmp_path, capsys, shift):
+    from betdll import model
+
+    folder = committed_file(tmp_path / "params", band_tables())
+    line_run(monkeypatch, tmp_path, band_tables(shift), folder)
+    assert linebench.main([]) == 0
+    out = capsys.readouterr().out
+    figures = figures_of(out)
+    # band 1 falls by about 3.4 ps a code near code 48
+    step = abs(np.gradient(model.Line(band_tables()).bands[1].delay)[48])
+    assert step == pytest.approx(3.4 * PS, abs=0.3 * PS)
+    assert figures["params_drift_codes"] == pytest.approx(abs(shift) / step, abs=1e-5)
+    # the taps follow the delay evenly, so no tap error moves
+    assert figures["params_drift_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert "# drift against" in out and figures["cpu_s"] >= 0
+
+
+def test_line_bench_drift_is_the_taps_in_ps():
+    # kept apart from the bench run: tap3 of band 2 at code 128 moves by 0.8 ps
+    from betdll import blocks, params
+
+    tables = band_tables()
+    moved = band_tables()
+    moved[2]["taps"] = moved[2]["taps"].copy()
+    moved[2]["taps"][3, 2] += 0.8 * PS
+    reference = json.loads(json.dumps(params.record("tt", (tables, 10.0, {"offset": 0.0, "hysteresis": 0.0, "sign": 1},
+                                                                 {"div_ratio": 4, "duty_error": 0.0, "latency": 2}),
+                                                    "0" * 64)))
+    figures, notes = blocks.drift_figures({"line": moved, "settle_updates": 10.0}, reference)
+    assert figures["params_drift_ps"] == pytest.approx(0.8)
+    assert figures["params_drift_codes"] == pytest.approx(0.0, abs=1e-9)
+    assert "largest timing drift from the parameter file: band 2 code 128 tap3 error" in notes
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_line_bench_fails_on_a_missing_or_garbled_file_before_it_simulates(monkeypatch, tmp_path, capsys, damage):
+    folder = committed_file(tmp_path / "params", band_tables())
+    if damage == "missing":
+        (folder / "tt.json").unlink()
+    else:
+        (folder / "tt.json").write_text("{\"corner\": \"tt\"")
+    ran = line_run(monkeypatch, tmp_path, band_tables(), folder)
+    assert linebench.main([]) == 1
+    captured = capsys.readouterr()
+    assert damage in captured.err and "= " not in captured.out
+    assert ran == []
+
+
+def test_line_bench_fails_on_a_file_from_other_codes(monkeypatch, tmp_path, capsys):
+    tables = band_tables()
+    other = {band: dict(row, codes=np.array([0, 16, 48, 160, 255])) for band, row in tables.items()}
+    line_run(monkeypatch, tmp_path, tables, committed_file(tmp_path / "params", other))
+    assert linebench.main([]) == 1
+    assert "make params" in capsys.readouterr().err

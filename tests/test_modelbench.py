@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from betdll import model, modelbench, params, spice
+from betdll import linebench, model, modelbench, params, spice
 
 CASES = Path(__file__).parent / "cases"
 T = 2.5e-9
@@ -172,86 +172,10 @@ def test_inverted_detector_fails_the_sweep():
     assert failed == 3
 
 
-def test_bench_exits_non_zero_when_a_block_fails(monkeypatch, tmp_path, capsys):
-    def broken(*args):
-        raise spice.SimulationError("line_b0: ngspice exit 1")
+# short measurement of the bench's own
 
-    monkeypatch.setattr(params, "FOLDER", parameter_file(tmp_path / "params", blocks()))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setattr(spice, "corner_files", lambda *args: ("head", "cells"))
-    monkeypatch.setattr(modelbench, "measure_blocks", broken)
-    assert modelbench.main() == 1
-    assert "= " not in capsys.readouterr().out
-
-
-def test_bench_prints_parameters_and_figures(monkeypatch, tmp_path, capsys):
-    measured = blocks()
-    committed = blocks(offset=3.4 * PS)
-    committed[0][2]["delay"][1] += 3 * PS
-    committed[0][2]["taps"][1] = committed[0][2]["delay"][1] * np.arange(1, 9) / 8
-    monkeypatch.setattr(params, "FOLDER", parameter_file(tmp_path / "params", committed))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setattr(spice, "corner_files", lambda *args: ("head", "cells"))
-    monkeypatch.setattr(modelbench, "measure_blocks", lambda *args: measured)
-    monkeypatch.setattr(modelbench, "SWEEP", (300, 400))
-    monkeypatch.setattr(modelbench, "WANDER_CYCLES", 4000)
-    assert modelbench.main() == 0
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(lines["detector_offset_ps"]) == pytest.approx(3.0)
-    assert float(lines["div_ratio"]) == 4
-    assert float(lines["lock_failures"]) == 0
-    assert 0 < float(lines["lock_time_us"]) < 25
-    assert 0 < float(lines["wander_ps"]) < 8
-    assert float(lines["params_drift_ps"]) == pytest.approx(0.4, abs=1e-4)
-    # band 2 falls by about 10 ps a code near code 16
-    assert 0.25 < float(lines["params_drift_codes"]) < 0.35
-    assert float(lines["cpu_s"]) > 0
-
-
-def test_bench_compares_with_a_stale_file_and_says_so(monkeypatch, tmp_path, capsys):
-    folder = parameter_file(tmp_path / "params", blocks(offset=-3 * PS))
-    path = folder / "tt.json"
-    path.write_text(path.read_text().replace(params.source_hash(), "0" * 64))
-    monkeypatch.setattr(params, "FOLDER", folder)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setattr(spice, "corner_files", lambda *args: ("head", "cells"))
-    monkeypatch.setattr(modelbench, "measure_blocks", lambda *args: blocks())
-    monkeypatch.setattr(modelbench, "SWEEP", (300,))
-    monkeypatch.setattr(modelbench, "WANDER_CYCLES", 4000)
-    assert modelbench.main() == 0
-    out = capsys.readouterr().out
-    lines = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
-    assert "other sources" in out
-    assert float(lines["params_drift_ps"]) == pytest.approx(6.0, abs=1e-4)
-
-
-@pytest.mark.parametrize("damage", ["missing", "garbled"])
-def test_bench_fails_without_a_parameter_file(monkeypatch, tmp_path, capsys, damage):
-    folder = parameter_file(tmp_path / "params", blocks())
-    path = folder / "tt.json"
-    if damage == "missing":
-        path.unlink()
-    else:
-        path.write_text("{\"corner\": \"tt\", \"line\": ")
-    ran = []
-    monkeypatch.setattr(params, "FOLDER", folder)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setattr(spice, "corner_files", lambda *args: ("head", "cells"))
-    monkeypatch.setattr(modelbench, "measure_blocks", lambda *args: ran.append(1) or blocks())
-    assert modelbench.main() == 1
-    captured = capsys.readouterr()
-    assert damage in captured.err and "= " not in captured.out
-    assert not ran
-
-
-# drift from the parameter file
-
-def blocks(offset=3 * PS, hysteresis=1 * PS, duty_error=5 * PS, settle=10.0):
-    return (stand_in(), settle, {"offset": offset, "hysteresis": hysteresis, "sign": 1},
+def file_blocks(offset=3 * PS, hysteresis=1 * PS, duty_error=5 * PS, settle=10.0, sign=1):
+    return (stand_in(), settle, {"offset": offset, "hysteresis": hysteresis, "sign": sign},
             {"div_ratio": 4, "duty_error": duty_error, "latency": 2})
 
 
@@ -261,106 +185,189 @@ def parameter_file(folder, found, corner="tt"):
     return folder
 
 
-def linear_line(slope=4 * PS, codes=(0, 64, 128, 192, 255)):
-    codes = np.array(codes)
-    bands = {}
-    for band in range(model.BANDS):
-        delay = (3000 + 800 * band) * PS - slope * codes
-        bands[band] = {"codes": codes, "delay": delay, "taps": np.outer(delay, np.arange(1, 9)) / 8,
-                       "clock_skew": 0.0}
-    return bands
+def points(line=None, sign=1, duty_error=5 * PS, div_ratio=4, shift=0.0):
+    """The bench's measurement of band 0 at codes 0 and 16 and band 3 at code 16, from the stand-in line."""
+    line = line or stand_in()
+    rows = {}
+    for band, codes in ((0, [0, 16]), (3, [16])):
+        index = [list(line[band]["codes"]).index(code) for code in codes]
+        delay = line[band]["delay"][index] + shift
+        rows[band] = {"codes": np.array(codes), "delay": delay, "taps": np.outer(delay, np.arange(1, 9)) / 8,
+                      "clock_skew": 0.0}
+    return {"line": rows, "divider": {"div_ratio": div_ratio, "duty_error": duty_error, "latency": 2},
+            "detector": {"sign": sign}}
 
 
-def shifted(bands, band, code, shift):
-    moved = {key: dict(row, delay=row["delay"].copy()) for key, row in bands.items()}
-    index = list(moved[band]["codes"]).index(code)
-    moved[band]["delay"][index] += shift
-    return moved
+def band_run_schedule(monkeypatch, band):
+    """The schedule that the line bench's band run hands to its deck."""
+    seen = {}
+
+    def line_deck(head, netlist, vdd, period, schedule, stop, data="line.txt"):
+        seen["schedule"], seen["stop"] = schedule, stop
+        raise RuntimeError("deck seen")
+
+    monkeypatch.setattr(linebench, "line_deck", line_deck)
+    with pytest.raises(RuntimeError, match="deck seen"):
+        linebench.band_run("run", "h", "n", 1.2, band)
+    return seen["schedule"]
 
 
-def test_drift_in_code_steps_is_the_delay_over_the_local_step():
-    reference = linear_line()
-    assert modelbench.drift_codes(reference, reference) == pytest.approx(0.0, abs=1e-9)
-    assert modelbench.drift_codes(shifted(reference, 1, 128, 2 * PS), reference) == pytest.approx(0.5, rel=1e-6)
-    assert modelbench.drift_codes(shifted(reference, 2, 64, -2 * PS), reference) == pytest.approx(0.5, rel=1e-6)
+@pytest.mark.parametrize("band, holds", [(0, 2), (3, 1), (1, 5)])
+def test_replay_follows_the_line_benchs_band_run(monkeypatch, band, holds):
+    full = band_run_schedule(monkeypatch, band)
+    schedule, ends, codes = modelbench.replay_schedule(band, holds)
+    assert schedule == full[:len(schedule)]
+    assert all(update < ends[-1] for update, _, _ in schedule)
+    assert len(full) == len(schedule) or full[len(schedule)][0] == ends[-1]
+    assert codes == (16, 0, 48, 128, 255)[:holds]
 
 
-def test_drift_uses_the_slope_at_the_code():
-    # steep below code 128, four times flatter above it
-    reference = linear_line()
-    for row in reference.values():
-        codes = row["codes"]
-        row["delay"] = row["delay"] + 3 * PS * np.clip(codes - 128, 0, None)
-        row["taps"] = np.outer(row["delay"], np.arange(1, 9)) / 8
-    assert modelbench.drift_codes(shifted(reference, 0, 255, 1 * PS), reference) == pytest.approx(1.0, rel=1e-6)
-    assert modelbench.drift_codes(shifted(reference, 0, 0, 1 * PS), reference) == pytest.approx(0.25, rel=1e-6)
+def test_replay_of_band_0_holds_code_16_then_code_0():
+    assert modelbench.replay_schedule(0, 2) == ([(0, 0, 255), (4, 0, 16), (12, 0, 0)], [12, 16], (16, 0))
+    assert modelbench.replay_schedule(3, 1) == ([(0, 2, 16), (4, 3, 16)], [12], (16,))
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_drift_in_code_steps_is_the_worst_band(order):
-    reference = linear_line()
-    shifts = [(1, 2 * PS), (2, -6 * PS)][::order]
-    measured = reference
-    for band, shift in shifts:
-        measured = shifted(measured, band, 192, shift)
-    assert modelbench.drift_codes(measured, reference) == pytest.approx(1.5, rel=1e-6)
+@pytest.mark.parametrize("band, holds", [(4, 1), (0, 0), (0, 6)])
+def test_replay_rejects_a_band_or_hold_that_the_band_run_lacks(band, holds):
+    with pytest.raises(linebench.LineBenchError):
+        modelbench.replay_schedule(band, holds)
 
 
-def test_drift_in_code_steps_rejects_garbled_tables():
-    reference = linear_line()
-    wrong_code = {0: dict(reference[0], codes=np.array([0, 64, 128, 192, 300]))}
-    with pytest.raises(model.ModelError):
-        modelbench.drift_codes(wrong_code, reference)
-    with pytest.raises(model.ModelError):
-        modelbench.drift_codes(reference, {band: reference[band] for band in (0, 1, 2)})
-    with pytest.raises(model.ModelError):
-        modelbench.drift_codes({}, reference)
+def test_point_rows_read_each_hold_at_its_end(monkeypatch):
+    # tap0 every period, the line 2.6 ns until the end of update 12, then 2.7 ns; clk_rep 1 ps after tap0
+    update = 4 * T
+    tap0 = 0.2e-9 + 0.15e-9 + np.arange(66) * T
+    delay = np.where(tap0 < 0.2e-9 + 12 * update, 2.6e-9, 2.7e-9)
+    rises = [tap0 + delay * tap / 8 for tap in range(9)] + [tap0 + 1 * PS]
+    rises[3] = rises[3] + 2 * PS
+    monkeypatch.setattr(linebench, "rises_of", lambda t, values, vdd: rises)
+    row = modelbench.point_rows(None, None, 1.2, [12, 16], (16, 0))
+    assert list(row["codes"]) == [0, 16]
+    assert row["delay"] == pytest.approx([2.7e-9, 2.6e-9], abs=1e-15)
+    assert row["taps"][1, 2] == pytest.approx(2.6e-9 * 3 / 8 + 2 * PS, abs=1e-15)
+    assert row["clock_skew"] == pytest.approx(1 * PS, abs=1e-16)
 
 
-def reference_of(found):
-    line, settle, detector, timing = found
-    return {"line": line, "settle_updates": settle, "detector": detector, "divider": timing}
+def test_point_rows_fail_on_a_record_too_short_for_a_hold(monkeypatch):
+    tap0 = 0.35e-9 + np.arange(40) * T
+    monkeypatch.setattr(linebench, "rises_of", lambda t, values, vdd: [tap0 + 2.6e-9 * tap / 8 for tap in range(9)]
+                        + [tap0])
+    with pytest.raises(linebench.LineBenchError):
+        modelbench.point_rows(None, None, 1.2, [12, 16], (16, 0))
 
 
-def test_timing_drift_is_the_largest_parameter_difference():
-    assert modelbench.drift_ps(blocks(), reference_of(blocks())) == (0.0, "detector offset")
-    worst, name = modelbench.drift_ps(blocks(offset=3.7 * PS), reference_of(blocks()))
-    assert worst == pytest.approx(0.7 * PS) and name == "detector offset"
-    worst, name = modelbench.drift_ps(blocks(), reference_of(blocks(duty_error=6.2 * PS)))
-    assert worst == pytest.approx(1.2 * PS) and name == "receiver duty error"
+def test_run_params_take_the_sign_and_divider_of_the_run():
+    reference = json.loads(json.dumps(params.record("tt", file_blocks(), "0" * 64)))
+    found = modelbench.run_params(reference, points(sign=-1, div_ratio=8, duty_error=9 * PS))
+    assert found.sign == -1 and found.div_ratio == 8 and found.latency == 2
+    # the duty error is a timing parameter, held by the drift row and taken from the file
+    assert found.duty_error == pytest.approx(5 * PS)
+    assert found.offset == pytest.approx(3 * PS)
+    with pytest.raises(params.ParamsError):
+        modelbench.run_params(reference, {"line": {}, "detector": {"sign": 1}})
+    with pytest.raises(params.ParamsError):
+        modelbench.run_params(reference, points(sign=0))
 
 
-def test_timing_drift_catches_a_single_tap():
-    measured = blocks()
-    measured[0][2]["taps"][1, 2] += 1.5 * PS
-    worst, name = modelbench.drift_ps(measured, reference_of(blocks()))
-    assert worst == pytest.approx(1.5 * PS) and name == "band 2 code 16 tap3 error"
+def bench(monkeypatch, tmp_path, measured, folder):
+    monkeypatch.setattr(params, "FOLDER", folder)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(spice, "corner_files", lambda *args: ("head", "cells"))
+    monkeypatch.setattr(modelbench, "measure_points", measured)
+    monkeypatch.setattr(modelbench, "SWEEP", (300, 400))
+    monkeypatch.setattr(modelbench, "WANDER_CYCLES", 4000)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_timing_drift_picks_the_worst_in_either_order(order):
-    hysteresis, skew = [(0.4 * PS, 0.9 * PS), (0.9 * PS, 0.4 * PS)][::order][0]
-    measured = blocks(hysteresis=1 * PS + hysteresis)
-    measured[0][3]["clock_skew"] = -skew
-    worst, name = modelbench.drift_ps(measured, reference_of(blocks()))
-    assert worst == pytest.approx(0.9 * PS)
-    assert name == ("band 3 clock skew" if skew > hysteresis else "detector hysteresis")
+def printed(out):
+    return dict(line.split(" = ") for line in out.splitlines() if " = " in line)
 
 
-def test_timing_drift_rejects_a_garbled_reference():
-    reference = reference_of(blocks())
-    del reference["detector"]["offset"]
-    with pytest.raises(model.ModelError):
-        modelbench.drift_ps(blocks(), reference)
-    reference = reference_of(blocks())
-    reference["divider"]["duty_error"] = "late"
-    with pytest.raises(model.ModelError):
-        modelbench.drift_ps(blocks(), reference)
+def test_bench_exits_non_zero_when_a_block_fails(monkeypatch, tmp_path, capsys):
+    def broken(*args):
+        raise spice.SimulationError("points_b0: ngspice exit 1")
+
+    bench(monkeypatch, tmp_path, broken, parameter_file(tmp_path / "params", file_blocks()))
+    assert modelbench.main() == 1
+    captured = capsys.readouterr()
+    assert "= " not in captured.out and "points_b0" in captured.err
 
 
-def test_drift_figures_read_the_file_and_note_whole_number_changes():
-    committed = json.loads(json.dumps(params.record("tt", blocks(settle=12.0), "0" * 64)))
-    figures, notes = modelbench.drift_figures(blocks(offset=2.5 * PS), committed)
-    assert figures["params_drift_ps"] == pytest.approx(0.5)
-    assert figures["params_drift_codes"] == pytest.approx(0.0, abs=1e-9)
-    assert "settle_updates 10 against 12 in the parameter file" in notes
+def test_bench_runs_the_model_on_the_file_and_prints_its_drift(monkeypatch, tmp_path, capsys):
+    bench(monkeypatch, tmp_path, lambda *args: points(shift=3 * PS, duty_error=5.4 * PS),
+          parameter_file(tmp_path / "params", file_blocks()))
+    assert modelbench.main() == 0
+    out = capsys.readouterr().out
+    lines = printed(out)
+    assert float(lines["lock_failures"]) == 0
+    assert 0 < float(lines["lock_time_us"]) < 25
+    assert 0 < float(lines["wander_ps"]) < 8
+    assert float(lines["d_b3_c16_ns"]) == pytest.approx(4.793)
+    assert float(lines["detector_sign"]) == 1
+    assert float(lines["params_drift_ps"]) == pytest.approx(0.4, abs=1e-4)
+    # band 0 of the stand-in line falls by about 5.7 ps a code near code 16
+    assert 0.45 < float(lines["params_drift_codes"]) < 0.6
+    assert "band 0 codes 0 and 16; band 3 code 16" in out
+    assert float(lines["cpu_s"]) > 0
+
+
+def test_a_drift_twice_as_large_reads_twice_as_large(monkeypatch, tmp_path, capsys):
+    folder = parameter_file(tmp_path / "params", file_blocks())
+    figures = []
+    for shift in (3 * PS, 6 * PS, -6 * PS):
+        bench(monkeypatch, tmp_path, lambda *args: points(shift=shift), folder)
+        assert modelbench.main() == 0
+        figures.append(float(printed(capsys.readouterr().out)["params_drift_codes"]))
+    assert figures[1] == pytest.approx(2 * figures[0], rel=1e-4)
+    assert figures[2] == pytest.approx(figures[1], rel=1e-4)
+
+
+def test_a_sampler_that_reads_the_wrong_way_fails_the_lock_sweep(monkeypatch, tmp_path, capsys):
+    bench(monkeypatch, tmp_path, lambda *args: points(sign=-1), parameter_file(tmp_path / "params", file_blocks()))
+    assert modelbench.main() == 0
+    out = capsys.readouterr().out
+    lines = printed(out)
+    assert float(lines["lock_failures"]) == 2
+    assert float(lines["detector_sign"]) == -1
+    assert "the model runs on sign -1" in out
+    assert "detector sign -1 against 1 in the parameter file" in out
+
+
+def test_bench_runs_on_a_stale_file_and_says_so(monkeypatch, tmp_path, capsys):
+    folder = parameter_file(tmp_path / "params", file_blocks(duty_error=-1 * PS))
+    path = folder / "tt.json"
+    path.write_text(path.read_text().replace(params.source_hash(), "0" * 64))
+    bench(monkeypatch, tmp_path, lambda *args: points(), folder)
+    assert modelbench.main() == 0
+    out = capsys.readouterr().out
+    assert "other sources" in out
+    assert float(printed(out)["params_drift_ps"]) == pytest.approx(6.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_bench_fails_without_a_parameter_file(monkeypatch, tmp_path, capsys, damage):
+    folder = parameter_file(tmp_path / "params", file_blocks())
+    path = folder / "tt.json"
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_text("{\"corner\": \"tt\", \"line\": ")
+    ran = []
+    bench(monkeypatch, tmp_path, lambda *args: ran.append(1) or points(), folder)
+    assert modelbench.main() == 1
+    captured = capsys.readouterr()
+    assert damage in captured.err and "= " not in captured.out
+    assert not ran
+
+
+def test_bench_fails_on_a_file_from_other_runs(monkeypatch, tmp_path, capsys):
+    # a file whose table lacks code 16 was not made by the line bench's band runs
+    line = stand_in()
+    for row in line.values():
+        keep = [index for index, code in enumerate(row["codes"]) if code != 16]
+        for key in ("codes", "delay", "taps"):
+            row[key] = row[key][keep]
+    found = file_blocks()
+    bench(monkeypatch, tmp_path, lambda *args: points(), parameter_file(tmp_path / "params", (line, *found[1:])))
+    assert modelbench.main() == 1
+    assert "make params" in capsys.readouterr().err

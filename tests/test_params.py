@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from betdll import modelbench, params
+from betdll import linebench, modelbench, params, samplerbench
 from betdll.corners import ROOT
 
 CASES = Path(__file__).parent / "cases"
@@ -175,7 +175,7 @@ def test_generate_writes_a_loadable_file(tmp_path, monkeypatch):
 
     monkeypatch.setattr(params.spice, "prepare", lambda run_dir: Path(run_dir).mkdir(parents=True) or Path(run_dir))
     monkeypatch.setattr(params.spice, "cell_text", lambda name: f".subckt {name} a b\n.ends {name}\n")
-    monkeypatch.setattr(modelbench, "measure_blocks", measure_blocks)
+    monkeypatch.setattr(params, "measure_blocks", measure_blocks)
     monkeypatch.setenv("SIGNOFF_HEADER", "/elsewhere/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/elsewhere/cells.spice")
     path = params.generate("fast", tmp_path / "params", tmp_path / "run")
@@ -190,16 +190,56 @@ def test_generate_fails_when_sources_change_during_the_run(tmp_path, monkeypatch
     digests = iter(["a" * 64, "b" * 64])
     monkeypatch.setattr(params, "source_hash", lambda: next(digests))
     monkeypatch.setattr(params, "corner_files", lambda run_dir, corner: ("head", "cells"))
-    monkeypatch.setattr(modelbench, "measure_blocks", lambda *args: stand_in_blocks())
+    monkeypatch.setattr(params, "measure_blocks", lambda *args: stand_in_blocks())
     with pytest.raises(params.ParamsError, match="changed during the run"):
         params.generate("tt", tmp_path, tmp_path / "run")
     assert not (tmp_path / "tt.json").exists()
 
 
 def test_main_exits_non_zero_when_a_corner_fails(tmp_path, monkeypatch, capsys):
-    def broken(corner):
-        raise params.spice.SimulationError("line_b0: ngspice exit 1")
+    def broken(corner, folder=None, run_dir=None):
+        raise params.spice.SimulationError("band0: ngspice exit 1")
 
     monkeypatch.setattr(params, "generate", broken)
     assert params.main(["--corner", "slow"]) == 1
     assert "slow" in capsys.readouterr().err
+
+
+def test_main_writes_where_it_is_told(tmp_path, monkeypatch, capsys):
+    seen = []
+    monkeypatch.setattr(params, "generate", lambda corner, folder=None, run_dir=None:
+                        seen.append((corner, folder, run_dir)) or Path(folder) / f"{corner}.json")
+    assert params.main(["--corner", "tt", "--folder", str(tmp_path / "out"), "--dir", str(tmp_path / "run")]) == 0
+    assert seen == [("tt", str(tmp_path / "out"), tmp_path / "run" / "tt")]
+    assert "cpu_s = " in capsys.readouterr().out
+
+
+# the benches' own measuring functions
+
+def test_blocks_come_from_the_line_and_sampler_benches_and_the_divider(tmp_path, monkeypatch):
+    line, _, detector, timing = stand_in_blocks()
+    rows = {band: dict(row, settle_updates=float(8 + 3 * (band == 2))) for band, row in line.items()}
+    calls = []
+    monkeypatch.setattr(linebench, "band_run", lambda run_dir, head, netlist, vdd, band:
+                        calls.append(("band", band, Path(run_dir).name)) or rows[band])
+    monkeypatch.setattr(samplerbench, "detector", lambda run_dir, head, netlist, vdd, resolution:
+                        calls.append(("detector", resolution, Path(run_dir).name)) or detector)
+    monkeypatch.setattr(modelbench, "divider", lambda run_dir, head, netlist, vdd:
+                        calls.append(("divider", Path(run_dir).name)) or timing)
+    found = params.measure_blocks(tmp_path, "h", "n", 1.2)
+    assert found[0] == rows and found[2] is detector and found[3] is timing
+    # the worst band's settling, as line.settle_updates prints it
+    assert found[1] == 11.0
+    assert calls == [("band", band, "line") for band in range(4)] + [("detector", 1e-12, "sampler"),
+                                                                     ("divider", "divider")]
+
+
+def test_a_failed_block_run_writes_no_file(tmp_path, monkeypatch):
+    def broken(*args):
+        raise params.spice.SimulationError("band2: ngspice exit 1")
+
+    monkeypatch.setattr(params, "corner_files", lambda run_dir, corner: ("head", "cells"))
+    monkeypatch.setattr(linebench, "band_run", broken)
+    with pytest.raises(params.spice.SimulationError):
+        params.generate("tt", tmp_path, tmp_path / "run")
+    assert not (tmp_path / "tt.json").exists()

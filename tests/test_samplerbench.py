@@ -138,3 +138,81 @@ def test_sign_check_fails_a_sampler_that_never_changes(monkeypatch, tmp_path):
     monkeypatch.setattr(samplerbench, "run_tests", run_tests)
     with pytest.raises(DetectorError):
         samplerbench.sign_check(tmp_path, "h", "n", 1.2)
+
+
+# drift from the committed parameter file
+
+def detector_file(folder, offset=3 * 1e-12, hysteresis=1e-12, sign=1):
+    import json
+
+    from betdll import params
+
+    line = {band: {"codes": np.array([0, 255]), "delay": np.array([3.0e-9, 2.0e-9]) + band * 0.5e-9,
+                   "taps": np.outer(np.array([3.0e-9, 2.0e-9]) + band * 0.5e-9, np.arange(1, 9)) / 8,
+                   "clock_skew": 0.0}
+            for band in range(4)}
+    found = (line, 10.0, {"offset": offset, "hysteresis": hysteresis, "sign": sign},
+             {"div_ratio": 4, "duty_error": 5e-12, "latency": 2})
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "tt.json").write_text(json.dumps(params.record("tt", found, params.source_hash())))
+    return folder
+
+
+def sampler_run(monkeypatch, tmp_path, folder, after_one, after_zero, sign=1):
+    from betdll import params, spice
+
+    ran = []
+    monkeypatch.setattr(params, "FOLDER", folder)
+    monkeypatch.setattr("sys.argv", ["samplerbench", "--corner", "tt", "--dir", str(tmp_path)])
+    monkeypatch.setattr(spice, "corner_files", lambda *args: ("h", "n"))
+    monkeypatch.setattr(samplerbench, "detector",
+                        lambda *args: ran.append(1) or samplerbench.summary(after_one, after_zero, sign))
+    return ran
+
+
+def printed(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("after_one, after_zero, drift", [(3.5, 2.5, 0.0), (3.9, 2.9, 0.4), (2.7, 1.7, 0.8),
+                                                          (4.3, 1.7, 1.6)])
+def test_sampler_bench_prints_its_drift_from_the_file(monkeypatch, tmp_path, capsys, after_one, after_zero, drift):
+    # the file holds offset 3 ps and hysteresis -1 ps (after_one 3.5 ps, after_zero 2.5 ps)
+    sampler_run(monkeypatch, tmp_path, detector_file(tmp_path / "params", hysteresis=-1e-12), after_one * 1e-12,
+                after_zero * 1e-12)
+    assert samplerbench.main() == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["params_drift_ps"] == pytest.approx(drift, abs=1e-6)
+    assert figures["cpu_s"] >= 0
+
+
+def test_sampler_bench_notes_a_sign_that_differs_from_the_file(monkeypatch, tmp_path, capsys):
+    sampler_run(monkeypatch, tmp_path, detector_file(tmp_path / "params", hysteresis=-1e-12), 3.5e-12, 2.5e-12, -1)
+    assert samplerbench.main() == 0
+    out = capsys.readouterr().out
+    assert "detector sign -1 against 1 in the parameter file" in out and "sign = -1" in out
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_sampler_bench_fails_on_a_missing_or_garbled_file_before_it_simulates(monkeypatch, tmp_path, capsys, damage):
+    folder = detector_file(tmp_path / "params")
+    if damage == "missing":
+        (folder / "tt.json").unlink()
+    else:
+        (folder / "tt.json").write_text("[")
+    ran = sampler_run(monkeypatch, tmp_path, folder, 3.5e-12, 2.5e-12)
+    assert samplerbench.main() == 1
+    captured = capsys.readouterr()
+    assert damage in captured.err and "= " not in captured.out
+    assert ran == []
+
+
+def test_sign_check_prints_its_cpu(monkeypatch, tmp_path, capsys):
+    from betdll import spice
+
+    sign_runs(monkeypatch, 1)
+    monkeypatch.setattr("sys.argv", ["samplerbench", "--corner", "tt", "--dir", str(tmp_path), "--sign-check"])
+    monkeypatch.setattr(spice, "corner_files", lambda *args: ("h", "n"))
+    assert samplerbench.main() == 0
+    out = capsys.readouterr().out
+    assert "sign = 1" in out and "cpu_s = " in out
