@@ -64,6 +64,7 @@ def test_main_passes_a_sampler_of_the_right_sign(monkeypatch, tmp_path, capsys):
     assert sweepcheck.main(["--dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "lock_failures = 0" in out and "lock sweep failed" not in out
+    assert "cpu_s = " in out
 
 
 def test_main_fails_a_swapped_sampler(monkeypatch, tmp_path, capsys):
