@@ -141,36 +141,38 @@ def cpu_seconds():
 
 # short measurement of the model bench's own
 
-def replay_schedule(band, holds):
-    """The line bench's band run of a band up to the end of its first holds: schedule, hold ends and codes.
-
-    The replayed holds start from the same operating point and follow the same edges as in the
-    band run, so each point reads the delay that the band run wrote into the parameter file.
-    """
+def replay_schedule(band):
+    """The line bench's band run of a band: its schedule, the update at which each hold ends, and the held codes."""
     if band not in linebench.BANDS:
         raise linebench.LineBenchError(f"band {band} is not one of {linebench.BANDS}")
-    codes = (linebench.SEARCH_CODE,) + tuple(code for code, _ in linebench.LINE_SEGMENTS)
-    if not 1 <= holds <= len(codes):
-        raise linebench.LineBenchError(f"{holds} holds: the band run has 1 to {len(codes)}")
     before = (0, model.CODE_MAX) if band == 0 else (band - 1, linebench.SEARCH_CODE)
     schedule = [(0, *before), (linebench.FIRST_UPDATES, band, linebench.SEARCH_CODE)]
     ends = [linebench.FIRST_UPDATES + linebench.LINE_HOLD_UPDATES]
-    for code, updates in linebench.LINE_SEGMENTS[:holds - 1]:
+    for code, updates in linebench.LINE_SEGMENTS:
         schedule.append((ends[-1], band, code))
         ends.append(ends[-1] + updates)
-    return schedule, ends, codes[:holds]
+    codes = (linebench.SEARCH_CODE,) + tuple(code for code, _ in linebench.LINE_SEGMENTS)
+    return schedule, ends, codes
 
 
 def line_points(run_dir, head, netlist, vdd, band, holds):
-    """Delay, taps and clock skew of one band at the codes of its replayed holds, as the line bench's table keeps them."""
+    """Delay, taps and clock skew of one band at the codes of the first holds of its band run, replayed.
+
+    The replay runs the band run's deck and stops two periods after the last hold, which every
+    edge of its window has then left. Both the later code changes and an earlier stop would move
+    the points by a picosecond or so: the sources' breakpoints set the time steps, and a chain
+    that runs off the record drops its edge from the window.
+    """
+    schedule, ends, codes = replay_schedule(band)
+    if not 1 <= holds <= len(codes):
+        raise linebench.LineBenchError(f"{holds} holds: the band run has 1 to {len(codes)}")
     period = linebench.PERIOD
     update = linebench.UPDATE_PERIODS * period
-    schedule, ends, codes = replay_schedule(band, holds)
-    stop = 0.2e-9 + ends[-1] * update + period / 2
+    stop = 0.2e-9 + min(ends[holds - 1] * update + 2 * period, ends[-1] * update + period / 2)
     name = f"points_b{band}"
     deck = linebench.line_deck(head, netlist, vdd, period, schedule, stop, f"{name}.txt")
     t, values = linebench.simulate(deck, run_dir, name)
-    return point_rows(t, values, vdd, ends, codes)
+    return point_rows(t, values, vdd, ends[:holds], codes[:holds])
 
 
 def point_rows(t, values, vdd, ends, codes):

@@ -212,25 +212,45 @@ def band_run_schedule(monkeypatch, band):
     return seen["schedule"]
 
 
-@pytest.mark.parametrize("band, holds", [(0, 2), (3, 1), (1, 5)])
-def test_replay_follows_the_line_benchs_band_run(monkeypatch, band, holds):
-    full = band_run_schedule(monkeypatch, band)
-    schedule, ends, codes = modelbench.replay_schedule(band, holds)
-    assert schedule == full[:len(schedule)]
-    assert all(update < ends[-1] for update, _, _ in schedule)
-    assert len(full) == len(schedule) or full[len(schedule)][0] == ends[-1]
-    assert codes == (16, 0, 48, 128, 255)[:holds]
+@pytest.mark.parametrize("band", [0, 1, 3])
+def test_replay_follows_the_line_benchs_band_run(monkeypatch, band):
+    schedule, ends, codes = modelbench.replay_schedule(band)
+    assert schedule == band_run_schedule(monkeypatch, band)
+    assert ends == [12, 16, 19, 22, 28]
+    assert codes == (16, 0, 48, 128, 255)
 
 
 def test_replay_of_band_0_holds_code_16_then_code_0():
-    assert modelbench.replay_schedule(0, 2) == ([(0, 0, 255), (4, 0, 16), (12, 0, 0)], [12, 16], (16, 0))
-    assert modelbench.replay_schedule(3, 1) == ([(0, 2, 16), (4, 3, 16)], [12], (16,))
+    schedule, _, _ = modelbench.replay_schedule(0)
+    assert schedule[:3] == [(0, 0, 255), (4, 0, 16), (12, 0, 0)]
+    assert modelbench.replay_schedule(3)[0][:2] == [(0, 2, 16), (4, 3, 16)]
+
+
+def replay_stop(monkeypatch, tmp_path, band, holds):
+    seen = {}
+
+    def line_deck(head, netlist, vdd, period, schedule, stop, data="line.txt"):
+        seen["stop"], seen["schedule"] = stop, schedule
+        raise RuntimeError("deck seen")
+
+    monkeypatch.setattr(linebench, "line_deck", line_deck)
+    with pytest.raises(RuntimeError, match="deck seen"):
+        modelbench.line_points(tmp_path, "h", "n", 1.2, band, holds)
+    return seen
+
+
+@pytest.mark.parametrize("holds, stop", [(1, 12 * 4 * T + 2 * T), (2, 16 * 4 * T + 2 * T), (5, 28 * 4 * T + T / 2)])
+def test_replay_stops_two_periods_after_its_last_hold(monkeypatch, tmp_path, holds, stop):
+    seen = replay_stop(monkeypatch, tmp_path, 3, holds)
+    assert seen["stop"] == pytest.approx(0.2e-9 + stop)
+    # the later code changes stay in the deck
+    assert len(seen["schedule"]) == 6
 
 
 @pytest.mark.parametrize("band, holds", [(4, 1), (0, 0), (0, 6)])
 def test_replay_rejects_a_band_or_hold_that_the_band_run_lacks(band, holds):
     with pytest.raises(linebench.LineBenchError):
-        modelbench.replay_schedule(band, holds)
+        modelbench.line_points("run", "h", "n", 1.2, band, holds)
 
 
 def test_point_rows_read_each_hold_at_its_end(monkeypatch):
