@@ -20,14 +20,15 @@ TOP = ROOT / "circuits" / "betdll.sp"
 # the strobe and clkout outputs hang on the tapi and tapk buffers only, and nothing that the
 # detector compares passes through them
 LEFT_OUT = ("interp", "selret", "outbuf")
-NEEDED = ("xrx", "xgate_line", "xgate_clk", "xdiv", "xline", "xdac", "xtb0", "xtb8", "xtbc",
-          "xti0", "xti8", "xtic", "xtk0", "xtk8", "xtkc", "xs8", "xrref_top", "xrref_bot")
-PROBES = ["ref", "tap0", "tap8", "tapb8", "clk_rep", "clks", "q8"]
+NEEDED = ("xrx", "xgate_line", "xgate_clk", "xgate8", "xdiv", "xtie_clk", "xline", "xdac", "xtb0", "xtb8",
+          "xti0", "xti8", "xtk0", "xtk8", "xs8", "xrref_top", "xrref_bot")
+PROBES = ["ref", "tap0", "tap8", "tapb0", "tapb8", "clks", "tapg8", "q8"]
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# both compared edges pass the line gate and the replica stage xrl, so neither adds to the zero
 GROUPS = {
-    "tapbuf": ("xtb0", "xtb8", "xtbc"),
+    "tapbuf": ("xtb0", "xtb8"),
+    "gate": ("xgate_clk", "xgate8"),
     "sampler": ("xs8",),
-    "gate": ("xgate_line", "xgate_clk"),
 }
 
 FREQUENCY = 400e6
@@ -145,14 +146,6 @@ def devices(netlist_text, top_text, instance):
 
     walk(instance, top[instance])
     return [f"@n.{path}.n{cell}" for path, cell in paths]
-
-
-def replica_devices(netlist_text, paths):
-    """The transistors of the two replica stages among the line's: by instance in a schematic, by net in an extraction."""
-    line = subcircuits(netlist_text).get("dline", [])
-    by_net = {f"@n.xline.{name}.n{cell}" for name, cell, nodes in line
-              if cell in TRANSISTORS and any(node.startswith(("xrl_", "xrc_")) for node in nodes)}
-    return [path for path in paths if path in by_net or path.startswith(("@n.xline.xrl.", "@n.xline.xrc."))]
 
 
 # stimulus
@@ -329,29 +322,34 @@ def _first_after(times, moment, limit, what):
 def event(rises, clock, period=PERIOD):
     """Edges and figures of the decision that the sampler takes on one clks rise.
 
-    The clock edge comes from reference edge j through clk_rep, and the tap edge that it meets
-    from reference edge j - 1 through tap0 and tap8. e = D - I, with D from tap0 to tap8 and I
-    the interval from edge j - 1 to edge j, is the error that the loop would see at period I.
+    The clock edge comes from reference edge j through tap0, tapb0 and the en4 gate, and the tap
+    edge that it meets from reference edge j - 1 through tap0, tap8, tapb8 and the always-on gate.
+    e = D - I, with D from tap0 to tap8 of edge j - 1 and I the interval from edge j - 1 to edge j,
+    is the error that the loop would see at period I. The zero is the sampler's offset at its pins
+    plus the buffer and gate skews and the drift of tap0's lag between the two edges.
     """
-    clk_rep = _last_before(rises["clk_rep"], clock, period / 2, "clk_rep")
-    ref = _last_before(rises["ref"], clk_rep, period / 2, "ref")
+    tapb0 = _last_before(rises["tapb0"], clock, period / 2, "tapb0")
+    tap0 = _last_before(rises["tap0"], tapb0, period / 2, "tap0")
+    ref = _last_before(rises["ref"], tap0, period / 2, "ref")
     launch = _last_before(rises["ref"], ref, 1.5 * period, "earlier ref")
-    tap0 = _first_after(rises["tap0"], launch, period / 2, "tap0")
-    if tap0 >= ref:
-        raise DetectorBenchError(f"tap0 at {tap0 * 1e9:.4f} ns comes after the next reference edge")
-    tap8 = _first_after(rises["tap8"], tap0 + period / 2, period, "tap8")
+    first = _first_after(rises["tap0"], launch, period / 2, "tap0")
+    if first >= tap0:
+        raise DetectorBenchError(f"tap0 of the launching edge at {first * 1e9:.4f} ns is the clock's own")
+    tap8 = _first_after(rises["tap8"], first + period / 2, period, "tap8")
     tapb8 = _first_after(rises["tapb8"], tap8, period / 2, "tapb8")
-    pins = tapb8 - clock
+    tapg8 = _first_after(rises["tapg8"], tapb8, period / 2, "tapg8")
+    pins = tapg8 - clock
     if abs(pins) > period / 4:
-        raise DetectorBenchError(f"tapb8 {pins * 1e12:.1f} ps from clks: not the edge that the loop compares")
-    delay, interval = tap8 - tap0, ref - launch
+        raise DetectorBenchError(f"tapg8 {pins * 1e12:.1f} ps from clks: not the edge that the loop compares")
+    delay, interval = tap8 - first, ref - launch
     return {
         "clock": clock, "ref": ref,
         "delay": delay, "interval": interval, "error": delay - interval,
         "pins": pins,
-        "replica_skew": (clk_rep - ref) - (tap0 - launch),
-        "buffer_skew": (clock - clk_rep) - (tapb8 - tap8),
-        "clks_skew": (clock - ref) - (tap0 - launch),
+        "drift": (tap0 - ref) - (first - launch),
+        "buffer_skew": (tapb0 - tap0) - (tapb8 - tap8),
+        "gate_skew": (clock - tapb0) - (tapg8 - tapb8),
+        "clks_skew": (clock - ref) - (first - launch),
     }
 
 
@@ -381,6 +379,10 @@ def events(time_axis, values, vdd, period=PERIOD):
     for clock in rises["clks"]:
         if clock + READ_AFTER > time_axis[-1]:
             break
+        # a clks pulse that en4 cut or added shows as a rise less than DIVIDE - 1 periods after the last
+        if found and clock - found[-1]["clock"] < (DIVIDE - 1) * period:
+            raise DetectorBenchError(f"clks rose at {clock * 1e9:.4f} ns, "
+                                     f"{(clock - found[-1]['clock']) * 1e12:.0f} ps after the sampled edge before it")
         entry = event(rises, clock, period)
         entry["decision"] = decision(time_axis, values[:, -1], clock, vdd)
         entry["previous"] = previous
@@ -433,8 +435,9 @@ def summary(tests):
         "zero": 0.5 * (low + high),
         "width": high - low,
         "offset": mean("pins"),
-        "replica_skew": mean("replica_skew"),
+        "drift": mean("drift"),
         "buffer_skew": mean("buffer_skew"),
+        "gate_skew": mean("gate_skew"),
         "clks_skew": mean("clks_skew"),
         "delay": mean("delay"),
         "interval": mean("interval"),
@@ -505,7 +508,7 @@ def search(session, data, vdd):
         if passed != index - 1:
             raise DetectorBenchError(f"sampled edge {passed} read at the stop after edge {index}")
 
-        guess = PINS_GUESS + latest["replica_skew"] + latest["buffer_skew"]
+        guess = PINS_GUESS + latest["drift"] + latest["buffer_skew"] + latest["gate_skew"]
         tests = found[SETTLE_EVENTS:]
         if len(tests) > MAX_TESTS:
             raise DetectorBenchError(f"no bracket of {RESOLUTION * 1e12:.1f} ps after {MAX_TESTS} tests")
@@ -537,11 +540,9 @@ def draws(session, paths):
 
 
 def device_groups(netlist_text, top_text):
-    groups = {}
     line = devices(netlist_text, top_text, "xline")
-    groups["replica"] = replica_devices(netlist_text, line)
-    for name in GROUPS:
-        groups[name] = [path for instance in GROUPS[name] for path in devices(netlist_text, top_text, instance)]
+    groups = {name: [path for instance in GROUPS[name] for path in devices(netlist_text, top_text, instance)]
+              for name in GROUPS}
     for name, paths in groups.items():
         if not paths:
             raise DetectorBenchError(f"no transistors found for the {name} group")
@@ -637,8 +638,9 @@ def main():
           f"{len(tests)} of them tests")
     print(f"detector_zero_ps = {zero['zero'] * 1e12:.3f}")
     print(f"sampler_offset_ps = {zero['offset'] * 1e12:.3f}")
-    print(f"replica_skew_ps = {zero['replica_skew'] * 1e12:.3f}")
     print(f"buffer_skew_ps = {zero['buffer_skew'] * 1e12:.3f}")
+    print(f"gate_skew_ps = {zero['gate_skew'] * 1e12:.3f}")
+    print(f"tap0_drift_ps = {zero['drift'] * 1e12:.3f}")
     print(f"clks_skew_ps = {zero['clks_skew'] * 1e12:.3f}")
     print(f"bracket_ps = {zero['width'] * 1e12:.3f}")
     print(f"line_delay_ps = {zero['delay'] * 1e12:.2f}")

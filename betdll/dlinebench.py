@@ -6,7 +6,7 @@ import numpy as np
 
 from betdll import linebench, measure, spice
 from betdll.corners import ROOT
-from betdll.linebench import EDGE, PERIOD, SUPPLY, TAP_LINE, TAPS, TAPS_EDGE
+from betdll.linebench import CLOCK_TIE, EDGE, PERIOD, SUPPLY, TAP_LINE, TAPS, TAPS_EDGE, sampler_pins
 
 CELLS = ["gate", "tapbuf", "interp", "dline"]
 LOADS = ["gate", "tapbuf", "interp"]
@@ -55,32 +55,16 @@ def includes(head, netlist, netlist_text):
     return "\n".join(lines)
 
 
-def sampler_pins(node):
-    """Eight sampler pins on a sampler-side buffer, first inverters real and their gates lumped.
-
-    A tap buffer carries one sampler's tap input and seven clock-pin dummies, and the clock
-    buffer carries the clock inputs of all eight samplers, so each sees eight pins.
-    """
-    return "\n".join([
-        f"xpin_{node}_p1 {node}_pin {node} vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u",
-        f"xpin_{node}_n1 {node}_pin {node} 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u",
-        f"xpin_{node}_p2 vdd {node}_pin vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8 as=4.368p ad=3.648p ps=27.64u pd=22.24u",
-        f"xpin_{node}_n2 0 {node}_pin 0 0 sg13_lv_nmos w=9.6u l=0.13u ng=8 as=2.184p ad=1.824p ps=15.64u pd=12.64u",
-        f"xpin_{node}_w {node}_pin 0 cparasitic c=40f",
-    ])
-
-
 def loads():
-    """Tap buffers, sampler pins and both interpolators on their own buffers, wired as in the top."""
+    """Tap buffers, sampler gates and pins, and both interpolators on their own buffers, wired as in the top."""
     lines = []
     for index in range(TAPS):
         lines.append(f"xtb{index} vdd 0 tap{index} tapb{index} tapbuf")
         lines.append(f"xti{index} vdd 0 tap{index} tapi{index} tapbuf")
         lines.append(f"xtk{index} vdd 0 tap{index} tapk{index} tapbuf")
-    lines.append("xtbc vdd 0 clk_rep clks tapbuf")
-    lines.append("xtic vdd 0 clk_rep clki tapbuf")
-    lines.append("xtkc vdd 0 clk_rep clkk tapbuf")
-    lines += [sampler_pins(f"tapb{index}") for index in range(1, TAPS)]
+    lines.append("xgate_clk vdd 0 tapb0 vdd clks gate")
+    lines += [f"xgate{index} vdd 0 tapb{index} vdd tapg{index} gate" for index in range(1, TAPS)]
+    lines += [sampler_pins(f"tapg{index}") for index in range(1, TAPS)]
     lines.append(sampler_pins("clks"))
 
     taps = " ".join(f"tapi{index}" for index in range(1, TAPS))
@@ -150,7 +134,7 @@ r_band1 band1_src band1 100
 isink ibias 0 dc {search:.6g}
 
 xgate_line vdd 0 ref vdd line_in gate
-xgate_clk vdd 0 ref vdd clk_in gate
+{CLOCK_TIE}
 xline vdd 0 line_in clk_in {' '.join(TAP_NODES)} clk_rep ibias band0 band1 dline
 {loads()}
 

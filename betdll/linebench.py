@@ -55,7 +55,7 @@ rsup sup sup_l 1
 lsup sup_l vdd 0.2n
 xdecap1 0 vdd 0 0 sg13_lv_nmos w=1000u l=1u ng=100 as=193p ad=190p ps=1059u pd=1038u
 xdecap2 0 vdd 0 0 sg13_lv_nmos w=1000u l=1u ng=100 as=193p ad=190p ps=1059u pd=1038u"""
-PROBES = [f"tap{index}" for index in range(TAPS)] + ["clk_rep"]
+PROBES = [f"tap{index}" for index in range(TAPS)] + ["clks", "tapg8"]
 
 
 class LineBenchError(ValueError):
@@ -84,11 +84,38 @@ def pwl(levels, times, vdd, edge=50e-12):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
+def sampler_pins(node):
+    """Eight sampler pins on a sampler gate, first inverters real and their gates lumped.
+
+    A data gate carries one sampler's tap input and seven clock-pin dummies, and the clock gate
+    carries the clock inputs of all eight samplers, so each sees eight pins.
+    """
+    return "\n".join([
+        f"xpin_{node}_p1 {node}_pin {node} vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u",
+        f"xpin_{node}_n1 {node}_pin {node} 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u",
+        f"xpin_{node}_p2 vdd {node}_pin vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8 as=4.368p ad=3.648p ps=27.64u pd=22.24u",
+        f"xpin_{node}_n2 0 {node}_pin 0 0 sg13_lv_nmos w=9.6u l=0.13u ng=8 as=2.184p ad=1.824p ps=15.64u pd=12.64u",
+        f"xpin_{node}_w {node}_pin 0 cparasitic c=40f",
+    ])
+
+
+# the drawn line keeps its second replica stage; the top holds its input low through this device
+CLOCK_TIE = "xtie_clk clk_in vdd 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u"
+
+
 def tap_loads():
-    """Every tap and clk_rep drives three tap buffers (sampler, strobe, clkout), as in the top."""
+    """Every tap drives three tap buffers (sampler, strobe, clkout), as in the top.
+
+    Each sampler buffer drives a gate held on and eight pins. tap0's gate output stands for clks
+    and tap8's for tapg8, the sampler pins that the clock skew compares.
+    """
     lines = []
-    for node in [f"tap{index}" for index in range(TAPS)] + ["clk_rep"]:
+    for index in range(TAPS):
+        node = f"tap{index}"
+        pin = "clks" if index == 0 else f"tapg{index}"
         lines.append(f"xsb_{node} vdd 0 {node} {node}_s tapbuf")
+        lines.append(f"xsg_{node} vdd 0 {node}_s vdd {pin} gate")
+        lines.append(sampler_pins(pin))
         lines.append(f"xib_{node} vdd 0 {node} {node}_i tapbuf")
         lines.append(f"xkb_{node} vdd 0 {node} {node}_k tapbuf")
     return "\n".join(lines)
@@ -125,7 +152,7 @@ rupd upd_src clk_upd 100
 {chr(10).join(sources)}
 
 xgate_line vdd 0 ref vdd line_in gate
-xgate_clk vdd 0 ref vdd clk_in gate
+{CLOCK_TIE}
 xdac vdd 0 {' '.join(CODE_PINS)} clk_upd ibias dac
 xline vdd 0 line_in clk_in {' '.join(f'tap{index}' for index in range(TAPS))} clk_rep ibias band0 band1 dline
 {tap_loads()}
@@ -180,14 +207,25 @@ def window_mean(starts, values, begin, end, minimum):
     return values[inside].mean(axis=0)
 
 
-def skew(tap0_rises, clock_rises):
-    """Mean of clk_rep minus tap0 over the tap0 rises, each paired with the nearest clock rise."""
-    tap0 = measure._times("tap0_rises", tap0_rises)
-    clock = measure._times("clock_rises", clock_rises, 2)
-    index = np.clip(np.searchsorted(clock, tap0), 1, clock.size - 1)
-    before, after = clock[index - 1], clock[index]
-    nearest = np.where(np.abs(before - tap0) <= np.abs(after - tap0), before, after)
-    return float(np.mean(nearest - tap0))
+def path_delay(source_rises, pin_rises, name):
+    """Mean delay from each source rise to the nearest pin rise."""
+    source = measure._times(f"{name} source rises", source_rises)
+    pin = measure._times(f"{name} pin rises", pin_rises, 2)
+    index = np.clip(np.searchsorted(pin, source), 1, pin.size - 1)
+    before, after = pin[index - 1], pin[index]
+    nearest = np.where(np.abs(before - source) <= np.abs(after - source), before, after)
+    return float(np.mean(nearest - source))
+
+
+def skew(rises):
+    """Clock path (tap0 to clks) less data path (tap8 to tapg8), from rise lists in PROBES order.
+
+    The model places the clock at tap0 plus this skew against the taps, as seen at the sampler pins.
+    """
+    if len(rises) != len(PROBES):
+        raise LineBenchError(f"skew: {len(rises)} rise lists, need {len(PROBES)}")
+    return (path_delay(rises[0], rises[PROBES.index("clks")], "clock")
+            - path_delay(rises[TAPS - 1], rises[PROBES.index("tapg8")], "data"))
 
 
 def settle_time(starts, delays, change, tolerance, tail):
@@ -330,7 +368,7 @@ def characterise(run_dir, head, netlist, vdd, period, band, codes=CODES):
         "codes": np.array(codes),
         "delay": np.array(delay),
         "taps": np.array(rows)[:, 1:],
-        "clock_skew": skew(tap0, rises[TAPS]),
+        "clock_skew": skew(rises),
         "drift": np.array(drift),
     }
 
@@ -444,7 +482,7 @@ def band_figures(t, values, vdd, band, ends=None):
         "delay": np.array([rows[code][-1] for code in order]),
         "taps": np.array([rows[code] for code in order]),
         "duty_loss": np.array([losses[code] for code in order]),
-        "clock_skew": skew(tap0, rises[TAPS]),
+        "clock_skew": skew(rises),
         "drift": np.array(drift),
     }
 
@@ -633,7 +671,7 @@ rupd upd_src clk_upd 100
 {chr(10).join(sources)}
 
 xgate_line vdd 0 ref vdd line_in gate
-xgate_clk vdd 0 ref vdd clk_in gate
+{CLOCK_TIE}
 xdac vdd 0 {' '.join(CODE_PINS)} clk_upd ibias dac
 xline vdd 0 line_in clk_in {' '.join(f'tap{index}' for index in range(TAPS))} clk_rep ibias band0 band1 dline
 {tap_loads()}

@@ -40,7 +40,7 @@ BAND_PINS = ["band1", "band0"]
 POS_PINS = [f"pos{bit}" for bit in range(5, -1, -1)]
 Q_PINS = [f"q{bit}" for bit in range(8, 0, -1)]
 PROBES = ["v(xdut.tap0)", "v(xdut.tap8)", "v(strobe_far)", "v(clkout_far)", "v(vdd)", "i(vsup)",
-          "v(clk_upd)", "v(xdut.ref)", "v(xdut.en4)", "v(xdut.clks)", "v(xdut.tapb8)"]
+          "v(clk_upd)", "v(xdut.tapb0)", "v(xdut.en4)", "v(xdut.clks)", "v(xdut.tapg8)"]
 UPDATE_FIELDS = 11
 LOOP_STATE = 3
 ROW_FIGURES = ("static_phase_error_ps", "strobe_dj_ps", "quarter_error_ps", "analog_power_mw")
@@ -333,10 +333,11 @@ def lock_held(times, gears, lols, hold_cycles, period, stop, k_lock=K_LOCK):
 
 
 def update_check(ref_rises, clk_upd_rises, en4_rises, en4_falls, period, ratio=4):
-    """Divider check on the transistor waveform: updates ratio*T apart and one reference edge in each en4.
+    """Divider check on the transistor waveform: updates ratio*T apart and one gated edge in each en4.
 
-    Returns (bad_intervals, bad_windows, intervals, windows): the clk_upd intervals further than T/4
-    from ratio*T, and the en4 pulses that do not hold exactly one reference rise.
+    ref_rises are the rises that en4 gates into clks (tapb0 in the top). Returns (bad_intervals,
+    bad_windows, intervals, windows): the clk_upd intervals further than T/4 from ratio*T, and the
+    en4 pulses that do not hold exactly one of those rises.
     """
     ref = measure._times("ref_rises", ref_rises, 2)
     updates = measure._times("clk_upd_rises", clk_upd_rises, 3)
@@ -358,16 +359,17 @@ def update_check(ref_rises, clk_upd_rises, en4_rises, en4_falls, period, ratio=4
     return bad_intervals, bad_windows, int(intervals.size), int(starts.size)
 
 
-def pin_errors(tap0_rises, tap8_rises, tapb8_rises, clks_rises, period):
-    """Error at the sampler's own inputs for every tap0 rise that phase_errors pairs: tapb8 - clks.
+def pin_errors(tap0_rises, tap8_rises, tapg8_rises, clks_rises, period):
+    """Error at the sampler's own inputs for every tap0 rise that phase_errors pairs: tapg8 - clks.
 
-    The tap8 rise launched by each tap0 rise is paired as phase_errors pairs it; its buffered edge
-    is the first tapb8 rise after it, and the clock edge that the sampler compares it with is the
-    clks rise nearest that edge. A pair without both edges within T/2 is nan, so it is not judged.
+    The tap8 rise launched by each tap0 rise is paired as phase_errors pairs it; its edge at the
+    sampler pin is the first tapg8 rise after it (buffer and gate), and the clock edge that the
+    sampler compares it with is the clks rise nearest that edge. A pair without both edges within
+    T/2 is nan, so it is not judged.
     """
     tap0 = measure._times("tap0_rises", tap0_rises)
     tap8 = measure._times("tap8_rises", tap8_rises)
-    tapb8 = measure._times("tapb8_rises", tapb8_rises)
+    tapg8 = measure._times("tapg8_rises", tapg8_rises)
     clks = measure._times("clks_rises", clks_rises)
     period = measure._positive("period", period)
 
@@ -376,11 +378,11 @@ def pin_errors(tap0_rises, tap8_rises, tapb8_rises, clks_rises, period):
     if launched.size == 0:
         raise measure.MeasureError("pin_errors: no tap0 rise has a tap8 partner")
     errors = np.full(launched.size, np.nan)
-    after = np.searchsorted(tapb8, launched, side="left")
+    after = np.searchsorted(tapg8, launched, side="left")
     for index, (edge, buffered) in enumerate(zip(launched, after)):
-        if buffered >= tapb8.size or tapb8[buffered] - edge > period / 2:
+        if buffered >= tapg8.size or tapg8[buffered] - edge > period / 2:
             continue
-        data = tapb8[buffered]
+        data = tapg8[buffered]
         nearest = np.argmin(np.abs(clks - data))
         if abs(clks[nearest] - data) <= period / 2:
             errors[index] = data - clks[nearest]
@@ -469,17 +471,17 @@ def transistor_figures(run_dir, vdd, period, hold, resolution, window=WINDOW):
     fall = {name: measure.crossings(t, values[:, index], vdd / 2, "fall")
             for index, name in ((2, "strobe"), (3, "clkout"))}
     rise["clk_upd"] = measure.crossings(t, values[:, 6], vdd / 2, "rise")
-    rise["ref"] = measure.crossings(t, values[:, 7], vdd / 2, "rise")
+    rise["tapb0"] = measure.crossings(t, values[:, 7], vdd / 2, "rise")
     en4_rises = measure.crossings(t, values[:, 8], vdd / 2, "rise")
     en4_falls = measure.crossings(t, values[:, 8], vdd / 2, "fall")
     rise["clks"] = measure.crossings(t, values[:, 9], vdd / 2, "rise")
-    rise["tapb8"] = measure.crossings(t, values[:, 10], vdd / 2, "rise")
+    rise["tapg8"] = measure.crossings(t, values[:, 10], vdd / 2, "rise")
     errors = measure.phase_errors(rise["tap0"], rise["tap8"], period)
-    at_pins = pin_errors(rise["tap0"], rise["tap8"], rise["tapb8"], rise["clks"], period)
+    at_pins = pin_errors(rise["tap0"], rise["tap8"], rise["tapg8"], rise["clks"], period)
     stop = t[-1]
 
     locked, lock_time = lock_held(updates[:, 0], updates[:, 3], updates[:, 5], hold, period, stop)
-    bad_intervals, bad_windows, _, _ = update_check(rise["ref"], rise["clk_upd"], en4_rises, en4_falls, period)
+    bad_intervals, bad_windows, _, _ = update_check(rise["tapb0"], rise["clk_upd"], en4_rises, en4_falls, period)
     sign_errors, judged_votes, steps, wrong_steps, judged_steps = vote_check(
         rise["tap0"], at_pins, updates, period, resolution)
     window_start = stop - window * period

@@ -50,23 +50,25 @@ vrst rst_src 0 pwl(0 0 {reset:.6g} 0 {reset + EDGE:.6g} {vdd})
 rrst rst_src rst_n 100
 {codes}
 
+* the front of the top: div4 counts tap0's falling edges and en4 gates tapb0 into clks
 xrx vdd 0 ref_in ref refrx
 xgate_line vdd 0 ref vdd line_in gate
-xgate_clk vdd 0 ref en4 clk_in gate
-xdiv vdd 0 ref rst_n en4 clk_upd div4
-
-* the dac's latches load clk_upd as in the top, and a pmos diode stands in for the line's bias input
+xtie_clk clk_in vdd 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xline vdd 0 line_in clk_in {' '.join(f'tap{index}' for index in range(9))} clk_rep ibias 0 0 dline
 xdac vdd 0 {' '.join(pins)} clk_upd ibias dac
-xdiode ibias ibias vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcl line_in 0 cparasitic c=10f
-xcc clk_in 0 cparasitic c=10f
+xtb0 vdd 0 tap0 tapb0 tapbuf
+xti0 vdd 0 tap0 tapi0 tapbuf
+xtk0 vdd 0 tap0 tapk0 tapbuf
+xdiv vdd 0 tapk0 rst_n en4 clk_upd div4
+xgate_clk vdd 0 tapb0 en4 clks gate
+xcs clks 0 cparasitic c=40f ; about the eight sampler clock pins and their wire
 
 .option method=trap
-.save v(ref_in) v(ref) v(en4) v(clk_upd)
+.save v(ref_in) v(ref) v(clks) v(clk_upd)
 .control
 set num_threads=1
 tran {step:.4g} {cycles * period:.6g} 0 {step:.4g}
-wrdata divider.txt v(ref_in) v(ref) v(en4) v(clk_upd)
+wrdata divider.txt v(ref_in) v(ref) v(clks) v(clk_upd)
 .endc
 .end
 """
@@ -125,10 +127,13 @@ def divider(run_dir, head, netlist, vdd, period=DIVIDER_PERIOD):
     t, values = t[keep], values[keep]
     ref = measure.crossings(t, values[:, 1], vdd / 2, "rise")
     ref_falls = measure.crossings(t, values[:, 1], vdd / 2, "fall")
-    en4_high = np.interp(ref, t, values[:, 2]) > vdd / 2
+    clocks = measure.crossings(t, values[:, 2], vdd / 2, "rise")
+    # a sampled edge is a reference rise that a clks rise follows within the period
+    after = np.searchsorted(clocks, ref, side="left")
+    sampled = (after < clocks.size) & (clocks[np.minimum(after, clocks.size - 1)] - ref < period)
     update_rises = measure.crossings(t, values[:, 3], vdd / 2, "rise")
     update_falls = measure.crossings(t, values[:, 3], vdd / 2, "fall")
-    return divider_figures(ref, ref_falls, en4_high, update_rises, update_falls, period)
+    return divider_figures(ref, ref_falls, sampled, update_rises, update_falls, period)
 
 
 def cpu_seconds():

@@ -42,11 +42,15 @@ def data_wave(skews, vdd, cycles):
     return points
 
 
-def enable_wave(events, vdd):
-    """en4 of the top: high for one period centred on each sampled reference edge."""
+def enable_wave(events, vdd, lag=0.7e-9):
+    """en4 of the top: high for one period from a tap0 fall, a divider delay late.
+
+    lag puts the window's centre behind the sampled reference edge by tapb0's lag (gate, replica
+    stage and buffer, about 0.4 ns here) and div4's delay, so en4 moves only while tapb0 is low.
+    """
     points = [(0.0, 0.0)]
     for cycle in events:
-        centre = START + cycle * PERIOD
+        centre = START + cycle * PERIOD + lag
         points += [(centre - PERIOD / 2, 0.0), (centre - PERIOD / 2 + EDGE, vdd),
                    (centre + PERIOD / 2, vdd), (centre + PERIOD / 2 + EDGE, 0.0)]
     return points
@@ -107,21 +111,23 @@ rtap tap_src ref_d 100
 vhigh high_src 0 {vdd}
 rhigh high_src en_d 100
 
-* clock path: gate, replica stage, clock buffer
-xgc vdd 0 ref_c en_c clk_in gate
-xrc vdd 0 clk_in clk_rep ibias nbias b0 b1 stage
-{tap_load('clk_rep', 'c')}
-xtbc vdd 0 clk_rep clks tapbuf
+* clock path: line gate, replica stage, tap0's sampler buffer, en4 gate
+xgc vdd 0 ref_c en_d clk_in gate
+xrc vdd 0 clk_in tap0 ibias nbias b0 b1 stage
+{tap_load('tap0', 'c')}
+xtbc vdd 0 tap0 tapb0 tapbuf
+xsgc vdd 0 tapb0 en_c clks gate
 
-* data path: the same stages into a tap buffer
+* data path: the same stages, its sampler gate held on
 xgd vdd 0 ref_d en_d tap_in gate
 xrd vdd 0 tap_in tap ibias nbias b0 b1 stage
 {tap_load('tap', 'd')}
 xtbd vdd 0 tap tapb tapbuf
-{clock_dummy('tapb')}
+xsgd vdd 0 tapb en_d tapg gate
+{clock_dummy('tapg')}
 
-* sampler under test and the other seven on the clock buffer
-xdut vdd 0 tapb vref clks q qb sampler
+* sampler under test and the other seven on the clock gate
+xdut vdd 0 tapg vref clks q qb sampler
 {neighbours()}
 
 * reference divider of the top
@@ -134,14 +140,14 @@ xcref2 vref 0 cap_cmim w=25u l=25u
 .control
 set num_threads=1
 tran 1p {stop:.6g} 0 5p
-wrdata {run_dir / 'pins.txt'} v(clks) v(tapb) v(q) v(qb)
+wrdata {run_dir / 'pins.txt'} v(clks) v(tapg) v(q) v(qb)
 .endc
 .end
 """, event_cycles
 
 
 def tap_load(node, suffix):
-    """A replica output carries what clk_rep carries in the line."""
+    """A replica output carries what a tap carries in the line."""
     return "\n".join([
         f"xlp{suffix} {node}_dummy {node} vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         f"xln{suffix} {node}_dummy {node} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
@@ -158,9 +164,9 @@ def neighbours():
 
 
 def clock_dummy(node):
-    """Stand-in for seven samplers' clock inputs on a tap buffer, as proposed for the top.
+    """Stand-in for seven samplers' clock inputs behind a data gate, as in the top.
 
-    The first inverters are real and the gates they drive are lumped, so it loads the buffer
+    The first inverters are real and the gates they drive are lumped, so it loads the gate
     a little less than seven sampler pins do.
     """
     return "\n".join([

@@ -78,7 +78,7 @@ def sampler_pins(top_text, bits=WORD_BITS):
     """Data and clock nets of the sampler that drives each word bit q<i>.
 
     A bit taken from a sampler's complement output samples an inverted tap; its data net is then
-    the inverter's input, the buffered tap, so the margin leaves out the inverter's delay.
+    the inverter's input, the gated tap, so the margin leaves out the inverter's delay.
     """
     _, body = interpbench.subckt(top_text, "betdll")
     drivers = {}

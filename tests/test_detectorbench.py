@@ -9,19 +9,21 @@ PERIOD = detectorbench.PERIOD
 
 
 def edges(launch=10e-9, interval=2.47e-9, tap0_delay=0.5e-9, line=2.45e-9, tap_buffer=0.13e-9,
-          clk_rep_delay=0.49e-9, clock_buffer=0.126e-9):
+          data_gate=0.05e-9, clock_tap0_delay=0.49e-9, clock_buffer=0.126e-9, clock_gate=0.058e-9):
     """Rise lists around one sampled edge, as named in PROBES."""
     ref = launch + interval
     tap0 = launch + tap0_delay
     tap8 = tap0 + line
-    clk_rep = ref + clk_rep_delay
+    clock_tap0 = ref + clock_tap0_delay
+    tapb8 = tap8 + np.array([-PERIOD, 0, PERIOD]) + tap_buffer
     return {
         "ref": np.array([launch - PERIOD, launch, ref, ref + PERIOD]),
-        "tap0": np.array([tap0 - PERIOD, tap0, ref + tap0_delay]),
+        "tap0": np.array([tap0 - PERIOD, tap0, clock_tap0]),
         "tap8": np.array([tap8 - PERIOD, tap8, tap8 + PERIOD]),
-        "tapb8": np.array([tap8 - PERIOD + tap_buffer, tap8 + tap_buffer, tap8 + PERIOD + tap_buffer]),
-        "clk_rep": np.array([clk_rep]),
-        "clks": np.array([clk_rep + clock_buffer]),
+        "tapb0": np.array([tap0 - PERIOD + tap_buffer, tap0 + tap_buffer, clock_tap0 + clock_buffer]),
+        "tapb8": tapb8,
+        "clks": np.array([clock_tap0 + clock_buffer + clock_gate]),
+        "tapg8": tapb8 + data_gate,
     }
 
 
@@ -31,18 +33,24 @@ def test_event_splits_the_error_into_its_parts():
     assert found["delay"] == pytest.approx(2.45e-9, abs=1e-15)
     assert found["interval"] == pytest.approx(2.47e-9, abs=1e-15)
     assert found["error"] == pytest.approx(-20e-12, abs=1e-15)
-    assert found["replica_skew"] == pytest.approx(-10e-12, abs=1e-15)
+    assert found["drift"] == pytest.approx(-10e-12, abs=1e-15)
     assert found["buffer_skew"] == pytest.approx(-4e-12, abs=1e-15)
-    assert found["pins"] == pytest.approx(-6e-12, abs=1e-15)
-    assert found["clks_skew"] == pytest.approx(116e-12, abs=1e-15)
-    assert found["error"] == pytest.approx(found["pins"] + found["replica_skew"] + found["buffer_skew"], abs=1e-15)
+    assert found["gate_skew"] == pytest.approx(8e-12, abs=1e-15)
+    assert found["pins"] == pytest.approx(-14e-12, abs=1e-15)
+    assert found["clks_skew"] == pytest.approx(174e-12, abs=1e-15)
+    assert found["error"] == pytest.approx(
+        found["pins"] + found["drift"] + found["buffer_skew"] + found["gate_skew"], abs=1e-15)
 
 
-def test_event_sign_follows_a_late_line():
+def test_event_sign_follows_a_late_line_and_a_slow_data_gate():
     early = detectorbench.event(edges(line=2.45e-9), edges(line=2.45e-9)["clks"][0])
     late = detectorbench.event(edges(line=2.50e-9), edges(line=2.50e-9)["clks"][0])
     assert late["error"] - early["error"] == pytest.approx(50e-12, abs=1e-15)
     assert late["pins"] - early["pins"] == pytest.approx(50e-12, abs=1e-15)
+    slow = detectorbench.event(edges(data_gate=0.06e-9), edges(data_gate=0.06e-9)["clks"][0])
+    assert slow["gate_skew"] - early["gate_skew"] == pytest.approx(-10e-12, abs=1e-15)
+    assert slow["pins"] - early["pins"] == pytest.approx(10e-12, abs=1e-15)
+    assert slow["error"] == pytest.approx(early["error"], abs=1e-15)
 
 
 def test_event_rejects_a_tap_edge_far_from_the_clock():
@@ -51,10 +59,17 @@ def test_event_rejects_a_tap_edge_far_from_the_clock():
         detectorbench.event(rises, rises["clks"][0])
 
 
-def test_event_rejects_a_missing_clk_rep_edge():
+def test_event_rejects_a_clock_without_its_tapb0_edge():
     rises = edges()
-    rises["clk_rep"] = np.array([rises["clks"][0] + 10e-12])
-    with pytest.raises(DetectorBenchError, match="clk_rep"):
+    rises["tapb0"] = np.array([rises["clks"][0] + 10e-12])
+    with pytest.raises(DetectorBenchError, match="tapb0"):
+        detectorbench.event(rises, rises["clks"][0])
+
+
+def test_event_rejects_a_data_pin_without_its_gate_edge():
+    rises = edges()
+    rises["tapg8"] = rises["tapb8"] + 0.6 * PERIOD
+    with pytest.raises(DetectorBenchError, match="tapg8"):
         detectorbench.event(rises, rises["clks"][0])
 
 
@@ -73,8 +88,11 @@ def record(bits, errors):
     for number, error in enumerate(errors):
         rises = edges(launch=4e-9 + 4 * number * PERIOD, interval=2.45e-9 - error)
         for name in columns:
-            columns[name] += list(rises[name][1:2] if name in ("ref", "tap0", "tap8", "tapb8") else rises[name])
+            columns[name] += list(rises[name][1:2] if name in ("ref", "tap0", "tap8", "tapb0", "tapb8", "tapg8")
+                                  else rises[name])
         columns["ref"].append(rises["ref"][2])
+        columns["tap0"].append(rises["tap0"][2])
+        columns["tapb0"].append(rises["tapb0"][2])
         clocks.append(rises["clks"][0])
     values = [trapezoids(time, columns[name]) for name in detectorbench.PROBES[:-1]]
     q = np.full_like(time, 0.0)
@@ -89,6 +107,16 @@ def test_events_read_decisions_and_the_one_before():
     assert [entry["decision"] for entry in found] == [1, 0, 0]
     assert [entry["previous"] for entry in found] == [None, 1, 0]
     assert [entry["error"] for entry in found] == pytest.approx([-8e-12, 3e-12, 12e-12], abs=0.1e-12)
+
+
+def test_events_reject_a_spurious_clock_pulse():
+    # en4 moving while tapb0 is high adds a clks pulse one period after a sampled edge
+    time, values = record([1, 0, 0], [-8e-12, 3e-12, 12e-12])
+    clks = detectorbench.PROBES.index("clks")
+    first = detectorbench.events(time, values, VDD)[0]["clock"]
+    values[:, clks] += trapezoids(time, [first + PERIOD], width=0.2e-9)
+    with pytest.raises(DetectorBenchError, match="clks rose"):
+        detectorbench.events(time, values, VDD)
 
 
 def test_events_reject_an_unresolved_output():
@@ -111,9 +139,9 @@ def test_events_reject_a_flat_tap():
         detectorbench.events(time, values, VDD)
 
 
-def checked(pairs, replica=-3e-12, buffer=1e-12):
-    return [{"error": error, "decision": bit, "previous": 1, "pins": error - replica - buffer,
-             "replica_skew": replica, "buffer_skew": buffer, "clks_skew": 120e-12, "delay": 2.45e-9,
+def checked(pairs, drift=-3e-12, buffer=1e-12, gate=2e-12):
+    return [{"error": error, "decision": bit, "previous": 1, "pins": error - drift - buffer - gate,
+             "drift": drift, "buffer_skew": buffer, "gate_skew": gate, "clks_skew": 120e-12, "delay": 2.45e-9,
              "interval": 2.45e-9 - error} for error, bit in pairs]
 
 
@@ -139,9 +167,10 @@ def test_summary_gives_the_zero_and_parts_that_add_up():
     zero = detectorbench.summary(tests)
     assert zero["zero"] == pytest.approx(4.5e-12)
     assert zero["width"] == pytest.approx(1e-12)
-    assert zero["replica_skew"] == pytest.approx(-3e-12)
-    assert zero["offset"] == pytest.approx(6.5e-12)
-    assert zero["offset"] + zero["replica_skew"] + zero["buffer_skew"] == pytest.approx(zero["zero"])
+    assert zero["drift"] == pytest.approx(-3e-12)
+    assert zero["gate_skew"] == pytest.approx(2e-12)
+    assert zero["offset"] == pytest.approx(4.5e-12)
+    assert zero["offset"] + zero["drift"] + zero["buffer_skew"] + zero["gate_skew"] == pytest.approx(zero["zero"])
 
 
 def test_summary_rejects_decisions_that_change_twice():
@@ -188,11 +217,14 @@ def test_code_for_rejects_a_missing_band_or_an_unreachable_period():
 def test_top_instances_keep_the_detector_and_drop_the_outputs():
     kept = detectorbench.top_instances(detectorbench.TOP.read_text())
     names = [line.split()[0] for line in kept]
-    assert "xs8" in names and "xline" in names and "xtbc" in names
+    assert {"xs8", "xline", "xtb0", "xgate_clk", "xgate8", "xtie_clk"} <= set(names)
+    assert not {"xtbc", "xtic", "xtkc"} & set(names)
     assert not {"xint_strobe", "xint_clk", "xsel", "xob_clk"} & set(names)
     assert all(" vss " not in f" {line} " for line in kept)
     sampler = next(line for line in kept if line.startswith("xs8 "))
-    assert sampler.split()[1:8] == ["vdd", "0", "tapb8", "vref", "clks", "q8", "qb8"]
+    assert sampler.split()[1:8] == ["vdd", "0", "tapg8", "vref", "clks", "q8", "qb8"]
+    gate = next(line for line in kept if line.startswith("xgate_clk "))
+    assert gate.split()[1:6] == ["vdd", "0", "tapb0", "en4", "clks"]
 
 
 def test_top_instances_fail_without_the_sampler():
@@ -201,6 +233,8 @@ def test_top_instances_fail_without_the_sampler():
         detectorbench.top_instances(text.replace("\nxs8 ", "\n* xs8 "))
     with pytest.raises(DetectorBenchError, match="no whole betdll"):
         detectorbench.top_instances(text.replace(".ends betdll", ""))
+    with pytest.raises(DetectorBenchError, match="xgate8"):
+        detectorbench.top_instances(text.replace("\nxgate8 ", "\n* xgate8 "))
 
 
 NETLIST = """.subckt dline vdd vss line_in clk_in tap0 clk_rep
@@ -224,27 +258,26 @@ xs8 vdd vss tapb8 vref clks q8 qb8 sampler
 """
 
 
-def test_devices_walk_the_hierarchy_and_find_the_replica_stages():
+def test_devices_walk_the_hierarchy():
     line = detectorbench.devices(NETLIST, TOP_TEXT, "xline")
     assert line == ["@n.xline.x0.nsg13_lv_pmos", "@n.xline.x1.nsg13_lv_pmos", "@n.xline.x2.nsg13_lv_nmos"]
-    assert detectorbench.replica_devices(NETLIST, line) == ["@n.xline.x0.nsg13_lv_pmos", "@n.xline.x2.nsg13_lv_nmos"]
     assert detectorbench.devices(NETLIST, TOP_TEXT, "xs8") == ["@n.xs8.xtd.nsg13_lv_nmos", "@n.xs8.xinner.xn.nsg13_lv_nmos"]
     with pytest.raises(DetectorBenchError, match="no instance"):
         detectorbench.devices(NETLIST, TOP_TEXT, "xs7")
 
 
 def test_mismatch_check_fails_a_sample_whose_devices_do_not_move():
-    shifts = {"replica": np.array([1e-3, -2e-3]), "sampler": np.zeros(3)}
+    shifts = {"gate": np.array([1e-3, -2e-3]), "sampler": np.zeros(3)}
     figures, notes, failures = detectorbench.mismatch_check(shifts, np.array([1e-3, 0.0]), statistical=True)
     assert failures == ["mismatch does not reach the sampler devices"]
-    assert figures["vt_replica_rms_mv"] == pytest.approx(np.sqrt(2.5))
-    assert figures["vt_replica_mean_mv"] == pytest.approx(-0.5)
+    assert figures["vt_gate_rms_mv"] == pytest.approx(np.sqrt(2.5))
+    assert figures["vt_gate_mean_mv"] == pytest.approx(-0.5)
     assert figures["line_devices_mismatched"] == 1
     assert any("only 1 of the line's 2" in note for note in notes)
 
 
 def test_mismatch_check_says_when_the_line_gets_none():
-    shifts = {"replica": np.array([1e-3])}
+    shifts = {"gate": np.array([1e-3])}
     _, notes, failures = detectorbench.mismatch_check(shifts, np.zeros(4), statistical=True)
     assert not failures
     assert any("receive no mismatch" in note for note in notes)

@@ -26,15 +26,19 @@ def instances(text, cell):
 def test_deck_holds_one_line_and_the_top_loads():
     text = deck()
     assert len(instances(text, "dline")) == 1
-    assert len(instances(text, "tapbuf")) == 30
+    assert len(instances(text, "tapbuf")) == 27
     assert len(instances(text, "interp")) == 2
-    assert len(instances(text, "gate")) == 2
+    assert len(instances(text, "gate")) == 10
     assert len(instances(text, "dac")) == 0
-    for node in [f"tap{index}" for index in range(9)] + ["clk_rep"]:
+    for node in [f"tap{index}" for index in range(9)]:
         buffers = [line for line in instances(text, "tapbuf") if line.split()[3] == node]
         assert len(buffers) == 3
+    assert "clk_rep" not in "\n".join(instances(text, "tapbuf"))
+    gates = {line.split()[3]: line.split()[4:6] for line in instances(text, "gate")}
+    assert gates["tapb0"] == ["vdd", "clks"] and gates["tapb8"] == ["vdd", "tapg8"]
+    assert "xtie_clk clk_in vdd 0 0 sg13_lv_nmos" in text
     pins = {line.split()[2] for line in text.splitlines() if line.startswith("xpin_") and "_p1 " in line}
-    assert pins == {f"tapb{index}" for index in range(1, 9)} | {"clks"}
+    assert pins == {f"tapg{index}" for index in range(1, 9)} | {"clks"}
 
 
 def test_deck_interpolators_take_the_interpolator_side_taps():

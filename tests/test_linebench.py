@@ -81,16 +81,40 @@ def test_window_mean_counts_edges():
         linebench.window_mean(starts, values, 2 * T, 5 * T, 4)
 
 
-@pytest.mark.parametrize("offset", [12 * PS, -7 * PS])
-def test_skew_sign(offset):
-    tap0 = 1e-9 + T * np.arange(8)
-    assert linebench.skew(tap0, tap0 + offset) == pytest.approx(offset, abs=1e-16)
+def pin_rises(clock_path, data_path, count=8):
+    tap0 = 1e-9 + T * np.arange(count)
+    rises = [tap0 + index * T / 8 for index in range(linebench.TAPS)]
+    return rises + [tap0 + clock_path, rises[-1] + data_path]
 
 
-def test_skew_pairs_the_nearest_clock_edge():
-    tap0 = 1e-9 + T * np.arange(8)
-    clock = np.concatenate(([0.2e-9], tap0 + 20 * PS))
-    assert linebench.skew(tap0, clock) == pytest.approx(20 * PS, abs=1e-16)
+@pytest.mark.parametrize("clock_path, data_path, expected", [(112 * PS, 100 * PS, 12 * PS),
+                                                             (100 * PS, 107 * PS, -7 * PS)])
+def test_skew_is_clock_path_less_data_path(clock_path, data_path, expected):
+    assert linebench.skew(pin_rises(clock_path, data_path)) == pytest.approx(expected, abs=1e-16)
+
+
+def test_skew_pairs_the_nearest_pin_edge():
+    rises = pin_rises(120 * PS, 100 * PS)
+    rises[linebench.PROBES.index("clks")] = np.concatenate(([0.2e-9], rises[linebench.PROBES.index("clks")]))
+    assert linebench.skew(rises) == pytest.approx(20 * PS, abs=1e-16)
+
+
+def test_skew_fails_without_the_pin_probes():
+    with pytest.raises(LineBenchError):
+        linebench.skew(pin_rises(120 * PS, 100 * PS)[:-1])
+    rises = pin_rises(120 * PS, 100 * PS)
+    rises[-1] = np.array([])
+    with pytest.raises(ValueError):
+        linebench.skew(rises)
+
+
+def test_tap_loads_gate_every_sampler_buffer_into_eight_pins():
+    loads = linebench.tap_loads().splitlines()
+    gates = [line.split() for line in loads if line.endswith(" gate")]
+    assert [fields[3:6] for fields in gates] == ([["tap0_s", "vdd", "clks"]]
+                                                 + [[f"tap{index}_s", "vdd", f"tapg{index}"] for index in range(1, 9)])
+    assert len([line for line in loads if line.endswith(" tapbuf")]) == 27
+    assert not any("clk_rep" in line for line in loads)
 
 
 def settling(tau, change=10e-9, count=200, period=T):

@@ -207,45 +207,45 @@ def test_vote_check_rejects_a_zero_resolution():
 # errors at the sampler's inputs
 
 def pin_edges(error_ps, buffer_ps=40.0, clock_ps=55.0, cycles=12):
-    """tap0 every period, tap8 one period later plus the error; tapb8 and clks after their buffers."""
+    """tap0 every period, tap8 one period later plus the error; tapg8 and clks after their buffers and gates."""
     tap0 = 1e-9 + np.arange(cycles) * T
     tap8 = tap0 + T + np.asarray(error_ps) * PS
-    tapb8 = tap8 + buffer_ps * PS
+    tapg8 = tap8 + buffer_ps * PS
     clks = tap0 + T + clock_ps * PS
-    return tap0, tap8, tapb8, clks
+    return tap0, tap8, tapg8, clks
 
 
 def test_pin_errors_known_answer():
-    tap0, tap8, tapb8, clks = pin_edges([30.0] * 12)
-    errors = loopbench.pin_errors(tap0, tap8, tapb8, clks, T)
+    tap0, tap8, tapg8, clks = pin_edges([30.0] * 12)
+    errors = loopbench.pin_errors(tap0, tap8, tapg8, clks, T)
     assert errors.size == 12
     assert errors * 1e12 == pytest.approx([15.0] * 12, abs=1e-6)
 
 
 def test_pin_errors_keep_the_sign_of_an_early_line():
-    tap0, tap8, tapb8, clks = pin_edges([-30.0] * 12)
-    assert loopbench.pin_errors(tap0, tap8, tapb8, clks, T) * 1e12 == pytest.approx([-45.0] * 12, abs=1e-6)
+    tap0, tap8, tapg8, clks = pin_edges([-30.0] * 12)
+    assert loopbench.pin_errors(tap0, tap8, tapg8, clks, T) * 1e12 == pytest.approx([-45.0] * 12, abs=1e-6)
 
 
 def test_pin_errors_swapped_inputs_flip_the_sign():
-    tap0, tap8, tapb8, clks = pin_edges([30.0] * 12)
-    straight = loopbench.pin_errors(tap0, tap8, tapb8, clks, T)
-    swapped = loopbench.pin_errors(tap0, tap8, clks - 1e-15, tapb8, T)
+    tap0, tap8, tapg8, clks = pin_edges([30.0] * 12)
+    straight = loopbench.pin_errors(tap0, tap8, tapg8, clks, T)
+    swapped = loopbench.pin_errors(tap0, tap8, clks - 1e-15, tapg8, T)
     assert swapped[0] < 0 < straight[0]
 
 
 def test_pin_errors_leave_an_edge_without_a_buffered_partner_unjudged():
-    tap0, tap8, tapb8, clks = pin_edges([30.0] * 12)
-    errors = loopbench.pin_errors(tap0, tap8, np.delete(tapb8, 4), clks, T)
+    tap0, tap8, tapg8, clks = pin_edges([30.0] * 12)
+    errors = loopbench.pin_errors(tap0, tap8, np.delete(tapg8, 4), clks, T)
     assert np.isnan(errors[4]) and np.isfinite(errors[3])
 
 
 def test_pin_errors_reject_missing_edges():
-    tap0, tap8, tapb8, clks = pin_edges([30.0] * 12)
+    tap0, tap8, tapg8, clks = pin_edges([30.0] * 12)
     with pytest.raises(measure.MeasureError):
-        loopbench.pin_errors(tap0, tap8[:0], tapb8, clks, T)
+        loopbench.pin_errors(tap0, tap8[:0], tapg8, clks, T)
     with pytest.raises(measure.MeasureError):
-        loopbench.pin_errors(tap0, tap8, tapb8, [], T)
+        loopbench.pin_errors(tap0, tap8, tapg8, [], T)
 
 
 def good_figures(**changes):

@@ -66,10 +66,10 @@ def test_divider_reads_its_wrdata(tmp_path, monkeypatch):
     time = np.arange(0, 40 * T, T / 100)
     ref = (np.mod(time - 1e-9, T) < T / 2).astype(float) * 1.2
     phase = np.floor((time - 1e-9) / T)
-    en4 = (np.mod(phase, 4) == 0).astype(float) * 1.2
+    clks = ((np.mod(phase, 4) == 0) & (np.mod(time - 1e-9, T) > 0.3e-9) & (np.mod(time - 1e-9, T) < T / 2)) * 1.2
     upd = (np.mod(time - 1e-9 - 1.6 * T, 4 * T) < 2 * T).astype(float) * 1.2
     columns = [time]
-    for values in (ref, ref, en4, upd):
+    for values in (ref, ref, clks, upd):
         columns += [time, values]
     np.savetxt(tmp_path / "divider.txt", np.column_stack(columns[1:]))
     monkeypatch.setattr(spice, "run", lambda deck, run_dir, name: "")
@@ -82,6 +82,8 @@ def test_divider_deck_loads_the_corner_and_one_thread():
     assert ".include /h/header.spice" in deck and ".include /h/cells.spice" in deck
     assert "set num_threads=1" in deck and "method=trap" in deck
     assert "rref ref_src ref_in 100" in deck
+    assert "xdiv vdd 0 tapk0 rst_n en4 clk_upd div4" in deck
+    assert "xgate_clk vdd 0 tapb0 en4 clks gate" in deck
 
 
 # figures from the model

@@ -122,9 +122,9 @@ def test_no_point_fails():
 
 # the top
 
-def test_word_bits_read_their_own_tap_against_the_buffered_replica_clock():
+def test_word_bits_read_their_own_gated_tap_against_the_gated_tap0():
     nets, clock = wordmargin.sampler_pins(interpbench.TOP.read_text())
-    assert nets == {1: "tapb1", 2: "tapb2", 3: "tapb3", 5: "tapb5", 6: "tapb6"}
+    assert nets == {1: "tapg1", 2: "tapg2", 3: "tapg3", 5: "tapg5", 6: "tapg6"}
     assert clock == "clks"
 
 
