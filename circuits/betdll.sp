@@ -139,7 +139,7 @@ xs4 vdd vss tapg4 vref clks q4 qb4 sampler ; as xs1
 * q5 and q6 expect a high tap that falls after the clock, and the sampler holds a falling tap as
 * high only when it falls about 100 ps after the clock (tt); they sample the inverted tap, so the
 * edge that decides them is a rising one, and take the sampler's complement
-xin5p tapn5 tapg5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; the sampler's pin inverter, so tapg5 carries the load of every other gate
+xin5p tapn5 tapg5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; the sampler's pin inverter, so tapg5 carries what the other data gates carry
 xin5n tapn5 tapg5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xin5p
 xcin5 tapn5 vss cparasitic c=2f ; short wire to the sampler pin
 xs5 vdd vss tapn5 vref clks qb5 q5 sampler ; inverted tap, outputs swapped
