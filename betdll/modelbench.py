@@ -195,7 +195,7 @@ def point_rows(t, values, vdd, ends, codes):
         "codes": np.array(order),
         "delay": np.array([rows[code][-1] for code in order]),
         "taps": np.array([rows[code] for code in order]),
-        "clock_skew": linebench.skew(tap0, rises[linebench.TAPS]),
+        "clock_skew": linebench.skew(rises),
     }
 
 

@@ -256,11 +256,13 @@ def test_replay_rejects_a_band_or_hold_that_the_band_run_lacks(band, holds):
 
 
 def test_point_rows_read_each_hold_at_its_end(monkeypatch):
-    # tap0 every period, the line 2.6 ns until the end of update 12, then 2.7 ns; clk_rep 1 ps after tap0
+    # tap0 every period, the line 2.6 ns until the end of update 12, then 2.7 ns; the clock path
+    # 1 ps slower than the data path
     update = 4 * T
     tap0 = 0.2e-9 + 0.15e-9 + np.arange(66) * T
     delay = np.where(tap0 < 0.2e-9 + 12 * update, 2.6e-9, 2.7e-9)
-    rises = [tap0 + delay * tap / 8 for tap in range(9)] + [tap0 + 1 * PS]
+    rises = [tap0 + delay * tap / 8 for tap in range(9)]
+    rises += [tap0 + 151 * PS, rises[8] + 150 * PS]
     rises[3] = rises[3] + 2 * PS
     monkeypatch.setattr(linebench, "rises_of", lambda t, values, vdd: rises)
     row = modelbench.point_rows(None, None, 1.2, [12, 16], (16, 0))
@@ -273,7 +275,7 @@ def test_point_rows_read_each_hold_at_its_end(monkeypatch):
 def test_point_rows_fail_on_a_record_too_short_for_a_hold(monkeypatch):
     tap0 = 0.35e-9 + np.arange(40) * T
     monkeypatch.setattr(linebench, "rises_of", lambda t, values, vdd: [tap0 + 2.6e-9 * tap / 8 for tap in range(9)]
-                        + [tap0])
+                        + [tap0 + 150 * PS, tap0 + 2.6e-9 + 150 * PS])
     with pytest.raises(linebench.LineBenchError):
         modelbench.point_rows(None, None, 1.2, [12, 16], (16, 0))
 
