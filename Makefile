@@ -32,10 +32,10 @@ logic reset: extract
 	$(SIGNOFF_SIM) $@
 
 loop: extract
-	$(PYTHON) -m betdll.loopbench --two-run --corner $(CORNER) --plot doc/lock_transient.png
+	$(PYTHON) -m betdll.loopbench --two-run --corner $(CORNER) --plot $(CURDIR)/doc/lock_transient.png
 
 loop-full: extract
-	$(PYTHON) -m betdll.loopbench --corner $(CORNER) --plot build/lock_transient_full_$(CORNER).png
+	$(PYTHON) -m betdll.loopbench --corner $(CORNER) --plot $(CURDIR)/build/lock_transient_full_$(CORNER).png
 
 # the word bits' margins at the top's sampler pins; about 55 CPU minutes at tt, so CI leaves it out
 wordmargin: extract

@@ -675,10 +675,15 @@ def main():
         return 1
     report(args.corner, out, whole)
     if args.plot:
+        # a relative path lands in the run folder, so that the corners of one sign-off run keep a plot each
         from betdll import plots
         launched = tap0[:len(errors)]
         keep = launched > updates[min(2, len(updates) - 1), 0]
-        plots.lock_transient(args.plot, updates[:, 0], updates[:, 1], updates[:, 3], launched[keep], errors[keep])
+        try:
+            plots.lock_transient(run_dir / args.plot, updates[:, 0], updates[:, 1], updates[:, 3], launched[keep],
+                                 errors[keep])
+        except (OSError, ValueError) as error:
+            print(f"# lock transient plot not written: {error}")
     return 0
 
 
