@@ -48,7 +48,7 @@ The controller's ports and its register map (CTRL, FORCE, STATUS, CODE, BALANCE,
 Operation
 ---------
 
-The receiver output passes two identical gates. One feeds the line through a replica stage, so tap0 has a tap's edge. The other passes every fourth reference pulse, selected by div4's en4, through a second replica stage (clk_rep) and a tap buffer to the eight samplers. Every tap, tap0 and clk_rep included, drives two tap buffers, one towards the samplers and one towards the interpolators, so no stage's load depends on the strobe select. Each sampler compares its buffered tap and the buffered clock with vdd/2 on two input pairs of one StrongARM latch, so its decision changes where the tap and the clock cross vdd/2 together. The controller registers q[8:1] on the rising edge of clk_upd and counts q8: a late vote (q8 = 0) in the up counter, an early vote in the down counter. A carry raises the code and a borrow lowers it, and both in one update cancel. The DAC latches the code while clk_upd is low and sinks I = Imin + code·Ilsb from the line's bias diode, and the line's mirrors give every starving device 2.13 times that current.
+The receiver output passes an always-on gate into a replica stage, so tap0 has a tap's edge. Every tap, tap0 included, drives three tap buffers, towards the samplers, the strobe interpolator and the clkout interpolator, so no stage's load depends on the strobe select. tap0's sampler buffer passes an en4 gate, which lets every fourth pulse through as clks, the clock of the eight samplers. Each data tap reaches its sampler through its buffer and the same gate held on, loaded like the clock gate by eight sampler pins, so the compared edges of tap0 and tap8 pass one replica stage, one buffer type and one gate type. div4 runs on the falling edges of tap0's clkout-side buffer, so en4 moves only while tap0's sampler buffer is low. The line's second replica stage is held static. Each sampler compares its buffered tap and the buffered clock with vdd/2 on two input pairs of one StrongARM latch, so its decision changes where the tap and the clock cross vdd/2 together. The controller registers q[8:1] on the rising edge of clk_upd and counts q8: a late vote (q8 = 0) in the up counter, an early vote in the down counter. A carry raises the code and a borrow lowers it, and both in one update cancel. The DAC latches the code while clk_upd is low and sinks I = Imin + code·Ilsb from the line's bias diode, and the line's mirrors give every starving device 2.13 times that current.
 
 Each stage is one starved inverter and a plain output inverter. Three capacitors on the starved node are switched in thermometer steps by the two band bits (band 1 adds the first, band 2 the second, band 3 the third, which is sized on its own), and a capacitor that is not selected is shorted across so that neither plate floats.
 
@@ -295,7 +295,7 @@ Extraction slows each band by a different factor, because the wiring of the star
 
 Against the first loop's line, which the assembled top held to a delay ratio of about 2.3 at each corner, these changes gave the range. Starving only the first inverter, with the second a plain inverter, raised the share of the delay that the starving current sets. Wide starving devices at 0.5 um keep the virtual rail small. Thermometer band capacitors on the starved node gave even band steps with a separately sized band 3. At slow this was not enough: the DAC's constant-gm reference gives its highest current there, the 5 um switch devices of the starved inverter then limited the current themselves, and the span in a band fell to 1.14 to 1.24, so the bands did not overlap. Doubling the switch devices (10 and 5 um) let the starving devices set the current again, and halving the DAC's fixed part (128 of 383 fingers, a DAC span of 3, with the reference raised to 16.6 uA to keep the full-scale current) made the starved part of the delay dominant at the low codes. The span in a band at slow rose to 1.49 to 1.70. The wider spans at tt and fast then allowed band steps of about 1.2 (15, 15.4 and 22 fF), with band 3's step set so that D(3, 0) lies between 300 MHz at slow and 250 MHz at fast. The cost is a larger code step at the low codes, where the delay goes as the inverse of the current: 12 to 13 ps at most for the whole line, a quarter of that on the strobe.
 
-clk_rep drives a dummy stage, as tap8 does, so that it carries the same load as tap0. Without it clk_rep led tap0 by about 30 ps once the stage's input devices were widened, and the model locked that much short.
+The samplers' clock no longer passes the line's second replica stage: clk_rep led tap0 by about 30 ps before it carried a dummy stage, and the two replica stages' mismatch gave the detector's zero a standard deviation of 4.0 ps at tt and 6.5 ps at slow. The clock is now tap0's own edge through a buffer and the en4 gate, and the second replica stage is held static by a tie-low on its input.
 
 The line bench's code sequence in each band steps from code 0 to 255 through codes 48 and 128. In one jump the delay in band 3 fell by up to 1.5 ns within a few ns, and the falling edge of a 400 MHz pulse caught up with its rising edge along the line. The loop's code moves one step an update, so this only concerns the bench. The largest drift between the last two three-cycle windows of a code is 118 to 135 ps, on the intermediate codes, which are held for only three updates after a large step.
 
@@ -389,7 +389,7 @@ The DAC has a fixed part of 141 unit fingers and 255 binary-weighted fingers abo
 Sampler
 ~~~~~~~
 
-From the sampler bench (``python3 -m betdll.samplerbench``): gate, replica stage and tap buffer on both the tap and the clock path, 400 MHz, clock gated by en4, eight samplers on the clock buffer, decision point searched by bisection. The replica stages are the drawn stage, extracted. The offset is the data edge minus the clock edge at which the decision changes, so a positive offset lets a tap that crosses vdd/2 that much after the clock still read as risen. The figures are from the clean-clone CI run of this release.
+From the sampler bench (``python3 -m betdll.samplerbench``): line gate, replica stage, tap buffer and sampler gate on both the tap and the clock path, as in the top, 400 MHz, the clock's sampler gate enabled by en4, eight samplers on the clock gate, decision point searched by bisection. The replica stages are the drawn stage, extracted. The offset is the data edge minus the clock edge at which the decision changes, so a positive offset lets a tap that crosses vdd/2 that much after the clock still read as risen. The figures are from the clean-clone CI run of this release.
 
 .. list-table::
    :header-rows: 1

@@ -7,10 +7,11 @@ Every analog block is a transistor schematic, and the delay line is also drawn: 
 ## Block diagram
 
 ```
-ref_in ─► refrx ─┬─► gate (en=1)   ─► replica stage ─► tap0 ─► stage1 ─► tap1 ─► … ─► stage8 ─► tap8 ─► dummy stage
-                 ├─► gate (en=en4) ─► replica stage ─► clk_rep            ▲ ibias, band[1:0]
-                 └─► div4 ─► en4, clk_upd                                 │
-   tap1…tap8, clk_rep ─► tapbuf ─► sampler ×8 (clks) ─► q[8:1] ─► betdll_ctrl (clk_upd) ─► code[7:0], band ─► dac
+ref_in ─► refrx ─┬─► gate (en=1) ─► replica stage ─► tap0 ─► stage1 ─► tap1 ─► … ─► stage8 ─► tap8 ─► dummy stage
+                 │                                   │                ▲ ibias, band[1:0]
+   tap0 ─► tapbuf ─► div4 (falling edges) ─► en4, clk_upd             │
+   tap0 ─► tapbuf ─► gate (en=en4) ─► clks                            │
+   tap1…tap8 ─► tapbuf ─► gate (en=1) ─► sampler ×8 (clks) ─► q[8:1] ─► betdll_ctrl (clk_upd) ─► code[7:0], band ─► dac
    tap1…tap8 ─► tapbuf ─► interp (sel, fine) ─► outbuf ─► strobe                 pos[5:0] (Gray) ─┐
                   └──────► selret (tap clock) ─► sel, fine ◄──────────────────────────────────────┘
    tap1…tap8 ─► tapbuf ─► interp (0, 0) ─► outbuf ─► clkout
@@ -20,17 +21,17 @@ ref_in ─► refrx ─┬─► gate (en=1)   ─► replica stage ─► tap0 
 | block | file | content |
 |---|---|---|
 | refrx | circuits/refrx.sp | two inverters, the first switching at vdd/2 |
-| gate | circuits/gate.sp | NAND2 and inverter, one for the line and one for the sampler clock |
-| div4 | circuits/div4.sp | two-bit Johnson counter on falling edges, en4 and clk_upd |
+| gate | circuits/gate.sp | NAND2 and inverter: always on ahead of the line and in each sampler data path, gated by en4 in the sampler clock's path |
+| div4 | circuits/div4.sp | two-bit Johnson counter on tap0's falling edges, en4 and clk_upd |
 | stage | circuits/stage.sp | one starved inverter and a plain output inverter, three band capacitors on the starved node in thermometer steps, every unselected capacitor shorted across |
-| tapbuf | circuits/tapbuf.sp | two inverters; three on every tap, tap0 and clk_rep included: one towards the samplers, one towards the strobe interpolator and one towards the clkout interpolator |
-| dline | circuits/dline.sp, layout/dline.py | eight stages, two replica stages, two dummy stages, bias mirrors with decoupling, band-bit buffers; drawn, 288 by 53 um |
+| tapbuf | circuits/tapbuf.sp | two inverters; three on every tap, tap0 included: one towards the samplers (the sampler clock for tap0), one towards the strobe interpolator and one towards the clkout interpolator (the divider's clock for tap0) |
+| dline | circuits/dline.sp, layout/dline.py | eight stages, two replica stages (the second held static by the top), two dummy stages, bias mirrors with decoupling, band-bit buffers; drawn, 288 by 53 um |
 | dac | circuits/dac.sp | constant-gm reference with start-up, 15 thermometer and 4 binary cascoded cells steered between ibias and a dummy, each with its own latch on clk_upd |
 | sampler | circuits/sampler.sp | StrongARM with two input pairs (tap against vref, clock against vref) and equal buffer chains on tap and clock, buffered latch nodes, NOR SR latch |
 | interp | circuits/interp.sp | pair select and eight current units split 8 - f to f on one integrating node, squared by an inverter |
 | selret | circuits/selret.sp | retiming of the Gray-coded strobe position onto a clock from the strobe's own tap buffers, so that sel and fine change only while the old and new taps are low |
 | outbuf | circuits/outbuf.sp | four inverters into the 0.4 pF tree |
-| top | circuits/betdll.sp | wiring, tap buffers and their sampler-pin dummies, the vdd/2 sampler reference and 20 pF of MOS decoupling |
+| top | circuits/betdll.sp | wiring, tap buffers, the sampler gates with their pin dummies, the vdd/2 sampler reference and 20 pF of MOS decoupling |
 | controller | rtl/ | sequencer, band search, K-counter, gear and lock, false-lock check, monitor, register block (rtl/README.rst) |
 | model | betdll/model.py | sampled z-domain model of the loop at the update rate |
 
