@@ -88,7 +88,8 @@ def sampler_pins(node):
     """Eight sampler pins on a sampler gate, first inverters real and their gates lumped.
 
     A data gate carries one sampler's tap input and seven clock-pin dummies, and the clock gate
-    carries the clock inputs of all eight samplers, so each sees eight pins.
+    carries the clock inputs of all eight samplers, so each sees eight pins. The 1.5 fF on the pin
+    stands for the Miller charge that the lumped gates lack, as on the top's data gates.
     """
     return "\n".join([
         f"xpin_{node}_p1 {node}_pin {node} vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u",
@@ -96,6 +97,7 @@ def sampler_pins(node):
         f"xpin_{node}_p2 vdd {node}_pin vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=8 as=4.368p ad=3.648p ps=27.64u pd=22.24u",
         f"xpin_{node}_n2 0 {node}_pin 0 0 sg13_lv_nmos w=9.6u l=0.13u ng=8 as=2.184p ad=1.824p ps=15.64u pd=12.64u",
         f"xpin_{node}_w {node}_pin 0 cparasitic c=40f",
+        f"xpin_{node}_c {node} 0 cparasitic c=1.5f",
     ])
 
 

@@ -166,8 +166,8 @@ def neighbours():
 def clock_dummy(node):
     """Stand-in for seven samplers' clock inputs behind a data gate, as in the top.
 
-    The first inverters are real and the gates they drive are lumped, so it loads the gate
-    a little less than seven sampler pins do.
+    The first inverters are real and the gates they drive are lumped, so they lack the Miller
+    charge of switching second stages; 1.5 fF on the pin stands for it, as in the top.
     """
     return "\n".join([
         f"xdummy_{node}_p1 {node}_dummy {node} vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u",
@@ -175,6 +175,7 @@ def clock_dummy(node):
         f"xdummy_{node}_p2 vdd {node}_dummy vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u",
         f"xdummy_{node}_n2 0 {node}_dummy 0 0 sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u",
         f"xdummy_{node}_w {node}_dummy 0 cparasitic c=35f",
+        f"xdummy_{node}_c {node} 0 cparasitic c=1.5f",
     ])
 
 

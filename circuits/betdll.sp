@@ -68,41 +68,49 @@ xdn1a tapg1_d tapg1 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p p
 xdp1b vdd tapg1_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; the gates that those inverters drive, lumped
 xdn1b vss tapg1_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; their nmos
 xdw1 tapg1_d vss cparasitic c=35f ; their wiring
+xdc1 tapg1 vss cparasitic c=1.5f ; stands for the Miller charge of the seven lumped pins, whose gates do not switch; 1.5 fF gives the data pin the clock pin's 10 to 90% edge at slow
 xdp2a tapg2_d tapg2 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; as xdp1a
 xdn2a tapg2_d tapg2 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; as xdn1a
 xdp2b vdd tapg2_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; as xdp1b
 xdn2b vss tapg2_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; as xdn1b
 xdw2 tapg2_d vss cparasitic c=35f ; as xdw1
+xdc2 tapg2 vss cparasitic c=1.5f ; as xdc1
 xdp3a tapg3_d tapg3 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; as xdp1a
 xdn3a tapg3_d tapg3 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; as xdn1a
 xdp3b vdd tapg3_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; as xdp1b
 xdn3b vss tapg3_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; as xdn1b
 xdw3 tapg3_d vss cparasitic c=35f ; as xdw1
+xdc3 tapg3 vss cparasitic c=1.5f ; as xdc1
 xdp4a tapg4_d tapg4 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; as xdp1a
 xdn4a tapg4_d tapg4 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; as xdn1a
 xdp4b vdd tapg4_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; as xdp1b
 xdn4b vss tapg4_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; as xdn1b
 xdw4 tapg4_d vss cparasitic c=35f ; as xdw1
+xdc4 tapg4 vss cparasitic c=1.5f ; as xdc1
 xdp5a tapg5_d tapg5 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; as xdp1a
 xdn5a tapg5_d tapg5 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; as xdn1a
 xdp5b vdd tapg5_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; as xdp1b
 xdn5b vss tapg5_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; as xdn1b
 xdw5 tapg5_d vss cparasitic c=35f ; as xdw1
+xdc5 tapg5 vss cparasitic c=1.5f ; as xdc1
 xdp6a tapg6_d tapg6 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; as xdp1a
 xdn6a tapg6_d tapg6 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; as xdn1a
 xdp6b vdd tapg6_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; as xdp1b
 xdn6b vss tapg6_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; as xdn1b
 xdw6 tapg6_d vss cparasitic c=35f ; as xdw1
+xdc6 tapg6 vss cparasitic c=1.5f ; as xdc1
 xdp7a tapg7_d tapg7 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; as xdp1a
 xdn7a tapg7_d tapg7 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; as xdn1a
 xdp7b vdd tapg7_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; as xdp1b
 xdn7b vss tapg7_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; as xdn1b
 xdw7 tapg7_d vss cparasitic c=35f ; as xdw1
+xdc7 tapg7 vss cparasitic c=1.5f ; as xdc1
 xdp8a tapg8_d tapg8 vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=7 as=0.9p ad=0.9p ps=9.0u pd=9.0u ; as xdp1a
 xdn8a tapg8_d tapg8 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=7 as=0.45p ad=0.45p ps=6.0u pd=6.0u ; as xdn1a
 xdp8b vdd tapg8_d vdd vdd sg13_lv_pmos w=16.8u l=0.13u ng=7 as=3.4p ad=3.4p ps=28.0u pd=28.0u ; as xdp1b
 xdn8b vss tapg8_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=7 as=1.7p ad=1.7p ps=16.0u pd=16.0u ; as xdn1b
 xdw8 tapg8_d vss cparasitic c=35f ; as xdw1
+xdc8 tapg8 vss cparasitic c=1.5f ; as xdc1
 
 * the retiming's tap stacks, repeated on the clkout buffers and held off
 * with this load tapk and tapi match wherever the strobe's pair sits, clkout at position 0 included
