@@ -25,6 +25,13 @@ since it takes about 100 ps at fast and 212 ps at slow into eight pins.
 Fix
 ---
 
-Not made. The dummies are to be sized again against the clock pins of the resized sampler, and the
-gate's output inverter made stronger for the pin load or followed by the pin buffers, so that the
-gate part is mismatch only. The sampler's own offset remains the largest part (design review G1).
+The lumped dummies carry the static gate load of seven pins but not the Miller charge of their
+second stages, which switch in a real sampler. On the sampler bench's deck at slow (outside
+signoff) the data pin's 10 to 90% rise was 176.0 ps against 188.7 ps on clks, and the sampler's
+decision point read 6.10 ps, over the 5 ps of its row, where the previous wiring had given 4.05 ps.
+A capacitor on each data pin was tried at 1.5, 2.5 and 3.5 fF: the rise became 188.0, 196.1 and
+204.1 ps and the decision point +1.18, -1.76 and -5.27 ps. 1.5 fF, which gives the data pin the
+clock pin's edge, now sits on every data gate output of the top (xdc1 to xdc8), on the sampler
+bench's dummy and on the line bench's pin loads. The decision point moves about 3 ps for each fF
+of mismatch at slow, so the wiring of the clock and data pins must be matched as closely when the
+top is drawn.
