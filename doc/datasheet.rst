@@ -416,7 +416,7 @@ The first loop's sampler decided 35 to 57 ps late, depending on the previous dec
 Lock and acceptance words
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the word-margin bench (``python3 -m betdll.wordmargin``, one frequency a run, outside signoff), which holds the top at the code that gives D = T in every band that reaches it and measures, at the sampler pins, the time from the sampling edge of clks to the nearest edge of each tap that the words read (q1, q2, q3, q5 and q6). A negative margin would mean that the tap holds the wrong level. The table gives the worst bit over the bands at each frequency, with the band it was found in.
+From the word-margin bench (``python3 -m betdll.wordmargin``, one frequency a run, outside signoff), which holds the top at the code that gives D = T in every band that reaches it and measures, at the sampler pins, the time from the sampling edge of clks to the nearest edge of each tap that the words read (q1, q2, q3, q5 and q6). A negative margin would mean that the tap holds the wrong level. The table gives the worst bit over the bands at each frequency, with the band it was found in. The runs were made on this release's top, with the samplers clocked from tap0's own path and every data tap through a gate held on, before the 1.5 fF data-pin capacitors were added, and took their starting codes from the previous release's line tables (the bench corrects the code on the top itself).
 
 .. list-table::
    :header-rows: 1
@@ -426,19 +426,19 @@ From the word-margin bench (``python3 -m betdll.wordmargin``, one frequency a ru
      - slow
      - fast
    * - 300 MHz
-     - 295.1 ps (band 2, q5)
-     - 336.0 ps (band 3, q5)
-     - 393.7 ps (band 3, q3)
+     - 305.9 ps (band 2, q5)
+     - 360.9 ps (band 3, q5)
+     - 404.5 ps (band 2, q1); band 3 not measured
    * - 400 MHz
-     - 99.9 ps (band 0, q5)
-     - 219.8 ps (band 1, q5)
-     - 159.2 ps (band 0, q5)
+     - 112.2 ps (band 0, q5)
+     - 242.7 ps (band 1, q5)
+     - 158.7 ps (band 0, q5)
    * - 533 MHz
-     - 94.3 ps (band 0, q5)
-     - 211.6 ps (band 0, q5)
-     - 97.1 ps (band 0, q5)
+     - 108.1 ps (band 0, q5)
+     - 219.1 ps (band 0, q3)
+     - 101.9 ps (band 0, q5)
 
-q5 is the worst bit wherever band 0 is used, because its margin ends at tap5's falling edge and band 0 loses the most high time. The bench is not part of CI.
+q5 is the worst bit wherever band 0 is used, because its margin ends at tap5's falling edge and band 0 loses the most high time. At fast the deck of 300 MHz in band 3 stopped on KLU and again on the default solver (timestep too small at the supply node), so that point has no figure. The bench is not part of CI.
 
 Interpolator
 ~~~~~~~~~~~~
