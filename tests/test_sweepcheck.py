@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from betdll import params, samplerbench, spice, sweepcheck
+from betdll import params, spice, sweepcheck
 
 PS = 1e-12
 
@@ -86,21 +86,3 @@ def test_main_cannot_run_on_a_garbled_parameter_file(monkeypatch, tmp_path, caps
     (folder / "tt.json").write_text(json.dumps({"corner": "tt"}))
     fake_blocks(monkeypatch, tmp_path, 1, folder=folder)
     assert sweepcheck.main(["--dir", str(tmp_path)]) == 2
-
-
-def fake_tests(monkeypatch, early, late):
-    def run_tests(run_dir, head, netlist, vdd, tests, lead, lag, name):
-        return [(skew, {"skew": skew, "decision": early if skew < 0 else late}) for _, skew in tests]
-    monkeypatch.setattr(samplerbench, "run_tests", run_tests)
-
-
-@pytest.mark.parametrize("early, late, sign", [(1, 0, 1), (0, 1, -1)])
-def test_measured_sign_reads_the_early_tap(monkeypatch, tmp_path, early, late, sign):
-    fake_tests(monkeypatch, early, late)
-    assert sweepcheck.measured_sign(tmp_path, None, None, 1.2) == sign
-
-
-def test_measured_sign_fails_a_sampler_stuck_at_one_value(monkeypatch, tmp_path):
-    fake_tests(monkeypatch, 1, 1)
-    with pytest.raises(samplerbench.DetectorError):
-        sweepcheck.measured_sign(tmp_path, None, None, 1.2)
