@@ -308,3 +308,101 @@ Review of the plan for the repair
      - major
      - Print the retiming's setup and hold margin at every corner at 300 and 533 MHz, Gray-code the 64-step position, and count every strobe period that is off T by more than one fine step.
      - Row select_margin at every corner and both frequencies, the controller's Gray-coded strobe_pos, and row select_glitches, which counts every period off by more than T/64 beyond the commanded step.
+
+Review of the loop in lock
+--------------------------
+
+The release in which the transistor loop first held lock at every corner was read as a designer would at a review, with a clean-clone CI run beside it, and a few cases were run on the model and on pieces of the loop deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The loop locks where the sampler decides, so the detector's zero adds straight to the static phase error. The detector bench gave \|mean\| + 3s of 57.4 ps at tt and 89.8 ps at slow against 20 ps, with the sampler's decision offset at a standard deviation of 14.0 and 22.6 ps, the two replica stages at 4.0 and 6.5 ps and the buffers at 3.7 and 4.6 ps.
+     - blocking
+     - The samplers are clocked from tap0's own path (tap0's buffer through the en4 gate), and every data tap passes the same gate held on, so the replica pair drops out of the zero. The sampler is sized for a decision offset of about 4 ps standard deviation at slow.
+     - Row detector_zero at tt, slow and fast (10 samples each), pending. The clock from tap0's own path is built, and the detector bench prints each sample's sampler, gate and buffer parts. The sampler is not resized: two sizings with larger pin inverters lowered its spread but raised its nominal offset over the 5 ps row and its clock-edge current (failure notes on the sampler's pin inverters), since the gate cell's output inverter drives eight larger pins slowly. The figures of the clean-clone CI run are in the datasheet and the pending list.
+   * - G2
+     - A 4-cycle pattern in the line's delay from the samplers' quarter-rate load on the bench's 1 Ω supply sets strobe_dj at fast (14.84 ps against 15) and model agreement at fast (81.6%).
+     - blocking
+     - A second supply pin for the line, one stated supply model in every bench, and rows on the last tap's and the strobe's 4-cycle patterns.
+     - Not built yet (model_agreement on the pending list).
+   * - G3
+     - A false-lock trial block with 1 to 7 misses only cleared the trial, and the next lock event started another, so a marginal lock word kept the loop unlocked for ever with no flag and no restart.
+     - major
+     - A trial block with any miss fails, and two failed trials in a row raise harmonic, so the restart path and its limit of three apply. The model's controller follows the RTL.
+     - Logic bench review case review_marginal_q5_band_err (q5 read low once in every 16 updates at tt, 400 MHz: harmonic within two blocks in each loop, band_err after the third restart), which misses on the RTL before the fix (232 trial blocks in 40 us, no flag). tb_ctrl and tb_seq check one failed trial, two in a row, a clean trial clearing the count and the band_err path, and the model is compared with the RTL with injected misses.
+   * - G4
+     - The rows' window is the last 256 of 500 cycles, while at fast the transistors settled only at cycle 445, and the specification's transistor run is 600 cycles.
+     - major
+     - The bench prints the settling cycle and fails a window that starts before it, and `make loop-full` is recorded at every corner once a release.
+     - Not built yet (whole_loop on the pending list).
+   * - G5
+     - strobe_dj is the TIE of rising edges only, and the strobe's duty follows the line's duty loss.
+     - major
+     - Both edges of the strobe and of clkout from rising taps, through a second interpolator and an edge combiner.
+     - Not built yet (line_duty on the pending list).
+   * - G6
+     - select_margin's window has no quiet time for a move down across a tap at slow and 533 MHz.
+     - major
+     - A phase rotator whose selects move from clk_upd flops only, so that no tap clocks a select.
+     - Not built yet (select_margin and select_glitches on the pending list).
+   * - G7
+     - The clean-clone CI run took 114 of its 120 minutes, and the model bench measured again what the sampler and line benches measure, about 30 CPU minutes a corner.
+     - blocking
+     - The model bench runs on the committed parameter file, and the line and sampler benches hold that file to their own measurement by drift rows in the same run. The other cuts (lock codes from short runs, a guarded fallback, shared code under the benches, the longest runs first) follow.
+     - The model bench runs on the committed parameter file after a short measurement of its own (three line points, the divider, the sampler's sign), about 5 to 8 CPU minutes a corner against 32 to 39 before, and prints model.params_drift_codes and model.params_drift_ps from it. Rows line_params_drift_codes, line_params_drift_ps and sampler_params_drift_ps hold the file to the line and sampler benches. The swapped-inputs fault's short check still fails the lock sweep through the measured sign. The rest of the fix is not built yet (ci_time on the pending list).
+   * - G8
+     - The clkout taps carry three-high dummy stacks while the retiming now has two-high stacks.
+     - minor
+     - Dummies as the retiming's stacks are, or none once the retiming goes.
+     - Not built yet.
+   * - G9
+     - The line's code step is 11.7 to 13.4 ps against the plan's 9 ps, and the loop dithers over two or three codes in lock.
+     - major
+     - DAC steps shaped for a nearly even delay step, with a project row of 9 ps on code_step_ps.
+     - Not built yet.
+
+Review of the plan for the fourth repair
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A 600-cycle transistor run at fast takes about 116 minutes of one core, past CI's limit.
+     - blocking
+     - CI keeps its 500-cycle run with a window after settling, and `make loop-full` is the specification's whole run, recorded at every corner.
+     - Not built yet (whole_loop on the pending list).
+   * - S2
+     - Rotators in place of the interpolators would raise the top's CPU a cycle, and a CI walk one unit an update needs at least 144 updates a corner.
+     - major
+     - The top's CPU a cycle may not rise, and CI's walk crosses each tap up and back from a preset.
+     - Not built yet.
+   * - S3
+     - With the en4 gate only on the clock, taps 1 to 7 would reach the samplers one gate earlier than the clock, and the clock gate drives eight pins while a twin would drive one.
+     - major
+     - The always-on gate sits in every data path, each loaded as the clock gate with the pin dummies behind it, and the word margins are recorded at tt, slow and fast.
+     - Built: every data tap passes a gate held on, loaded like the clock gate by one sampler pin and seven lumped pin dummies, with 1.5 fF on each data pin for the Miller charge that the dummies lack (failure note on the clock gate and the data gates). The word-margin bench outside signoff, on the top before that capacitor, gave worst margins of 108.1, 219.1 and 101.9 ps at tt, slow and fast (the 300 MHz band 3 point at fast did not simulate). word_margin stays on the pending list, as the bench is not in CI.
+   * - S4
+     - A level-sensitive edge combiner overlaps where a tap stays high longer than T/2.
+     - major
+     - An edge-triggered combiner, and both duty rows at the 300 and 533 MHz lock points.
+     - Not built yet.
+   * - S5
+     - With the line on its own supply, the samplers still share vdd with the strobe path.
+     - major
+     - loop.strobe_pattern_ps beside pattern_ps, each a project row of 2 ps.
+     - Not built yet.
