@@ -28,6 +28,10 @@ CYCLE_CAP = 900
 # the transistor run of the two-run form, capped by count: from D = T + 50 ps through gear 2^2, the
 # clean false-lock block and the shift to 2^5, then TRANSISTOR_HOLD cycles in lock
 TRANSISTOR_CYCLES = 500
+# at slow the preset lies in band 1 near code 32, where one code moves the line by about 5 ps, so the
+# walk of 50 ps at 2^2 takes about ten codes (160 cycles) and lock came at cycle 262 of a 500-cycle
+# run, 238 cycles before its end; the other corners declared lock near cycle 190
+TRANSISTOR_CYCLES_AT = {"slow": 576}
 PRESET_CYCLES = 32
 PRESET_TOLERANCE = 10e-12
 STEPS_PER_CYCLE = 200
@@ -359,6 +363,16 @@ def update_check(ref_rises, clk_upd_rises, en4_rises, en4_falls, period, ratio=4
     return bad_intervals, bad_windows, int(intervals.size), int(starts.size)
 
 
+def window_duty_pct(rises, falls, period, window, start):
+    """Duty of the last window pulses, judged only on pulses that rise within two periods of start.
+
+    The strobe can hold one long pulse while the select settles from the preset, well before the
+    rows' window, so the check for a missing edge looks at the window's own pulses.
+    """
+    rises = measure._times("rises", rises)
+    return measure.duty_pct(rises[rises >= start - 2 * period], falls, period, window)
+
+
 def pin_errors(tap0_rises, tap8_rises, tapg8_rises, clks_rises, period):
     """Error at the sampler's own inputs for every tap0 rise that phase_errors pairs: tapg8 - clks.
 
@@ -493,7 +507,7 @@ def transistor_figures(run_dir, vdd, period, hold, resolution, window=WINDOW):
         "strobe_dj_ps": measure.tie_pkpk(rise["strobe"], period, window) * 1e12,
         "quarter_error_ps": abs(measure.quarter_error(rise["strobe"], rise["clkout"], period, window)) * 1e12,
         "strobe_fall_quarter_error_ps": measure.quarter_error(fall["strobe"], fall["clkout"], period, window) * 1e12,
-        "strobe_duty_pct": measure.duty_pct(rise["strobe"], fall["strobe"], period, window),
+        "strobe_duty_pct": window_duty_pct(rise["strobe"], fall["strobe"], period, window, window_start),
         "analog_power_mw": measure.average_power(t, values[:, 4], -values[:, 5], window_start, stop) * 1e3,
         "update_interval_errors": bad_intervals,
         "en4_window_errors": bad_windows,
@@ -604,7 +618,7 @@ def run(corner, run_dir, whole=False):
             "settling_settle_cycles": settle["settle_cycles"],
         })
         hold = TRANSISTOR_HOLD
-        cycles = TRANSISTOR_CYCLES
+        cycles = TRANSISTOR_CYCLES_AT.get(corner, TRANSISTOR_CYCLES)
 
     window = WINDOW
     figures, trace = transistor_run(run_dir / "transistor", head, netlist, vdd, period, band, code, cycles,

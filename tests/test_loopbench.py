@@ -582,3 +582,28 @@ def test_solve_lets_any_other_failure_stand(monkeypatch, tmp_path):
         loopbench.solve("t\n.option method=trap\n.end\n", tmp_path, "loop")
     with pytest.raises(spice.SimulationError):
         loopbench.solve("t\n.end\n", tmp_path, "loop")
+
+
+
+def test_window_duty_ignores_a_long_pulse_before_the_window():
+    period = 2.5e-9
+    rises = 10e-9 + np.arange(300) * period
+    falls = rises + 0.55 * period
+    # a start-up pulse three periods long, then ten pulses missing their rise
+    rises = np.concatenate(([1e-9], rises[12:]))
+    falls = np.concatenate(([1e-9 + 3 * period], falls[12:]))
+    start = rises[-1] - 256 * period
+    assert loopbench.window_duty_pct(rises, falls, period, 256, start) == pytest.approx(55.0)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_pct(rises, falls, period, 256)
+
+
+def test_window_duty_still_fails_a_missing_edge_in_the_window():
+    period = 2.5e-9
+    rises = 10e-9 + np.arange(300) * period
+    falls = rises + 0.45 * period
+    falls = np.delete(falls, 280)
+    start = rises[-1] - 256 * period
+    with pytest.raises(measure.MeasureError):
+        loopbench.window_duty_pct(rises, falls, period, 256, start)
+
