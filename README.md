@@ -37,45 +37,99 @@ ref_in ─► refrx ─┬─► gate (en=1) ─► replica stage ─► tap0 �
 
 ## Results
 
-The figures of the specification's rows, at each corner, are those of `signoff run signoff/betdll.toml` and are recorded in doc/datasheet.rst with the run that made each. The benches that hold the delay line simulate its extracted netlist; the other blocks are schematics. `signoff run signoff/dline.toml` signs off the drawn line alone (DRC, LVS, extraction and its tap_spacing row). signoff/pending lists every row that is not met or not built, with its reason.
+Every row of the specification and of the project, with the figures of the clean-clone CI run of this release (`.ci/run`, which runs `signoff run signoff/betdll.toml`; line, taps, DAC, interpolator, model and loop benches on the extracted line, the other blocks as schematics, model rows from the z-domain model). A pending row stands in signoff/pending with its reason and attempts.
 
-In short, in the clean-clone CI run of this release the extracted line reaches 300 and 533 MHz with overlapping bands at every corner (D(3, 0) from 3.70 to 4.10 ns, D(0, 255) at most 1.69 ns, least overlap 75.4%), its taps are spaced within 14.4 ps of T/8 under mismatch at tt (ten samples), the sampler's decision point lies within 4.1 ps of its clock at every corner, and the interpolator's INL at slow is 10.4 ps on the product's top, where clkout moves by at most 3.7 ps over the strobe selects. On the model, fitted at each corner to the block benches, the loop locks at 300 MHz within 2.2 to 4.2 us from reset, locks from reset at every point from 300 to 533 MHz, and its strobe wanders 2.4 to 4.0 ps peak to peak. The controller's twelve specification cases and ten review cases pass in the logic bench, and the controller's flow closes timing at both of its corners. The whole transistor loop, from D = T + 50 ps on the top, declares lock within 445 to 525 ns at every corner and holds it for the rest of its 500 cycles with every judged vote of the right sign, at a static error of 2.7 to 10.9 ps and a strobe jitter of 5.9 to 14.8 ps peak to peak; the z-domain model's settling agrees within 8.9 and 12.1% at tt and slow but not at fast (81.6%, row pending). The line's bias settles a one-code step in 19 to 20 ns, not within half an update. The strobe select's retiming does not settle a move down across a tap within a quarter period at 533 MHz at tt and slow, so select_margin stands pending after three attempts; the walk through all 64 strobe positions found no glitch at tt outside CI.
+| row | limit | tt | slow | fast | status |
+| --- | --- | --- | --- | --- | --- |
+| line_covers_533 | ≥ 533 MHz | 662 | 593 | 704 | met |
+| line_covers_300 | ≤ 300 MHz | 244 | 260 | 268 | met |
+| band0_capture | ≥ 533 MHz | 553 | 597 | 547 | met |
+| band_overlap | ≥ 10 % | 82.89 % | 75.53 % | 84.95 % | met |
+| line_fast_floor | ≥ 250 MHz |  |  | 268 | met |
+| tap_spacing | ≤ 20 ps | 11.13 ps |  |  | met |
+| interp_inl | ≤ 20 ps |  | 10.69 ps |  | met |
+| lock_typical | ≥ 1 | 1 |  |  | met |
+| lock_every_corner | ≥ 1 | 1 | no value (a) | 1 | met at tt and fast (a) |
+| static_phase_error | ≤ 25 ps | 2.07 ps | no value (a) | 2.76 ps | met at tt and fast (a) |
+| strobe_dj | ≤ 15 ps | 4.09 ps | no value (a) | 4.47 ps | met at tt and fast (a) |
+| analog_power | ≤ 6 mW | 3.95 mW |  |  | met |
+| model_agreement | ≤ 20 % | 6.3 % | no value (a) | 11.6 % | pending |
+| ripple_jitter | ≤ 25 ps, stretch | not built |  |  | pending |
+| strobe_wander | ≤ 8 ps | 2.53 ps | 2.07 ps | 2.42 ps | met |
+| lock_time | ≤ 25 us | 2.31 us | 4.39 us | 4.76 us | met |
+| lock_sweep | ≤ 0 | 0 | 0 | 0 | met |
+| logic_bench | ≤ 0 | 0 |  |  | met |
+| logic_bench_cases | ≥ 12 | 12 |  |  | met |
+| reset_unknowns | ≤ 0 | 0 |  |  | met |
+| reset_coverage | ≥ 16 | 538 |  |  | met |
+| flow_routed | ≤ 0 | 0 |  |  | met |
+| flow_setup_slow | ≥ 0 ns | 0.90 ns |  |  | met |
+| flow_hold_slow | ≥ 0 ns | 0.33 ns |  |  | met |
+| flow_setup_fast | ≥ 0 ns | 3.95 ns |  |  | met |
+| flow_hold_fast | ≥ 0 ns | 0.11 ns |  |  | met |
+| flow_derate | ≥ 5 % | 5 % |  |  | met |
+| clkout_shift (project) | ≤ 5 ps | 0.65 ps | 3.05 ps | 1.12 ps | met |
+| select_margin (project) | ≥ 20 ps | 0.10 ps | -165 ps | 160 ps | pending |
+| select_glitches (project) | ≤ 0 | not run in CI (b) |  |  | pending |
+| kdrop_relock (project) | ≤ 0 | 0 |  |  | met |
+| kdrop_coverage (project) | ≥ 5 | 8 |  |  | met |
+| line_settle (project) | ≤ 24 | 9 | 9 | 9 | met |
+| band_spread (project) | ≤ 20 ps | 6.32 ps | 3.94 ps | 6.96 ps | met |
+| dac_wrong_way (project) | ≤ 0 | 0 | 0 | 0 | met |
+| dac_settle (project) | ≤ 3.75 ns | 19.19 ns | 19.96 ns | 19.00 ns | pending |
+| params_drift_codes (project) | ≤ 0.25 | 0 | 0 | 0 | met |
+| params_drift_ps (project) | ≤ 1 ps | 0.97 ps | 0.46 ps | 0.64 ps | met |
+| line_params_drift_codes (project) | ≤ 0.25 | 0 | 0 | 0 | met |
+| line_params_drift_ps (project) | ≤ 1 ps | 0 ps | 0 ps | 0 ps | met |
+| sampler_params_drift_ps (project) | ≤ 1 ps | 0 ps | 0 ps | 0 ps | met |
+| sampler_offset (project) | ≤ 5 ps | 1.09 ps | 1.18 ps | 0.71 ps | met |
+| sampler_hysteresis (project) | ≤ 5 ps | 0.01 ps | 0.08 ps | 0 ps | met |
+| sampler_sign (project) | ≥ 1 | 1 | 1 | 1 | met |
+| detector_zero (project) | -20 to 20 ps | 30.85 ps | 48.1 ps (c) | 21.0 ps (c) | pending |
 
-The clean-clone CI run of this release took 114 minutes (6838 s) of wall time on 8 cores, over the 75 that the plan aims at and inside CI's 120 (row ci_time pending): about 6 minutes for the packages, the tests and the line's own sign-off, 104 minutes (6240 s) for the benches and 4 minutes for the faults. The loop bench at fast, with its 500-cycle transistor run, was the longest run (97 minutes); the interpolator's rows lead the project's rows, so its tt run started 42 minutes into the bench phase, against 55 in the run before. CI's faults run short checks of their own at tt (the patched detector with the model's lock sweep on the committed line, and one line transient in band 1), and the full reruns run only with --release. The interpolator bench's walk through the 64 strobe positions (2592 CPU seconds at tt alone) and the word-margin bench (about 55 CPU minutes at tt) are left out of CI for time.
+(a) The slow loop run of that CI stopped on the strobe's duty check, which read a 3.2 ns pulse 1.6 ns into the run while the strobe select settled from the preset, long before the rows' window, so the loop rows gave no figure at slow. The check now looks at the window's own pulses. Its waveforms, evaluated with the mended bench outside CI, give a static phase error of 3.81 ps, a strobe jitter of 3.90 ps, 3.75 mW and model agreement of 28.7%, but lock came at 656 ns and held only 238 of the 256 cycles that the row needs: at slow the preset lies in band 1 near code 32, where the walk at 2^2 takes ten codes. The two-run form now runs 576 transistor cycles at slow. Neither change has run in a whole CI.
 
-Each bench runs one ngspice process at a time. The CPU seconds that each bench printed as cpu_s in that run, with eight runs at once:
+(b) The walk through the 64 strobe positions is left out of CI for time (signoff/pending).
+
+(c) The CI run sampled the detector at tt only; the slow and fast figures are from `signoff sim signoff/betdll.toml detector` outside CI on the same commit, which the configuration now runs in CI too.
+
+The samplers are clocked from tap0's own path, so the two replica stages no longer enter the detector's zero, and the systematic part of the zero is near 0.6 ps. The sampler's own offset spread (standard deviation 9.8, 15.3 and 6.0 ps at tt, slow and fast) still sets it, and detector_zero is pending with three attempts. The 4-cycle pattern that held the strobe's jitter at 14.8 ps at fast is gone from the CI figures (4.5 ps), and the model now agrees with the transistors within 6.3 and 11.6% at tt and fast. The line's bias still settles a one-code step in 19 to 20 ns, and the strobe select's retiming still misses its window at 533 MHz on the slow corner.
+
+The clean-clone CI run of this release took 92 minutes (5520 s) of wall time on 8 cores, inside the project's 100 and over its aim of 75 (row ci_time pending). The loop bench at fast, with its 500-cycle transistor run, was the longest run. Each bench runs one ngspice process at a time. The CPU seconds that each bench printed as cpu_s in that run, with up to eight runs at once:
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| interpolator (without the walk) | 3470 | 2363 | 2689 |
-| loop (two-run form, 500 transistor cycles) | 5361 | 4930 | 5793 |
-| model | 2247 | 1938 | 2337 |
-| line | 1856 | 1597 | 1968 |
-| DAC | 1174 | 1078 | 1094 |
-| sampler | 664 | 746 | 677 |
-| taps, each of ten samples | 168 to 249 | | |
-| detector, each of ten samples | 123 to 247 | 83 to 275 | |
-| flow (no corners) | 490 | | |
-| logic (no corners) | 16 | | |
+| loop (two-run form, 500 transistor cycles) | 4203 | stopped (a) | 4673 |
+| interpolator (without the walk) | 2335 | 2394 | 2455 |
+| line | 1710 | 1218 | 1876 |
+| DAC | 899 | 844 | 864 |
+| sampler | 514 | 531 | 484 |
+| model | 420 | 315 | 507 |
+| taps, each of ten samples | 136 to 219 | | |
+| detector, each of ten samples | 110 to 200 | 99 to 231 (c) | 111 to 196 (c) |
+| flow (no corners) | 495 | | |
+| logic (no corners) | 10 | | |
 
 ## Loop run time
 
-The closed transistor loop, with the strobe retiming in the top, costs 6.8 to 8.3 s of CPU per reference cycle at T/200 steps on KLU (500-cycle runs at tt, slow and fast outside signoff, three or four simulations at once), about 10% less than on the default solver. The loop decks and their preset decks run on KLU, and a deck whose transient KLU stops with 'Timestep too small' runs once more on the default solver; at slow KLU also finds the operating point of the top where the default solver's gmin and source stepping fail. Every loop deck sets xtrtol = 7, and d_cosim's output delay is two maximum time steps (25 ps at 400 MHz), so no output change makes ngspice retake a step behind Icarus's time. The loop bench runs the specification's two-run form at every corner:
+The closed transistor loop, with the strobe retiming in the top, costs 7.7 and 8.3 s of CPU per reference cycle at T/200 steps on KLU at tt and fast (the transistor runs of this release's clean-clone CI run, with up to eight runs at once), about 10% less than on the default solver. The loop decks and their preset decks run on KLU, and a deck whose transient KLU stops with 'Timestep too small' runs once more on the default solver; at slow KLU also finds the operating point of the top where the default solver's gmin and source stepping fail. Every loop deck sets xtrtol = 7, and d_cosim's output delay is two maximum time steps (25 ps at 400 MHz), so no output change makes ngspice retake a step behind Icarus's time. The loop bench runs the specification's two-run form at every corner:
 
 1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv), fitted to the corner's committed model parameters (tests/cases/model-params, written by `make params` from the line bench's band runs, the sampler bench's detector search and the model bench's divider run, and held to the line and sampler benches' own measurements by their drift rows in the same CI run) and to the DAC's one-code settling, which the bench measures itself. The real controller RTL closes the loop in d_cosim from the code that gives D = T + 50 ps, through gear 2^2 to 2^5, and must hold 2^5 for 600 cycles with no loss of lock.
 2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there over 32 cycles and corrected once by the table's slope), with the controller in d_cosim, and runs 500 reference cycles: the walk at gear 2^2, a clean false-lock block, the shift to 2^5 and the rest in lock. loop.locked needs the settling run locked and the transistor run's lock held for at least 256 cycles to the end, with the clk_upd edges 4T apart, every en4 pulse holding exactly one rising edge of tap0's sampler buffer, and every vote and correction judged of the right sign. A vote is judged on tapg8 - clks at the sampler's own pins for the edge it sampled, where that error lies beyond the detector's offset plus hysteresis plus half the 1 ps bracket to which the sampler bench finds each decision point. The update log keeps the whole word q8 to q1. The rows' figures (static phase error, strobe jitter, power) are printed under their names from the last 256 cycles of a run in lock, and otherwise as run_NAME_last256. For model agreement the z-domain model settles a step from the code that gives D = T + 50 ps on its own line table, as the transistors do on the top, and both counts use the review's measure (R5).
 
-Runs of the bench's deck outside signoff on this release's circuits (extracted line, 500 cycles, the same deck as the bench's transistor run), with their votes and corrections judged by this release's bench against the sampler's offset, hysteresis and half its 1 ps search bracket:
+The transistor runs of the clean-clone CI run of this release (extracted line, 500 cycles), with their votes and corrections judged against the sampler's offset, hysteresis and half its 1 ps search bracket:
 
-| corner | lock declared | judged beyond | judged votes wrong | corrections wrong | static error | strobe jitter | power | CPU |
+| corner | lock declared | judged beyond | judged votes wrong | corrections wrong | static error | strobe jitter | power | CPU a cycle |
 |---|---|---|---|---|---|---|---|---|
-| tt | 445 ns | 3.47 ps | 0 of 79 | 0 of 5 | 6.8 ps | 9.7 ps | 3.86 mW | 3755 s |
-| slow | 525 ns | 5.04 ps | 0 of 78 | 0 of 7 | 10.9 ps | 5.9 ps | 3.67 mW | 3417 s |
-| fast | 475 ns | 2.30 ps | 0 of 112 | 0 of 7 | 2.7 ps | 14.8 ps | 4.35 mW | 4135 s |
+| tt | 476 ns | 1.60 ps | 0 of 120 | 0 of 8 | 2.07 ps | 4.09 ps | 3.95 mW | 7.66 s |
+| slow (a) | 656 ns | | 0 of 84 | 0 of 10 | 3.81 ps | 3.90 ps | 3.75 mW | |
+| fast | 476 ns | 1.21 ps | 0 of 116 | 0 of 7 | 2.76 ps | 4.47 ps | 4.44 mW | 8.26 s |
 
-All three held gear 2^5 from the lock to the end of the run, and the behavioural settling runs locked at 490, 520 and 490 ns and held, so loop.locked is 1 at every corner. The earlier judge took the detector from parameter files that had measured it to a 5 ps bracket and counted a few votes within a few ps of the detector's zero as wrong at slow and fast (failure note "Loop at slow and fast: votes judged against a detector measured to 5 ps"). Before q5 and q6 sampled the inverted tap, the tt run restarted band search at 445 ns on a harmonic flag (failure note "Loop at tt: q5 read low on a tap that fell 104 ps after the clock").
+(a) Evaluated outside CI from the waveforms of the CI's slow run, which stopped on the strobe duty check before printing its figures (Results). Lock at 656 ns left 238 cycles held in 500, short of the 256 that the row needs, so slow now runs 576 cycles.
 
-`make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner. It was not run on this release's circuits (about two hours of one core a corner); the 500-cycle runs above stand for it.
+The behavioural settling runs locked at 610 and 530 ns at tt and fast and held. At tt and fast every judged vote and correction had the right sign, and the transistor runs settled in 95 cycles each.
+
+`make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner. It was not run on this release's circuits (about two hours of one core a corner); the transistor runs above stand for it.
 
 ## Use
 
