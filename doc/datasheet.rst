@@ -74,154 +74,280 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
      - slow
      - fast
      - run
-   * - line_covers_533 (f_high)
+   * - line_covers_533
      - 533 MHz min
-     - 663.1
-     - 592.9
-     - 704.3
+     - 662
+     - 593
+     - 704
      - line bench, extracted
-   * - line_covers_300 (f_low)
+   * - line_covers_300
      - 300 MHz max
-     - 244.0
-     - 259.6
-     - 270.1
+     - 244
+     - 260
+     - 268
      - line bench, extracted
    * - band0_capture
      - 533 MHz min
-     - 553.3
-     - 597.4
-     - 547.3
+     - 553
+     - 597
+     - 547
      - line bench, extracted
    * - band_overlap
-     - 10% min
-     - 82.7%
-     - 75.4%
-     - 84.6%
+     - 10 % min
+     - 82.89 %
+     - 75.53 %
+     - 84.95 %
      - line bench, extracted
    * - line_fast_floor
-     - 250 MHz min, fast
+     - 250 MHz min
      -
      -
-     - 270.1
+     - 268
      - line bench, extracted
+   * - tap_spacing
+     - 20 ps max
+     - 11.13 ps
+     -
+     -
+     - taps bench, extracted, 10 samples
+   * - interp_inl
+     - 20 ps max
+     -
+     - 10.69 ps
+     -
+     - interpolator bench, top
+   * - lock_typical
+     - 1 min
+     - 1
+     -
+     -
+     - loop bench, top, last 256 cycles
+   * - lock_every_corner
+     - 1 min
+     - 1
+     - no value, see below
+     - 1
+     - loop bench, top, last 256 cycles
+   * - static_phase_error
+     - 25 ps max
+     - 2.07 ps
+     - no value, see below
+     - 2.76 ps
+     - loop bench, top, last 256 cycles
+   * - strobe_dj
+     - 15 ps max
+     - 4.09 ps
+     - no value, see below
+     - 4.47 ps
+     - loop bench, top, last 256 cycles
+   * - analog_power
+     - 6 mW max
+     - 3.95 mW
+     -
+     -
+     - loop bench, top, last 256 cycles
+   * - model_agreement
+     - 20 % max
+     - 6.3 %
+     - no value, see below
+     - 11.6 %
+     - loop bench, top, last 256 cycles; pending
+   * - ripple_jitter
+     - 25 ps max, stretch
+     - not built
+     -
+     -
+     - ripple bench; pending
+   * - strobe_wander
+     - 8 ps max
+     - 2.53 ps
+     - 2.07 ps
+     - 2.42 ps
+     - model bench
+   * - lock_time
+     - 25 us max
+     - 2.31 us
+     - 4.39 us
+     - 4.76 us
+     - model bench
+   * - lock_sweep
+     - 0 max
+     - 0
+     - 0
+     - 0
+     - model bench
+   * - logic_bench
+     - 0 max
+     - 0
+     -
+     -
+     - logic bench
+   * - logic_bench_cases
+     - 12 min
+     - 12
+     -
+     -
+     - logic bench
+   * - reset_unknowns
+     - 0 max
+     - 0
+     -
+     -
+     - reset test
+   * - reset_coverage
+     - 16 min
+     - 538
+     -
+     -
+     - reset test
+   * - flow_routed
+     - 0 max
+     - 0
+     -
+     -
+     - flow bench
+   * - flow_setup_slow
+     - 0 ns min
+     - 0.90 ns
+     -
+     -
+     - flow bench
+   * - flow_hold_slow
+     - 0 ns min
+     - 0.33 ns
+     -
+     -
+     - flow bench
+   * - flow_setup_fast
+     - 0 ns min
+     - 3.95 ns
+     -
+     -
+     - flow bench
+   * - flow_hold_fast
+     - 0 ns min
+     - 0.11 ns
+     -
+     -
+     - flow bench
+   * - flow_derate
+     - 5 % min
+     - 5 %
+     -
+     -
+     - flow bench
+   * - clkout_shift (project)
+     - 5 ps max
+     - 0.65 ps
+     - 3.05 ps
+     - 1.12 ps
+     - interpolator bench, top
+   * - select_margin (project)
+     - 20 ps min
+     - 0.10 ps
+     - -165 ps
+     - 160 ps
+     - interpolator bench, top; pending
+   * - select_glitches (project)
+     - 0 max
+     - not run in CI
+     -
+     -
+     - interpolator bench, top; pending
+   * - kdrop_relock (project)
+     - 0 max
+     - 0
+     -
+     -
+     - controller testbench
+   * - kdrop_coverage (project)
+     - 5 min
+     - 8
+     -
+     -
+     - controller testbench
    * - line_settle (project)
-     - 24 updates max
-     - 10
+     - 24 max
+     - 9
      - 9
      - 9
      - line bench, extracted
    * - band_spread (project)
      - 20 ps max
-     - 9.09 ps
-     - 5.49 ps
-     - 9.96 ps
+     - 6.32 ps
+     - 3.94 ps
+     - 6.96 ps
      - line bench, extracted
-   * - tap_spacing, worst of 10 samples
-     - 20 ps max
-     - 14.37 ps
-     -
-     -
-     - taps bench, extracted, seeds 1 to 10
-   * - dac_settle
+   * - dac_wrong_way (project)
+     - 0 max
+     - 0
+     - 0
+     - 0
+     - DAC bench, extracted line
+   * - dac_settle (project)
      - 3.75 ns max
      - 19.19 ns
      - 19.96 ns
      - 19.00 ns
      - DAC bench, extracted line; pending
-   * - dac_wrong_way (project)
+   * - params_drift_codes (project)
+     - 0.25 max
      - 0
      - 0
      - 0
+     - model bench
+   * - params_drift_ps (project)
+     - 1 ps max
+     - 0.97 ps
+     - 0.46 ps
+     - 0.64 ps
+     - model bench
+   * - line_params_drift_codes (project)
+     - 0.25 max
      - 0
-     - DAC bench, extracted line
-   * - sampler_offset
-     - 5 ps max
-     - 2.97 ps
-     - 4.05 ps
-     - 1.80 ps
+     - 0
+     - 0
+     - line bench, extracted
+   * - line_params_drift_ps (project)
+     - 1 ps max
+     - 0 ps
+     - 0 ps
+     - 0 ps
+     - line bench, extracted
+   * - sampler_params_drift_ps (project)
+     - 1 ps max
+     - 0 ps
+     - 0 ps
+     - 0 ps
      - sampler bench
-   * - sampler_hysteresis
+   * - sampler_offset (project)
      - 5 ps max
-     - 0.00 ps
-     - 0.49 ps
-     - 0.00 ps
+     - 1.09 ps
+     - 1.18 ps
+     - 0.71 ps
      - sampler bench
-   * - interp_inl
-     - 20 ps max, slow
-     - 7.22 ps
-     - 10.43 ps
-     - 21.84 ps
-     - interpolator bench, top
-   * - clkout_shift (project)
+   * - sampler_hysteresis (project)
      - 5 ps max
-     - 2.20 ps
-     - 3.19 ps
-     - 3.69 ps
-     - interpolator bench, top
-   * - select_margin (project)
-     - 20 ps min
-     - -0.7 ps
-     - -163.9 ps
-     - 161.7 ps
-     - interpolator bench, top; pending
-   * - strobe_wander
-     - 8 ps max
-     - 2.88 ps
-     - 2.45 ps
-     - 3.97 ps
-     - model bench
-   * - lock_time (300 MHz)
-     - 25 us max
-     - 2.47 us
-     - 4.17 us
-     - 2.19 us
-     - model bench
-   * - lock_sweep (300 to 533 MHz)
-     - 0 failures
-     - 0
-     - 0
-     - 0
-     - model bench
-   * - logic_bench, logic_bench_cases
-     - 0 of 12 fail
-     - 0 of 12 (all corners' models in one run)
-     -
-     -
-     - logic bench
-   * - lock_typical, lock_every_corner
+     - 0.01 ps
+     - 0.08 ps
+     - 0 ps
+     - sampler bench
+   * - sampler_sign (project)
      - 1 min
      - 1
      - 1
      - 1
-     - loop bench, top (transistor run of 500 cycles and behavioural settling run)
-   * - static_phase_error
-     - 25 ps max
-     - 6.80 ps
-     - 10.87 ps
-     - 2.74 ps
-     - loop bench, top, last 256 cycles
-   * - strobe_dj
-     - 15 ps max
-     - 9.71 ps
-     - 5.89 ps
-     - 14.84 ps
-     - loop bench, top, last 256 cycles
-   * - analog_power
-     - 6 mW max, tt
-     - 3.86 mW
-     -
-     -
-     - loop bench, top, last 256 cycles
-   * - model_agreement
-     - 20% max
-     - 8.9%
-     - 12.1%
-     - 81.6%
-     - loop bench, model against top; pending
+     - sampler bench
+   * - detector_zero (project)
+     - -20 to 20 ps
+     - 30.85 ps
+     - 48.1 ps, signoff sim outside CI
+     - 21.0 ps, signoff sim outside CI
+     - detector bench, top, 10 samples, abs(mean) + 3s; pending
 
-The interpolator's INL row holds at slow only, and the fast figure is given for reference. The model bench's wander run uses a sampler noise of 0.5 ps rms and a reference jitter of 1 ps rms, both estimates. The logic bench ran its twelve cases of the specification and its ten cases of the review with no failure and no miss.
+The interpolator's INL row holds at slow only, and the other corners are given for reference. The model bench's wander run uses a sampler noise of 0.5 ps rms and a reference jitter of 1 ps rms, both estimates. The logic bench ran its twelve cases of the specification and its thirteen cases of the review with no failure and no miss.
 
-In the same run the loop bench's behavioural settling run locked in 490, 520 and 490 ns at tt, slow and fast, and its transistor run declared lock at 445, 525 and 475 ns and held it to the end of its 500 cycles, with every judged vote and correction of the right sign (Block figures, Loop).
+The slow run of the loop bench stopped on its strobe duty check, which read one 3.2 ns pulse while the strobe select settled from the preset, before the rows' window, so the loop rows have no CI figure at slow. Evaluated with the mended check outside CI from that run's waveforms, it gives a static phase error of 3.81 ps, a strobe jitter of 3.90 ps, 3.75 mW and model agreement of 28.7%, with lock at 656 ns held 238 cycles to the end of 500, short of 256, so the bench now runs 576 cycles at slow. The behavioural settling runs locked in 610 and 530 ns at tt and fast, and the transistor runs declared lock at 476 ns at both and held it to the end with every judged vote and correction of the right sign (Block figures, Loop).
 
 Block figures
 -------------
