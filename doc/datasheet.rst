@@ -525,12 +525,12 @@ From the sampler bench (``python3 -m betdll.samplerbench``): line gate, replica 
      - slow
      - fast
    * - offset (mean)
-     - 2.97 ps
-     - 4.05 ps
-     - 1.80 ps
+     - 1.09 ps
+     - 1.18 ps
+     - 0.71 ps
    * - hysteresis
-     - 0.00 ps
-     - 0.49 ps
+     - 0.01 ps
+     - 0.08 ps
      - 0.00 ps
    * - sign
      - +1
@@ -538,6 +538,45 @@ From the sampler bench (``python3 -m betdll.samplerbench``): line gate, replica 
      - +1
 
 The first loop's sampler decided 35 to 57 ps late, depending on the previous decision by up to 19 ps. Comparing the clock with vref on a second input pair gives both paths one aperture, and buffering the latch nodes removed the dependence on the previous decision.
+
+Detector under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+From the detector bench (``python3 -m betdll.detectorbench``), which holds the top at 400 MHz in band 0 at the code nearest D = T, with the kit's mismatch in every device, and searches the line error D - T at which q8 flips, one mismatch sample a run. It splits each sample's zero into the sampler's own decision offset, the skew of the clock gate against tap8's data gate, and the skew of tap0's sampler buffer against tap8's. tt is from the clean-clone CI run of this release; slow and fast are from ``signoff sim signoff/betdll.toml detector`` outside CI on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, 10 samples
+     - tt
+     - slow
+     - fast
+   * - zero, mean
+     - +0.59 ps
+     - -0.63 ps
+     - +1.53 ps
+   * - zero, standard deviation
+     - 10.09 ps
+     - 15.83 ps
+     - 6.49 ps
+   * - zero, abs(mean) + 3s
+     - 30.85 ps
+     - 48.11 ps
+     - 21.00 ps
+   * - sampler part, standard deviation
+     - 9.84 ps
+     - 15.32 ps
+     - 5.95 ps
+   * - gate part, standard deviation
+     - 3.76 ps
+     - 5.52 ps
+     - 2.57 ps
+   * - buffer part, standard deviation
+     - 3.02 ps
+     - 3.70 ps
+     - 2.83 ps
+
+Every part's mean is within 1.3 ps of zero, since the clock and data pins now pass the same buffer and gate types with one load. The sampler's pin nmos carries most of the rest, and the row stays pending (failure notes on the sampler's pin inverters).
 
 Lock and acceptance words
 ~~~~~~~~~~~~~~~~~~~~~~~~~
