@@ -115,7 +115,7 @@ The clean-clone CI run of this release took 92 minutes (5520 s) of wall time on 
 The closed transistor loop, with the strobe retiming in the top, costs 7.7 and 8.3 s of CPU per reference cycle at T/200 steps on KLU at tt and fast (the transistor runs of this release's clean-clone CI run, with up to eight runs at once), about 10% less than on the default solver. The loop decks and their preset decks run on KLU, and a deck whose transient KLU stops with 'Timestep too small' runs once more on the default solver; at slow KLU also finds the operating point of the top where the default solver's gmin and source stepping fail. Every loop deck sets xtrtol = 7, and d_cosim's output delay is two maximum time steps (25 ps at 400 MHz), so no output change makes ngspice retake a step behind Icarus's time. The loop bench runs the specification's two-run form at every corner:
 
 1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv), fitted to the corner's committed model parameters (tests/cases/model-params, written by `make params` from the line bench's band runs, the sampler bench's detector search and the model bench's divider run, and held to the line and sampler benches' own measurements by their drift rows in the same CI run) and to the DAC's one-code settling, which the bench measures itself. The real controller RTL closes the loop in d_cosim from the code that gives D = T + 50 ps, through gear 2^2 to 2^5, and must hold 2^5 for 600 cycles with no loss of lock.
-2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there over 32 cycles and corrected once by the table's slope), with the controller in d_cosim, and runs 500 reference cycles: the walk at gear 2^2, a clean false-lock block, the shift to 2^5 and the rest in lock. loop.locked needs the settling run locked and the transistor run's lock held for at least 256 cycles to the end, with the clk_upd edges 4T apart, every en4 pulse holding exactly one rising edge of tap0's sampler buffer, and every vote and correction judged of the right sign. A vote is judged on tapg8 - clks at the sampler's own pins for the edge it sampled, where that error lies beyond the detector's offset plus hysteresis plus half the 1 ps bracket to which the sampler bench finds each decision point. The update log keeps the whole word q8 to q1. The rows' figures (static phase error, strobe jitter, power) are printed under their names from the last 256 cycles of a run in lock, and otherwise as run_NAME_last256. For model agreement the z-domain model settles a step from the code that gives D = T + 50 ps on its own line table, as the transistors do on the top, and both counts use the review's measure (R5).
+2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there over 32 cycles and corrected once by the table's slope), with the controller in d_cosim, and runs 500 reference cycles (576 at slow, where the walk from the preset is longest): the walk at gear 2^2, a clean false-lock block, the shift to 2^5 and the rest in lock. loop.locked needs the settling run locked and the transistor run's lock held for at least 256 cycles to the end, with the clk_upd edges 4T apart, every en4 pulse holding exactly one rising edge of tap0's sampler buffer, and every vote and correction judged of the right sign. A vote is judged on tapg8 - clks at the sampler's own pins for the edge it sampled, where that error lies beyond the detector's offset plus hysteresis plus half the 1 ps bracket to which the sampler bench finds each decision point. The update log keeps the whole word q8 to q1. The rows' figures (static phase error, strobe jitter, power) are printed under their names from the last 256 cycles of a run in lock, and otherwise as run_NAME_last256. For model agreement the z-domain model settles a step from the code that gives D = T + 50 ps on its own line table, as the transistors do on the top, and both counts use the review's measure (R5).
 
 The transistor runs of the clean-clone CI run of this release (extracted line, 500 cycles), with their votes and corrections judged against the sampler's offset, hysteresis and half its 1 ps search bracket:
 
