@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from betdll import logicbench, model, params
+from test_rtl import without_trial_count
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -85,19 +86,6 @@ def test_cocotb_harness_fails_lock_with_an_inverted_detector(tmp_path):
     models.write_text(json.dumps(data))
     results = logicbench.case_results(logicbench.run_cases(tmp_path, models, test_filter="spec_lock_tt_400"))
     assert [(name, passed) for name, passed, _ in results] == [("spec_lock_tt_400", False)]
-
-
-def without_trial_count(folder):
-    """A copy of the RTL in which failed trials never raise harmonic, as before the trial rule."""
-    folder.mkdir()
-    for path in logicbench.RTL:
-        text = path.read_text()
-        if path.name == "betdll_seq.sv":
-            rule = "failed_trials == TRIAL_FAILS - 1"
-            assert text.count(rule) == 1
-            text = text.replace(rule, "1'b0")
-        (folder / path.name).write_text(text)
-    return sorted(folder.glob("*.sv"))
 
 
 def test_marginal_q5_case_ends_in_band_err(tmp_path):
