@@ -50,11 +50,11 @@ def _band(band):
     return number
 
 
-def _reference_line(reference):
+def _reference_line(reference, key="line"):
     try:
-        return params.line_table(reference)
+        return params.line_table(reference, key)
     except (KeyError, params.ParamsError) as error:
-        raise DriftError(f"parameter file: no line table ({error})") from None
+        raise DriftError(f"parameter file: no {key} table ({error})") from None
 
 
 def _file_index(codes, code, band):
@@ -71,25 +71,27 @@ def tap_errors(delay, taps):
     return errors
 
 
-def drift_codes(line, reference):
+def drift_codes(line, reference, key="line"):
     """Largest |D - D_file| over the measured bands and codes, in code steps of the file's table, and where.
 
     Every measured code must be one of the file's codes, since the file is made by the same runs.
     The step at a code is the slope of the file's interpolated delay there, so a drift reads the
-    same in the steep low codes as in the flat high ones.
+    same in the steep low codes as in the flat high ones. key names the file's table.
     """
-    committed = _reference_line(reference)
-    try:
-        slopes = {band: np.abs(np.gradient(entry.delay)) for band, entry in enumerate(model.Line(committed).bands)}
-    except model.ModelError as error:
-        raise DriftError(f"parameter file: {error}") from None
+    committed = _reference_line(reference, key)
     worst, where = None, None
     for band, row in line.items():
         band = _band(band)
+        if band not in committed:
+            raise DriftError(f"parameter file: no band {band} in its {key} table")
+        try:
+            slope = np.abs(np.gradient(model.Band(band, committed[band]).delay))
+        except model.ModelError as error:
+            raise DriftError(f"parameter file: {error}") from None
         codes, delay, _ = _row(f"band {band}", row)
         file_codes, file_delay, _ = _row(f"parameter file band {band}", committed[band])
         for code, value in zip(codes, delay):
-            step = slopes[band][code]
+            step = slope[code]
             if not step > 0:
                 raise DriftError(f"band {band} code {code}: the file's table is flat there")
             drift = abs(value - file_delay[_file_index(file_codes, code, band)]) / step
@@ -134,29 +136,41 @@ def timed_detector(detector):
     return detector if detector is not None and set(detector) - {"sign"} else None
 
 
+def committed_rows(line, reference, key="line"):
+    """The file's rows of the measured bands, and the measured codes of each band."""
+    full = _reference_line(reference, key)
+    rows = {}
+    for band in line:
+        if _band(band) not in full:
+            raise DriftError(f"parameter file: no band {band} in its {key} table")
+        rows[_band(band)] = full[_band(band)]
+    return rows, {_band(band): _row(f"band {band}", row)[0] for band, row in line.items()}
+
+
 def drift_ps(measured, reference):
-    """Largest difference of a measured timing parameter from the file's, and its name."""
+    """Largest difference of a measured timing parameter from the file's, and its name.
+
+    The floor run's tap errors and clock skew count too, under names of their own.
+    """
     line = measured.get("line")
+    floor = measured.get("floor_line")
     detector = timed_detector(measured.get("detector"))
     found = timing_parameters(line, detector, measured.get("divider"))
+    if floor:
+        found.update({f"floor run {name}": value for name, value in timing_parameters(floor).items()})
     if not found:
         raise DriftError("no measured timing parameter to compare")
-    committed_line = None
-    codes = None
-    if line is not None:
-        full = _reference_line(reference)
-        committed_line = {}
-        for band in line:
-            if _band(band) not in full:
-                raise DriftError(f"parameter file: no band {band}")
-            committed_line[_band(band)] = full[_band(band)]
-        codes = {_band(band): _row(f"band {band}", row)[0] for band, row in line.items()}
+    committed_line, codes = committed_rows(line, reference) if line is not None else (None, None)
     try:
         committed = timing_parameters(committed_line,
                                       reference["detector"] if detector is not None else None,
                                       reference["divider"] if "divider" in measured else None, codes)
     except KeyError as error:
         raise DriftError(f"parameter file: no {error}") from None
+    if floor:
+        floor_rows, floor_codes = committed_rows(floor, reference, "floor_line")
+        committed.update({f"floor run {name}": value
+                          for name, value in timing_parameters(floor_rows, codes=floor_codes).items()})
     worst, name = None, None
     for key, value in found.items():
         difference = abs(value - committed[key])
@@ -197,6 +211,10 @@ def drift_figures(measured, reference):
     figures, notes = {}, []
     if measured.get("line"):
         codes, where = drift_codes(measured["line"], reference)
+        if measured.get("floor_line"):
+            floor_codes, floor_where = drift_codes(measured["floor_line"], reference, "floor_line")
+            if floor_codes > codes:
+                codes, where = floor_codes, f"floor run {floor_where}"
         figures["params_drift_codes"] = codes
         notes.append(f"largest line drift from the parameter file: {where}" if codes > 0
                      else "no line delay differs from the parameter file")

@@ -25,6 +25,13 @@ PERIOD = 2.5e-9
 F_LOW, F_HIGH = 300e6, 533e6
 SETTLE_PERIOD = 1 / F_HIGH
 
+# band search must fail at 250 MHz on the fast corner. Band 3's delay at low codes grows with the
+# reference period (its slow falling edge has not settled when the next edge enters at 400 MHz),
+# so the floor is read from band 3 run at 250 MHz itself
+FLOOR_PERIOD = 4e-9
+FLOOR_BAND = 3
+FLOOR_CORNERS = ("fast",)
+
 FIRST_UPDATES = 4
 SEGMENT_UPDATES = 3
 AVERAGE_CYCLES = 3
@@ -427,8 +434,8 @@ def settle_updates(run_dir, head, netlist, vdd):
     return float(worst)
 
 
-def band_run(run_dir, head, netlist, vdd, band):
-    """One band at 400 MHz: its search step, its settling, and its delay at codes 16, 0 and 255.
+def band_run(run_dir, head, netlist, vdd, band, period=PERIOD):
+    """One band: its search step, its settling, and its delay at codes 16, 0 and 255.
 
     The run starts where band search comes from (code 255 in band 0, else code 16 in the band
     below), switches to code 16 in this band and holds, then steps to code 0 and up to code 255
@@ -436,8 +443,8 @@ def band_run(run_dir, head, netlist, vdd, band):
     The bias takes about 5 ns to follow a code step, so each code is held for several updates
     and the small step comes first. The settling is counted in updates at 533 MHz. The run
     itself is at 400 MHz because band 3 at code 0 is longer than 1.5 periods at 533 MHz.
+    The floor run passes a period of its own.
     """
-    period = PERIOD
     update = UPDATE_PERIODS * period
     before = (0, 255) if band == 0 else (band - 1, SEARCH_CODE)
     schedule = [(0, *before), (FIRST_UPDATES, band, SEARCH_CODE)]
@@ -449,9 +456,9 @@ def band_run(run_dir, head, netlist, vdd, band):
         ends.append(count)
     stop = 0.2e-9 + count * update + period / 2
 
-    name = f"band{band}"
+    name = f"band{band}" if period == PERIOD else f"band{band}_{round(1e-6 / period)}mhz"
     t, values = simulate(line_deck(head, netlist, vdd, period, schedule, stop, f"{name}.txt"), run_dir, name)
-    return band_figures(t, values, vdd, band, ends)
+    return band_figures(t, values, vdd, band, ends, period)
 
 
 def band_schedule_ends():
@@ -461,8 +468,7 @@ def band_schedule_ends():
     return ends
 
 
-def band_figures(t, values, vdd, band, ends=None):
-    period = PERIOD
+def band_figures(t, values, vdd, band, ends=None, period=PERIOD):
     update = UPDATE_PERIODS * period
     ends = ends or band_schedule_ends()
     rises = rises_of(t, values, vdd)
@@ -615,6 +621,18 @@ def duty_figures(at_400, at_533):
         figures[name] = 1e12 * worst_signed([loss for _, _, loss in points])
     figures["duty_loss_ps"] = worst_signed([figures["duty_loss_400_ps"], figures["duty_loss_533_ps"]])
     return figures
+
+
+def floor_run(run_dir, head, netlist, vdd):
+    """Band 3's table with a 250 MHz reference, as {3: table}."""
+    return {FLOOR_BAND: band_run(run_dir, head, netlist, vdd, FLOOR_BAND, FLOOR_PERIOD)}
+
+
+def floor_figure(floor):
+    """1/D(3, 0) in MHz from the floor run's table."""
+    if FLOOR_BAND not in floor:
+        raise LineBenchError(f"floor run: no band {FLOOR_BAND}")
+    return 1e-6 / delay_at(floor[FLOOR_BAND], 0)
 
 
 def line_figures(tables, settle):
@@ -811,6 +829,9 @@ def line_main():
     at_400 = duty_at_period(tables)
     at_533 = duty_run(run_dir, head, netlist, vdd, tables)
     figures.update(duty_figures(at_400, at_533))
+    floor = floor_run(run_dir, head, netlist, vdd) if corner in FLOOR_CORNERS else {}
+    if floor:
+        figures["f_floor_mhz"] = floor_figure(floor)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for frequency, points in ((400, at_400), (533, at_533)):
@@ -821,9 +842,15 @@ def line_main():
             print(f"d_b{band}_c{code}_ns = {delay * 1e9:.4f}")
         print(f"span_b{band} = {row['delay'].max() / row['delay'].min():.4f}")
         print(f"settle_b{band}_updates = {row['settle_updates']:g}")
+    for band, row in floor.items():
+        for code, delay in zip(row["codes"], row["delay"]):
+            print(f"d_floor_b{band}_c{code}_ns = {delay * 1e9:.4f}")
     print(f"drift_ps = {1e12 * max(np.abs(row['drift']).max() for row in tables.values()):.2f}")
     print(f"clock_skew_ps = {1e12 * np.mean([row['clock_skew'] for row in tables.values()]):.3f}")
-    print("\n".join(blocks.drift_lines(corner, {"line": tables, "settle_updates": settle}, reference)))
+    measured = {"line": tables, "settle_updates": settle}
+    if floor:
+        measured["floor_line"] = floor
+    print("\n".join(blocks.drift_lines(corner, measured, reference)))
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

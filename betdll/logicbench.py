@@ -22,12 +22,13 @@ class LogicBenchError(RuntimeError):
 
 
 def models(folder=None):
-    """Line table, settling and detector of every corner from the committed parameter files."""
+    """Line table (and floor run), settling and detector of every corner from the committed parameter files."""
     digest = params.source_hash()
     found = {}
     for corner in CORNERS:
         data = params.load(corner, folder, digest)
-        found[corner] = {"line": data["line"], "settle_updates": data["settle_updates"], "detector": data["detector"]}
+        found[corner] = {"line": data["line"], "floor_line": data["floor_line"], "settle_updates": data["settle_updates"],
+                         "detector": data["detector"]}
     return found
 
 

@@ -18,7 +18,7 @@ NETLISTS = tuple(f"circuits/{cell}.sp" for cell in CELLS)
 CODE = ("layout/dline.py", "betdll/modelbench.py", "betdll/linebench.py", "betdll/samplerbench.py",
         "betdll/spice.py", "betdll/measure.py", "betdll/corners.py", "betdll/params.py")
 SOURCES = NETLISTS + CODE
-KEYS = ("generated", "command", "source_hash", "corner", "line", "settle_updates", "detector", "divider")
+KEYS = ("generated", "command", "source_hash", "corner", "line", "floor_line", "settle_updates", "detector", "divider")
 
 
 class ParamsError(RuntimeError):
@@ -70,27 +70,34 @@ def command(corner):
 
 
 def record(corner, blocks, digest):
-    line_table, settle, detector, timing = blocks
+    line_table, floor, settle, detector, timing = blocks
     return plain({
-        "generated": "by python3 -m betdll.params from the line bench's band runs, the sampler bench's detector "
-                     "search and the model bench's divider run; do not edit",
+        "generated": "by python3 -m betdll.params from the line bench's band runs (and its floor run at 250 MHz "
+                     "where the line bench makes one), the sampler bench's detector search and the model bench's "
+                     "divider run; do not edit",
         "command": command(corner),
         "source_hash": digest,
         "corner": corner,
         "vdd": corners()[corner]["vdd"],
         "line": line_table,
+        "floor_line": floor,
         "settle_updates": settle,
         "detector": detector,
         "divider": timing,
     })
 
 
-def line_table(data):
-    """The file's line table with whole band numbers."""
+def line_table(data, key="line"):
+    """The file's line table (or its floor run's, by key) with whole band numbers."""
     try:
-        return {int(band): row for band, row in data["line"].items()}
+        return {int(band): row for band, row in data[key].items()}
     except (AttributeError, TypeError, ValueError):
-        raise ParamsError("line table: bands are not numbered 0 to 3") from None
+        raise ParamsError(f"{key} table: bands are not numbered 0 to 3") from None
+
+
+def floor_line(data):
+    """The line table at the floor run's reference: the band runs with the floor run's bands in their place."""
+    return {**line_table(data), **line_table(data, "floor_line")}
 
 
 def model_params(data):
@@ -151,8 +158,11 @@ def load(corner, folder=None, digest=None, fresh=True):
                           f"the tree is at {expected[:12]}; run make params")
     try:
         model_params(data)
+        model.Line(floor_line(data))
     except ParamsError as error:
         raise ParamsError(f"{shown(path)} is garbled: {error}") from None
+    except model.ModelError as error:
+        raise ParamsError(f"{shown(path)} is garbled: floor_line: {error}") from None
     return data
 
 
@@ -168,8 +178,8 @@ def corner_files(run_dir, corner):
     return head, netlist
 
 
-def measure_blocks(run_dir, head, netlist, vdd):
-    """Line table and settling, detector and divider of a corner, one ngspice run after another.
+def measure_blocks(run_dir, head, netlist, vdd, corner):
+    """Line table, floor run, settling, detector and divider of a corner, one ngspice run after another.
 
     Each block is measured by the function of the bench that prints its rows, so that the line and
     sampler benches hold the file to their own figures.
@@ -177,10 +187,11 @@ def measure_blocks(run_dir, head, netlist, vdd):
     from betdll import linebench, modelbench, samplerbench
 
     line = {band: linebench.band_run(run_dir / "line", head, netlist, vdd, band) for band in linebench.BANDS}
+    floor = linebench.floor_run(run_dir / "line", head, netlist, vdd) if corner in linebench.FLOOR_CORNERS else {}
     settle = max(row["settle_updates"] for row in line.values())
     detector = samplerbench.detector(run_dir / "sampler", head, netlist, vdd, samplerbench.RESOLUTION)
     timing = modelbench.divider(run_dir / "divider", head, netlist, vdd)
-    return line, settle, detector, timing
+    return line, floor, settle, detector, timing
 
 
 def generate(corner, folder=None, run_dir=None):
@@ -188,7 +199,7 @@ def generate(corner, folder=None, run_dir=None):
     digest = source_hash()
     run_dir = Path(run_dir or ROOT / "build" / "params" / corner).resolve()
     head, netlist = corner_files(run_dir, corner)
-    blocks = measure_blocks(run_dir, head, netlist, corners()[corner]["vdd"])
+    blocks = measure_blocks(run_dir, head, netlist, corners()[corner]["vdd"], corner)
     if source_hash() != digest:
         raise ParamsError(f"{corner}: netlists or measuring code changed during the run")
     data = record(corner, blocks, digest)

@@ -18,9 +18,9 @@ def linear_line(slope=4 * PS, codes=(0, 64, 128, 192, 255)):
     return bands
 
 
-def reference(line=None, offset=3 * PS, hysteresis=1 * PS, duty_error=5 * PS, settle=10.0, sign=1):
+def reference(line=None, offset=3 * PS, hysteresis=1 * PS, duty_error=5 * PS, settle=10.0, sign=1, floor=None):
     """A parameter file as params.load returns it, JSON all the way through."""
-    found = (line or linear_line(), settle, {"offset": offset, "hysteresis": hysteresis, "sign": sign},
+    found = (line or linear_line(), floor or {}, settle, {"offset": offset, "hysteresis": hysteresis, "sign": sign},
              {"div_ratio": 4, "duty_error": duty_error, "latency": 2})
     return json.loads(json.dumps(params.record("tt", found, "0" * 64)))
 
@@ -184,6 +184,48 @@ def test_model_bench_form_compares_its_few_points_divider_and_sign():
     # tap8 follows the measured delay, so its even share moves the other taps' errors
     assert figures["params_drift_ps"] == pytest.approx(3 * 7 / 8 * 1e12 * PS, rel=1e-6)
     assert notes[-1] == "div_ratio 8 against 4 in the parameter file"
+
+
+def floor_band(line, scale=1.05):
+    delay = line[3]["delay"] * scale
+    return {3: dict(line[3], delay=delay, taps=np.outer(delay, np.arange(1, 9)) / 8)}
+
+
+@pytest.mark.parametrize("floor_shift, line_shift, where", [(6 * PS, 2 * PS, "floor run band 3 code 64"),
+                                                        (2 * PS, 6 * PS, "band 1 code 64")])
+def test_floor_run_drift_counts_beside_the_band_runs(floor_shift, line_shift, where):
+    line = linear_line()
+    committed = reference(line, floor=floor_band(line))
+    measured = {"line": shifted(line, 1, 64, line_shift), "floor_line": shifted(floor_band(line), 3, 64, floor_shift)}
+    figures, notes = blocks.drift_figures(measured, committed)
+    # the floor band falls 5% faster a code than the linear line's 4 ps
+    step = 4 * PS * (1.05 if where.startswith("floor") else 1.0)
+    assert figures["params_drift_codes"] == pytest.approx(6 * PS / step, rel=1e-6)
+    assert f"largest line drift from the parameter file: {where}" in notes
+
+
+def test_floor_run_is_held_to_the_files_floor_table_not_its_band_runs():
+    line = linear_line()
+    figures, _ = blocks.drift_figures({"line": line, "floor_line": floor_band(line)},
+                                      reference(line, floor=floor_band(line)))
+    assert figures["params_drift_codes"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_floor_run_taps_drift_under_their_own_name():
+    line = linear_line()
+    committed = reference(line, floor=floor_band(line))
+    moved = floor_band(line)
+    moved[3]["taps"] = moved[3]["taps"].copy()
+    moved[3]["taps"][2, 4] += 0.7 * PS
+    figures, notes = blocks.drift_figures({"line": line, "floor_line": moved}, committed)
+    assert figures["params_drift_ps"] == pytest.approx(0.7)
+    assert "largest timing drift from the parameter file: floor run band 3 code 128 tap5 error" in notes
+
+
+def test_floor_run_without_a_floor_table_in_the_file_raises():
+    line = linear_line()
+    with pytest.raises(blocks.DriftError, match="floor_line"):
+        blocks.drift_figures({"line": line, "floor_line": floor_band(line)}, reference(line))
 
 
 def test_drift_figures_reject_a_file_that_is_no_table():

@@ -259,6 +259,29 @@ def test_line_figures_missing_code_raises():
         linebench.line_figures(table, 6.0)
 
 
+@pytest.mark.parametrize("delay, mhz", [(4.04e-9, 247.5247), (3.85e-9, 259.7403), (2e-9, 500.0)])
+def test_floor_figure_is_one_over_band_3_at_code_0(delay, mhz):
+    codes = np.array([0, 16, 48, 128, 255])
+    floor = {3: row(codes, delay * np.array([1.0, 0.95, 0.9, 0.75, 0.6]))}
+    assert linebench.floor_figure(floor) == pytest.approx(mhz, rel=1e-6)
+
+
+def test_floor_figure_without_band_3_or_code_0_raises():
+    codes = np.array([0, 16, 48, 128, 255])
+    with pytest.raises(LineBenchError):
+        linebench.floor_figure({2: row(codes, np.full(5, 4e-9))})
+    with pytest.raises(LineBenchError):
+        linebench.floor_figure({3: row(codes[1:], np.full(4, 4e-9))})
+
+
+def test_floor_run_is_band_3_at_250_mhz(monkeypatch):
+    seen = []
+    monkeypatch.setattr(linebench, "band_run", lambda run_dir, head, netlist, vdd, band, period=linebench.PERIOD:
+                        seen.append((band, period)) or {"band": band})
+    assert linebench.floor_run("run", "h", "n", 1.26) == {3: {"band": 3}}
+    assert seen == [(3, pytest.approx(4e-9))]
+
+
 # taps run log
 
 LOG = """search band 0 code 16 d 1.9e-09
@@ -414,23 +437,28 @@ def band_tables(shift=0.0):
     return tables
 
 
-def committed_file(folder, tables, corner="tt"):
+def committed_file(folder, tables, corner="tt", floor=None):
     from betdll import params
 
     folder.mkdir(parents=True, exist_ok=True)
-    found = (tables, 10.0, {"offset": 3 * PS, "hysteresis": 0.0, "sign": 1}, {"div_ratio": 4, "duty_error": 5 * PS,
+    found = (tables, floor or {}, 10.0, {"offset": 3 * PS, "hysteresis": 0.0, "sign": 1}, {"div_ratio": 4, "duty_error": 5 * PS,
                                                                             "latency": 2})
     (folder / f"{corner}.json").write_text(json.dumps(params.record(corner, found, params.source_hash())))
     return folder
 
 
-def line_run(monkeypatch, tmp_path, tables, folder):
+def line_run(monkeypatch, tmp_path, tables, folder, corner="tt", floor=None):
     from betdll import params
 
     ran = []
     monkeypatch.setattr(params, "FOLDER", folder)
-    monkeypatch.setattr(linebench, "environment", lambda: ("tt", 1.2, tmp_path, "h", "n"))
-    monkeypatch.setattr(linebench, "band_run", lambda run_dir, head, netlist, vdd, band: ran.append(band) or tables[band])
+    monkeypatch.setattr(linebench, "environment", lambda: (corner, 1.2, tmp_path, "h", "n"))
+
+    def band_run(run_dir, head, netlist, vdd, band, period=linebench.PERIOD):
+        ran.append(band if period == linebench.PERIOD else (band, period))
+        return tables[band] if period == linebench.PERIOD else floor[band]
+
+    monkeypatch.setattr(linebench, "band_run", band_run)
     monkeypatch.setattr(linebench, "duty_run", lambda *args: [(0, 0, 20 * PS)])
     return ran
 
@@ -458,6 +486,47 @@ def test_line_bench_prints_its_drift_from_the_file(monkeypatch, tmp_path, capsys
     assert "# drift against" in out and figures["cpu_s"] >= 0
 
 
+def floor_tables(shift=0.0):
+    """Band 3 with a 250 MHz reference: 4.04 ns at code 0, shift added at code 16."""
+    tables = band_tables()
+    delay = tables[3]["delay"] * 4.04e-9 / tables[3]["delay"][0] + shift * np.array([0, 1, 0, 0, 0])
+    return {3: dict(tables[3], delay=delay, taps=np.outer(delay, np.arange(1, 9) / 8))}
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow"])
+def test_line_bench_runs_no_floor_at_tt_or_slow(monkeypatch, tmp_path, capsys, corner):
+    folder = committed_file(tmp_path / "params", band_tables(), corner)
+    ran = line_run(monkeypatch, tmp_path, band_tables(), folder, corner)
+    assert linebench.main([]) == 0
+    assert ran == [0, 1, 2, 3]
+    assert "f_floor_mhz" not in figures_of(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("shift", [0.0, 3 * PS])
+def test_line_bench_prints_the_floor_at_fast_and_holds_it_to_the_file(monkeypatch, tmp_path, capsys, shift):
+    folder = committed_file(tmp_path / "params", band_tables(), "fast", floor_tables())
+    ran = line_run(monkeypatch, tmp_path, band_tables(), folder, "fast", floor_tables(shift))
+    assert linebench.main([]) == 0
+    out = capsys.readouterr().out
+    figures = figures_of(out)
+    assert ran == [0, 1, 2, 3, (3, 4e-9)]
+    assert figures["f_floor_mhz"] == pytest.approx(247.5247, rel=1e-5)
+    assert figures["d_floor_b3_c0_ns"] == pytest.approx(4.04)
+    # only the floor run moves, at code 16
+    if shift:
+        assert figures["params_drift_codes"] > 0.3
+        assert "largest line drift from the parameter file: floor run band 3 code 16" in out
+    else:
+        assert figures["params_drift_codes"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_line_bench_at_fast_fails_on_a_file_without_its_floor_run(monkeypatch, tmp_path, capsys):
+    folder = committed_file(tmp_path / "params", band_tables(), "fast")
+    line_run(monkeypatch, tmp_path, band_tables(), folder, "fast", floor_tables())
+    assert linebench.main([]) == 1
+    assert "floor_line" in capsys.readouterr().err
+
+
 def test_line_bench_drift_is_the_taps_in_ps():
     # kept apart from the bench run: tap3 of band 2 at code 128 moves by 0.8 ps
     from betdll import blocks, params
@@ -466,7 +535,7 @@ def test_line_bench_drift_is_the_taps_in_ps():
     moved = band_tables()
     moved[2]["taps"] = moved[2]["taps"].copy()
     moved[2]["taps"][3, 2] += 0.8 * PS
-    reference = json.loads(json.dumps(params.record("tt", (tables, 10.0, {"offset": 0.0, "hysteresis": 0.0, "sign": 1},
+    reference = json.loads(json.dumps(params.record("tt", (tables, {}, 10.0, {"offset": 0.0, "hysteresis": 0.0, "sign": 1},
                                                                  {"div_ratio": 4, "duty_error": 0.0, "latency": 2}),
                                                     "0" * 64)))
     figures, notes = blocks.drift_figures({"line": moved, "settle_updates": 10.0}, reference)

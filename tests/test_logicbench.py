@@ -58,16 +58,24 @@ def test_plain_turns_numpy_into_json():
     assert json.loads(json.dumps(value)) == {"0": {"codes": [0, 1, 2], "skew": 1e-12}, "sign": -1}
 
 
-def stand_in_models(path):
+def stand_in_band(delays, scale):
+    delay = np.array(delays) * PS * scale
+    return {"codes": CODES, "delay": delay.tolist(), "taps": (np.outer(delay, np.arange(1, 9)) / 8).tolist(),
+            "clock_skew": 0.0}
+
+
+CODES = json.loads((CASES / "model-line.json").read_text())["codes"]
+
+
+def stand_in_models(path, floor_scale=None):
+    """Each corner's stand-in line; the fast corner's floor run is band 3 at floor_scale (its own scale by default)."""
     data = json.loads((CASES / "model-line.json").read_text())
     models = {}
     for corner, scale in data["corner_scale"].items():
-        line = {}
-        for band, delays in data["delay_ps"].items():
-            delay = np.array(delays) * PS * scale
-            line[band] = {"codes": data["codes"], "delay": delay.tolist(),
-                          "taps": (np.outer(delay, np.arange(1, 9)) / 8).tolist(), "clock_skew": 0.0}
-        models[corner] = {"line": line, "settle_updates": data["settle_updates"], "detector": data["detector"]}
+        line = {band: stand_in_band(delays, scale) for band, delays in data["delay_ps"].items()}
+        floor = {"3": stand_in_band(data["delay_ps"]["3"], floor_scale or scale)} if corner == "fast" else {}
+        models[corner] = {"line": line, "floor_line": floor, "settle_updates": data["settle_updates"],
+                          "detector": data["detector"]}
     path.write_text(json.dumps(models))
     return path
 
@@ -77,6 +85,22 @@ def test_cocotb_harness_locks_the_rtl_on_a_stand_in_line(tmp_path):
     results = logicbench.case_results(
         logicbench.run_cases(tmp_path, models, test_filter="spec_lock_tt_400|spec_band_err_fast_250"))
     assert sorted(results) == [("spec_band_err_fast_250", True, ""), ("spec_lock_tt_400", True, "")]
+
+
+def test_band_err_case_reads_band_3_from_the_floor_run(tmp_path):
+    # the floor run's band 3 reaches 4.5 ns at code 0 and 4.3 ns at code 16, so 250 MHz is accepted
+    models = stand_in_models(tmp_path / "models.json", floor_scale=0.9)
+    results = logicbench.case_results(logicbench.run_cases(tmp_path, models, test_filter="spec_band_err_fast_250"))
+    assert [(name, passed) for name, passed, _ in results] == [("spec_band_err_fast_250", False)]
+
+
+def test_band_err_case_fails_without_a_floor_run(tmp_path):
+    models = stand_in_models(tmp_path / "models.json")
+    data = json.loads(models.read_text())
+    data["fast"]["floor_line"] = {}
+    models.write_text(json.dumps(data))
+    results = logicbench.case_results(logicbench.run_cases(tmp_path, models, test_filter="spec_band_err_fast_250"))
+    assert [(name, passed) for name, passed, _ in results] == [("spec_band_err_fast_250", False)]
 
 
 def test_cocotb_harness_fails_lock_with_an_inverted_detector(tmp_path):
@@ -162,7 +186,8 @@ def stand_in_files(folder, settle=(10.0, 14.0, 8.0)):
             line[int(band)] = {"codes": data["codes"], "delay": delay, "taps": np.outer(delay, np.arange(1, 9)) / 8,
                                "clock_skew": 0.0}
         detector = dict(data["detector"], offset=data["detector"]["offset"] * scale)
-        blocks = (line, updates, detector, {"div_ratio": 4, "duty_error": 0.0, "latency": 2})
+        floor = {3: dict(line[3], delay=line[3]["delay"] * 1.05, taps=line[3]["taps"] * 1.05)} if corner == "fast" else {}
+        blocks = (line, floor, updates, detector, {"div_ratio": 4, "duty_error": 0.0, "latency": 2})
         (folder / f"{corner}.json").write_text(json.dumps(params.record(corner, blocks, digest)))
     return folder
 
@@ -173,6 +198,8 @@ def test_models_come_from_the_parameter_files(tmp_path):
     assert [found[corner]["settle_updates"] for corner in ("tt", "slow", "fast")] == [10.0, 14.0, 8.0]
     assert found["slow"]["detector"]["offset"] == pytest.approx(3.6 * PS)
     assert found["fast"]["line"]["3"]["delay"][0] == pytest.approx(5000 * PS * 0.78)
+    assert found["fast"]["floor_line"]["3"]["delay"][0] == pytest.approx(5000 * PS * 0.78 * 1.05)
+    assert found["tt"]["floor_line"] == {}
 
 
 def test_models_carry_the_settling_into_the_model(tmp_path):

@@ -177,7 +177,7 @@ def test_inverted_detector_fails_the_sweep():
 # short measurement of the bench's own
 
 def file_blocks(offset=3 * PS, hysteresis=1 * PS, duty_error=5 * PS, settle=10.0, sign=1):
-    return (stand_in(), settle, {"offset": offset, "hysteresis": hysteresis, "sign": sign},
+    return (stand_in(), {}, settle, {"offset": offset, "hysteresis": hysteresis, "sign": sign},
             {"div_ratio": 4, "duty_error": duty_error, "latency": 2})
 
 

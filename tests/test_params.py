@@ -21,7 +21,7 @@ def stand_in_blocks(scale=1.0, settle=10.0):
         line[int(band)] = {"codes": codes, "delay": delay, "taps": np.outer(delay, np.arange(1, 9)) / 8,
                            "clock_skew": np.float64(2 * PS), "drift": np.zeros(codes.size)}
     detector = {"offset": 3 * PS, "hysteresis": 1 * PS, "sign": 1, "after_one": 3.5 * PS, "after_zero": 2.5 * PS}
-    return line, settle, detector, {"div_ratio": 4, "duty_error": 5 * PS, "latency": 2}
+    return line, {}, settle, detector, {"div_ratio": 4, "duty_error": 5 * PS, "latency": 2}
 
 
 def write(folder, corner, data):
@@ -169,8 +169,8 @@ def test_file_of_another_corner_raises(tmp_path):
 def test_generate_writes_a_loadable_file(tmp_path, monkeypatch):
     calls = []
 
-    def measure_blocks(run_dir, head, netlist, vdd):
-        calls.append((Path(head).read_text(), Path(netlist).read_text(), vdd))
+    def measure_blocks(run_dir, head, netlist, vdd, corner):
+        calls.append((Path(head).read_text(), Path(netlist).read_text(), vdd, corner))
         return stand_in_blocks()
 
     monkeypatch.setattr(params.spice, "prepare", lambda run_dir: Path(run_dir).mkdir(parents=True) or Path(run_dir))
@@ -179,8 +179,8 @@ def test_generate_writes_a_loadable_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/elsewhere/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/elsewhere/cells.spice")
     path = params.generate("fast", tmp_path / "params", tmp_path / "run")
-    head, netlist, vdd = calls[0]
-    assert "mos_ff" in head and ".temp -40" in head and vdd == 1.26
+    head, netlist, vdd, corner = calls[0]
+    assert "mos_ff" in head and ".temp -40" in head and vdd == 1.26 and corner == "fast"
     for cell in params.CELLS:
         assert f".subckt {cell} " in netlist
     assert params.load("fast", path.parent)["detector"]["offset"] == pytest.approx(3 * PS)
@@ -216,22 +216,57 @@ def test_main_writes_where_it_is_told(tmp_path, monkeypatch, capsys):
 
 # the benches' own measuring functions
 
-def test_blocks_come_from_the_line_and_sampler_benches_and_the_divider(tmp_path, monkeypatch):
-    line, _, detector, timing = stand_in_blocks()
+@pytest.mark.parametrize("corner, floor", [("tt", False), ("slow", False), ("fast", True)])
+def test_blocks_come_from_the_line_and_sampler_benches_and_the_divider(tmp_path, monkeypatch, corner, floor):
+    line, _, _, detector, timing = stand_in_blocks()
     rows = {band: dict(row, settle_updates=float(8 + 3 * (band == 2))) for band, row in line.items()}
+    slow_band = dict(rows[3], settle_updates=30.0)
     calls = []
-    monkeypatch.setattr(linebench, "band_run", lambda run_dir, head, netlist, vdd, band:
-                        calls.append(("band", band, Path(run_dir).name)) or rows[band])
+
+    def band_run(run_dir, head, netlist, vdd, band, period=linebench.PERIOD):
+        calls.append(("band", band, period, Path(run_dir).name))
+        return rows[band] if period == linebench.PERIOD else slow_band
+
+    monkeypatch.setattr(linebench, "band_run", band_run)
     monkeypatch.setattr(samplerbench, "detector", lambda run_dir, head, netlist, vdd, resolution:
                         calls.append(("detector", resolution, Path(run_dir).name)) or detector)
     monkeypatch.setattr(modelbench, "divider", lambda run_dir, head, netlist, vdd:
                         calls.append(("divider", Path(run_dir).name)) or timing)
-    found = params.measure_blocks(tmp_path, "h", "n", 1.2)
-    assert found[0] == rows and found[2] is detector and found[3] is timing
-    # the worst band's settling, as line.settle_updates prints it
-    assert found[1] == 11.0
-    assert calls == [("band", band, "line") for band in range(4)] + [("detector", 1e-12, "sampler"),
-                                                                     ("divider", "divider")]
+    found = params.measure_blocks(tmp_path, "h", "n", 1.2, corner)
+    assert found[0] == rows and found[3] is detector and found[4] is timing
+    # band 3 at 250 MHz on the fast corner alone
+    assert found[1] == ({3: slow_band} if floor else {})
+    # the worst band's settling at 400 MHz, as line.settle_updates prints it; the floor run's is not counted
+    assert found[2] == 11.0
+    floor_calls = [("band", 3, 4e-9, "line")] if floor else []
+    assert calls == ([("band", band, 2.5e-9, "line") for band in range(4)] + floor_calls
+                     + [("detector", 1e-12, "sampler"), ("divider", "divider")])
+
+
+def test_floor_line_puts_the_floor_runs_bands_in_place():
+    line, _, settle, detector, timing = stand_in_blocks()
+    slow_band = dict(line[3], delay=line[3]["delay"] * 1.1, taps=line[3]["taps"] * 1.1)
+    data = json.loads(json.dumps(params.record("fast", (line, {3: slow_band}, settle, detector, timing), "0" * 64)))
+    table = params.floor_line(data)
+    assert sorted(table) == [0, 1, 2, 3]
+    assert table[3]["delay"] == pytest.approx(list(slow_band["delay"]))
+    assert table[2]["delay"] == pytest.approx(list(line[2]["delay"]))
+    assert params.floor_line(json.loads(json.dumps(params.record("tt", stand_in_blocks(), "0" * 64))))[3]["delay"] \
+        == pytest.approx(list(line[3]["delay"]))
+
+
+def test_file_with_a_garbled_floor_run_raises(tmp_path):
+    line, _, settle, detector, timing = stand_in_blocks()
+    digest = params.source_hash()
+    write(tmp_path, "fast", params.record("fast", (line, {3: dict(line[3], delay=line[3]["delay"][:2])}, settle,
+                                                       detector, timing), digest))
+    with pytest.raises(params.ParamsError, match="floor_line"):
+        params.load("fast", tmp_path, digest)
+    data = params.record("fast", stand_in_blocks(), digest)
+    del data["floor_line"]
+    write(tmp_path, "fast", data)
+    with pytest.raises(params.ParamsError, match="floor_line"):
+        params.load("fast", tmp_path, digest)
 
 
 def test_a_failed_block_run_writes_no_file(tmp_path, monkeypatch):

@@ -151,7 +151,7 @@ def detector_file(folder, offset=3 * 1e-12, hysteresis=1e-12, sign=1):
                    "taps": np.outer(np.array([3.0e-9, 2.0e-9]) + band * 0.5e-9, np.arange(1, 9)) / 8,
                    "clock_skew": 0.0}
             for band in range(4)}
-    found = (line, 10.0, {"offset": offset, "hysteresis": hysteresis, "sign": sign},
+    found = (line, {}, 10.0, {"offset": offset, "hysteresis": hysteresis, "sign": sign},
              {"div_ratio": 4, "duty_error": 5e-12, "latency": 2})
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "tt.json").write_text(json.dumps(params.record("tt", found, params.source_hash())))

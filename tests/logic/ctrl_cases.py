@@ -33,18 +33,23 @@ with open(os.environ["BETDLL_LOGIC_MODELS"]) as handle:
     MODELS = json.load(handle)
 
 
-def corner_params(corner):
+def corner_params(corner, floor=False):
+    """The corner's model; with floor, band 3 as the line bench's floor run measured it at 250 MHz."""
     entry = MODELS[corner]
     bands = {int(band): table for band, table in entry["line"].items()}
+    if floor:
+        if not entry.get("floor_line"):
+            raise ValueError(f"{corner}: the parameter file holds no floor run")
+        bands.update({int(band): table for band, table in entry["floor_line"].items()})
     return model.params_for_corner(bands, entry["detector"], 4, entry["settle_updates"])
 
 
 class Bench:
     """The controller closed around the model of one corner, clocked at the update rate."""
 
-    def __init__(self, dut, corner, mhz, seed=SEED):
+    def __init__(self, dut, corner, mhz, seed=SEED, floor=False):
         self.dut = dut
-        self.loop = model.Loop(corner_params(corner), 1e-6 / mhz, seed)
+        self.loop = model.Loop(corner_params(corner, floor), 1e-6 / mhz, seed)
         self.history = [(0, model.CODE_MAX)] * 2
         self.updates = []
         self.votes = None
@@ -216,7 +221,7 @@ for _corner in ("tt", "slow", "fast"):
 
 @cocotb.test(name="spec_band_err_fast_250")
 async def spec_band_err_fast_250(dut):
-    bench = Bench(dut, "fast", 250)
+    bench = Bench(dut, "fast", 250, floor=True)
     await bench.reset()
     found, status = await bench.wait_status(BAND_ERR, 30.0)
     await bench.wait_updates(20)
