@@ -22,7 +22,7 @@ xp1b short1 b1 plate1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 xc2 mid plate2 cap_cmim w=3.15u l=3.15u ; 15.4 fF, band 2 step
 xn2 plate2 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xn1a
 xp2 mid b1 plate2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xp1a
-xc3 mid plate3 cap_cmim w=3.78u l=3.78u ; 22 fF, band 3 step set on its own: D(3, 0) between 300 MHz at slow and 250 MHz at fast
+xc3 mid plate3 cap_cmim w=3.3u l=3.3u ; 17 fF, band 3 step set on its own: D(3, 0) reaches 300 MHz at slow, and stays under 4 ns at fast with a 250 MHz reference, where band 3 is slowest
 xn3a plate3 b1 series3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two in series for b0 and b1, each twice as wide for xn1a's resistance
 xn3b series3 b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; the b0 half of the series pair
 xp3a mid b0 plate3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xp1a, shorts the plate unless b0 is set

@@ -419,7 +419,7 @@ Extraction slows each band by a different factor, because the wiring of the star
      - 1.22 / 1.22
      - 1.13 / 1.21
 
-Against the first loop's line, which the assembled top held to a delay ratio of about 2.3 at each corner, these changes gave the range. Starving only the first inverter, with the second a plain inverter, raised the share of the delay that the starving current sets. Wide starving devices at 0.5 um keep the virtual rail small. Thermometer band capacitors on the starved node gave even band steps with a separately sized band 3. At slow this was not enough: the DAC's constant-gm reference gives its highest current there, the 5 um switch devices of the starved inverter then limited the current themselves, and the span in a band fell to 1.14 to 1.24, so the bands did not overlap. Doubling the switch devices (10 and 5 um) let the starving devices set the current again, and halving the DAC's fixed part (128 of 383 fingers, a DAC span of 3, with the reference raised to 16.6 uA to keep the full-scale current) made the starved part of the delay dominant at the low codes. The span in a band at slow rose to 1.49 to 1.70. The wider spans at tt and fast then allowed band steps of about 1.2 (15, 15.4 and 22 fF), with band 3's step set so that D(3, 0) lies between 300 MHz at slow and 250 MHz at fast. The cost is a larger code step at the low codes, where the delay goes as the inverse of the current: 12 to 13 ps at most for the whole line, a quarter of that on the strobe.
+Against the first loop's line, which the assembled top held to a delay ratio of about 2.3 at each corner, these changes gave the range. Starving only the first inverter, with the second a plain inverter, raised the share of the delay that the starving current sets. Wide starving devices at 0.5 um keep the virtual rail small. Thermometer band capacitors on the starved node gave even band steps with a separately sized band 3. At slow this was not enough: the DAC's constant-gm reference gives its highest current there, the 5 um switch devices of the starved inverter then limited the current themselves, and the span in a band fell to 1.14 to 1.24, so the bands did not overlap. Doubling the switch devices (10 and 5 um) let the starving devices set the current again, and halving the DAC's fixed part (128 of 383 fingers, a DAC span of 3, with the reference raised to 16.6 uA to keep the full-scale current) made the starved part of the delay dominant at the low codes. The span in a band at slow rose to 1.49 to 1.70. The wider spans at tt and fast then allowed band steps of about 1.2 (15, 15.4 and 17 fF), with band 3's step set on its own so that D(3, 0) reaches 300 MHz at slow and stays under 4 ns at fast with a 250 MHz reference. The cost is a larger code step at the low codes, where the delay goes as the inverse of the current: 12 to 13 ps at most for the whole line, a quarter of that on the strobe.
 
 The samplers' clock no longer passes the line's second replica stage: clk_rep led tap0 by about 30 ps before it carried a dummy stage, and the two replica stages' mismatch gave the detector's zero a standard deviation of 4.0 ps at tt and 6.5 ps at slow. The clock is now tap0's own edge through a buffer and the en4 gate, and the second replica stage is held static by a tie-low on its input.
 

@@ -406,3 +406,21 @@ Review of the plan for the fourth repair
      - major
      - loop.strobe_pattern_ps beside pattern_ps, each a project row of 2 ps.
      - Not built yet.
+
+Findings on the released line
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Band 3's delay grows with the reference period, so at fast a 250 MHz reference read D(3, 0) = 4.04 ns and would lock.
+     - major
+     - A floor run at 250 MHz, and a 17 fF band 3 capacitor.
+     - Row line_fast_floor (line.f_floor_mhz).

@@ -91,7 +91,7 @@ BIAS_DECAPS = [
 BIAS_PLACE = {"xdp": 0.3, "xmp": 5.3, "xpb0a": 10.5, "xpb0b": 12.2, "xpb1a": 13.9, "xpb1b": 15.6,
               "xdn": 0.3, "xnb0a": 18.0, "xnb0b": 19.7, "xnb1a": 21.4, "xnb1b": 23.1}
 BIAS_WIDTH = 26.0
-CAPS = [("xc1", 3.11, "plate1"), ("xc2", 3.15, "plate2"), ("xc3", 3.78, "plate3")]
+CAPS = [("xc1", 3.11, "plate1"), ("xc2", 3.15, "plate2"), ("xc3", 3.3, "plate3")]
 CAP_BOTTOM = 12.3
 STAGE_WIDTH = 21.6
 

@@ -140,7 +140,7 @@ The behavioural settling runs locked at 610 and 530 ns at tt and fast and held. 
 | `make line`, `taps`, `dac`, `sampler`, `interp`, `model` | one bench through `signoff sim` at `CORNER` (default tt) |
 | `make logic`, `make reset` | the cocotb logic bench and the Icarus reset test |
 | `flow/run.sh` | the kit's stock OpenROAD flow on the controller, in build/flow/work; the flow bench (`python3 -m betdll.flowbench`) runs it and reads its reports |
-| `make params` | tests/cases/model-params/CORNER.json from the line bench's band runs, the sampler bench's detector search and the model bench's divider run at each corner, read by the model, loop, logic, detector and interpolator benches (about 30 CPU minutes a corner, the three corners side by side); rerun it after any change to the netlists or measuring code that it hashes (a unit test fails until then) |
+| `make params` | tests/cases/model-params/CORNER.json from the line bench's band runs (and its floor run, band 3 at 250 MHz, at fast), the sampler bench's detector search and the model bench's divider run at each corner, read by the model, loop, logic, detector and interpolator benches (about 30 CPU minutes a corner, the three corners side by side); rerun it after any change to the netlists or measuring code that it hashes (a unit test fails until then) |
 | `make loop` | the two-run loop bench at `CORNER`, writing doc/lock_transient.png |
 | `make loop-full` | the whole transistor loop at `CORNER` |
 | `make wordmargin` | the word-margin bench at `CORNER`: each lock and acceptance bit's margin at the top's sampler pins at every lock point of 300, 400 and 533 MHz (about 55 CPU minutes at tt, not part of CI) |
