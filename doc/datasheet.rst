@@ -79,19 +79,19 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
      - 662
      - 593
      - 704
-     - line bench, extracted
+     - line bench, extracted; met at the three corners, fails at the crossings (Known limitations)
    * - line_covers_300
      - 300 MHz max
      - 244
      - 260
      - 268
-     - line bench, extracted
+     - line bench, extracted; met at the three corners, fails at the crossings (Known limitations)
    * - band0_capture
      - 533 MHz min
      - 553
      - 597
      - 547
-     - line bench, extracted
+     - line bench, extracted; met at the three corners, but band 0 does not capture near 533 MHz at -40 C on typical transistors (Known limitations)
    * - band_overlap
      - 10 % min
      - 82.89 %
@@ -744,6 +744,7 @@ Known limitations
 - The line's duty is not balanced: from tap0 to tap8 the pulses lose up to 372.7 ps of high time in band 0 at tt and 533 MHz, and gain up to 483.4 ps in band 3 at code 0 at fast and 400 MHz (line bench, CI run; Duty of the line above), so the strobe's duty cycle depends on the band and code.
 - At the fast corner the interpolator's fine range is 25 ps longer than a tap spacing, its rising-edge INL is 21.9 ps and its falling-edge INL 54.9 ps (CI run of this release); the INL row holds at slow only.
 - The strobe select's retiming misses its 20 ps margin at 533 MHz at tt (-0.7 ps) and slow (-163.9 ps) (select_margin on signoff/pending).
-- The ripple bench, the crossings and the phase-noise estimate are not built.
+- The range rows are met at tt, slow and fast and fail at crossings of process and temperature. The line does not reach 300 MHz at 125 C on typical and fast transistors, nor 533 MHz at -40 C on slow transistors, and band search does not capture near 533 MHz at -40 C on typical transistors, so the loop does not lock at those ends of the range there (row crossings on signoff/pending).
+- The ripple bench and the phase-noise estimate are not built, and the shortest benches of the other blocks have not been run at the crossings.
 - The margin of the lock and acceptance words at the sampler pins was measured outside signoff only (word-margin bench, worst 94.3, 211.6 and 97.1 ps at tt, slow and fast, each at 533 MHz in band 0 on q5), and the walk through the 64 strobe positions has run at tt only, outside signoff. Neither runs in CI.
 - The tap wire in the line is drawn to the block's edge. The wire from there to the tap buffers in the top is not drawn or estimated.

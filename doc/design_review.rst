@@ -424,3 +424,8 @@ Findings on the released line
      - major
      - A floor run at 250 MHz, and a 17 fF band 3 capacitor.
      - Row line_fast_floor (line.f_floor_mhz).
+   * - F2
+     - The corners pair slow transistors with 125 C and fast ones with -40 C, so no bench showed the line missing its range at 125 C on typical and fast transistors and at -40 C on slow and typical ones.
+     - blocking
+     - None yet.
+     - Row crossings, pending.

@@ -1,6 +1,6 @@
 # betdll
 
-betdll is an eight-phase delay-locked loop for 300 to 533 MHz. It gives the clock and the quarter-cycle strobe of a DDR-class DRAM PHY, in IHP SG13G2 on sg13_lv devices at 1.2 V (1.14 to 1.26 V, -40 to 125 C). Its loop is the K-counter of the classic all-digital PLL: a sense-amplifier sampler votes early or late on the last tap every fourth reference edge, and split up and down counters of modulus 2^k step an 8-bit bias DAC. A carry raises the code (more current, less delay), a borrow lowers it, and a carry and a borrow in the same update cancel. The modulus shifts from 2^2 while acquiring to 2^5 in lock.
+betdll is an eight-phase delay-locked loop for 300 to 533 MHz. It gives the clock and the quarter-cycle strobe of a DDR-class DRAM PHY, in IHP SG13G2 on sg13_lv devices at 1.2 V (1.14 to 1.26 V, -40 to 125 C), though its range rows, met at the typical, slow and fast corners, fail at crossings of process and temperature (Results). Its loop is the K-counter of the classic all-digital PLL: a sense-amplifier sampler votes early or late on the last tap every fourth reference edge, and split up and down counters of modulus 2^k step an 8-bit bias DAC. A carry raises the code (more current, less delay), a borrow lowers it, and a carry and a borrow in the same update cancel. The modulus shifts from 2^2 while acquiring to 2^5 in lock.
 
 Every analog block is a transistor schematic, and the delay line is also drawn: layout/dline.py draws it with gdstk around the kit's PCells, and every bench that holds the line simulates its extracted netlist. The controller is synthesisable SystemVerilog with its start-up sequencer, band search, false-lock check, monitor and register block, and runs in Icarus inside ngspice through d_cosim. A sampled z-domain model takes its parameters from the block benches of each corner.
 
@@ -41,9 +41,9 @@ Every row of the specification and of the project, with the figures of the clean
 
 | row | limit | tt | slow | fast | status |
 | --- | --- | --- | --- | --- | --- |
-| line_covers_533 | ≥ 533 MHz | 662 | 593 | 704 | met |
-| line_covers_300 | ≤ 300 MHz | 244 | 260 | 268 | met |
-| band0_capture | ≥ 533 MHz | 553 | 597 | 547 | met |
+| line_covers_533 | ≥ 533 MHz | 662 | 593 | 704 | met at tt, slow and fast; fails at the crossings (d) |
+| line_covers_300 | ≤ 300 MHz | 244 | 260 | 268 | met at tt, slow and fast; fails at the crossings (d) |
+| band0_capture | ≥ 533 MHz | 553 | 597 | 547 | met at tt, slow and fast; band 0 does not capture near 533 MHz at -40 C on typical transistors (d) |
 | band_overlap | ≥ 10 % | 82.89 % | 75.53 % | 84.95 % | met |
 | line_fast_floor | ≥ 250 MHz |  |  | 268 | met |
 | tap_spacing | ≤ 20 ps | 11.13 ps |  |  | met |
@@ -92,6 +92,8 @@ Every row of the specification and of the project, with the figures of the clean
 (b) The walk through the 64 strobe positions is left out of CI for time (signoff/pending).
 
 (c) The CI run sampled the detector at tt only; the slow and fast figures are from `signoff sim signoff/betdll.toml detector` outside CI on the same commit, which the configuration now runs in CI too.
+
+(d) The line fails at crossings of process and temperature that the three corners do not take in, since they pair slow transistors with 125 C and fast ones with -40 C. It does not reach 300 MHz at 125 C on typical and fast transistors, nor 533 MHz at -40 C on slow transistors, and band search does not capture near 533 MHz at -40 C on typical transistors, so the loop does not lock at those ends of the range there (row crossings in signoff/pending).
 
 The samplers are clocked from tap0's own path, so the two replica stages no longer enter the detector's zero, and the systematic part of the zero is near 0.6 ps. The sampler's own offset spread (standard deviation 9.8, 15.3 and 6.0 ps at tt, slow and fast) still sets it, and detector_zero is pending with three attempts. The 4-cycle pattern that held the strobe's jitter at 14.8 ps at fast is gone from the CI figures (4.5 ps), and the model now agrees with the transistors within 6.3 and 11.6% at tt and fast. The line's bias still settles a one-code step in 19 to 20 ns, and the strobe select's retiming still misses its window at 533 MHz on the slow corner.
 
