@@ -130,7 +130,14 @@ def dac_settle(corner, run_dir, band, code):
 
 
 def interpolated(entry):
-    """Delay at every code 0 to 255 from a band's measured codes (monotonic in code)."""
+    """Delay at every code 0 to 255 from a band's measured codes, interpolated as the model does.
+
+    The delay goes as the inverse of the current, so a straight line between measured codes
+    reads it long; the model's monotonic cubic is used so that the preset lies where the model
+    puts it. Codes beyond the measured ones take the nearest measured delay.
+    """
+    from scipy.interpolate import PchipInterpolator
+
     codes = np.asarray(entry["codes"], dtype=float)
     delays = np.asarray(entry["delay"], dtype=float)
     if codes.ndim != 1 or codes.size < 2 or codes.shape != delays.shape:
@@ -138,7 +145,10 @@ def interpolated(entry):
     if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
         raise spice.SimulationError("line table: a delay is missing or not positive")
     order = np.argsort(codes)
-    return np.interp(np.arange(256), codes[order], delays[order])
+    if np.any(np.diff(codes[order]) <= 0):
+        raise spice.SimulationError(f"line table: code measured twice in {codes}")
+    grid = np.clip(np.arange(256), codes[order][0], codes[order][-1])
+    return PchipInterpolator(codes[order], delays[order])(grid)
 
 
 def preset_point(table, period, step=PHASE_STEP):

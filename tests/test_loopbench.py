@@ -300,11 +300,29 @@ def test_preset_point_raises_when_no_band_reaches():
         loopbench.preset_point(table, T)
 
 
+def test_interpolated_follows_a_line_that_goes_as_one_over_the_current():
+    # D = 1 us / (code + 300) measured at the line bench's codes: straight lines between them read
+    # 2.2 ps long at code 8 and 35 ps long near code 218, the model's cubic 0.2 and 9.6 ps
+    codes = np.array([255, 0, 16, 48, 128])
+    truth = 1e-6 / (np.arange(256) + 300)
+    delays = loopbench.interpolated({"codes": codes, "delay": 1e-6 / (codes + 300)})
+    assert np.max(np.abs(delays - truth)) < 12 * PS
+    assert delays[8] == pytest.approx(truth[8], abs=0.4 * PS)
+    assert np.all(np.diff(delays) < 0)
+
+
+def test_interpolated_holds_the_end_delays_beyond_the_measured_codes():
+    delays = loopbench.interpolated({"codes": [16, 128], "delay": [3.0e-9, 2.0e-9]})
+    assert delays[0] == pytest.approx(3.0e-9) and delays[255] == pytest.approx(2.0e-9)
+
+
 def test_interpolated_rejects_a_garbled_table():
     with pytest.raises(spice.SimulationError):
         loopbench.interpolated({"codes": [0, 255], "delay": [2.5e-9]})
     with pytest.raises(spice.SimulationError):
         loopbench.interpolated({"codes": [0, 255], "delay": [2.5e-9, float("nan")]})
+    with pytest.raises(spice.SimulationError):
+        loopbench.interpolated({"codes": [0, 16, 16, 255], "delay": [3e-9, 2.9e-9, 2.8e-9, 2e-9]})
 
 
 def test_detector_resolution_adds_magnitudes():
