@@ -33,7 +33,7 @@ GROUPS = {
 
 FREQUENCY = 400e6
 PERIOD = 1 / FREQUENCY
-BAND = 0
+SEARCH_CODE = 16
 START = 0.5e-9
 EDGE = 80e-12
 RESET = 2.3 * PERIOD
@@ -150,8 +150,8 @@ def devices(netlist_text, top_text, instance):
 
 # stimulus
 
-def code_for(table, period=PERIOD, band=BAND):
-    """The code whose delay in the band's table is closest to the period, and that delay."""
+def band_delays(table, band):
+    """A band's delay at every code 0 to 255 from its table."""
     try:
         entry = table[band]
         codes = np.asarray(entry["codes"], dtype=float)
@@ -161,11 +161,26 @@ def code_for(table, period=PERIOD, band=BAND):
     if codes.ndim != 1 or codes.size < 2 or codes.shape != delays.shape or not np.all(np.isfinite(delays)):
         raise DetectorBenchError(f"band {band}: codes and delays do not pair")
     order = np.argsort(codes)
-    every = np.interp(np.arange(256), codes[order], delays[order])
+    return np.interp(np.arange(256), codes[order], delays[order])
+
+
+def code_for(table, period=PERIOD, band=0):
+    """The code whose delay in the band's table is closest to the period, and that delay."""
+    every = band_delays(table, band)
     if not every.min() <= period <= every.max():
         raise DetectorBenchError(f"band {band} does not reach {period * 1e9:.3f} ns")
     code = int(np.argmin(np.abs(every - period)))
     return code, float(every[code])
+
+
+def lock_band(table, period=PERIOD):
+    """Band, code and delay where the loop locks: the first band whose delay at code 16 exceeds the period, as band search picks it."""
+    if not isinstance(table, dict) or not table:
+        raise DetectorBenchError("line table has no band")
+    for band in sorted(table):
+        if band_delays(table, band)[SEARCH_CODE] > period:
+            return (band, *code_for(table, period, band))
+    raise DetectorBenchError(f"no band is longer than {period * 1e9:.3f} ns at code {SEARCH_CODE}")
 
 
 def static_inputs(vdd, code, band):
@@ -602,7 +617,7 @@ def main():
     session = None
     try:
         data = params.load(corner)
-        code, table_delay = code_for(params.line_table(data))
+        band, code, table_delay = lock_band(params.line_table(data))
         spice.prepare(run_dir)
         head, netlist = spice.corner_files(run_dir, corner, CELLS)
         statistical = "_mismatch" in Path(head).read_text()
@@ -610,7 +625,7 @@ def main():
         netlist_text = Path(netlist).read_text()
         groups, line = device_groups(netlist_text, top_text)
 
-        session = Session(run_dir, "detector", deck(head, netlist, top_instances(top_text), vdd, code, BAND))
+        session = Session(run_dir, "detector", deck(head, netlist, top_instances(top_text), vdd, code, band))
         session.command("set numdgt=12")
         found, tests = search(session, run_dir / "pins.txt", vdd)
         shifts = {name: draws(session, paths) for name, paths in groups.items()}
@@ -634,7 +649,7 @@ def main():
 
     for note in notes:
         print(f"note: {note}")
-    print(f"note: band {BAND}, code {code} (table delay {table_delay * 1e12:.1f} ps), {len(found)} sampled edges, "
+    print(f"note: band {band}, code {code} (table delay {table_delay * 1e12:.1f} ps), {len(found)} sampled edges, "
           f"{len(tests)} of them tests")
     print(f"detector_zero_ps = {zero['zero'] * 1e12:.3f}")
     print(f"sampler_offset_ps = {zero['offset'] * 1e12:.3f}")

@@ -205,6 +205,40 @@ def test_code_for_picks_the_code_nearest_the_period():
     assert delay == pytest.approx(2.5e-9)
 
 
+def slow_like_table():
+    # band 0 tops out under 2.5 ns, as at the slow corner, band 1 reaches past it
+    return {0: {"codes": [0, 16, 255], "delay": [2.49e-9, 2.36e-9, 1.68e-9]},
+            1: {"codes": [0, 16, 255], "delay": [2.86e-9, 2.70e-9, 1.86e-9]},
+            2: {"codes": [0, 16, 255], "delay": [3.32e-9, 3.14e-9, 2.10e-9]}}
+
+
+def test_lock_band_is_the_first_band_longer_than_the_period_at_code_16():
+    band, code, delay = detectorbench.lock_band(slow_like_table(), period=2.5e-9)
+    assert band == 1 and delay == pytest.approx(2.5e-9, abs=5e-12)
+    assert 16 < code < 255
+    # a band 0 that is longer than T at code 16 is taken, as at tt
+    table = slow_like_table()
+    table[0] = {"codes": [0, 16, 255], "delay": [2.70e-9, 2.54e-9, 1.50e-9]}
+    assert detectorbench.lock_band(table, period=2.5e-9)[0] == 0
+
+
+def test_lock_band_skips_a_band_that_reaches_the_period_only_below_code_16():
+    table = slow_like_table()
+    table[0] = {"codes": [0, 16, 255], "delay": [2.55e-9, 2.45e-9, 1.68e-9]}
+    assert detectorbench.lock_band(table, period=2.5e-9)[0] == 1
+
+
+def test_lock_band_without_a_long_enough_band_or_with_a_garbled_one_raises():
+    with pytest.raises(DetectorBenchError, match="no band"):
+        detectorbench.lock_band(slow_like_table(), period=4e-9)
+    with pytest.raises(DetectorBenchError):
+        detectorbench.lock_band({})
+    table = slow_like_table()
+    table[0] = {"codes": [0, 16], "delay": [2.7e-9]}
+    with pytest.raises(DetectorBenchError, match="do not pair"):
+        detectorbench.lock_band(table, period=2.5e-9)
+
+
 def test_code_for_rejects_a_missing_band_or_an_unreachable_period():
     with pytest.raises(DetectorBenchError, match="no band"):
         detectorbench.code_for({1: {"codes": [0, 16], "delay": [2.7e-9, 2.6e-9]}})
