@@ -68,6 +68,10 @@ class InterpBenchError(RuntimeError):
     pass
 
 
+class OperatingPointError(spice.SimulationError):
+    """Neither solver found the top's operating point for a deck."""
+
+
 def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
@@ -290,7 +294,13 @@ def run_deck(text, run_dir, name):
         if not timestep_stop(run_dir, name):
             raise
     print(f"# {name}: KLU stopped the run, this run once more on the default solver")
-    spice.run(text.replace(KLU_OPTION, PLAIN_OPTION), run_dir, name, timeout=4 * 3600)
+    try:
+        spice.run(text.replace(KLU_OPTION, PLAIN_OPTION), run_dir, name, timeout=4 * 3600)
+    except spice.SimulationError as error:
+        log = Path(run_dir) / f"{name}.log"
+        if log.exists() and "operating point could not be simulated" in log.read_text():
+            raise OperatingPointError(f"{name}: no operating point on either solver, see {log}") from None
+        raise error
 
 
 def simulate(text, run_dir, name, probes):
@@ -728,7 +738,16 @@ def at_lock(run, found, period, tolerance, name, check=None, attempts=MAX_RUNS):
     trial = check or run
     outcomes = {}
     for attempt in range(attempts):
-        outcome = trial(band, code)
+        # a check that finds no operating point moves one code on: the search needs a delay near
+        # T, not that code, and both solvers have failed the top's operating point at single codes
+        try:
+            outcome = trial(band, code)
+        except OperatingPointError:
+            if check is None or attempt == attempts - 1:
+                raise
+            print(f"# {name}: no operating point at code {code}, next at code {code + 1}")
+            code += 1
+            continue
         outcomes[code] = outcome
         delay = outcome if check else outcome["delay"]
         points.append((code, delay))

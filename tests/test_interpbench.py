@@ -585,6 +585,38 @@ def test_at_lock_with_a_check_runs_the_measurement_once():
     assert abs(result["delay"] - T) <= result["code_step"]
 
 
+def test_at_lock_moves_a_check_without_operating_point_one_code_on():
+    found = line_with()
+    run, calls = fake_line(lambda code: model_delay(0, code) + 20 * PS)
+    checks = []
+
+    def check(band, code):
+        checks.append(code)
+        if len(checks) == 1:
+            raise interpbench.OperatingPointError("check: no operating point on either solver")
+        return run(band, code)["delay"]
+
+    result = interpbench.at_lock(run, found, T, 1, "test", check)
+    assert checks[1] == checks[0] + 1 and len(checks) == 3
+    assert calls[-1] == checks[-1] and result["code"] == checks[-1]
+    assert abs(result["delay"] - T) <= result["code_step"]
+
+
+@pytest.mark.parametrize("failing", ["run", "last check"])
+def test_at_lock_fails_without_operating_point_in_the_run_or_the_last_check(failing):
+    found = line_with()
+    run, _ = fake_line(lambda code: model_delay(0, code) + 20 * PS)
+
+    def broken(band, code):
+        raise interpbench.OperatingPointError("no operating point on either solver")
+
+    with pytest.raises(interpbench.OperatingPointError):
+        if failing == "run":
+            interpbench.at_lock(broken, found, T, 1, "test")
+        else:
+            interpbench.at_lock(run, found, T, 1, "test", broken)
+
+
 def test_at_lock_fails_when_the_line_does_not_follow():
     found = line_with()
     run, calls = fake_line(lambda code: T + 40 * PS + (code % 2) * 5 * PS)
@@ -676,6 +708,24 @@ def test_run_deck_fails_when_both_solvers_stop(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         interpbench.run_deck(f"deck\n{interpbench.KLU_OPTION}\n.end\n", tmp_path, "d")
     assert len(decks) == 2
+
+
+def test_run_deck_names_an_operating_point_that_neither_solver_finds(tmp_path, monkeypatch):
+    def fake_run(text, run_dir, name, timeout=0):
+        message = "Error: The operating point could not be simulated successfully.\n" if "klu" not in text else ""
+        (tmp_path / f"{name}.log").write_text(message + "doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+        raise spice.SimulationError(f"{name}: 'Timestep too small' in log")
+
+    monkeypatch.setattr(interpbench.spice, "run", fake_run)
+    with pytest.raises(interpbench.OperatingPointError):
+        interpbench.run_deck(f"deck\n{interpbench.KLU_OPTION}\n.end\n", tmp_path, "d")
+
+
+def test_run_deck_stopped_in_the_transient_is_no_operating_point_failure(tmp_path, monkeypatch):
+    fake_solvers(tmp_path, monkeypatch, klu_stops=True, plain_stops=True)
+    with pytest.raises(spice.SimulationError) as caught:
+        interpbench.run_deck(f"deck\n{interpbench.KLU_OPTION}\n.end\n", tmp_path, "d")
+    assert not isinstance(caught.value, interpbench.OperatingPointError)
 
 
 def test_run_deck_keeps_other_failures(tmp_path, monkeypatch):
