@@ -158,8 +158,6 @@ def drift_ps(measured, reference):
     found = timing_parameters(line, detector, measured.get("divider"))
     if floor:
         found.update({f"floor run {name}": value for name, value in timing_parameters(floor).items()})
-    if not found:
-        raise DriftError("no measured timing parameter to compare")
     committed_line, codes = committed_rows(line, reference) if line is not None else (None, None)
     try:
         committed = timing_parameters(committed_line,
@@ -167,6 +165,14 @@ def drift_ps(measured, reference):
                                       reference["divider"] if "divider" in measured else None, codes)
     except KeyError as error:
         raise DriftError(f"parameter file: no {error}") from None
+    # the skew is the mean over every edge of a run, so a band replayed over fewer codes than the
+    # file's run is not compared with it; the line bench holds each band's skew over the whole run
+    for band, row in (line or {}).items():
+        band = _band(band)
+        if set(codes[band]) != set(_row(f"parameter file band {band}", committed_line[band])[0]):
+            found.pop(f"band {band} clock skew")
+    if not found:
+        raise DriftError("no measured timing parameter to compare")
     if floor:
         floor_rows, floor_codes = committed_rows(floor, reference, "floor_line")
         committed.update({f"floor run {name}": value

@@ -132,6 +132,24 @@ def test_timing_drift_picks_the_worst_in_either_order(order):
     assert name == ("band 3 clock skew" if skew > hysteresis else "detector hysteresis")
 
 
+def partial_band(line, band, codes, skew):
+    row = line[band]
+    keep = [list(row["codes"]).index(code) for code in codes]
+    return {band: {"codes": row["codes"][keep], "delay": row["delay"][keep], "taps": row["taps"][keep],
+                   "clock_skew": skew}}
+
+
+def test_clock_skew_of_a_band_replayed_over_fewer_codes_is_not_compared():
+    line = linear_line()
+    worst, name = blocks.drift_ps({"line": partial_band(line, 3, [0, 64], 2 * PS),
+                                   "divider": {"duty_error": 5.3 * PS}}, reference())
+    assert worst == pytest.approx(0.3 * PS) and name == "receiver duty error"
+    # over the file's codes the same skew counts
+    worst, name = blocks.drift_ps({"line": partial_band(line, 3, [0, 64, 128, 192, 255], 2 * PS),
+                                   "divider": {"duty_error": 5.3 * PS}}, reference())
+    assert worst == pytest.approx(2 * PS) and name == "band 3 clock skew"
+
+
 def test_a_detector_known_only_by_its_sign_has_no_timing():
     with pytest.raises(blocks.DriftError, match="no measured timing"):
         blocks.drift_ps({"detector": {"sign": 1}}, reference())
