@@ -737,21 +737,24 @@ def at_lock(run, found, period, tolerance, name, check=None, attempts=MAX_RUNS):
     points = []
     trial = check or run
     outcomes = {}
-    for attempt in range(attempts):
-        # a check that finds no operating point moves one code on: the search needs a delay near
-        # T, not that code, and both solvers have failed the top's operating point at single codes
+    skipped = 0
+    while len(points) < attempts:
+        # a check that finds no operating point moves one code on, once, without using up an
+        # attempt: the search needs a delay near T, not that code, and both solvers have failed
+        # the top's operating point at single codes
         try:
             outcome = trial(band, code)
         except OperatingPointError:
-            if check is None or attempt == attempts - 1:
+            if check is None or skipped:
                 raise
+            skipped += 1
             print(f"# {name}: no operating point at code {code}, next at code {code + 1}")
             code += 1
             continue
         outcomes[code] = outcome
         delay = outcome if check else outcome["delay"]
         points.append((code, delay))
-        if abs(delay - period) <= tolerance * code_step or attempt == attempts - 1:
+        if abs(delay - period) <= tolerance * code_step or len(points) == attempts:
             break
         if len(points) == 1:
             moved = corrected(code, delay, period, code_step)

@@ -602,6 +602,34 @@ def test_at_lock_moves_a_check_without_operating_point_one_code_on():
     assert abs(result["delay"] - T) <= result["code_step"]
 
 
+def test_at_lock_keeps_its_attempts_after_a_check_without_operating_point():
+    # the line is 30 ps short of the table one code on, so the search needs all its attempts
+    found = line_with()
+    run, _ = fake_line(lambda code: model_delay(0, code) - (code - 10) * 1.5 * PS)
+    checks = []
+
+    def check(band, code):
+        checks.append(code)
+        if len(checks) == 1:
+            raise interpbench.OperatingPointError("check: no operating point on either solver")
+        return run(band, code)["delay"]
+
+    result = interpbench.at_lock(run, found, 1 / 533e6, 1, "test", check)
+    assert len(checks) <= interpbench.MAX_RUNS + 1
+    assert abs(result["delay"] - 1 / 533e6) <= result["code_step"]
+
+
+def test_at_lock_fails_on_a_second_check_without_operating_point():
+    found = line_with()
+    run, _ = fake_line(lambda code: model_delay(0, code) + 20 * PS)
+
+    def check(band, code):
+        raise interpbench.OperatingPointError("check: no operating point on either solver")
+
+    with pytest.raises(interpbench.OperatingPointError):
+        interpbench.at_lock(run, found, T, 1, "test", check)
+
+
 @pytest.mark.parametrize("failing", ["run", "last check"])
 def test_at_lock_fails_without_operating_point_in_the_run_or_the_last_check(failing):
     found = line_with()

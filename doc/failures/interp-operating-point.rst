@@ -13,5 +13,8 @@ Fix
 ---
 
 A deck that neither solver can start raises its own error, and a check run of the code search
-that meets it moves one code on, since the search needs a delay near T rather than that code. The
+that meets it moves one code on, once, since the search needs a delay near T rather than that
+code. The skipped code does not use up one of the search's three runs: in the second clean-clone
+CI run the first version of this fix spent one, the check at code 23 read D - T = -32.1 ps, and
+the last run at code 18 ended 16.4 ps off T, over the one code step that the INL run allows. The
 runs that give the figures still fail when neither solver starts them.
