@@ -3,13 +3,17 @@ CORNER ?= tt
 CORNERS = tt slow fast
 SIGNOFF_SIM = signoff sim signoff/betdll.toml
 
-.PHONY: all layout extract tables params line taps dac sampler interp model logic reset loop loop-full wordmargin tuning test check signoff rtl clean
+.PHONY: all layout widespace extract tables params line taps dac sampler interp model logic reset loop loop-full wordmargin tuning test check signoff rtl clean
 
 all: check
 
 layout:
 	$(PYTHON) layout/dline.py --out build/gds/dline.gds
 	$(PYTHON) layout/dline.py --stage-only --out build/gds/stage.gds
+
+# the kit's wide-line space rules with slots inside one polygon counted, which the kit's deck leaves out
+widespace: layout
+	$(PYTHON) -m betdll.widespace build/gds/dline.gds dline
 
 extract: layout
 	signoff extract signoff/betdll.toml dline stage
@@ -55,7 +59,7 @@ test:
 signoff: extract
 	signoff run signoff/dline.toml; line=$$?; signoff run signoff/betdll.toml; loop=$$?; test $$line -eq 0 -a $$loop -eq 0
 
-check: test signoff
+check: test widespace signoff
 
 clean:
 	rm -rf build

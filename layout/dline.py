@@ -25,6 +25,8 @@ M2_PAD = (0.20, 0.72)
 DROP_PITCH = 0.45
 DEVICE_GAP = 0.7
 OVERHANG = 0.25
+# Metal1 space beside a line over 0.3 um wide, over a run of more than 1 um (M1.e)
+M1_WIDE_SPACE = 0.22
 
 # stage rows
 RAIL = 0.8
@@ -236,11 +238,26 @@ class Block:
         rect(self.cell, NWELL, 0, NWELL_BOTTOM, width, HEIGHT)
 
         # rail-side bars of rail nets strapped to their rail
+        straps = {"vdd": [], "vss": []}
         for (name, bar), (net, x0, x1, y) in self.terminals.items():
             if bar == "a" and net == "vdd":
                 rect(self.cell, M1, x0, y, x1, VDD_RAIL[0] + 0.1)
             if bar == "a" and net == "vss":
                 rect(self.cell, M1, x0, RAIL - 0.1, x1, y)
+            if bar == "a" and net in straps:
+                straps[net].append((x0, x1, y))
+
+        # neighbouring straps of one rail are joined across their gap: open, it would be a slot under
+        # 0.22 um between two lines over 0.3 um wide, running more than 1 um (M1.e)
+        for net, found in straps.items():
+            found.sort()
+            for (_, left, y_left), (right, _, y_right) in zip(found, found[1:]):
+                if right - left >= M1_WIDE_SPACE:
+                    continue
+                if net == "vss":
+                    rect(self.cell, M1, left, RAIL - 0.1, right, min(y_left, y_right) + BAR / 2)
+                else:
+                    rect(self.cell, M1, left, max(y_left, y_right) - BAR / 2, right, VDD_RAIL[0] + 0.1)
 
     def bridge(self, left, right):
         _, _, x0, y = self.terminals[(left, "b")]

@@ -138,6 +138,7 @@ The behavioural settling runs locked at 610 and 530 ns at tt and fast and held. 
 | command | what it does |
 |---|---|
 | `make layout` | build/gds/dline.gds and build/gds/stage.gds from layout/dline.py |
+| `make widespace` | the kit's wide-line space rules (M1.e, M1.f, Mn.e, Mn.f) on the drawn line's merged metal, slots inside one polygon included, which the kit's deck that signoff runs leaves unmarked (`python3 -m betdll.widespace GDS CELL`; exit 1 on a marker) |
 | `make extract` | the extracted line and stage in build/extracted, for runs outside signoff |
 | `make line`, `taps`, `dac`, `sampler`, `interp`, `model` | one bench through `signoff sim` at `CORNER` (default tt) |
 | `make logic`, `make reset` | the cocotb logic bench and the Icarus reset test |
@@ -150,7 +151,7 @@ The behavioural settling runs locked at 610 and 530 ns at tt and fast and held. 
 | `make doc/layout.png` | the picture of the drawn line |
 | `make tables` | gm/ID and FO4 tables at the three corners, from which the blocks are sized |
 | `make test` | the project's pytest suite (measurement code, model, RTL testbenches, synthesis) |
-| `make check` | the tests, the layout, then `signoff run signoff/dline.toml` and `signoff run signoff/betdll.toml` |
+| `make check` | the tests, the layout and its wide-line space check, then `signoff run signoff/dline.toml` and `signoff run signoff/betdll.toml` |
 
 The test command is `make check`; .ci/run installs the Python packages of requirements.txt and runs it.
 
