@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from betdll import measure, params, spice
+from betdll import measure, oplog, params, spice
 from betdll.corners import ROOT, corners
 
 CELLS = ["refrx", "gate", "div4", "dline", "tapbuf", "dac", "sampler"]
@@ -232,15 +232,29 @@ set num_threads=1
 
 # ngspice session
 
+# a stop prints the last error left by the operating point's gmin stepping, so a line of
+# doAnalyses passes only beside the stop's own report, and the time reached is checked
+PAUSE = re.compile(r"^(doAnalyses: .*|(tran )?simulation interrupted)\s*$", re.MULTILINE)
+
+
+def checked_output(joined, stops, name, log_name, text):
+    """A command's output, which must show its stop when it runs to one, with no failure left after the
+    singular-pivot warnings of a completed operating-point stepping are taken out; else it raises."""
+    if stops:
+        if "condition met: stop" not in joined or not re.search(r"simulation interrupted", joined):
+            raise spice.SimulationError(f"{name}: {text!r} did not end at its stop, see {log_name}")
+        joined = PAUSE.sub("", joined)
+    bad = spice.FAILURES.search(oplog.stepping_cleared(joined))
+    if bad:
+        raise spice.SimulationError(f"{name}: '{bad.group(0)}' in {log_name}")
+    return joined
+
+
 class Session:
     """One ngspice in pipe mode: the transient stops after every sampled edge and resumes with the next period.
 
     A mismatch sample is drawn once, when the deck is read, so every event of the search sees the same devices.
     """
-
-    # a stop prints the last error left by the operating point's gmin stepping, so a line of
-    # doAnalyses passes only beside the stop's own report, and the time reached is checked
-    PAUSE = re.compile(r"^(doAnalyses: .*|(tran )?simulation interrupted)\s*$", re.MULTILINE)
 
     def __init__(self, run_dir, name, text, timeout=TIMEOUT):
         self.run_dir = spice.prepare(run_dir)
@@ -283,15 +297,7 @@ class Session:
                 break
             output.append(line)
         self.log.flush()
-        joined = "".join(output)
-        if stops:
-            if "condition met: stop" not in joined or not re.search(r"simulation interrupted", joined):
-                raise spice.SimulationError(f"{self.name}: {text!r} did not end at its stop, see {self.log.name}")
-            joined = self.PAUSE.sub("", joined)
-        bad = spice.FAILURES.search(joined)
-        if bad:
-            raise spice.SimulationError(f"{self.name}: '{bad.group(0)}' in {self.log.name}")
-        return joined
+        return checked_output("".join(output), stops, self.name, self.log.name, text)
 
     def run_to(self, moment, first=False, end=None):
         """Start or resume the transient and check that it halted at moment."""

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from betdll import linebench, measure, spice
+from betdll import linebench, measure, oplog, spice
 from betdll.corners import ROOT, corners
 
 CELLS = ["refrx", "gate", "div4", "dline", "stage", "tapbuf", "dac", "sampler", "interp", "outbuf", "selret"]
@@ -202,6 +202,7 @@ def bus_sources(pins, values, times, vdd):
 
 KLU_OPTION = ".option method=trap klu"
 PLAIN_OPTION = ".option method=trap"
+GEAR_OPTION = ".option method=gear"
 
 
 def deck(title, head, netlist, top, vdd, period, inputs, probes, stop, steps_per_cycle, data):
@@ -243,17 +244,11 @@ wrdata {data} {saved}
 """
 
 
-STEPPING_COMPLETED = re.compile(r"^Note: (?:Dynamic gmin|True gmin|Source) stepping completed$", re.MULTILINE)
-SINGULAR = re.compile(r"^Warning: singular matrix:.*$", re.MULTILINE)
-
-
 def stepping_warnings_only(log):
     """True when the log's only failure text is singular-pivot warnings ahead of a completed operating-point stepping."""
-    completed = list(STEPPING_COMPLETED.finditer(log))
-    if not completed or SINGULAR.search(log) is None:
+    if not oplog.STEPPING_COMPLETED.search(log) or oplog.SINGULAR.search(log) is None:
         return False
-    end = completed[-1].end()
-    return spice.FAILURES.search(SINGULAR.sub("", log[:end]) + log[end:]) is None
+    return spice.FAILURES.search(oplog.stepping_cleared(log)) is None
 
 
 def klu_run(text, run_dir, name):
@@ -279,13 +274,16 @@ def timestep_stop(run_dir, name):
 
 
 def run_deck(text, run_dir, name):
-    """A deck on KLU, and once more on the default solver if KLU stops it with 'Timestep too small'.
+    """A deck on KLU, once more on the default solver if KLU stops it with 'Timestep too small', and
+    once more with Gear's integration if the default solver stops it so in the transient too.
 
     KLU halves the top's CPU time, but each solver fails some decks of the top that the other runs
     through, mostly at the operating point: at tt KLU stopped the search at 11.9 ns and failed the
     operating point of the INL and check runs, where the default solver's gmin and source stepping
-    failed the margin run at 533 MHz (code 130). So every deck tries KLU first, and only a deck that
-    both solvers stop fails.
+    failed the margin run at 533 MHz (code 130). So every deck tries KLU first. The trapezoidal rule
+    of both can stop the transient at the supply's inductor node (sup_l): the margin run at 300 MHz at
+    fast stopped there at 118.7 ns on both solvers and ran to its end with Gear's rule on the default
+    solver (655 s of CPU, outside signoff). Only a deck that all three stop fails.
     """
     try:
         klu_run(text, run_dir, name)
@@ -296,11 +294,15 @@ def run_deck(text, run_dir, name):
     print(f"# {name}: KLU stopped the run, this run once more on the default solver")
     try:
         spice.run(text.replace(KLU_OPTION, PLAIN_OPTION), run_dir, name, timeout=4 * 3600)
+        return
     except spice.SimulationError as error:
         log = Path(run_dir) / f"{name}.log"
         if log.exists() and "operating point could not be simulated" in log.read_text():
             raise OperatingPointError(f"{name}: no operating point on either solver, see {log}") from None
-        raise error
+        if not timestep_stop(run_dir, name):
+            raise error
+    print(f"# {name}: the default solver stopped the run too, this run once more with Gear's integration")
+    spice.run(text.replace(KLU_OPTION, GEAR_OPTION), run_dir, name, timeout=4 * 3600)
 
 
 def simulate(text, run_dir, name, probes):

@@ -467,7 +467,9 @@ Layout
 
 The line is 288 by 53 um (15,402 um2 in the sign-off run's figure dline.area_um2) and is drawn by layout/dline.py with gdstk around the kit's own transistor and MIM PCells. One stage is drawn once, 21.6 by 18.6 um, and placed twelve times in a row: the clock replica and its dummy, then the line replica, the eight stages and the dummy. The vss rail runs along the bottom with the n devices above it, the vdd rail along the top with the p devices below it, and the nets of a stage run on Metal2 tracks between the two rows, joined to the device bars by Metal3. The three band capacitors sit over the p devices, their top plates joined on TopMetal1. Each tap leaves its stage upwards on Metal4 at the same place, so every tap carries the same wire (11.8 fF extracted). Where two neighbouring devices strap their bars to the same rail, the two straps are joined across their 0.2 um gap, so that no slot under M1.e's 0.22 um opens between two wide straps. The bias mirrors, the band-bit buffers and the bias decoupling sit at the row's end, with the decoupling devices below the vss rail and above the vdd rail. doc/layout.png shows the block (``make doc/layout.png``).
 
-``signoff run signoff/dline.toml`` checks the drawn line alone: DRC in the kit's KLayout deck, LVS against circuits/dline.sp and circuits/stage.sp, extraction, and the tap_spacing row on the extracted line alone, loaded as in the top, with the bias current searched for D = T at 400 MHz in each run (``python3 -m betdll.dlinebench``). In the clean-clone sign-off run it passed DRC with no error, matched in LVS, and gave a worst tap spacing error of 13.12 ps over ten mismatch samples at tt (3.09 to 13.12 ps). Single runs without mismatch at slow and fast (``signoff sim signoff/dline.toml taps --samples 0``) gave 4.3 and 10.6 ps. The extracted line carries 1,073 fF of wiring capacitance (dline.wiring_fF).
+``signoff run signoff/dline.toml`` checks the drawn line alone: DRC in the kit's KLayout deck, LVS against circuits/dline.sp and circuits/stage.sp, extraction, and the tap_spacing row on the extracted line alone, loaded as in the top, with the bias current searched for D = T at 400 MHz in each run (``python3 -m betdll.dlinebench``). In the clean-clone sign-off run of this release it passed DRC with no error, matched in LVS, and gave a worst tap spacing error of 10.88 ps over ten mismatch samples at tt (4.01 to 10.88 ps). Single runs without mismatch at slow and fast (``signoff sim signoff/dline.toml taps --samples 0``) gave 4.3 and 10.6 ps on an earlier layout of the line and were not rerun on this one. The extracted line carries 1,067 fF of wiring capacitance (dline.wiring_fF of that run).
+
+The kit's deck measures the wide-line space rules (M1.e, M1.f, Mn.e and Mn.f) as a separation between the metal and its own wide part, which marks no slot inside one merged polygon. ``make widespace`` (``python3 -m betdll.widespace build/gds/dline.gds dline``, part of ``make check``) measures those rules on the merged metal with slots counted; in the clean-clone CI run of this release it found no marker in the line, and the fault rail_straps of the line's configuration, which leaves the rail straps apart, gave it 36 M1.e markers.
 
 DAC
 ~~~

@@ -322,3 +322,46 @@ def test_ledger_fails_two_seeds_with_the_same_devices(tmp_path):
     assert detectorbench.ledger_check(tmp_path, "2", np.array([3e-3, 2e-3])) is None
     assert detectorbench.ledger_check(tmp_path, "1", np.array([1e-3, 2e-3])) is None
     assert detectorbench.ledger_check(tmp_path, "3", np.array([1e-3, 2e-3])) == "seed 3 drew the same devices as seed1"
+
+
+# ngspice session output
+
+FIRST_STOP = """Using SPARSE 1.3 as Direct Linear Solver
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node xdac.ont13
+
+Note: Dynamic gmin stepping completed
+ Reference value :  1.83000e-09
+9 : condition met: stop  when time = 1.9e-09
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+"""
+
+
+def check(text, stops=True):
+    return detectorbench.checked_output(text, stops, "detector", "detector.log", "tran")
+
+
+def test_a_singular_pivot_inside_a_completed_gmin_stepping_passes():
+    assert "condition met" in check(FIRST_STOP)
+
+
+def test_a_singular_matrix_after_the_stepping_fails():
+    with pytest.raises(detectorbench.spice.SimulationError, match="singular matrix"):
+        check(FIRST_STOP.replace(" Reference value", "Warning: singular matrix:  check node x\n Reference value"))
+
+
+def test_a_singular_pivot_in_a_stepping_that_did_not_complete_fails():
+    with pytest.raises(detectorbench.spice.SimulationError, match="singular matrix"):
+        check(FIRST_STOP.replace("Note: Dynamic gmin stepping completed\n", ""))
+
+
+def test_a_run_that_missed_its_stop_fails():
+    with pytest.raises(detectorbench.spice.SimulationError, match="did not end at its stop"):
+        check(FIRST_STOP.replace("9 : condition met: stop  when time = 1.9e-09\n", ""))
+
+
+def test_a_timestep_failure_outside_a_stop_fails():
+    with pytest.raises(detectorbench.spice.SimulationError, match="doAnalyses"):
+        check("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n", stops=False)

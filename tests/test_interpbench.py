@@ -698,13 +698,13 @@ def test_strobe_figures_of_an_ideal_interpolator():
 
 # runs, with ngspice replaced
 
-def fake_solvers(tmp_path, monkeypatch, klu_stops, plain_stops):
+def fake_solvers(tmp_path, monkeypatch, klu_stops, plain_stops, gear_stops=True):
     """ngspice replaced: each solver stops the run with 'Timestep too small' or runs through."""
     decks = []
 
     def fake_run(text, run_dir, name, timeout=0):
         decks.append(text)
-        stops = klu_stops if "klu" in text else plain_stops
+        stops = klu_stops if "klu" in text else gear_stops if "gear" in text else plain_stops
         if stops:
             (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
             raise spice.SimulationError(f"{name}: 'Timestep too small' in log")
@@ -731,11 +731,18 @@ def test_run_deck_tries_klu_on_every_deck(tmp_path, monkeypatch):
     assert len(decks) == 1 and interpbench.KLU_OPTION in decks[0]
 
 
-def test_run_deck_fails_when_both_solvers_stop(tmp_path, monkeypatch):
+def test_run_deck_takes_gear_when_both_solvers_stop_in_the_transient(tmp_path, monkeypatch):
+    decks = fake_solvers(tmp_path, monkeypatch, klu_stops=True, plain_stops=True, gear_stops=False)
+    interpbench.run_deck(f"deck\n{interpbench.KLU_OPTION}\n.end\n", tmp_path, "d")
+    assert len(decks) == 3 and interpbench.PLAIN_OPTION + "\n" in decks[1]
+    assert interpbench.GEAR_OPTION + "\n" in decks[2] and "klu" not in decks[2] and "trap" not in decks[2]
+
+
+def test_run_deck_fails_when_all_three_stop(tmp_path, monkeypatch):
     decks = fake_solvers(tmp_path, monkeypatch, klu_stops=True, plain_stops=True)
     with pytest.raises(spice.SimulationError):
         interpbench.run_deck(f"deck\n{interpbench.KLU_OPTION}\n.end\n", tmp_path, "d")
-    assert len(decks) == 2
+    assert len(decks) == 3
 
 
 def test_run_deck_names_an_operating_point_that_neither_solver_finds(tmp_path, monkeypatch):
