@@ -41,22 +41,22 @@ Every row of the specification and of the project, with the figures of the clean
 
 | row | limit | tt | slow | fast | status |
 | --- | --- | --- | --- | --- | --- |
-| line_covers_533 | ≥ 533 MHz | 662 | 593 | 704 | met at tt, slow and fast; fails at the crossings (d) |
-| line_covers_300 | ≤ 300 MHz | 244 | 260 | 268 | met at tt, slow and fast; fails at the crossings (d) |
-| band0_capture | ≥ 533 MHz | 553 | 597 | 547 | met at tt, slow and fast; band 0 does not capture near 533 MHz at -40 C on typical transistors (d) |
-| band_overlap | ≥ 10 % | 82.89 % | 75.53 % | 84.95 % | met |
-| line_fast_floor | ≥ 250 MHz |  |  | 268 | met |
-| tap_spacing | ≤ 20 ps | 11.13 ps |  |  | met |
-| interp_inl | ≤ 20 ps |  | 10.69 ps |  | met |
+| line_covers_533 | ≥ 533 MHz | 668 | 596 | 708 | met at tt, slow and fast; fails at the crossings (d) |
+| line_covers_300 | ≤ 300 MHz | 255 | 271 | 270 | met at tt, slow and fast; fails at the crossings (d) |
+| band0_capture | ≥ 533 MHz | 556 | 601 | 550 | met at tt, slow and fast; band 0 does not capture near 533 MHz at -40 C on typical transistors (d) |
+| band_overlap | ≥ 10 % | 83.21 % | 75.89 % | 85.00 % | met |
+| line_fast_floor | ≥ 250 MHz |  |  | 260 | met |
+| tap_spacing | ≤ 20 ps | 15.51 ps |  |  | met |
+| interp_inl | ≤ 20 ps |  | 10.37 ps |  | met |
 | lock_typical | ≥ 1 | 1 |  |  | met |
-| lock_every_corner | ≥ 1 | 1 | no value (a) | 1 | met at tt and fast (a) |
-| static_phase_error | ≤ 25 ps | 2.07 ps | no value (a) | 2.76 ps | met at tt and fast (a) |
-| strobe_dj | ≤ 15 ps | 4.09 ps | no value (a) | 4.47 ps | met at tt and fast (a) |
+| lock_every_corner | ≥ 1 | 1 | 1 | 1 | met |
+| static_phase_error | ≤ 25 ps | 1.36 ps | 3.10 ps | 3.58 ps | met |
+| strobe_dj | ≤ 15 ps | 4.69 ps | 4.09 ps | 4.47 ps | met |
 | analog_power | ≤ 6 mW | 3.95 mW |  |  | met |
-| model_agreement | ≤ 20 % | 6.3 % | no value (a) | 11.6 % | pending |
+| model_agreement | ≤ 20 % | 7.5 % | 17.6 % | 32.8 % | pending |
 | ripple_jitter | ≤ 25 ps, stretch | not built |  |  | pending |
-| strobe_wander | ≤ 8 ps | 2.53 ps | 2.07 ps | 2.42 ps | met |
-| lock_time | ≤ 25 us | 2.31 us | 4.39 us | 4.76 us | met |
+| strobe_wander | ≤ 8 ps | 2.52 ps | 1.95 ps | 2.53 ps | met |
+| lock_time | ≤ 25 us | 2.20 us | 3.43 us | 3.85 us | met |
 | lock_sweep | ≤ 0 | 0 | 0 | 0 | met |
 | logic_bench | ≤ 0 | 0 |  |  | met |
 | logic_bench_cases | ≥ 12 | 12 |  |  | met |
@@ -68,68 +68,64 @@ Every row of the specification and of the project, with the figures of the clean
 | flow_setup_fast | ≥ 0 ns | 3.95 ns |  |  | met |
 | flow_hold_fast | ≥ 0 ns | 0.11 ns |  |  | met |
 | flow_derate | ≥ 5 % | 5 % |  |  | met |
-| clkout_shift (project) | ≤ 5 ps | 0.65 ps | 3.05 ps | 1.12 ps | met |
-| select_margin (project) | ≥ 20 ps | 0.10 ps | -165 ps | 160 ps | pending |
+| clkout_shift (project) | ≤ 5 ps | 0.52 ps | 3.02 ps | 0.95 ps | met |
+| select_margin (project) | ≥ 20 ps | 0.5 ps | -164.3 ps | 160.8 ps | pending |
 | select_glitches (project) | ≤ 0 | not run in CI (b) |  |  | pending |
 | kdrop_relock (project) | ≤ 0 | 0 |  |  | met |
 | kdrop_coverage (project) | ≥ 5 | 8 |  |  | met |
-| line_settle (project) | ≤ 24 | 9 | 9 | 9 | met |
-| band_spread (project) | ≤ 20 ps | 6.32 ps | 3.94 ps | 6.96 ps | met |
+| line_settle (project) | ≤ 24 | 9 | 10 | 9 | met |
+| band_spread (project) | ≤ 20 ps | 4.86 ps | 3.67 ps | 7.25 ps | met |
 | dac_wrong_way (project) | ≤ 0 | 0 | 0 | 0 | met |
-| dac_settle (project) | ≤ 3.75 ns | 19.19 ns | 19.96 ns | 19.00 ns | pending |
+| dac_settle (project) | ≤ 3.75 ns | 18.71 ns | 20.03 ns | 19.20 ns | pending |
 | params_drift_codes (project) | ≤ 0.25 | 0 | 0 | 0 | met |
-| params_drift_ps (project) | ≤ 1 ps | 0.97 ps | 0.46 ps | 0.64 ps | met |
+| params_drift_ps (project) | ≤ 1 ps | 0.00 ps | 0.00 ps | 0.00 ps | met |
 | line_params_drift_codes (project) | ≤ 0.25 | 0 | 0 | 0 | met |
 | line_params_drift_ps (project) | ≤ 1 ps | 0 ps | 0 ps | 0 ps | met |
 | sampler_params_drift_ps (project) | ≤ 1 ps | 0 ps | 0 ps | 0 ps | met |
-| sampler_offset (project) | ≤ 5 ps | 1.09 ps | 1.18 ps | 0.71 ps | met |
-| sampler_hysteresis (project) | ≤ 5 ps | 0.01 ps | 0.08 ps | 0 ps | met |
+| sampler_offset (project) | ≤ 5 ps | 1.09 ps | 1.18 ps | 0.70 ps | met |
+| sampler_hysteresis (project) | ≤ 5 ps | 0.01 ps | 0.08 ps | 0.01 ps | met |
 | sampler_sign (project) | ≥ 1 | 1 | 1 | 1 | met |
-| detector_zero (project) | -20 to 20 ps | 30.85 ps | 48.1 ps (c) | 21.0 ps (c) | pending |
-
-(a) The slow loop run of that CI stopped on the strobe's duty check, which read a 3.2 ns pulse 1.6 ns into the run while the strobe select settled from the preset, long before the rows' window, so the loop rows gave no figure at slow. The check now looks at the window's own pulses. Its waveforms, evaluated with the mended bench outside CI, give a static phase error of 3.81 ps, a strobe jitter of 3.90 ps, 3.75 mW and model agreement of 28.7%, but lock came at 656 ns and held only 238 of the 256 cycles that the row needs: at slow the preset lies in band 1 near code 32, where the walk at 2^2 takes ten codes. The two-run form now runs 576 transistor cycles at slow. Neither change has run in a whole CI.
+| detector_zero (project) | -20 to 20 ps | 31.2 ps | 47.0 ps | 19.9 ps | pending |
 
 (b) The walk through the 64 strobe positions is left out of CI for time (signoff/pending).
 
-(c) The CI run sampled the detector at tt only; the slow and fast figures are from `signoff sim signoff/betdll.toml detector` outside CI on the same commit, which the configuration now runs in CI too.
-
 (d) The line fails at crossings of process and temperature that the three corners do not take in, since they pair slow transistors with 125 C and fast ones with -40 C. It does not reach 300 MHz at 125 C on typical and fast transistors, nor 533 MHz at -40 C on slow transistors, and band search does not capture near 533 MHz at -40 C on typical transistors, so the loop does not lock at those ends of the range there (row crossings in signoff/pending).
 
-The samplers are clocked from tap0's own path, so the two replica stages no longer enter the detector's zero, and the systematic part of the zero is near 0.6 ps. The sampler's own offset spread (standard deviation 9.8, 15.3 and 6.0 ps at tt, slow and fast) still sets it, and detector_zero is pending with three attempts. The 4-cycle pattern that held the strobe's jitter at 14.8 ps at fast is gone from the CI figures (4.5 ps), and the model now agrees with the transistors within 6.3 and 11.6% at tt and fast. The line's bias still settles a one-code step in 19 to 20 ns, and the strobe select's retiming still misses its window at 533 MHz on the slow corner.
+The samplers are clocked from tap0's own path, so the two replica stages no longer enter the detector's zero, and the systematic part of the zero is near 0.6 ps. The sampler's own offset spread (standard deviation 9.8, 15.3 and 6.0 ps at tt, slow and fast) still sets it, and detector_zero is pending with three attempts. The model agrees with the transistors within 7.5 and 17.6% at tt and slow but not at fast (32.8%), where the transistors settled in 64 cycles and the model in 85 (row model_agreement pending). The line's bias still settles a one-code step in 19 to 20 ns, and the strobe select's retiming still misses its window at 533 MHz on the slow corner.
 
-The clean-clone CI run of this release took 92 minutes (5520 s) of wall time on 8 cores, inside the project's 100 and over its aim of 75 (row ci_time pending). The loop bench at fast, with its 500-cycle transistor run, was the longest run. Each bench runs one ngspice process at a time. The CPU seconds that each bench printed as cpu_s in that run, with up to eight runs at once:
+The clean-clone CI run of this release took 98 minutes (5866 s) of wall time on 8 cores, inside the project's 100 and over its aim of 75 (row ci_time pending). The loop bench at slow, with its 576-cycle transistor run, was the longest run. Each bench runs one ngspice process at a time. The CPU seconds that each bench printed as cpu_s in that run, with up to eight runs at once:
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| loop (two-run form, 500 transistor cycles) | 4203 | stopped (a) | 4673 |
-| interpolator (without the walk) | 2335 | 2394 | 2455 |
-| line | 1710 | 1218 | 1876 |
-| DAC | 899 | 844 | 864 |
-| sampler | 514 | 531 | 484 |
-| model | 420 | 315 | 507 |
-| taps, each of ten samples | 136 to 219 | | |
-| detector, each of ten samples | 110 to 200 | 99 to 231 (c) | 111 to 196 (c) |
-| flow (no corners) | 495 | | |
-| logic (no corners) | 10 | | |
+| loop (two-run form, 500 transistor cycles, 576 at slow) | 4283 | 4695 | 4613 |
+| interpolator (without the walk) | 2901 | 2331 | 3715 (a) |
+| line | 1564 | 1215 | 2174 |
+| DAC | 838 | 809 | 846 |
+| sampler | 590 | 601 | 577 |
+| model | 437 | 372 | 467 |
+| taps, each of ten samples | 126 to 208 | | |
+| detector, each of ten samples | 121 to 230 | 98 to 204 | 100 to 276 |
+| flow (no corners) | 447 | | |
+| logic (no corners) | 12 | | |
+
+(a) The first margin run at 300 MHz stopped with 'Timestep too small' on KLU and again on the default solver, and ran to its end with Gear's integration on the default solver (betdll/interpbench.py, run_deck).
 
 ## Loop run time
 
-The closed transistor loop, with the strobe retiming in the top, costs 7.7 and 8.3 s of CPU per reference cycle at T/200 steps on KLU at tt and fast (the transistor runs of this release's clean-clone CI run, with up to eight runs at once), about 10% less than on the default solver. The loop decks and their preset decks run on KLU, and a deck whose transient KLU stops with 'Timestep too small' runs once more on the default solver; at slow KLU also finds the operating point of the top where the default solver's gmin and source stepping fail. Every loop deck sets xtrtol = 7, and d_cosim's output delay is two maximum time steps (25 ps at 400 MHz), so no output change makes ngspice retake a step behind Icarus's time. The loop bench runs the specification's two-run form at every corner:
+The closed transistor loop, with the strobe retiming in the top, costs 7.8, 7.3 and 8.5 s of CPU per reference cycle at T/200 steps on KLU at tt, slow and fast (the transistor runs of this release's clean-clone CI run, with up to eight runs at once), about 10% less than on the default solver. The loop decks and their preset decks run on KLU, and a deck whose transient KLU stops with 'Timestep too small' runs once more on the default solver; at slow KLU also finds the operating point of the top where the default solver's gmin and source stepping fail. Every loop deck sets xtrtol = 7, and d_cosim's output delay is two maximum time steps (25 ps at 400 MHz), so no output change makes ngspice retake a step behind Icarus's time. The loop bench runs the specification's two-run form at every corner:
 
 1. The settling run. The line, divider and sampler are behavioural (benches/behavioural/line_model.sv), fitted to the corner's committed model parameters (tests/cases/model-params, written by `make params` from the line bench's band runs, the sampler bench's detector search and the model bench's divider run, and held to the line and sampler benches' own measurements by their drift rows in the same CI run) and to the DAC's one-code settling, which the bench measures itself. The real controller RTL closes the loop in d_cosim from the code that gives D = T + 50 ps, through gear 2^2 to 2^5, and must hold 2^5 for 600 cycles with no loss of lock.
 2. The transistor run. The whole transistor loop starts from preset node voltages at the code that gives D = T + 50 ps on the assembled top (measured there over 32 cycles and corrected once by the table's slope), with the controller in d_cosim, and runs 500 reference cycles (576 at slow, where the walk from the preset is longest): the walk at gear 2^2, a clean false-lock block, the shift to 2^5 and the rest in lock. loop.locked needs the settling run locked and the transistor run's lock held for at least 256 cycles to the end, with the clk_upd edges 4T apart, every en4 pulse holding exactly one rising edge of tap0's sampler buffer, and every vote and correction judged of the right sign. A vote is judged on tapg8 - clks at the sampler's own pins for the edge it sampled, where that error lies beyond the detector's offset plus hysteresis plus half the 1 ps bracket to which the sampler bench finds each decision point. The update log keeps the whole word q8 to q1. The rows' figures (static phase error, strobe jitter, power) are printed under their names from the last 256 cycles of a run in lock, and otherwise as run_NAME_last256. For model agreement the z-domain model settles a step from the code that gives D = T + 50 ps on its own line table, as the transistors do on the top, and both counts use the review's measure (R5).
 
-The transistor runs of the clean-clone CI run of this release (extracted line, 500 cycles), with their votes and corrections judged against the sampler's offset, hysteresis and half its 1 ps search bracket:
+The transistor runs of the clean-clone CI run of this release (extracted line, 500 cycles, 576 at slow), with their votes and corrections judged against the sampler's offset, hysteresis and half its 1 ps search bracket:
 
 | corner | lock declared | judged beyond | judged votes wrong | corrections wrong | static error | strobe jitter | power | CPU a cycle |
 |---|---|---|---|---|---|---|---|---|
-| tt | 476 ns | 1.60 ps | 0 of 120 | 0 of 8 | 2.07 ps | 4.09 ps | 3.95 mW | 7.66 s |
-| slow (a) | 656 ns | | 0 of 84 | 0 of 10 | 3.81 ps | 3.90 ps | 3.75 mW | |
-| fast | 476 ns | 1.21 ps | 0 of 116 | 0 of 7 | 2.76 ps | 4.47 ps | 4.44 mW | 8.26 s |
+| tt | 446 ns | 1.60 ps | 0 of 116 | 0 of 8 | 1.36 ps | 4.69 ps | 3.95 mW | 7.76 s |
+| slow | 646 ns | 1.76 ps | 0 of 98 | 0 of 11 | 3.10 ps | 4.09 ps | 3.75 mW | 7.27 s |
+| fast | 406 ns | 1.20 ps | 0 of 116 | 0 of 6 | 3.58 ps | 4.47 ps | 4.43 mW | 8.47 s |
 
-(a) Evaluated outside CI from the waveforms of the CI's slow run, which stopped on the strobe duty check before printing its figures (Results). Lock at 656 ns left 238 cycles held in 500, short of the 256 that the row needs, so slow now runs 576 cycles.
-
-The behavioural settling runs locked at 610 and 530 ns at tt and fast and held. At tt and fast every judged vote and correction had the right sign, and the transistor runs settled in 95 cycles each.
+The behavioural settling runs locked at 490, 610 and 490 ns at tt, slow and fast and held. Every judged vote and correction had the right sign, and the transistor runs settled in 80, 153 and 64 cycles against the model's 86, 126 and 85.
 
 `make loop-full` runs the whole transistor loop (gear 2^5 held for 600 cycles, at most 900 cycles) at one corner. It was not run on this release's circuits (about two hours of one core a corner); the transistor runs above stand for it.
 
