@@ -76,44 +76,44 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
      - run
    * - line_covers_533
      - 533 MHz min
-     - 662
-     - 593
-     - 704
+     - 668
+     - 596
+     - 708
      - line bench, extracted; met at the three corners, fails at the crossings (Known limitations)
    * - line_covers_300
      - 300 MHz max
-     - 244
-     - 260
-     - 268
+     - 255
+     - 271
+     - 270
      - line bench, extracted; met at the three corners, fails at the crossings (Known limitations)
    * - band0_capture
      - 533 MHz min
-     - 553
-     - 597
-     - 547
+     - 556
+     - 601
+     - 550
      - line bench, extracted; met at the three corners, but band 0 does not capture near 533 MHz at -40 C on typical transistors (Known limitations)
    * - band_overlap
      - 10 % min
-     - 82.89 %
-     - 75.53 %
-     - 84.95 %
+     - 83.21 %
+     - 75.89 %
+     - 85.00 %
      - line bench, extracted
    * - line_fast_floor
      - 250 MHz min
      -
      -
-     - 268
+     - 260
      - line bench, extracted
    * - tap_spacing
      - 20 ps max
-     - 11.13 ps
+     - 15.51 ps
      -
      -
      - taps bench, extracted, 10 samples
    * - interp_inl
      - 20 ps max
      -
-     - 10.69 ps
+     - 10.37 ps
      -
      - interpolator bench, top
    * - lock_typical
@@ -125,19 +125,19 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
    * - lock_every_corner
      - 1 min
      - 1
-     - no value, see below
+     - 1
      - 1
      - loop bench, top, last 256 cycles
    * - static_phase_error
      - 25 ps max
-     - 2.07 ps
-     - no value, see below
-     - 2.76 ps
+     - 1.36 ps
+     - 3.10 ps
+     - 3.58 ps
      - loop bench, top, last 256 cycles
    * - strobe_dj
      - 15 ps max
+     - 4.69 ps
      - 4.09 ps
-     - no value, see below
      - 4.47 ps
      - loop bench, top, last 256 cycles
    * - analog_power
@@ -148,9 +148,9 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
      - loop bench, top, last 256 cycles
    * - model_agreement
      - 20 % max
-     - 6.3 %
-     - no value, see below
-     - 11.6 %
+     - 7.5 %
+     - 17.6 %
+     - 32.8 %
      - loop bench, top, last 256 cycles; pending
    * - ripple_jitter
      - 25 ps max, stretch
@@ -160,15 +160,15 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
      - ripple bench; pending
    * - strobe_wander
      - 8 ps max
+     - 2.52 ps
+     - 1.95 ps
      - 2.53 ps
-     - 2.07 ps
-     - 2.42 ps
      - model bench
    * - lock_time
      - 25 us max
-     - 2.31 us
-     - 4.39 us
-     - 4.76 us
+     - 2.20 us
+     - 3.43 us
+     - 3.85 us
      - model bench
    * - lock_sweep
      - 0 max
@@ -238,15 +238,15 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
      - flow bench
    * - clkout_shift (project)
      - 5 ps max
-     - 0.65 ps
-     - 3.05 ps
-     - 1.12 ps
+     - 0.52 ps
+     - 3.02 ps
+     - 0.95 ps
      - interpolator bench, top
    * - select_margin (project)
      - 20 ps min
-     - 0.10 ps
-     - -165 ps
-     - 160 ps
+     - 0.5 ps
+     - -164.3 ps
+     - 160.8 ps
      - interpolator bench, top; pending
    * - select_glitches (project)
      - 0 max
@@ -269,14 +269,14 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
    * - line_settle (project)
      - 24 max
      - 9
-     - 9
+     - 10
      - 9
      - line bench, extracted
    * - band_spread (project)
      - 20 ps max
-     - 6.32 ps
-     - 3.94 ps
-     - 6.96 ps
+     - 4.86 ps
+     - 3.67 ps
+     - 7.25 ps
      - line bench, extracted
    * - dac_wrong_way (project)
      - 0 max
@@ -286,9 +286,9 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
      - DAC bench, extracted line
    * - dac_settle (project)
      - 3.75 ns max
-     - 19.19 ns
-     - 19.96 ns
-     - 19.00 ns
+     - 18.71 ns
+     - 20.03 ns
+     - 19.20 ns
      - DAC bench, extracted line; pending
    * - params_drift_codes (project)
      - 0.25 max
@@ -298,9 +298,9 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
      - model bench
    * - params_drift_ps (project)
      - 1 ps max
-     - 0.97 ps
-     - 0.46 ps
-     - 0.64 ps
+     - 0.00 ps
+     - 0.00 ps
+     - 0.00 ps
      - model bench
    * - line_params_drift_codes (project)
      - 0.25 max
@@ -324,13 +324,13 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
      - 5 ps max
      - 1.09 ps
      - 1.18 ps
-     - 0.71 ps
+     - 0.70 ps
      - sampler bench
    * - sampler_hysteresis (project)
      - 5 ps max
      - 0.01 ps
      - 0.08 ps
-     - 0 ps
+     - 0.01 ps
      - sampler bench
    * - sampler_sign (project)
      - 1 min
@@ -340,14 +340,14 @@ The figures below are those of the clean-clone CI run of this release (``.ci/run
      - sampler bench
    * - detector_zero (project)
      - -20 to 20 ps
-     - 30.85 ps
-     - 48.1 ps, signoff sim outside CI
-     - 21.0 ps, signoff sim outside CI
+     - 31.2 ps
+     - 47.0 ps
+     - 19.9 ps
      - detector bench, top, 10 samples, abs(mean) + 3s; pending
 
 The interpolator's INL row holds at slow only, and the other corners are given for reference. The model bench's wander run uses a sampler noise of 0.5 ps rms and a reference jitter of 1 ps rms, both estimates. The logic bench ran its twelve cases of the specification and its thirteen cases of the review with no failure and no miss.
 
-The slow run of the loop bench stopped on its strobe duty check, which read one 3.2 ns pulse while the strobe select settled from the preset, before the rows' window, so the loop rows have no CI figure at slow. Evaluated with the mended check outside CI from that run's waveforms, it gives a static phase error of 3.81 ps, a strobe jitter of 3.90 ps, 3.75 mW and model agreement of 28.7%, with lock at 656 ns held 238 cycles to the end of 500, short of 256, so the bench now runs 576 cycles at slow. The behavioural settling runs locked in 610 and 530 ns at tt and fast, and the transistor runs declared lock at 476 ns at both and held it to the end with every judged vote and correction of the right sign (Block figures, Loop).
+The behavioural settling runs locked in 490, 610 and 490 ns at tt, slow and fast, and the transistor runs (500 cycles, 576 at slow) declared lock at 446, 646 and 406 ns and held it to the end with every judged vote and correction of the right sign.
 
 Block figures
 -------------
